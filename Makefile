@@ -1,0 +1,48 @@
+# CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
+# one library per corner; `make test` runs the tests and the holdout check on that build.
+
+PYTHON ?= .venv/bin/python
+CELLS ?= inv_8
+JOBS ?= $(shell nproc)
+CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
+CLI := $(PYTHON) -m cornersigma
+
+.PHONY: all corners render run tables lib merge holdout refine-grid test unit ci clean
+
+all: merge
+
+corners:
+	$(CLI) corners --cells $(CELLS)
+
+render: corners
+	$(CLI) render
+
+run: render
+	$(CLI) run -j $(JOBS)
+
+tables: run
+	$(CLI) tables
+
+lib: tables
+	$(CLI) lib
+
+merge: lib
+	$(CLI) merge
+	@ls -1 $(foreach c,$(CORNERS),build/lib/cornersigma_$(c).lib)
+
+holdout: merge
+	$(CLI) holdout -j $(JOBS)
+
+refine-grid: tables
+	$(CLI) refine-grid
+	$(CLI) corners --cells $(CELLS)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: merge
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) holdout
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+import argparse
+import sys
+import time
+
+from . import build
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cornersigma")
+    sub = parser.add_subparsers(dest="command", required=True)
+    corners = sub.add_parser("corners", help="read kit headers, pick grids, derive arcs")
+    corners.add_argument("--cells", nargs="+", default=["inv_8"])
+    sub.add_parser("render", help="render every deck into its run folder")
+    run = sub.add_parser("run", help="run every rendered deck not yet run")
+    run.add_argument("-j", "--jobs", type=int, default=None)
+    sub.add_parser("tables", help="parse run folders into CSM tables")
+    sub.add_parser("lib", help="solve the models and write one Liberty file per cell and corner")
+    sub.add_parser("merge", help="merge the cells of each corner into one library")
+    sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
+    holdout = sub.add_parser("holdout", help="compare the written Liberty with direct ngspice transients")
+    holdout.add_argument("-j", "--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    if args.command == "corners":
+        build.do_corners(args.cells)
+    elif args.command == "render":
+        build.do_render()
+    elif args.command == "run":
+        build.do_run(workers=args.jobs)
+    elif args.command == "tables":
+        build.do_tables()
+    elif args.command == "lib":
+        build.do_lib()
+    elif args.command == "merge":
+        build.do_merge()
+    elif args.command == "refine-grid":
+        build.do_refine_grid()
+    elif args.command == "holdout":
+        from .checks import holdout as holdout_check
+        if not holdout_check.main(workers=args.jobs):
+            return 1
+    print(f"{args.command}: {time.monotonic() - started:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, OSError, KeyError, ValueError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,264 @@
+import csv
+import json
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .. import build, corners as corners_module, csm, pending, spice
+from ..nldm import lookup
+from ..waveform import input_edge, measure_edge, pwl_text
+from .limits import arc_bound
+
+REPORTS = build.BUILD / "reports"
+CLASS_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+class HoldoutError(RuntimeError):
+    pass
+
+
+# Points
+
+def holdout_points(grid):
+    """Every grid entry, then the middle of every interval (the last one of each axis included)."""
+    slews, loads = np.asarray(grid["index_1"]), np.asarray(grid["index_2"])
+    points = [(s, l, "grid") for s in slews for l in loads]
+    middle_s = 0.5 * (slews[1:] + slews[:-1])
+    middle_l = 0.5 * (loads[1:] + loads[:-1])
+    points += [(s, l, "between") for s in middle_s for l in middle_l]
+    return points
+
+
+def settle_time(slew_ns, load_pf, vdd):
+    # Generous on purpose: the deck must not depend on the model under test, and a
+    # waveform that has not crossed its thresholds by then fails the measurement.
+    return 200e-12 + 4 * slew_ns * 1e-9 / 0.6 + 20e-9 * load_pf * (1.8 / vdd) ** 2
+
+
+def render(corner, cell, kit_name, state, input_rising, output_rising, points):
+    vdd = corner["vdd"]
+    driver = corner["header_fields"]["driver_waveform"]
+    edges = []
+    for k, (slew, load, _) in enumerate(points):
+        times, values = input_edge(driver, slew, vdd, input_rising, csm.EDGE_START)
+        stop_when = f"v(out) > {0.9 * vdd:.6g}" if output_rising else f"v(out) < {0.1 * vdd:.6g}"
+        edges.append({"pwl": pwl_text(times, values), "load": load * 1e-12, "stop_when": stop_when,
+                      "step": max(0.1e-12, min(2e-12, slew * 1e-9 / 100)),
+                      "stop": times[-1] + settle_time(slew, load, vdd), "file": f"edge_{k:03d}.txt"})
+    context = csm.common_context(corner, cell, kit_name, state["pin"], state["side"])
+    context.update(purpose="holdout", edges=edges)
+    meta = {"purpose": "holdout", "vdd": vdd, "input_rising": input_rising,
+            "points": [list(p) for p in points], "edges": edges}
+    return spice.render("edge.sp.j2", **context), meta
+
+
+def parse(folder, corner, output_rising):
+    folder = Path(folder)
+    meta = json.loads((folder / "meta.json").read_text())
+    fields = corner["header_fields"]
+    results = []
+    for (slew, load, kind), edge in zip(meta["points"], meta["edges"]):
+        time, traces = spice.read_wrdata(folder / edge["file"], 3)
+        delay, transition = measure_edge(time, traces[:, 0], traces[:, 1], meta["vdd"], fields["thresholds"],
+                                         meta["input_rising"], output_rising, fields["slew_derate"])
+        results.append({"slew": slew, "load": load, "kind": kind,
+                        "delay": delay * 1e9, "transition": transition * 1e9})
+    return results
+
+
+# Liberty side
+
+def liberty_tables(path, cell_name, related_pin, sense):
+    library = parse_liberty(Path(path).read_text())
+    cell = [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell_name]
+    if len(cell) != 1:
+        raise HoldoutError(f"{path}: cell {cell_name} not found once")
+    found = None
+    for pin in cell[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if (str(timing.get("related_pin")).strip('"') == related_pin
+                    and str(timing.get("timing_sense")).strip('"') == sense and timing.get("when") is None):
+                if found is not None:
+                    raise HoldoutError(f"{path}: two default groups for {related_pin} {sense}")
+                found = timing
+    if found is None:
+        raise HoldoutError(f"{path}: no default timing group for {related_pin} {sense}")
+    tables = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        group = found.get_groups(name)
+        if len(group) != 1:
+            raise HoldoutError(f"{path}: {related_pin} {sense} has {len(group)} {name} tables")
+        tables[name] = {"index_1": group[0].get_array("index_1").ravel(),
+                        "index_2": group[0].get_array("index_2").ravel(),
+                        "values": group[0].get_array("values")}
+    return tables
+
+
+def json_tables(path, related_pin, sense, grid):
+    data = json.loads(Path(path).read_text())
+    for result in data["arcs"]:
+        arc = result["arc"]
+        if arc["related_pin"] == related_pin and arc["timing_sense"] == sense:
+            by_state = list(result["by_state"].values())
+            tables = {}
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if name in by_state[0]:
+                    tables[name] = {"index_1": np.asarray(grid["index_1"]), "index_2": np.asarray(grid["index_2"]),
+                                    "values": np.max([np.asarray(s[name]) for s in by_state], axis=0)}
+            return tables
+    raise HoldoutError(f"{path}: no arc {related_pin} {sense}")
+
+
+# Judging
+
+def judge(rows, percent, picoseconds):
+    """Errors of each row against max(percent of ngspice, picoseconds); returns rows and the worst."""
+    worst = None
+    for row in rows:
+        error_ps = (row["table"] - row["spice"]) * 1e3
+        bound_ps = max(percent / 100 * abs(row["spice"]) * 1e3, picoseconds)
+        row["error_ps"] = error_ps
+        row["error_pct"] = 100 * (row["table"] - row["spice"]) / abs(row["spice"]) if row["spice"] else float("inf")
+        row["ratio"] = abs(error_ps) / bound_ps
+        row["pass"] = row["ratio"] <= 1.0
+        if worst is None or row["ratio"] > worst["ratio"]:
+            worst = row
+    if worst is None:
+        raise HoldoutError("nothing to judge")
+    return rows, worst
+
+
+def compare(measured, tables, output_edge):
+    rows = []
+    delay_name, transition_name = CLASS_TABLES[output_edge]
+    for point in measured:
+        for quantity, name in (("delay", delay_name), ("transition", transition_name)):
+            table = tables[name]
+            value = lookup(table["index_1"], table["index_2"], table["values"], point["slew"], point["load"])
+            rows.append({"quantity": name, "slew": point["slew"], "load": point["load"], "kind": point["kind"],
+                         "table": float(value), "spice": point[quantity]})
+    return rows
+
+
+# Driver
+
+def plan():
+    data = corners_module.load(build.BUILD / "corners.json")
+    all_arcs = build.load_arcs()
+    jobs = []
+    for corner in data["corners"]:
+        for cell_name, cell in corner["cells"].items():
+            states = build.arc_states(all_arcs[cell_name])
+            for arc in all_arcs[cell_name]["arcs"]:
+                grid = cell["grids"]["cell_rise"]
+                points = holdout_points(grid)
+                # The default group holds the slowest side state; the first listed one is
+                # simulated until a cell with several side states lands.
+                side = arc["side_states"][0]
+                state = states[build.state_name(arc["related_pin"], side)]
+                for input_name, output_edge in arc["output_edges"].items():
+                    text, meta = render(corner, cell, data["kit"], state, input_name == "rise", output_edge == "rise",
+                                        points)
+                    folder = csm.stage(text, meta, build.RUNS)
+                    jobs.append({"corner": corner, "cell_name": cell_name, "cell": cell, "arc": arc,
+                                 "output_edge": output_edge, "folder": folder, "grid": grid})
+    return jobs
+
+
+def main(workers=None, percent=None, picoseconds=None):
+    if percent is None or picoseconds is None:
+        percent, picoseconds = arc_bound()
+    jobs = plan()
+    spice.run_all([job["folder"] for job in jobs], workers=workers)
+    listed = pending.left_out(pending.read())
+    REPORTS.mkdir(parents=True, exist_ok=True)
+
+    classes = {}
+    all_rows = []
+    for job in jobs:
+        corner, cell_name, arc = job["corner"], job["cell_name"], job["arc"]
+        is_listed = (job["cell"]["name"], corner["name"]) in listed or (cell_name, corner["name"]) in listed
+        measured = parse(job["folder"], corner, job["output_edge"] == "rise")
+        if is_listed:
+            tables = json_tables(build.BUILD / "nldm" / corner["name"] / f"{cell_name}.json",
+                                 arc["related_pin"], arc["timing_sense"], job["grid"])
+        else:
+            tables = liberty_tables(build.BUILD / "lib" / corner["name"] / f"{cell_name}.lib",
+                                    job["cell"]["name"], arc["related_pin"], arc["timing_sense"])
+        rows = compare(measured, tables, job["output_edge"])
+        key = (cell_name, corner["name"], job["output_edge"])
+        entry = classes.setdefault(key, {"rows": [], "listed": is_listed, "runs": []})
+        entry["rows"] += rows
+        entry["runs"].append(str(job["folder"]))
+        for row in rows:
+            row.update(cell=cell_name, corner=corner["name"], arc_class=job["output_edge"],
+                       related_pin=arc["related_pin"], timing_sense=arc["timing_sense"])
+        all_rows += rows
+
+    ok = True
+    summary = []
+    for (cell_name, corner_name, edge), entry in sorted(classes.items()):
+        _, worst = judge(entry["rows"], percent, picoseconds)
+        passed = all(row["pass"] for row in entry["rows"])
+        if entry["listed"]:
+            verdict = "listed, now passes: remove its pending row" if passed else "listed miss"
+            ok &= not passed
+        else:
+            verdict = "pass" if passed else "FAIL"
+            ok &= passed
+        summary.append({"cell": cell_name, "corner": corner_name, "arc_class": edge, "verdict": verdict,
+                        "points": len(entry["rows"]), "worst_quantity": worst["quantity"],
+                        "worst_slew": worst["slew"], "worst_load": worst["load"],
+                        "worst_error_ps": worst["error_ps"], "worst_error_pct": worst["error_pct"],
+                        "worst_ratio": worst["ratio"], "runs": entry["runs"]})
+
+    write_reports(all_rows, summary, percent, picoseconds)
+    print(f"holdout: bound {percent:g}% or {picoseconds:g} ps, whichever is larger")
+    for item in summary:
+        print(f"  {item['cell']:8s} {item['corner']:14s} {item['arc_class']:4s} {item['verdict']:5s} "
+              f"worst {item['worst_quantity']} {item['worst_error_pct']:+.2f}% {item['worst_error_ps']:+.3f} ps "
+              f"at {item['worst_slew']:.4g} ns, {item['worst_load']:.4g} pF ({item['points']} values)")
+    print(f"holdout {'PASS' if ok else 'FAIL'}")
+    return ok
+
+
+def write_reports(rows, summary, percent, picoseconds):
+    fields = ["cell", "corner", "arc_class", "related_pin", "timing_sense", "quantity", "kind", "slew", "load",
+              "table", "spice", "error_ps", "error_pct", "pass"]
+    with open(REPORTS / "holdout.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    (REPORTS / "holdout.json").write_text(json.dumps({"percent": percent, "picoseconds": picoseconds,
+                                                       "classes": summary}, indent=1) + "\n")
+    histograms(rows)
+
+
+def histograms(rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    keys = sorted({(r["cell"], r["arc_class"]) for r in rows})
+    for cell_name, edge in keys:
+        subset = [r for r in rows if r["cell"] == cell_name and r["arc_class"] == edge]
+        with open(REPORTS / f"holdout_{cell_name}_{edge}.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["corner", "quantity", "kind", "slew_ns", "load_pf", "error_pct", "error_ps"])
+            for r in subset:
+                writer.writerow([r["corner"], r["quantity"], r["kind"], r["slew"], r["load"],
+                                 f"{r['error_pct']:.4f}", f"{r['error_ps']:.4f}"])
+        figure, axes = plt.subplots(1, 2, figsize=(9, 3.5))
+        for corner in sorted({r["corner"] for r in subset}):
+            errors = [r for r in subset if r["corner"] == corner]
+            axes[0].hist([r["error_pct"] for r in errors], bins=30, histtype="step", label=corner)
+            axes[1].hist([r["error_ps"] for r in errors], bins=30, histtype="step", label=corner)
+        axes[0].set_xlabel("error (%)")
+        axes[1].set_xlabel("error (ps)")
+        axes[0].set_ylabel("table values")
+        axes[0].legend(fontsize=7)
+        figure.suptitle(f"holdout, {cell_name} {edge}")
+        figure.tight_layout()
+        figure.savefig(REPORTS / f"holdout_{cell_name}_{edge}.png", dpi=90)
+        plt.close(figure)

@@ -1,0 +1,231 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, spice
+from .waveform import input_edge, pwl_text
+
+# Ramp rate of the capacitance rows, in VDD per second
+RAMP_RATE = 1.0 / 200e-12
+RAMP_STEP = 0.2e-12
+RAMP_MARGIN = 0.05
+RAMP_MARGIN_MAX = 0.06
+MAX_FORWARD = 0.6
+TOLERANCES = {"reltol": 1e-6, "abstol": 1e-12, "chgtol": 1e-16}
+SELFTEST_VI = 0.5
+EDGE_START = 20e-12
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# Grids
+
+def vi_axis(vdd):
+    inside = np.linspace(0.0, 1.0, 41)
+    below = np.linspace(-0.75, 0.0, 7)[:-1]
+    above = np.linspace(1.0, 1.75, 7)[1:]
+    return np.concatenate([below, inside, above]) * vdd
+
+
+def vo_axis(vdd):
+    # Past the rails the axis steps by VDD/8 up to 0.6 V of junction forward bias.
+    # Further out the ramp rows stop converging at reltol 1e-6, and the output's
+    # Miller overshoot stays well inside (about 0.3 V at 1.2 V).
+    step = vdd / 8
+    outside = int(np.floor(MAX_FORWARD / step + 1e-9))
+    below = -step * np.arange(outside, 0, -1)
+    above = vdd + step * np.arange(1, outside + 1)
+    return np.concatenate([below, np.linspace(0.0, vdd, 41), above])
+
+
+def dc_sweep(vdd):
+    # Uniform at VDD/40 over the whole Vo axis; the table keeps the axis points.
+    axis = vo_axis(vdd)
+    return (float(axis[0]), float(axis[-1]), vdd / 40)
+
+
+def ramp_row(fixed, axis, vdd, rate, file):
+    margin = min(RAMP_MARGIN * vdd, RAMP_MARGIN_MAX)
+    low = axis[0] - margin
+    high = axis[-1] + margin
+    slope = rate * vdd
+    half = (high - low) / slope
+    return {"fixed": float(fixed), "low": float(low), "high": float(high), "slope": float(slope),
+            "half": float(half), "stop": float(2 * half), "file": file,
+            "pwl": f"0 {low:.6g} {half:.6e} {high:.6g} {2 * half:.6e} {low:.6g}"}
+
+
+# Arc-state wiring
+
+def port_map(ports, cell, pin, side):
+    nets = {}
+    output = [p["name"] for p in cell["pins"] if p["direction"] == "output"]
+    if len(output) != 1:
+        raise TableError(f"{cell['name']}: expected one output pin, found {output}")
+    for port in ports:
+        if port == pin:
+            nets[port] = "in"
+        elif port == output[0]:
+            nets[port] = "out"
+        elif port in side:
+            nets[port] = f"side_{port}"
+        elif port in ("VPWR", "VPB"):
+            nets[port] = "vpwr"
+        elif port in ("VGND", "VNB"):
+            nets[port] = "vgnd"
+        else:
+            raise TableError(f"{cell['name']}: port {port} has no net")
+    return [nets[p] for p in ports]
+
+
+def common_context(corner, cell, kit_name, pin, side):
+    subckt = cell["name"]
+    ports = kit.subckt_ports(kit_name, subckt)
+    return {
+        "cell": subckt, "subckt": subckt, "pin": pin, "side": dict(side),
+        "corner": corner["name"], "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+        "models": str(kit.model_library()), "netlist": str(kit.spice_netlist(kit_name)),
+        "ports": port_map(ports, cell, pin, side),
+    }
+
+
+# Render
+
+def render_csm(corner, cell, kit_name, pin, side):
+    vdd = corner["vdd"]
+    vi, vo = vi_axis(vdd), vo_axis(vdd)
+    vo_rows = [ramp_row(v, vo, vdd, RAMP_RATE, f"vo_{k:03d}.txt") for k, v in enumerate(vi)]
+    vo_rows.append(ramp_row(SELFTEST_VI * vdd, vo, vdd, 2 * RAMP_RATE, "selftest_vo.txt"))
+    vi_rows = [ramp_row(v, vi, vdd, RAMP_RATE, f"vi_{k:03d}.txt") for k, v in enumerate(vo)]
+    context = common_context(corner, cell, kit_name, pin, side)
+    context.update(TOLERANCES)
+    context.update(dc_vi=[float(v) for v in vi], dc_vo=dc_sweep(vdd), vo_rows=vo_rows, vi_rows=vi_rows,
+                   step=f"{RAMP_STEP:.3g}")
+    meta = {"purpose": "csm", "vdd": vdd, "vi": vi.tolist(), "vo": vo.tolist(), "dc_vo": list(dc_sweep(vdd)),
+            "vo_rows": vo_rows, "vi_rows": vi_rows}
+    return spice.render("csm.sp.j2", **context), meta
+
+
+def pincap_slew(grids):
+    index = grids["cell_rise"]["index_1"]
+    return index[len(index) // 2]
+
+
+def render_pincap(corner, cell, kit_name, pin, side, driver, slew):
+    vdd = corner["vdd"]
+    edges = []
+    for rising in (True, False):
+        times, values = input_edge(driver, slew, vdd, rising, EDGE_START)
+        stop = times[-1] + max(4 * (times[-1] - EDGE_START), 200e-12)
+        edges.append({"rising": rising, "pwl": pwl_text(times, values), "load": 0.0, "stop_when": None,
+                      "step": min(0.2e-12, slew * 1e-9 / 200), "stop": stop,
+                      "file": f"pincap_{'rise' if rising else 'fall'}.txt"})
+    context = common_context(corner, cell, kit_name, pin, side)
+    context.update(purpose="pincap", edges=edges)
+    meta = {"purpose": "pincap", "vdd": vdd, "slew": slew, "edges": edges}
+    return spice.render("edge.sp.j2", **context), meta
+
+
+def stage(text, meta, runs_root):
+    folder = spice.stage(text, runs_root)
+    (folder / "meta.json").write_text(json.dumps(meta) + "\n")
+    return folder
+
+
+# Parse
+
+def _legs(time, current, row):
+    """Split an up-and-down ramp into its two legs as functions of the swept voltage."""
+    half = row["half"]
+    up = time <= half
+    down = time >= half
+    v_up = row["low"] + row["slope"] * time[up]
+    v_down = row["high"] - row["slope"] * (time[down] - half)
+    return (v_up, current[up]), (v_down[::-1], current[down][::-1])
+
+
+def _at(points, legs, what):
+    (v_up, i_up), (v_down, i_down) = legs
+    if points[0] < max(v_up[0], v_down[0]) or points[-1] > min(v_up[-1], v_down[-1]):
+        raise TableError(f"{what}: ramp does not span the table axis")
+    return np.interp(points, v_up, i_up), np.interp(points, v_down, i_down)
+
+
+def parse_csm(folder):
+    folder = Path(folder)
+    meta = json.loads((folder / "meta.json").read_text())
+    vi, vo = np.asarray(meta["vi"]), np.asarray(meta["vo"])
+
+    current = np.empty((vi.size, vo.size))
+    dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
+    dc_fine = np.empty((vi.size, dc_vo.size))
+    for k in range(vi.size):
+        sweep, traces = spice.read_wrdata(folder / f"dc_{k:03d}.txt", 1)
+        if sweep.size != dc_vo.size or np.max(np.abs(sweep - dc_vo)) > 1e-6:
+            raise TableError(f"{folder}: dc row {k} does not hold the expected Vo sweep")
+        dc_fine[k] = traces[:, 0]
+        current[k] = np.interp(vo, sweep, traces[:, 0])
+
+    cocm = np.empty((vi.size, vo.size))
+    for k, row in enumerate(meta["vo_rows"][:vi.size]):
+        time, traces = spice.read_wrdata(folder / row["file"], 1)
+        i_up, i_down = _at(vo, _legs(time, traces[:, 0], row), f"{folder}/{row['file']}")
+        cocm[k] = (i_up - i_down) / (2 * row["slope"])
+
+    cm = np.empty((vi.size, vo.size))
+    cicm = np.empty((vi.size, vo.size))
+    for k, row in enumerate(meta["vi_rows"]):
+        time, traces = spice.read_wrdata(folder / row["file"], 2)
+        out_up, out_down = _at(vi, _legs(time, traces[:, 0], row), f"{folder}/{row['file']}")
+        in_up, in_down = _at(vi, _legs(time, traces[:, 1], row), f"{folder}/{row['file']}")
+        cm[:, k] = (out_down - out_up) / (2 * row["slope"])
+        cicm[:, k] = (in_up - in_down) / (2 * row["slope"])
+
+    vo_static = static_output(vi, dc_vo, dc_fine)
+    ci = np.array([np.interp(v, vo, cicm[k]) - np.interp(v, vo, cm[k]) for k, v in enumerate(vo_static)])
+
+    selftest = meta["vo_rows"][vi.size]
+    time, traces = spice.read_wrdata(folder / selftest["file"], 1)
+    i_up, i_down = _at(vo, _legs(time, traces[:, 0], selftest), f"{folder}/{selftest['file']}")
+    selftest_row = int(np.argmin(np.abs(vi - selftest["fixed"])))
+    return {
+        "vi": vi, "vo": vo, "current": current, "cocm": cocm, "cm": cm, "cicm": cicm,
+        "ci": ci, "vo_static": vo_static,
+        "selftest_vi": np.float64(vi[selftest_row]),
+        "selftest_fast": (i_up - i_down) / (2 * selftest["slope"]),
+        "selftest_slow": cocm[selftest_row],
+    }
+
+
+def static_output(vi, sweep, current):
+    """Vo where the DC output current is zero, for each Vi row."""
+    result = np.empty(vi.size)
+    for k in range(vi.size):
+        row = current[k]
+        sign = np.sign(row)
+        change = np.nonzero(sign[1:] != sign[:-1])[0]
+        if change.size != 1:
+            raise TableError(f"static output at Vi = {vi[k]:.4g} V: {change.size} zero crossings of the DC current")
+        j = change[0]
+        result[k] = sweep[j] - row[j] * (sweep[j + 1] - sweep[j]) / (row[j + 1] - row[j])
+    return result
+
+
+def parse_pincap(folder):
+    folder = Path(folder)
+    meta = json.loads((folder / "meta.json").read_text())
+    vdd = meta["vdd"]
+    result = {"slew": meta["slew"]}
+    for edge in meta["edges"]:
+        time, traces = spice.read_wrdata(folder / edge["file"], 3)
+        charge = np.trapezoid(traces[:, 2], time)
+        name = "rise" if edge["rising"] else "fall"
+        result[f"{name}_capacitance"] = abs(charge) / vdd
+        result[f"{name}_charge"] = charge
+        result[f"{name}_trace"] = {"time": time, "vin": traces[:, 0], "vout": traces[:, 1], "iin": traces[:, 2]}
+        if (charge > 0) != edge["rising"]:
+            raise TableError(f"{folder}: input charge of the {name} edge has the wrong sign")
+    return result

@@ -1,0 +1,34 @@
+* cornersigma {{ purpose }} {{ cell }} {{ pin }}{% for name, value in side.items() %} {{ name }}={{ value }}{% endfor %} {{ corner }}
+.lib "{{ models }}" {{ process }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+
+vpwr vpwr 0 {{ vdd }}
+vgnd vgnd 0 0
+vin in_src 0 pwl(0 0 1n 0)
+vmi in_src in 0
+cload out 0 1f
+{% for name, value in side.items() %}
+vside_{{ name }} side_{{ name }} 0 {{ value * vdd }}
+{% endfor %}
+x1 {{ ports | join(' ') }} {{ subckt }}
+
+.control
+{% for edge in edges %}
+alter @vin[pwl] = [ {{ edge.pwl }} ]
+alter cload = {{ '%.6g' % edge.load }}
+{% if edge.stop_when %}
+* The run ends once the output is 90% of the way, well past the slew threshold.
+stop when {{ edge.stop_when }}
+{% endif %}
+tran {{ '%.6g' % edge.step }} {{ '%.6g' % edge.stop }} 0 {{ '%.6g' % edge.step }}
+wrdata {{ edge.file }} v(in) v(out) i(vmi)
+{% if edge.stop_when %}
+delete all
+{% endif %}
+destroy all
+{% endfor %}
+echo "cornersigma done"
+quit
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review findings
+======================
+
+Before any design work the plan was reviewed, and this table holds the 16 findings of that review (Design review of the architecture, findings 1 to 16). The fixes are the ones the plan took on, as described in the CornerSigmaKit architecture. For each finding we name the test or run that covers it in this repository today, and where that part is not built yet we name the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 200-draw Monte Carlo cannot resolve 1 ps of sigma.
+     - inv_8 at the table centre of a 1.2 V corner has sigma near 36 ps, so the sample sigma carries about 1.8 ps of standard error.
+     - high
+     - Monte Carlo on common random numbers with the first-order delay as control variate. A point passes only with a standard error below 0.3 ps.
+     - Not built yet: the sigma check's unit tests and the CI sigma run (a row of ``signoff/pending``).
+   * - 2
+     - The CI budget was about half the real cost.
+     - The recomputed cost was 190 to 265 core-minutes against about 110 on two cores in 60 minutes.
+     - high
+     - Time one real deck before N, grids and CI cells are fixed. CI runs inv_8 and o21ai_2 with 50 fit samples and 50 draws.
+     - The deck time measured on two cores in the corner report (``reports/corners.md``), and the stage wall times that ``.ci/run`` prints.
+   * - 3
+     - tt_025C_1v20 lies outside the first-order method's reach.
+     - With the corrected probe the first-order sigma of inv_8 is 3% low at tt_025C_1v20, which passes 1 ps near 30 ps of sigma.
+     - high
+     - ff_100C_1v20 replaces tt_025C_1v20, which stays a stretch goal. The corner code repeats the probe.
+     - The planning-probe table and the choice of ff_100C_1v20 in ``reports/corners.md``. Not built yet: the sigma check at ff_100C_1v20.
+   * - 4
+     - Leaving failing parts out automatically hides the planted faults.
+     - With sigma written as variance every ocv_sigma group is stripped and listed, so 0 parts remain for the check to fail.
+     - high
+     - ``signoff/pending`` is a committed input read by the Liberty writer (``cornersigma/pending.py``, ``cornersigma/build.py``). Checks judge every part it does not name, and a listed part that passes fails.
+     - ``tests/test_pending.py`` and the ``[[fault]]`` entry ``cm_transposed`` in ``signoff/cornersigma.toml`` (``tests/faults/cm_transposed.patch``, caught by the holdout check). Not built yet: the other two faults.
+   * - 5
+     - The 0.2 ps agreement rule between two sigma estimates fails correct results.
+     - An RC-shaped edge with 8% spread at a 1.75 ns delay gives estimates 0.3 ps to 0.7 ps apart.
+     - medium
+     - Hitting-time mean and sigma are compared with 100,000 draws of the same first-order process, within 1% of sigma.
+     - Not built yet: the first-order sample check (a row of ``signoff/pending``).
+   * - 6
+     - A first-order fit of random draws carries device curvature into the slopes.
+     - A 0.035 X^2 term over 50 random draws gives a slope error of 1.6% of the delay, about 3 ps at the centre of a 1.2 V table.
+     - medium
+     - Antithetic pairs and a second-order term in each X, of which only the first-order part is kept.
+     - Not built yet: the variation fit's unit test on a synthetic quadratic element (a row of ``signoff/pending``).
+   * - 7
+     - The mean of the delay distribution was never checked.
+     - A delay taken from the start of the input ramp is off by slew / 1.2 and passed every check.
+     - medium
+     - The sigma check compares the mean from the statistics with the Monte Carlo mean within 5% or 2 ps.
+     - Not built yet: a sigma check unit test with an offset mean and the CI sigma run (a row of ``signoff/pending``).
+   * - 8
+     - Ci measured with the output free keeps the Miller current.
+     - inv_8 at 1.2 V with a free output shows tens of fF at the input, where the true Ci is near 18 fF.
+     - medium
+     - Vo is held by a source during the Vi ramps, and Ci is taken along the static transfer curve less CM (``cornersigma/csm.py``).
+     - ``tests/test_characterisation.py`` (charge of Ci plus the Miller charge against the charge-over-swing pin capacitance within 5% at one point).
+   * - 9
+     - The capacitance ramp current is inside ngspice's default tolerance.
+     - For inv_8 at 1.8 V the default reltol of 1e-3 allows 2.6 uA of error, more than the 1 uA of a one-sigma overlap change.
+     - medium
+     - The ramp analyses run with reltol 1e-6, abstol 1e-12 and chgtol 1e-16 (``cornersigma/decks/csm.sp.j2``).
+     - The two-rate self-test in ``tests/test_characterisation.py`` (one row at VDD per 100 ps against VDD per 200 ps, Co + CM within 1%).
+   * - 10
+     - Run folders reused by name give stale results under a patch.
+     - A release build after CI in the same tree reuses three-cell results for six-cell decks.
+     - medium
+     - Run folders are named by a hash of the deck text and the parser version (``cornersigma/spice.py``). Render, run and parse are separate make steps.
+     - ``tests/test_spice.py`` (a changed deck parameter gives a new run folder). Not built yet: the spread fault.
+   * - 11
+     - A noisy input leaves the table's voltage range.
+     - The coupled-noise set-up at 1.2 V drives the inv_8 input to -0.55 VDD, where the table stopped at -0.25 VDD.
+     - medium
+     - The Vi axis runs from -0.75 VDD to 1.75 VDD, and the solver stops with an error when a waveform leaves a table (``cornersigma/kcl.py``).
+     - ``tests/test_kcl.py`` (a waveform that leaves the table fails). Not built yet: the noise check.
+   * - 12
+     - A 95% interval on the spread fails one seed in five.
+     - Four parameter sigmas, each held to a 95% interval over 200 draws, all pass for only 81% of seeds.
+     - low
+     - Each deck's shift is compared exactly with X times spread / 3 times the model value.
+     - Not built yet: the spread check and its fault (a row of ``signoff/pending``).
+   * - 13
+     - Lumping fixed-gate nodes into Co removes the nodes that move most.
+     - At 0.5 fF o21ai_2's a_29_47# falls from 1.40 V to 0.28 V on an A1 edge while the output reaches only 0.9 V.
+     - high
+     - Every node of the conducting network that swings more than 0.2 VDD before the output's 80% point becomes a state, up to two.
+     - Not built yet (stack-node issue, o21ai_2): the node choice in ``arcs.json`` and the holdout check at the smallest loads of every stacked arc class.
+   * - 14
+     - One node per pin and side state cannot serve both edges, and nand3b_4 B and C need two.
+     - o21ai_2 A1 moves a_29_47# on its falling edge and a_112_297# on its rising edge, and nand3b_4 C moves two nodes in one edge.
+     - high
+     - Stack tables are keyed by arc-state and output edge, take only the conducting network's nodes, and allow two nodes.
+     - Not built yet (stack-node issue, o21ai_2): the holdout check on a22oi_1 and on nand3b_4 B and C.
+   * - 15
+     - o21ai_2's stack tables do not fit CI, so no stack-node code would run there.
+     - 21 DC sweeps of 0.5 s add 52 s to every fit deck, 131 core-minutes over 150 decks where 27 remained.
+     - medium
+     - CI runs the stack tables on a sub-grid (about 11 internal-node points, 21 x 21 in Vi and Vo) for a fixed subset of o21ai_2 arc-states.
+     - Not built yet (stack-node issue, o21ai_2): the CI stage times of the stack tables.
+   * - 16
+     - A 2 ps ramp step for the sensitivity tables makes an error as large as the signal.
+     - A 2 ps step moves Co + CM by up to 0.2 fF (1.8 uA at VDD per 200 ps), two to three times a one-sigma change.
+     - medium
+     - Sensitivity ramps keep the 0.2 ps step unless a measurement shows the 2 ps step moves an antithetic pair's difference by less than 10% of its one-sigma value.
+     - Not built yet (stack-node issue, o21ai_2): that measurement in the variation report.
+
+When a change builds the part that covers a finding, the same change updates the row's "Covered by" cell to name the test or run, and removes the matching row from ``signoff/pending``. The finding, failing case, severity and fix stay as the review gave them.

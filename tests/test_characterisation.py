@@ -1,0 +1,82 @@
+"""Self-tests of the characterisation on the current build (run `make` first)."""
+
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.interpolate import RectBivariateSpline
+
+from cornersigma import build, corners, csm, kit, spice
+from cornersigma.waveform import input_edge, pwl_text
+
+CASES = Path(__file__).parent / "cases"
+
+
+def manifest():
+    path = build.BUILD / "manifest.json"
+    if not path.is_file():
+        pytest.fail("no build: run `make` before these tests")
+    return json.loads(path.read_text())
+
+
+def entries(purpose):
+    found = [e for e in manifest() if e["purpose"] == purpose]
+    assert found, f"build has no {purpose} runs"
+    return found
+
+
+@pytest.mark.parametrize("entry", entries("csm"), ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
+def test_two_ramp_rates_agree(entry):
+    tables = dict(np.load(build.table_path(entry["corner"], entry["cell"], entry["state"])))
+    vo = tables["vo"]
+    vdd = json.loads((Path(entry["folder"]) / "meta.json").read_text())["vdd"]
+    inside = (vo >= 0) & (vo <= vdd)
+    slow, fast = tables["selftest_slow"][inside], tables["selftest_fast"][inside]
+    assert np.max(np.abs(fast / slow - 1)) <= 0.01
+
+
+def model_charge(tables, trace):
+    ci = np.interp(trace["vin"], tables["vi"], tables["ci"])
+    cm = RectBivariateSpline(tables["vi"], tables["vo"], tables["cm"], kx=3, ky=3, s=0).ev(trace["vin"], trace["vout"])
+    vin, vout = trace["vin"], trace["vout"]
+    step_in, step_out = np.diff(vin), np.diff(vout)
+    middle = lambda values: 0.5 * (values[1:] + values[:-1])
+    return np.sum(middle(ci) * step_in + middle(cm) * (step_in - step_out))
+
+
+@pytest.mark.parametrize("entry", entries("pincap"), ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
+def test_ci_and_miller_charge_against_pin_charge(entry):
+    csm_entry = next(e for e in entries("csm") if e["corner"] == entry["corner"] and e["cell"] == entry["cell"]
+                     and e["state"].split("_")[0] == entry["state"])
+    tables = dict(np.load(build.table_path(entry["corner"], entry["cell"], csm_entry["state"])))
+    measured = csm.parse_pincap(entry["folder"])
+    for edge in ("rise", "fall"):
+        charge = model_charge(tables, measured[f"{edge}_trace"])
+        assert charge == pytest.approx(measured[f"{edge}_charge"], rel=0.05)
+
+
+def test_pin_capacitance_against_a_separate_integral(tmp_path):
+    data = corners.load(build.BUILD / "corners.json")
+    corner = data["corners"][0]
+    cell = corner["cells"]["inv_8"]
+    entry = next(e for e in entries("pincap") if e["corner"] == corner["name"] and e["cell"] == "inv_8")
+    product = csm.parse_pincap(entry["folder"])
+    slew = product["slew"]
+    ports = csm.port_map(kit.subckt_ports(data["kit"], cell["name"]), cell, "A", {})
+    for edge, rising in (("rise", True), ("fall", False)):
+        times, values = input_edge(corner["header_fields"]["driver_waveform"], slew, corner["vdd"], rising,
+                                   csm.EDGE_START)
+        stop = times[-1] + max(4 * (times[-1] - csm.EDGE_START), 200e-12)
+        deck = (CASES / "pincap_integ.sp").read_text().format(
+            models=kit.model_library(), process=corner["process"], netlist=kit.spice_netlist(data["kit"]),
+            temp=corner["temp"], vdd=corner["vdd"], pwl=pwl_text(times, values), ports=" ".join(ports),
+            subckt=cell["name"], step=f"{min(0.2e-12, slew * 1e-9 / 200):.6g}", stop=f"{stop:.6g}")
+        folder = spice.stage(deck, tmp_path)
+        spice.run(folder)
+        log = (folder / "ngspice.log").read_text()
+        charge = float(re.search(r"^charge\s*=\s*(\S+)", log, re.M).group(1))
+        capacitance = abs(charge) / corner["vdd"]
+        assert (charge > 0) == rising
+        assert product[f"{edge}_capacitance"] == pytest.approx(capacitance, rel=0.01)

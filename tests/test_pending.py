@@ -1,0 +1,30 @@
+import pytest
+
+from cornersigma import pending
+
+
+def test_rows_and_left_out(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\ncornersigma:liberty:inv_8/ff_100C_1v20/present  holdout 7% at 1.1 ns (run x)\n"
+                    "brief:check:noise   not built yet\n")
+    rows = pending.read(path)
+    assert [r["key"] for r in rows] == ["cornersigma:liberty:inv_8/ff_100C_1v20/present", "brief:check:noise"]
+    assert pending.left_out(rows) == {("inv_8", "ff_100C_1v20")}
+    assert pending.left_out(rows, name="other") == set()
+
+
+def test_row_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("cornersigma:liberty:inv_8/tt_025C_1v80/present\n")
+    with pytest.raises(pending.PendingError, match=":1: a row needs a key and a reason"):
+        pending.read(path)
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.read(tmp_path / "pending")
+
+
+def test_committed_list_reads():
+    rows = pending.read()
+    assert rows and all(r["reason"] for r in rows)
