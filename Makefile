@@ -11,7 +11,12 @@ CLI := $(PYTHON) -m cornersigma
 
 all: merge
 
-corners:
+.venv/bin/python: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+corners: $(PYTHON)
 	$(CLI) corners --cells $(CELLS)
 
 render: corners
@@ -30,14 +35,14 @@ merge: lib
 	$(CLI) merge
 	@ls -1 $(foreach c,$(CORNERS),build/lib/cornersigma_$(c).lib)
 
-holdout: merge
+holdout: $(PYTHON)
 	$(CLI) holdout -j $(JOBS)
 
 refine-grid: tables
 	$(CLI) refine-grid
 	$(CLI) corners --cells $(CELLS)
 
-unit:
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: merge

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 import time
 
@@ -16,6 +17,9 @@ def main(argv=None):
     sub.add_parser("tables", help="parse run folders into CSM tables")
     sub.add_parser("lib", help="solve the models and write one Liberty file per cell and corner")
     sub.add_parser("merge", help="merge the cells of each corner into one library")
+    sub.add_parser("time-deck", help="time one nominal CSM deck under taskset -c 0,1, alone and as a pair")
+    sub.add_parser("report-corners", help="write reports/corners.md")
+    sub.add_parser("report-holdout", help="write reports/holdout.md from the last holdout run")
     sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
     holdout = sub.add_parser("holdout", help="compare the written Liberty with direct ngspice transients")
     holdout.add_argument("-j", "--jobs", type=int, default=None)
@@ -34,6 +38,13 @@ def main(argv=None):
         build.do_lib()
     elif args.command == "merge":
         build.do_merge()
+    elif args.command == "time-deck":
+        print(json.dumps(build.do_time_deck()))
+    elif args.command == "report-corners":
+        build.do_report_corners()
+    elif args.command == "report-holdout":
+        from .checks import holdout as holdout_check
+        holdout_check.report()
     elif args.command == "refine-grid":
         build.do_refine_grid()
     elif args.command == "holdout":

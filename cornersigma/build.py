@@ -216,3 +216,30 @@ def do_refine_grid():
                   f"worst ratio by step {['%.2f' % x for x in result['history']]}")
     grids.write(entries)
     return entries
+
+
+def do_time_deck():
+    import datetime
+    from .timing import time_deck
+    data = corners_module.load(BUILD / "corners.json")
+    corner = data["corners"][0]
+    cell = corner["cells"]["inv_8"]
+    text, meta = csm.render_csm(corner, cell, data["kit"], "A", {})
+    result = {
+        "corner": corner["name"],
+        "analyses": f"{len(meta['vi'])} DC sweeps, {len(meta['vo_rows'])} Vo ramp rows and "
+                    f"{len(meta['vi_rows'])} Vi ramp rows",
+        "date": datetime.date.today().isoformat(),
+        "alone": time_deck(text, copies=1),
+        "pair": time_deck(text, copies=2),
+    }
+    (BUILD / "deck_time.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def do_report_corners(out="reports/corners.md"):
+    from .reports import corners_report
+    data = corners_module.load(BUILD / "corners.json")
+    timing_path = BUILD / "deck_time.json"
+    timing = json.loads(timing_path.read_text()) if timing_path.exists() else None
+    return corners_report(data, timing, out)

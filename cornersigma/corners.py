@@ -241,6 +241,20 @@ def cell_view(path, cell):
     }
 
 
+def table_template(fields, grid):
+    """Name of a delay template of the grid's shape, added to the header when the kit has none."""
+    shape = (len(grid["index_1"]), len(grid["index_2"]))
+    name = f"del_1_{shape[0]}_{shape[1]}"
+    known = {t["name"]: t for t in fields["templates"]}
+    if name not in known:
+        model = known.get(grid["template"])
+        if model is None:
+            raise CornerError(f"template {grid['template']} is not in the header")
+        fields["templates"].append({"kind": model["kind"], "name": name, "variables": list(model["variables"]),
+                                    "indices": [list(range(1, n + 1)) for n in shape]})
+    return name
+
+
 # Build
 
 def build(cells, out_path, spec=None):
@@ -262,6 +276,8 @@ def build(cells, out_path, spec=None):
             kit_grids = cell_grids(path, full)
             extra = added.get(corner["name"], {}).get(cell, {})
             grids = {table: grids_module.merged(grid, extra) for table, grid in kit_grids.items()}
+            for grid in grids.values():
+                grid["template"] = table_template(entry["header_fields"], grid)
             entry["cells"][cell] = {"name": full, "kit_grids": kit_grids, "grids": grids,
                                     "added_points": {axis: extra.get(axis, []) for axis in ("index_1", "index_2")},
                                     **cell_view(path, full)}

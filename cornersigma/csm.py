@@ -120,11 +120,11 @@ def render_pincap(corner, cell, kit_name, pin, side, driver, slew):
     for rising in (True, False):
         times, values = input_edge(driver, slew, vdd, rising, EDGE_START)
         stop = times[-1] + max(4 * (times[-1] - EDGE_START), 200e-12)
-        edges.append({"rising": rising, "pwl": pwl_text(times, values), "load": 0.0, "stop_when": None,
+        edges.append({"rising": rising, "pwl": pwl_text(times, values), "load": 0.0,
                       "step": min(0.2e-12, slew * 1e-9 / 200), "stop": stop,
                       "file": f"pincap_{'rise' if rising else 'fall'}.txt"})
     context = common_context(corner, cell, kit_name, pin, side)
-    context.update(purpose="pincap", edges=edges)
+    context.update(purpose="pincap", edges=edges, done=None)
     meta = {"purpose": "pincap", "vdd": vdd, "slew": slew, "edges": edges}
     return spice.render("edge.sp.j2", **context), meta
 

@@ -6,6 +6,9 @@ from .waveform import measure_edge
 STEP = 0.5e-12
 MAX_STEPS = 400_000
 SETTLE = 0.01
+MAX_NEWTON = 30
+NEWTON_LIMIT = 0.1
+NEWTON_TOLERANCE = 1e-6
 
 
 class SolverError(RuntimeError):
@@ -109,15 +112,25 @@ def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps
         total = loads + model.cocm.ev(vi_mid, vo_mid)
         miller = model.cm.ev(vi_mid, vo_mid)
 
-        # One Newton correction of the trapezoidal step from Vo(t_n)
-        current_guess = model.current.ev(vi_next, vo)
-        conductance = model.current.ev(vi_next, vo, dy=1)
-        residual = -miller * (vi_next - vi) + 0.5 * step * (current + current_guess)
-        vo_next = vo - residual / (total + 0.5 * step * conductance)
+        # Trapezoidal step solved by Newton from a linear prediction. One correction
+        # is not enough at large steps: in saturation dI/dVo is small and a single
+        # step from Vo(t_n) overshoots the rail by volts.
+        vo_next = np.clip(2 * vo - previous, model.vo[0], model.vo[-1])
+        for _ in range(MAX_NEWTON):
+            current_next = model.current.ev(vi_next, vo_next)
+            conductance = model.current.ev(vi_next, vo_next, dy=1)
+            residual = (total * (vo_next - vo) - miller * (vi_next - vi)
+                        + 0.5 * step * (current + current_next))
+            change = np.clip(-residual / (total + 0.5 * step * conductance), -NEWTON_LIMIT * vdd, NEWTON_LIMIT * vdd)
+            vo_next = vo_next + change
+            _check_inside(model, vi_next, vo_next, t_next, what)
+            if np.max(np.abs(change)) <= NEWTON_TOLERANCE * vdd:
+                break
+        else:
+            raise SolverError(f"{what}: Newton did not converge in {MAX_NEWTON} iterations at t = {t_next * 1e12:.2f} ps")
 
-        _check_inside(model, vi_next, vo_next, t_next, what)
         previous, vo, vi, t = vo, vo_next, vi_next, t_next
-        current = model.current.ev(vi, vo)
+        current = current_next + conductance * change
         times.append(t)
         inputs.append(vi)
         outputs.append(vo)

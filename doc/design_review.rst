@@ -111,3 +111,37 @@ Before any design work the plan was reviewed, and this table holds the 16 findin
      - Not built yet (stack-node issue, o21ai_2): that measurement in the variation report.
 
 When a change builds the part that covers a finding, the same change updates the row's "Covered by" cell to name the test or run, and removes the matching row from ``signoff/pending``. The finding, failing case, severity and fix stay as the review gave them.
+
+Findings while building
+-----------------------
+
+Building the first landing showed three more faults in the plan. Each was fixed in the same change, and the fix is covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - One Newton correction per trapezoidal step is not stable for large steps.
+     - inv_8 at tt_025C_1v80, 0.5 fF and 10 ps input slew, with a 16.6 ps step (ten times C/g): one correction from Vo(t_n) lands at Vo = -2.67 V, off the table, because dI/dVo is small in saturation.
+     - high
+     - Newton is iterated from a linear prediction until the change is below 1e-6 VDD, with each change clipped to 0.1 VDD. Reaching 30 iterations is an error, and so is an iterate that leaves the table (``cornersigma/kcl.py``).
+     - ``tests/test_characterisation.py`` (the smallest load at ten times the explicit step stays finite and inside the table) and ``tests/test_kcl.py``.
+   * - 18
+     - A Vo axis that ends at 1.25 VDD does not hold the Miller overshoot at 1.2 V, and one that reaches 1.5 VDD at every corner does not converge.
+     - At ff_100C_1v20 a 10 ps input edge into 0.5 fF overshoots to 1.26 VDD (1.51 V). Ramp rows to 1.55 VDD stop with "timestep too small" at tt_025C_1v80 and ss_125C_1v60, about 1 V of junction forward bias.
+     - medium
+     - The Vo axis steps by VDD/8 past each rail as far as 0.6 V of forward bias, and the ramp margin is at most 0.06 V (``cornersigma/csm.py``).
+     - The lib step, which solves every table point at every corner and stops if a waveform leaves a table, and the holdout check.
+   * - 19
+     - The kit's index grids are too coarse for bilinear lookup between grid points.
+     - The first holdout run missed only between grid points. The worst was ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF, 10.6 ps against a 2 ps bound, while every grid entry was within 0.12 of the bound.
+     - high
+     - ``make refine-grid`` adds interval midpoints until bilinear lookup on our model is within half the bound at each interval's third points. The points are committed in ``cornersigma/grids.toml`` and listed in ``reports/corners.md``.
+     - The holdout check at the middle of every interval, and signoff's arcs check between grid points.

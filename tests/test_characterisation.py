@@ -80,3 +80,24 @@ def test_pin_capacitance_against_a_separate_integral(tmp_path):
         capacitance = abs(charge) / corner["vdd"]
         assert (charge > 0) == rising
         assert product[f"{edge}_capacitance"] == pytest.approx(capacitance, rel=0.01)
+
+
+def test_solver_stable_at_the_smallest_load_with_ten_times_the_explicit_step():
+    from cornersigma import kcl
+    data = corners.load(build.BUILD / "corners.json")
+    corner = data["corners"][0]
+    grid = corner["cells"]["inv_8"]["grids"]["cell_rise"]
+    tables = dict(np.load(build.table_path(corner["name"], "inv_8", "A")))
+    model = kcl.CsmModel.from_tables(tables)
+    load = grid["index_2"][0] * 1e-12
+
+    # Explicit limit C/g at the end of the falling edge, where the output conductance is largest
+    vdd = corner["vdd"]
+    conductance = model.current.ev(vdd, 0.1 * vdd, dy=1)
+    limit = (load + model.cocm.ev(vdd, 0.1 * vdd)) / conductance
+    slews = np.array([grid["index_1"][0]])
+    fine = build.solve_points(model, corner, slews, [grid["index_2"][0]], True, False, step=0.05e-12)
+    coarse = build.solve_points(model, corner, slews, [grid["index_2"][0]], True, False, step=10 * limit)
+    assert 10 * limit > 2 * kcl.STEP
+    assert np.all(np.isfinite(coarse[0])) and np.all(np.isfinite(coarse[1]))
+    assert coarse[0][0] == pytest.approx(fine[0][0], abs=10 * limit * 1e9)

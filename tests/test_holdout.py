@@ -58,6 +58,13 @@ def test_missing_liberty_fails(tmp_path):
         holdout.liberty_tables(tmp_path / "none.lib", "sky130_fd_sc_hd__inv_8", "A", "negative_unate")
 
 
+def test_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text('library (x) {\n cell ("c") {\n  pin ("Y") {\n   direction : "output"\n')
+    with pytest.raises(holdout.HoldoutError, match="unreadable Liberty"):
+        holdout.liberty_tables(path, "c", "A", "negative_unate")
+
+
 def test_liberty_without_default_group_fails(tmp_path):
     path = tmp_path / "conditional.lib"
     path.write_text('library (x) {\n cell ("c") {\n  pin ("Y") {\n   direction : "output";\n'

@@ -12,18 +12,21 @@ cload out 0 1f
 vside_{{ name }} side_{{ name }} 0 {{ value * vdd }}
 {% endfor %}
 x1 {{ ports | join(' ') }} {{ subckt }}
+{% if done %}
+* 1 V once the input has finished its edge and the output is 90% of the way
+bdone done 0 v = {{ done }}
+{% endif %}
 
 .control
 {% for edge in edges %}
 alter @vin[pwl] = [ {{ edge.pwl }} ]
 alter cload = {{ '%.6g' % edge.load }}
-{% if edge.stop_when %}
-* The run ends once the output is 90% of the way, well past the slew threshold.
-stop when {{ edge.stop_when }}
+{% if done %}
+stop when v(done) > 0.5
 {% endif %}
 tran {{ '%.6g' % edge.step }} {{ '%.6g' % edge.stop }} 0 {{ '%.6g' % edge.step }}
 wrdata {{ edge.file }} v(in) v(out) i(vmi)
-{% if edge.stop_when %}
+{% if done %}
 delete all
 {% endif %}
 destroy all

@@ -1,0 +1,81 @@
+# CornerSigmaKit
+
+CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). LVF sigma tables from the paper's hitting-time statistics (Section 3) are planned and are listed as not built in `signoff/pending`.
+
+This landing characterises inv_8 at three corners.
+
+| corner | model section | VDD | temperature | header and grids from the kit's |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.80 V | 25 C | tt_025C_1v80 |
+| ff_100C_1v20 | ff | 1.20 V | 100 C | ff_100C_1v65 |
+| ss_125C_1v60 | ss | 1.60 V | 125 C | ss_100C_1v60 |
+
+tt_025C_1v80 is shipped by the kit and is written so that our tables can be compared with the kit's. The other two are absent from the kit: 1.20 V lies below its lowest supply (1.28 V) and 125 C above its highest temperature (100 C). reports/corners.md gives the full list of shipped corners and the reasons.
+
+## Setting up a fresh machine
+
+The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
+
+    make          # characterise inv_8 at the three corners: build/lib/cornersigma_CORNER.lib
+    make test     # the same build, then pytest and the holdout check against ngspice
+
+`.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool on the machine that this project needs and does not own. CI runs `signoff run signoff/cornersigma.toml` on the fresh build. It reads the libraries with OpenSTA and Yosys, re-simulates delays and slews at grid points, between grid points and at bends, compares our tt_025C_1v80 tables with the kit's, checks that the committed samples in lib/ equal the fresh build, and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. While parts of the brief are not built, the last line is SIGNOFF OPEN and `signoff/pending` lists every unmet item with its reason.
+
+## Flow
+
+Each step is a make target and a sub-command of `python -m cornersigma`.
+
+| step | reads | writes |
+| --- | --- | --- |
+| corners | kit Liberty headers and cells, cornersigma/corners.toml, cornersigma/grids.toml | build/corners.json, build/arcs.json |
+| render | corners, arcs | one deck per (corner, purpose, arc-state) in build/runs/HASH/ |
+| run | rendered decks | ngspice output in each run folder, one process per core, one thread each |
+| tables | run folders | I(Vi, Vo), Co + CM, CM, Ci(Vi) and pin capacitance in build/tables/ |
+| lib | tables, signoff/pending | build/lib/CORNER/CELL.lib, one whole library per cell |
+| merge | per-cell libraries | build/lib/cornersigma_CORNER.lib |
+| holdout | written Liberty, fresh ngspice transients | build/reports/holdout*.csv and *.png |
+
+A run folder is named by a hash of the deck text and of the parser version, so a changed corner, grid or template runs again and everything else is reused. A failed run (non-zero exit, an error line in the log, a missing output) stops the job with an error naming the deck. It never turns into a default value.
+
+The kit's Liberty files are read for corner names, units, thresholds, slew derate, driver waveform, pins, functions, areas and index grids only. Every number in a written table comes from our own runs.
+
+## Model and solver
+
+For each arc-state (input pin with the side inputs held at a sensitizing state) one deck measures:
+
+| element | measurement |
+| --- | --- |
+| I(Vi, Vo) | DC sweeps of ideal sources on the input and the output, current through a 0 V source at the output. Vi runs from -0.75 VDD to 1.75 VDD, Vo past each rail by up to 0.6 V, both at VDD/40 between the rails and VDD/8 outside |
+| Co + CM | Vo ramped up and down at VDD per 200 ps with Vi held, half the difference of the two currents over the ramp rate |
+| CM | Vi ramped up and down with Vo held, from the output current |
+| Ci(Vi) | the input current of the same ramps less CM, along the static transfer curve |
+
+The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule and one Newton correction per step (0.5 ps), on bicubic tables, for all table points at once. It stops with an error when a waveform leaves a table or the step count limit is reached.
+
+The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (measured: up to 5 times the bound at ss_125C_1v60 between 1.77 ns and 5 ns of input slew). `make refine-grid` adds interval midpoints, judged on our model at each interval's third points, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in reports/corners.md.
+
+## Checks
+
+| check | compares | bound | where |
+| --- | --- | --- | --- |
+| holdout | every NLDM entry and the middle of every grid interval against a direct ngspice transient of the kit's netlist | 5% or 2 ps, whichever is larger, per arc class | `make holdout`, CI |
+| characterisation self-tests | Co + CM at two ramp rates; charge of Ci plus the Miller charge against the pin's charge over swing; pin capacitance against ngspice's own integral | 1%, 5%, 1% | tests/test_characterisation.py |
+| signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
+
+The holdout check reads its bound from the same limits file as signoff. reports/holdout.md gives the errors of the last committed run.
+
+## Layout
+
+    cornersigma/            package: kit, corners, arcs, csm, kcl, grids, liberty, build
+    cornersigma/decks/      SPICE deck templates (jinja2)
+    cornersigma/checks/     holdout check
+    templates/              Liberty templates (jinja2)
+    signoff/                cornersigma.toml, cornersigma.limits.toml, pending
+    lib/                    committed Liberty samples, compared with the fresh build by signoff
+    reports/                short committed reports
+    tests/                  pytest; tests/cases (inputs we write), tests/faults (planted bugs)
+    doc/                    design_review.rst
