@@ -105,7 +105,7 @@ def grid_points(grid):
     return slews.ravel(), loads.ravel()
 
 
-def solve_points(model, corner, slews, loads, input_rising, output_rising, step=kcl.STEP, what="arc"):
+def solve_points(model, corner, slews, loads, input_rising, output_rising, step=kcl.STEP, what="arc", peaks=None):
     """Delay and transition (ns) of the model at (slew ns, load pF) points."""
     fields = corner["header_fields"]
     vdd = corner["vdd"]
@@ -115,6 +115,10 @@ def solve_points(model, corner, slews, loads, input_rising, output_rising, step=
     time, vi, vo = kcl.solve(model, ramp, np.asarray(loads) * 1e-12, vdd, output_rising, start, step=step, what=what)
     delay, transition = kcl.measure(time, vi, vo, vdd, fields["thresholds"], input_rising, output_rising,
                                     fields["slew_derate"])
+    if peaks is not None:
+        peaks["low"] = min(peaks.get("low", np.inf), float(vo.min()) / vdd)
+        peaks["high"] = max(peaks.get("high", -np.inf), float(vo.max()) / vdd)
+        peaks["axis"] = [float(model.vo[0]) / vdd, float(model.vo[-1]) / vdd]
     return delay * 1e9, transition * 1e9
 
 
@@ -130,13 +134,16 @@ def cell_nldm(corner, cell_name, cell, cell_arcs):
             tables = dict(np.load(table_path(corner["name"], cell_name, state)))
             model = kcl.CsmModel.from_tables(tables)
             entry = {}
+            peaks = {}
             for input_edge_name, output_edge in arc["output_edges"].items():
                 delay, transition = solve_points(
                     model, corner, slews, loads, input_edge_name == "rise", output_edge == "rise",
-                    what=f"{cell_name} {state} {corner['name']} input {input_edge_name}")
+                    what=f"{cell_name} {state} {corner['name']} input {input_edge_name}", peaks=peaks)
                 entry[f"cell_{output_edge}"] = delay.reshape(shape).tolist()
                 entry[f"{output_edge}_transition"] = transition.reshape(shape).tolist()
             by_state[when] = entry
+            print(f"{corner['name']} {cell_name} {state}: output from {peaks['low']:.3f} to {peaks['high']:.3f} VDD "
+                  f"on an axis of {peaks['axis'][0]:.3f} to {peaks['axis'][1]:.3f} VDD")
         results.append({"arc": arc, "by_state": by_state})
     return grid, results
 
@@ -194,26 +201,33 @@ def do_merge():
     return merged
 
 
-def do_refine_grid():
+def _refine_one(job):
+    corner, cell_name, cell, cell_arcs, percent, picoseconds = job
+    tables, edges = [], set()
+    for state in arc_states(cell_arcs):
+        tables.append(dict(np.load(table_path(corner["name"], cell_name, state))))
+    for arc in cell_arcs["arcs"]:
+        for input_edge_name, output_edge in arc["output_edges"].items():
+            edges.add((input_edge_name == "rise", output_edge == "rise"))
+    solve = grids.model_solver(tables, corner, sorted(edges), solve_points)
+    return grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
+
+
+def do_refine_grid(workers=None):
+    from concurrent.futures import ProcessPoolExecutor
     from .checks.limits import arc_bound
     percent, picoseconds = arc_bound()
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
+    jobs = [(corner, cell_name, cell, all_arcs[cell_name], percent, picoseconds)
+            for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_refine_one, jobs))
     entries = {}
-    for corner in data["corners"]:
-        for cell_name, cell in corner["cells"].items():
-            cell_arcs = all_arcs[cell_name]
-            tables, edges = [], set()
-            for state in arc_states(cell_arcs):
-                tables.append(dict(np.load(table_path(corner["name"], cell_name, state))))
-            for arc in cell_arcs["arcs"]:
-                for input_edge_name, output_edge in arc["output_edges"].items():
-                    edges.add((input_edge_name == "rise", output_edge == "rise"))
-            solve = grids.model_solver(tables, corner, sorted(edges), solve_points)
-            result = grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
-            entries[(corner["name"], cell_name)] = result
-            print(f"{corner['name']} {cell_name}: added index_1 {result['index_1']} index_2 {result['index_2']}, "
-                  f"worst ratio by step {['%.2f' % x for x in result['history']]}")
+    for job, result in zip(jobs, results):
+        entries[(job[0]["name"], job[1])] = result
+        print(f"{job[0]['name']} {job[1]}: added index_1 {result['index_1']} index_2 {result['index_2']}, "
+              f"worst ratio by round {['%.2f' % x for x in result['history']]}")
     grids.write(entries)
     return entries
 

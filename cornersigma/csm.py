@@ -31,11 +31,12 @@ def vi_axis(vdd):
 
 
 def vo_axis(vdd):
-    # Past the rails the axis steps by VDD/8 up to 0.6 V of junction forward bias.
-    # Further out the ramp rows stop converging at reltol 1e-6, and the output's
-    # Miller overshoot stays well inside (about 0.3 V at 1.2 V).
+    # Past the rails the axis steps by VDD/8, as many steps as come nearest to 0.6 V of
+    # junction forward bias. Ramp rows near 1 V of forward bias stop converging at
+    # reltol 1e-6. The Miller overshoot of inv_8 at 0.5 fF and 10 ps reaches 1.23 VDD
+    # at 1.8 V and 1.37 VDD at 1.2 V.
     step = vdd / 8
-    outside = int(np.floor(MAX_FORWARD / step + 1e-9))
+    outside = max(1, int(round(MAX_FORWARD / step)))
     below = -step * np.arange(outside, 0, -1)
     above = vdd + step * np.arange(1, outside + 1)
     return np.concatenate([below, np.linspace(0.0, vdd, 41), above])

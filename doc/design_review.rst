@@ -135,13 +135,47 @@ Building the first landing showed three more faults in the plan. Each was fixed 
      - ``tests/test_characterisation.py`` (the smallest load at ten times the explicit step stays finite and inside the table) and ``tests/test_kcl.py``.
    * - 18
      - A Vo axis that ends at 1.25 VDD does not hold the Miller overshoot at 1.2 V, and one that reaches 1.5 VDD at every corner does not converge.
-     - At ff_100C_1v20 a 10 ps input edge into 0.5 fF overshoots to 1.26 VDD (1.51 V). Ramp rows to 1.55 VDD stop with "timestep too small" at tt_025C_1v80 and ss_125C_1v60, about 1 V of junction forward bias.
+     - At ff_100C_1v20 a 10 ps input edge into 0.5 fF left the old table at 1.26 VDD and peaks at 1.37 VDD (1.64 V) on a wider one. Ramp rows to 1.55 VDD stop with "timestep too small" at tt_025C_1v80 and ss_125C_1v60, about 1 V of junction forward bias.
      - medium
-     - The Vo axis steps by VDD/8 past each rail as far as 0.6 V of forward bias, and the ramp margin is at most 0.06 V (``cornersigma/csm.py``).
-     - The lib step, which solves every table point at every corner and stops if a waveform leaves a table, and the holdout check.
+     - The Vo axis steps by VDD/8 past each rail, as many steps as come nearest to 0.6 V of forward bias (1.375 VDD at 1.8 V and 1.6 V, 1.5 VDD at 1.2 V), and the ramp margin is at most 0.06 V (``cornersigma/csm.py``).
+     - The lib step, which solves every table point at every corner, prints the output's peak excursion against the axis, and stops if a waveform leaves a table. The holdout check.
    * - 19
      - The kit's index grids are too coarse for bilinear lookup between grid points.
      - The first holdout run missed only between grid points. The worst was ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF, 10.6 ps against a 2 ps bound, while every grid entry was within 0.12 of the bound.
      - high
      - ``make refine-grid`` adds interval midpoints until bilinear lookup on our model is within half the bound at each interval's third points. The points are committed in ``cornersigma/grids.toml`` and listed in ``reports/corners.md``.
      - The holdout check at the middle of every interval, and signoff's arcs check between grid points.
+
+Review of the changes
+---------------------
+
+One more reviewer read findings 17 to 19 and the holdout's stopping rule alone, and worked cases on the build of the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A holdout transient that ends once the output is 90% of the way can end before the input reaches its threshold.
+     - tt_025C_1v80, input rising, 1.5 ns and 0.5 fF: the run stopped at 1.245 ns with the input at 0.49 VDD, and the measurement failed. The true delay is -90 ps.
+     - high
+     - The run ends when the input has finished its edge and the output is 90% of the way, through a behavioural node that ngspice's ``stop when`` watches (``cornersigma/decks/edge.sp.j2``).
+     - ``tests/test_holdout.py`` (that point runs through and gives a negative delay), and the holdout check on every grid.
+   * - 21
+     - Judging the refinement along grid lines only misses the inside of a grid cell, where both axes bend at once.
+     - On the grids of finding 19, 27 of 1,876 interval middles missed half the bound on the model alone, the worst 0.84 (ss_125C_1v60 cell_fall at 2.178 ns and 3.58 fF), which left 0.16 of the bound for model error.
+     - medium
+     - The refinement also judges each grid cell at its four inner third points and splits the axis that bends more along the cell's edges (``cornersigma/grids.py``).
+     - ``tests/test_grids.py`` (a saddle whose cell misses while its edges pass) and the holdout check at the middle of every interval.
+   * - 22
+     - The Vo axis left 40 mV of margin above inv_8's overshoot at 1.8 V, and its length jumped with VDD.
+     - tt_025C_1v80 peaked at 1.228 VDD on an axis that ended at 1.25 VDD. At 1.21 V the rounding down gave one step fewer than at 1.2 V.
+     - low
+     - Rounding to the nearest count of VDD/8 steps, so the axis reaches 1.375 VDD at 1.8 V. The lib step prints the peak excursion against the axis.
+     - The lib step output in CI, and the stop with an error when a waveform leaves a table.

@@ -52,3 +52,18 @@ def test_evaluator_solves_each_point_once():
     second = evaluate([(3.0, 4.0), (5.0, 6.0)])
     assert calls == [2, 1]
     assert first[:, 0].tolist() == [3.0, 7.0] and second[:, 0].tolist() == [7.0, 11.0]
+
+
+def test_cell_interior_is_judged_where_both_axes_bend():
+    # Each axis alone stays within the target along grid lines; together they miss inside the cells.
+    def saddle(points):
+        slews = np.array([p[0] for p in points])
+        loads = np.array([p[1] for p in points])
+        delay = 0.1 + 0.03 * (slews - 2.5) ** 2 + 30.0 * (loads - 0.5) ** 2
+        return np.stack([delay], axis=1)
+
+    grid = {"index_1": [0.0, 5.0], "index_2": [0.0, 1.0]}
+    ratios = grids.worst_interval(grid["index_1"], grid["index_2"], saddle, 5.0, 2.0)
+    assert ratios["cells"][0, 0] > max(ratios["index_1"][0], ratios["index_2"][0])
+    result = grids.refine(grid, saddle, 5.0, 2.0, max_rounds=8)
+    assert result["history"][-1] <= grids.TARGET

@@ -100,3 +100,19 @@ def test_edge_that_never_switches_fails():
     vin = np.clip((time - 10e-12) / 20e-12, 0, 1) * 1.8
     with pytest.raises(WaveformError, match="output never crosses"):
         measure_edge(time, vin, np.full(time.size, 1.8), 1.8, THRESHOLDS, True, False, 1.0)
+
+
+def test_transient_runs_past_a_slow_input(tmp_path):
+    # At 1.5 ns and 0.5 fF the output is 90% of the way before the input reaches 50%,
+    # so the run must not end on the output alone.
+    from cornersigma import build, corners, csm
+    data = corners.build(["inv_8"], tmp_path / "corners.json")
+    corner = data["corners"][0]
+    cell = corner["cells"]["inv_8"]
+    state = {"pin": "A", "side": {}}
+    text, meta = holdout.render(corner, cell, data["kit"], state, True, False, [(1.5, 0.0005, "grid")])
+    folder = csm.stage(text, meta, tmp_path / "runs")
+    build.spice.run(folder)
+    [result] = holdout.parse(folder, corner, False)
+    assert -0.2 < result["delay"] < 0.0
+    assert result["transition"] > 0.05

@@ -49,14 +49,14 @@ For each arc-state (input pin with the side inputs held at a sensitizing state) 
 
 | element | measurement |
 | --- | --- |
-| I(Vi, Vo) | DC sweeps of ideal sources on the input and the output, current through a 0 V source at the output. Vi runs from -0.75 VDD to 1.75 VDD, Vo past each rail by up to 0.6 V, both at VDD/40 between the rails and VDD/8 outside |
+| I(Vi, Vo) | DC sweeps of ideal sources on the input and the output, current through a 0 V source at the output. Vi runs from -0.75 VDD to 1.75 VDD and Vo past each rail by the count of VDD/8 steps nearest to 0.6 V, both at VDD/40 between the rails and VDD/8 outside |
 | Co + CM | Vo ramped up and down at VDD per 200 ps with Vi held, half the difference of the two currents over the ramp rate |
 | CM | Vi ramped up and down with Vo held, from the output current |
 | Ci(Vi) | the input current of the same ramps less CM, along the static transfer curve |
 
-The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule and one Newton correction per step (0.5 ps), on bicubic tables, for all table points at once. It stops with an error when a waveform leaves a table or the step count limit is reached.
+The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule at a 0.5 ps step, on bicubic tables, for all table points at once. Each step is solved by Newton iterations to 1e-6 VDD (one correction from the last value overshoots by volts at large steps, Design review findings, finding 17). It stops with an error when a waveform leaves a table or the step count limit is reached.
 
-The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (measured: up to 5 times the bound at ss_125C_1v60 between 1.77 ns and 5 ns of input slew). `make refine-grid` adds interval midpoints, judged on our model at each interval's third points, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in reports/corners.md.
+The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (measured: up to 5 times the bound at ss_125C_1v60 between 1.77 ns and 5 ns of input slew). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md).
 
 ## Checks
 
