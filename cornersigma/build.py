@@ -170,10 +170,16 @@ def do_lib():
         folder.mkdir(parents=True, exist_ok=True)
         for cell_name, cell in corner["cells"].items():
             target = folder / f"{cell_name}.lib"
+            grid, results = cell_nldm(corner, cell_name, cell, all_arcs[cell_name])
+            (BUILD / "nldm" / corner["name"]).mkdir(parents=True, exist_ok=True)
+            (BUILD / "nldm" / corner["name"] / f"{cell_name}.json").write_text(
+                json.dumps({"grid": grid, "arcs": results}) + "\n")
+
+            # A listed cell is still solved, so the checks can print its error, but not written
             if (cell["name"], corner["name"]) in skipped or (cell_name, corner["name"]) in skipped:
                 target.unlink(missing_ok=True)
+                print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
                 continue
-            grid, results = cell_nldm(corner, cell_name, cell, all_arcs[cell_name])
             outputs = []
             for pin in [p for p in cell["pins"] if p["direction"] == "output"]:
                 groups = []
@@ -183,9 +189,6 @@ def do_lib():
                 outputs.append({**pin, "timing": groups})
             text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
             target.write_text(text)
-            (BUILD / "nldm" / corner["name"]).mkdir(parents=True, exist_ok=True)
-            (BUILD / "nldm" / corner["name"] / f"{cell_name}.json").write_text(
-                json.dumps({"grid": grid, "arcs": results}) + "\n")
             written.append(target)
     return written
 

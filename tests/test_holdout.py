@@ -116,3 +116,10 @@ def test_transient_runs_past_a_slow_input(tmp_path):
     [result] = holdout.parse(folder, corner, False)
     assert -0.2 < result["delay"] < 0.0
     assert result["transition"] > 0.05
+
+
+def test_listed_class_verdicts():
+    assert holdout.judge_class(False, True) == ("pass", True)
+    assert holdout.judge_class(False, False) == ("FAIL", False)
+    assert holdout.judge_class(True, False) == ("listed miss", True)
+    assert holdout.judge_class(True, True)[1] is False

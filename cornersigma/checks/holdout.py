@@ -134,6 +134,13 @@ def judge(rows, percent, picoseconds):
     return rows, worst
 
 
+def judge_class(listed, passed):
+    """Verdict of an arc class; a listed class that passes fails until its pending row goes."""
+    if listed:
+        return ("listed, now passes: remove its pending row", False) if passed else ("listed miss", True)
+    return ("pass", True) if passed else ("FAIL", False)
+
+
 def compare(measured, tables, output_edge):
     rows = []
     delay_name, transition_name = CLASS_TABLES[output_edge]
@@ -205,13 +212,8 @@ def main(workers=None, percent=None, picoseconds=None):
     summary = []
     for (cell_name, corner_name, edge), entry in sorted(classes.items()):
         _, worst = judge(entry["rows"], percent, picoseconds)
-        passed = all(row["pass"] for row in entry["rows"])
-        if entry["listed"]:
-            verdict = "listed, now passes: remove its pending row" if passed else "listed miss"
-            ok &= not passed
-        else:
-            verdict = "pass" if passed else "FAIL"
-            ok &= passed
+        verdict, good = judge_class(entry["listed"], all(row["pass"] for row in entry["rows"]))
+        ok &= good
         summary.append({"cell": cell_name, "corner": corner_name, "arc_class": edge, "verdict": verdict,
                         "points": len(entry["rows"]), "worst_quantity": worst["quantity"],
                         "worst_slew": worst["slew"], "worst_load": worst["load"],
