@@ -51,8 +51,9 @@ def corners_report(data, timing, out):
         table(["file", "library", "process", "voltage (V)", "temperature (C)"],
               [(r["file"], r["library"], r["process"], f"{r['voltage']:g}", f"{r['temperature']:g}") for r in present]),
         "",
-        f"Supplies run from {lowest:g} V to {max(r['voltage'] for r in present):g} V and temperatures from "
-        f"{coldest:g} C to {hottest:g} C.",
+        f"They hold {len({r['corner'] for r in present})} distinct corners, because the ccsnoise files repeat "
+        f"the corners of their plain twins. Supplies run from {lowest:g} V to "
+        f"{max(r['voltage'] for r in present):g} V and temperatures from {coldest:g} C to {hottest:g} C.",
         "",
         "## Corners we characterise",
         "",
@@ -90,8 +91,10 @@ def corners_report(data, timing, out):
         "",
         "Each cell's index_1 (input transition) and index_2 (output load) come from the tables of the kit file "
         "named above. Where bilinear lookup between grid points missed more than half of the arc bound "
-        "(5% or 2 ps) on our own model, judged at the third points of each interval, the interval's midpoint "
-        "was added (`make refine-grid`, written to cornersigma/grids.toml).",
+        "(5% or 2 ps) on our own model, judged at the third points of each interval along grid lines and "
+        "inside each grid cell, the interval's midpoint was added (`make refine-grid`, written to "
+        "cornersigma/grids.toml). The holdout check simulates the middles of the intervals, which the "
+        "refinement did not evaluate.",
         "",
     ]
     rows = []
