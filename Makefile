@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
 
-.PHONY: all corners render run tables lib merge holdout refine-grid test unit ci clean
+.PHONY: all corners render run tables lib merge holdout refine-grid test unit clean
 
 all: merge
 
