@@ -39,32 +39,49 @@ def cell(view, inputs, outputs):
     return _ENV.get_template("cell.lib.j2").render(cell=view, inputs=inputs, outputs=outputs)
 
 
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+def slowest(tables_by_state):
+    """Per point, the delay of the slowest side state and the transition of that same state.
+
+    tables_by_state maps a `when` string to {"cell_rise": array, ...}; every state must hold the
+    same tables, and a transition table comes with the delay table of its edge."""
+    whens = list(tables_by_state)
+    if not whens:
+        raise ValueError("no side state to take the slowest of")
+    names = set(tables_by_state[whens[0]])
+    for when in whens[1:]:
+        if set(tables_by_state[when]) != names:
+            raise ValueError(f"side states hold different tables: {sorted(names)} and "
+                             f"{sorted(tables_by_state[when])} ({when})")
+    result = {}
+    for name in [n for n in TABLES if n in names]:
+        delay_name = name if name.startswith("cell_") else "cell_" + name.split("_")[0]
+        if delay_name not in names:
+            raise ValueError(f"{name} has no {delay_name} to pick its state by")
+        stack = np.stack([np.asarray(tables_by_state[w][name], dtype=float) for w in whens])
+        delay = np.stack([np.asarray(tables_by_state[w][delay_name], dtype=float) for w in whens])
+        pick = np.argmax(delay, axis=0)
+        result[name] = np.take_along_axis(stack, pick[None], axis=0)[0]
+    return result
+
+
 def timing_groups(arc, tables_by_state, grid):
     """Timing groups of one (related_pin, timing_sense): a default group holding the slowest
     side state at every point, and one conditional group per side state where there are several.
 
     tables_by_state maps a `when` string to {"cell_rise": 2-D ns, ...}."""
-    names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
     def group(when, tables):
         return {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"], "when": when,
                 "tables": [{"name": name, "template": grid["template"], "index_1": grid["index_1"],
                             "index_2": grid["index_2"], "values": np.asarray(tables[name]).tolist()}
-                           for name in names]}
+                           for name in TABLES]}
 
-    whens = list(tables_by_state)
-    slowest = {}
-    for name in names:
-        stack = np.stack([np.asarray(tables_by_state[w][name]) for w in whens])
-        if name.startswith("cell_"):
-            pick = np.argmax(stack, axis=0)
-        else:
-            delay = np.stack([np.asarray(tables_by_state[w]["cell_" + name.split("_")[0]]) for w in whens])
-            pick = np.argmax(delay, axis=0)
-        slowest[name] = np.take_along_axis(stack, pick[None], axis=0)[0]
-    groups = [group("", slowest)]
-    if len(whens) > 1:
-        groups += [group(w, tables_by_state[w]) for w in whens]
+    groups = [group("", slowest(tables_by_state))]
+    if len(tables_by_state) > 1:
+        groups += [group(w, tables) for w, tables in tables_by_state.items()]
     return groups
 
 

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -55,14 +57,14 @@ def test_points_cover_every_interval():
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(OSError):
-        holdout.liberty_tables(tmp_path / "none.lib", "sky130_fd_sc_hd__inv_8", "A", "negative_unate")
+        holdout.liberty_groups(tmp_path / "none.lib", "sky130_fd_sc_hd__inv_8", "A", "negative_unate")
 
 
 def test_garbled_liberty_fails(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text('library (x) {\n cell ("c") {\n  pin ("Y") {\n   direction : "output"\n')
     with pytest.raises(holdout.HoldoutError, match="unreadable Liberty"):
-        holdout.liberty_tables(path, "c", "A", "negative_unate")
+        holdout.liberty_groups(path, "c", "A", "negative_unate")
 
 
 def test_liberty_without_default_group_fails(tmp_path):
@@ -71,7 +73,7 @@ def test_liberty_without_default_group_fails(tmp_path):
                     '   timing () {\n    related_pin : "A";\n    timing_sense : "negative_unate";\n'
                     '    when : "B";\n   }\n  }\n }\n}\n')
     with pytest.raises(holdout.HoldoutError, match="no default timing group"):
-        holdout.liberty_tables(path, "c", "A", "negative_unate")
+        holdout.liberty_groups(path, "c", "A", "negative_unate")
 
 
 def test_limits_missing_or_incomplete_fail(tmp_path):
@@ -123,3 +125,122 @@ def test_listed_class_verdicts():
     assert holdout.judge_class(False, False) == ("FAIL", False)
     assert holdout.judge_class(True, False) == ("listed miss", True)
     assert holdout.judge_class(True, True)[1] is False
+
+
+def test_no_job_fails(monkeypatch):
+    monkeypatch.setattr(holdout, "plan", lambda: [])
+    with pytest.raises(holdout.HoldoutError, match="no holdout job"):
+        holdout.main(workers=1)
+
+
+# Side states and their groups
+
+GRID = {"template": "del_1_2_2", "index_1": [0.1, 0.2], "index_2": [0.01, 0.02]}
+ARC = {"related_pin": "B1", "timing_sense": "negative_unate"}
+
+
+def state_tables(delay, transition):
+    delay, transition = np.asarray(delay, dtype=float), np.asarray(transition, dtype=float)
+    return {"cell_fall": delay, "fall_transition": transition,
+            "cell_rise": 2 * delay, "rise_transition": 2 * transition}
+
+
+# One state is slower in delay, the other has the larger transition
+SLOW = state_tables([[0.30, 0.40], [0.35, 0.45]], [[0.10, 0.20], [0.15, 0.25]])
+SHARP = state_tables([[0.20, 0.30], [0.25, 0.35]], [[0.50, 0.60], [0.55, 0.65]])
+
+
+def written(tmp_path, order):
+    from cornersigma import liberty
+    by_state = {when: {name: table.tolist() for name, table in tables.items()} for when, tables in order}
+    view = {"name": "c", "area": 1.0, "cell_footprint": None, "pg_pins": []}
+    output = {"name": "Y", "function": "!(B1&(A1|A2))", "timing": liberty.timing_groups(ARC, by_state, GRID)}
+    lib = tmp_path / "c.lib"
+    lib.write_text("library (x) {\n" + liberty.cell(view, [], [output]) + "}\n")
+    nldm = tmp_path / "c.json"
+    nldm.write_text(json.dumps({"grid": GRID, "arcs": [{"arc": ARC, "by_state": by_state}]}))
+    return lib, nldm
+
+
+@pytest.mark.parametrize("order", [[("A1", SLOW), ("A2", SHARP)], [("A2", SHARP), ("A1", SLOW)]])
+def test_listed_tables_agree_with_the_written_default(tmp_path, order):
+    lib, nldm = written(tmp_path, order)
+    from_liberty = holdout.liberty_groups(lib, "c", "B1", "negative_unate")
+    from_json = holdout.json_groups(nldm, "B1", "negative_unate", GRID)
+    assert sorted(from_liberty) == sorted(from_json) == ["", "A1", "A2"]
+    for when in from_liberty:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert np.asarray(from_json[when][name]["values"]) == pytest.approx(
+                np.asarray(from_liberty[when][name]["values"]), rel=1e-5)
+    # The default holds the slow state's transition, not the larger one
+    assert from_json[""]["fall_transition"]["values"].tolist() == SLOW["fall_transition"].tolist()
+    assert from_json[""]["cell_fall"]["values"].tolist() == SLOW["cell_fall"].tolist()
+
+
+def test_listed_tables_missing_arc_or_table_fail(tmp_path):
+    _, nldm = written(tmp_path, [("A1", SLOW), ("A2", SHARP)])
+    with pytest.raises(holdout.HoldoutError, match="no arc A1"):
+        holdout.json_groups(nldm, "A1", "negative_unate", GRID)
+    data = json.loads(nldm.read_text())
+    del data["arcs"][0]["by_state"]["A2"]["rise_transition"]
+    nldm.write_text(json.dumps(data))
+    with pytest.raises(holdout.HoldoutError, match="A2' has no rise_transition"):
+        holdout.json_groups(nldm, "B1", "negative_unate", GRID)
+
+
+def measured(tables, edge="fall"):
+    delay, transition = holdout.CLASS_TABLES[edge]
+    return [{"slew": s, "load": l, "kind": "grid", "delay": float(tables[delay][i][j]),
+             "transition": float(tables[transition][i][j])}
+            for i, s in enumerate(GRID["index_1"]) for j, l in enumerate(GRID["index_2"])]
+
+
+def groups_of(tables_by_when):
+    axes = {"index_1": np.asarray(GRID["index_1"]), "index_2": np.asarray(GRID["index_2"])}
+    return {when: {name: {**axes, "values": np.asarray(values)} for name, values in tables.items()}
+            for when, tables in tables_by_when.items()}
+
+
+def failing_groups(groups, by_state):
+    rows, _ = holdout.judge(holdout.compare_groups(groups, by_state, "fall"), 5.0, 2.0)
+    return sorted({row["when"] for row in rows if not row["pass"]})
+
+
+@pytest.mark.parametrize("order", [("A1", "A2"), ("A2", "A1")])
+def test_a_fast_state_table_twenty_percent_slow_fails(order):
+    states = {"A1": SLOW, "A2": SHARP}
+    by_state = {when: measured(states[when]) for when in order}
+    good = {"": SLOW, "A1": SLOW, "A2": SHARP}
+    assert failing_groups(groups_of(good), by_state) == []
+
+    # The fast state's own table 20% slow, as a wrong stack node would make it
+    spoiled = dict(good, A2={name: 1.2 * table for name, table in SHARP.items()})
+    assert failing_groups(groups_of(spoiled), by_state) == ["A2"]
+
+
+def test_default_group_must_hold_the_slowest_state():
+    by_state = {"A1": measured(SLOW), "A2": measured(SHARP)}
+    assert failing_groups(groups_of({"": SHARP, "A1": SLOW, "A2": SHARP}), by_state) == [""]
+    # Largest transition instead of the slow state's own
+    mixed = dict(SLOW, fall_transition=SHARP["fall_transition"])
+    assert failing_groups(groups_of({"": mixed, "A1": SLOW, "A2": SHARP}), by_state) == [""]
+
+
+def test_groups_and_simulated_states_must_match():
+    by_state = {"A1": measured(SLOW), "A2": measured(SHARP)}
+    with pytest.raises(holdout.HoldoutError, match="do not match"):
+        holdout.compare_groups(groups_of({"": SLOW, "A1": SLOW}), by_state, "fall")
+    with pytest.raises(holdout.HoldoutError, match="one side state"):
+        holdout.compare_groups(groups_of({"": SLOW, "A1": SLOW}), {"A1": measured(SLOW)}, "fall")
+    moved = [dict(point, slew=point["slew"] + 0.01) for point in measured(SHARP)]
+    with pytest.raises(holdout.HoldoutError, match="other points"):
+        holdout.compare_groups(groups_of({"": SLOW, "A1": SLOW, "A2": SHARP}), {"A1": measured(SLOW), "A2": moved},
+                               "fall")
+
+
+def test_liberty_group_missing_a_table_fails(tmp_path):
+    lib, _ = written(tmp_path, [("A1", SLOW), ("A2", SHARP)])
+    text = lib.read_text()
+    lib.write_text(text.replace("rise_transition (", "rise_transition_x (", 1))
+    with pytest.raises(holdout.HoldoutError, match="when '' has 0 rise_transition tables"):
+        holdout.liberty_groups(lib, "c", "B1", "negative_unate")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import build, corners as corners_module, csm, pending, spice
+from .. import build, corners as corners_module, csm, liberty, pending, spice
 from ..nldm import lookup
 from ..waveform import input_edge, measure_edge, pwl_text
 from .limits import arc_bound
@@ -68,9 +68,22 @@ def parse(folder, corner, output_rising):
     return results
 
 
-# Liberty side
+# Written tables
 
-def liberty_tables(path, cell_name, related_pin, sense):
+def _tables_of(group, where):
+    tables = {}
+    for name in liberty.TABLES:
+        found = group.get_groups(name)
+        if len(found) != 1:
+            raise HoldoutError(f"{where} has {len(found)} {name} tables")
+        tables[name] = {"index_1": found[0].get_array("index_1").ravel(),
+                        "index_2": found[0].get_array("index_2").ravel(),
+                        "values": found[0].get_array("values")}
+    return tables
+
+
+def liberty_groups(path, cell_name, related_pin, sense):
+    """Every timing group of (related_pin, sense) in a written Liberty file, by `when` ("" for the default)."""
     text = Path(path).read_text()
     try:
         library = parse_liberty(text)
@@ -79,39 +92,41 @@ def liberty_tables(path, cell_name, related_pin, sense):
     cell = [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell_name]
     if len(cell) != 1:
         raise HoldoutError(f"{path}: cell {cell_name} not found once")
-    found = None
+    groups = {}
     for pin in cell[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            if (str(timing.get("related_pin")).strip('"') == related_pin
-                    and str(timing.get("timing_sense")).strip('"') == sense and timing.get("when") is None):
-                if found is not None:
-                    raise HoldoutError(f"{path}: two default groups for {related_pin} {sense}")
-                found = timing
-    if found is None:
+            if (str(timing.get("related_pin")).strip('"') != related_pin
+                    or str(timing.get("timing_sense")).strip('"') != sense):
+                continue
+            when = "" if timing.get("when") is None else str(timing.get("when")).strip('"')
+            if when in groups:
+                raise HoldoutError(f"{path}: two timing groups for {related_pin} {sense} when '{when}'")
+            groups[when] = timing
+    if "" not in groups:
         raise HoldoutError(f"{path}: no default timing group for {related_pin} {sense}")
-    tables = {}
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        group = found.get_groups(name)
-        if len(group) != 1:
-            raise HoldoutError(f"{path}: {related_pin} {sense} has {len(group)} {name} tables")
-        tables[name] = {"index_1": group[0].get_array("index_1").ravel(),
-                        "index_2": group[0].get_array("index_2").ravel(),
-                        "values": group[0].get_array("values")}
-    return tables
+    return {when: _tables_of(timing, f"{path}: {related_pin} {sense} when '{when}'") for when, timing in groups.items()}
 
 
-def json_tables(path, related_pin, sense, grid):
+def json_groups(path, related_pin, sense, grid):
+    """The groups that the Liberty writer would write for a listed cell, from its solved tables."""
     data = json.loads(Path(path).read_text())
     for result in data["arcs"]:
         arc = result["arc"]
-        if arc["related_pin"] == related_pin and arc["timing_sense"] == sense:
-            by_state = list(result["by_state"].values())
-            tables = {}
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                if name in by_state[0]:
-                    tables[name] = {"index_1": np.asarray(grid["index_1"]), "index_2": np.asarray(grid["index_2"]),
-                                    "values": np.max([np.asarray(s[name]) for s in by_state], axis=0)}
-            return tables
+        if arc["related_pin"] != related_pin or arc["timing_sense"] != sense:
+            continue
+        by_state = result["by_state"]
+        if not by_state:
+            raise HoldoutError(f"{path}: arc {related_pin} {sense} has no side state")
+        for when, tables in by_state.items():
+            missing = [name for name in liberty.TABLES if name not in tables]
+            if missing:
+                raise HoldoutError(f"{path}: {related_pin} {sense} when '{when}' has no {', '.join(missing)}")
+        written = {"": liberty.slowest(by_state)}
+        if len(by_state) > 1:
+            written.update(by_state)
+        axes = {"index_1": np.asarray(grid["index_1"]), "index_2": np.asarray(grid["index_2"])}
+        return {when: {name: {**axes, "values": np.asarray(tables[name])} for name in liberty.TABLES}
+                for when, tables in written.items()}
     raise HoldoutError(f"{path}: no arc {related_pin} {sense}")
 
 
@@ -141,6 +156,24 @@ def judge_class(listed, passed):
     return ("pass", True) if passed else ("FAIL", False)
 
 
+def slowest_measured(by_state, output_edge):
+    """Per point, the ngspice delay of the slowest side state and that state's transition, which is
+    what the default group must hold."""
+    whens = list(by_state)
+    if not whens:
+        raise HoldoutError("no side state was simulated")
+    points = [(m["slew"], m["load"], m["kind"]) for m in by_state[whens[0]]]
+    for when in whens[1:]:
+        if [(m["slew"], m["load"], m["kind"]) for m in by_state[when]] != points:
+            raise HoldoutError(f"side state '{when}' was simulated at other points than '{whens[0]}'")
+    delay_name, transition_name = CLASS_TABLES[output_edge]
+    tables = {w: {delay_name: [m["delay"] for m in by_state[w]], transition_name: [m["transition"] for m in by_state[w]]}
+              for w in whens}
+    picked = liberty.slowest(tables)
+    return [{"slew": s, "load": l, "kind": k, "delay": float(picked[delay_name][i]),
+             "transition": float(picked[transition_name][i])} for i, (s, l, k) in enumerate(points)]
+
+
 def compare(measured, tables, output_edge):
     rows = []
     delay_name, transition_name = CLASS_TABLES[output_edge]
@@ -153,6 +186,24 @@ def compare(measured, tables, output_edge):
     return rows
 
 
+def compare_groups(groups, by_state, output_edge):
+    """Rows of every written group: a conditional group against its own side state, the default
+    group against the slowest state at each point."""
+    conditional = sorted(w for w in groups if w)
+    if len(by_state) > 1 and conditional != sorted(by_state):
+        raise HoldoutError(f"conditional groups {conditional} do not match the simulated side states "
+                           f"{sorted(by_state)}")
+    if len(by_state) == 1 and conditional:
+        raise HoldoutError(f"conditional groups {conditional} written for an arc with one side state")
+    rows = []
+    for when in [""] + conditional:
+        reference = slowest_measured(by_state, output_edge) if when == "" else by_state[when]
+        for row in compare(reference, groups[when], output_edge):
+            row["when"] = when
+            rows.append(row)
+    return rows
+
+
 # Driver
 
 def plan():
@@ -162,19 +213,17 @@ def plan():
     for corner in data["corners"]:
         for cell_name, cell in corner["cells"].items():
             states = build.arc_states(all_arcs[cell_name])
+            grid = cell["grids"]["cell_rise"]
+            points = holdout_points(grid)
             for arc in all_arcs[cell_name]["arcs"]:
-                grid = cell["grids"]["cell_rise"]
-                points = holdout_points(grid)
-                # The default group holds the slowest side state; the first listed one is
-                # simulated until a cell with several side states lands.
-                side = arc["side_states"][0]
-                state = states[build.state_name(arc["related_pin"], side)]
-                for input_name, output_edge in arc["output_edges"].items():
-                    text, meta = render(corner, cell, data["kit"], state, input_name == "rise", output_edge == "rise",
-                                        points)
-                    folder = csm.stage(text, meta, build.RUNS)
-                    jobs.append({"corner": corner, "cell_name": cell_name, "cell": cell, "arc": arc,
-                                 "output_edge": output_edge, "folder": folder, "grid": grid})
+                for side, when in zip(arc["side_states"], arc["whens"]):
+                    state = states[build.state_name(arc["related_pin"], side)]
+                    for input_name, output_edge in arc["output_edges"].items():
+                        text, meta = render(corner, cell, data["kit"], state, input_name == "rise",
+                                            output_edge == "rise", points)
+                        folder = csm.stage(text, meta, build.RUNS)
+                        jobs.append({"corner": corner, "cell_name": cell_name, "cell": cell, "arc": arc,
+                                     "when": when, "output_edge": output_edge, "folder": folder, "grid": grid})
     return jobs
 
 
@@ -182,30 +231,39 @@ def main(workers=None, percent=None, picoseconds=None):
     if percent is None or picoseconds is None:
         percent, picoseconds = arc_bound()
     jobs = plan()
+    if not jobs:
+        raise HoldoutError("no holdout job: the build names no arc to simulate")
     spice.run_all([job["folder"] for job in jobs], workers=workers)
     listed = pending.left_out(pending.read())
     REPORTS.mkdir(parents=True, exist_ok=True)
 
+    # Simulated side states of each arc and output edge
+    arcs = {}
+    for job in jobs:
+        corner, arc = job["corner"], job["arc"]
+        key = (job["cell_name"], corner["name"], arc["related_pin"], arc["timing_sense"], job["output_edge"])
+        entry = arcs.setdefault(key, {"job": job, "by_state": {}, "runs": []})
+        entry["by_state"][job["when"]] = parse(job["folder"], corner, job["output_edge"] == "rise")
+        entry["runs"].append(str(job["folder"]))
+
     classes = {}
     all_rows = []
-    for job in jobs:
-        corner, cell_name, arc = job["corner"], job["cell_name"], job["arc"]
-        is_listed = (job["cell"]["name"], corner["name"]) in listed or (cell_name, corner["name"]) in listed
-        measured = parse(job["folder"], corner, job["output_edge"] == "rise")
+    for (cell_name, corner_name, related_pin, sense, edge), entry in arcs.items():
+        job = entry["job"]
+        is_listed = (job["cell"]["name"], corner_name) in listed or (cell_name, corner_name) in listed
         if is_listed:
-            tables = json_tables(build.BUILD / "nldm" / corner["name"] / f"{cell_name}.json",
-                                 arc["related_pin"], arc["timing_sense"], job["grid"])
+            groups = json_groups(build.BUILD / "nldm" / corner_name / f"{cell_name}.json", related_pin, sense,
+                                 job["grid"])
         else:
-            tables = liberty_tables(build.BUILD / "lib" / corner["name"] / f"{cell_name}.lib",
-                                    job["cell"]["name"], arc["related_pin"], arc["timing_sense"])
-        rows = compare(measured, tables, job["output_edge"])
-        key = (cell_name, corner["name"], job["output_edge"])
-        entry = classes.setdefault(key, {"rows": [], "listed": is_listed, "runs": []})
-        entry["rows"] += rows
-        entry["runs"].append(str(job["folder"]))
+            groups = liberty_groups(build.BUILD / "lib" / corner_name / f"{cell_name}.lib",
+                                    job["cell"]["name"], related_pin, sense)
+        rows = compare_groups(groups, entry["by_state"], edge)
         for row in rows:
-            row.update(cell=cell_name, corner=corner["name"], arc_class=job["output_edge"],
-                       related_pin=arc["related_pin"], timing_sense=arc["timing_sense"])
+            row.update(cell=cell_name, corner=corner_name, arc_class=edge, related_pin=related_pin,
+                       timing_sense=sense)
+        target = classes.setdefault((cell_name, corner_name, edge), {"rows": [], "listed": is_listed, "runs": []})
+        target["rows"] += rows
+        target["runs"] += entry["runs"]
         all_rows += rows
 
     ok = True
@@ -216,22 +274,24 @@ def main(workers=None, percent=None, picoseconds=None):
         ok &= good
         summary.append({"cell": cell_name, "corner": corner_name, "arc_class": edge, "verdict": verdict,
                         "points": len(entry["rows"]), "worst_quantity": worst["quantity"],
-                        "worst_slew": worst["slew"], "worst_load": worst["load"],
+                        "worst_when": worst["when"], "worst_slew": worst["slew"], "worst_load": worst["load"],
                         "worst_error_ps": worst["error_ps"], "worst_error_pct": worst["error_pct"],
                         "worst_ratio": worst["ratio"], "runs": entry["runs"]})
+    if not summary:
+        raise HoldoutError("no arc class was judged")
 
-    write_reports(all_rows, summary, percent, picoseconds)
     print(f"holdout: bound {percent:g}% or {picoseconds:g} ps, whichever is larger")
     for item in summary:
         print(f"  {item['cell']:8s} {item['corner']:14s} {item['arc_class']:4s} {item['verdict']:5s} "
               f"worst {item['worst_quantity']} {item['worst_error_pct']:+.2f}% {item['worst_error_ps']:+.3f} ps "
               f"at {item['worst_slew']:.4g} ns, {item['worst_load']:.4g} pF ({item['points']} values)")
+    write_reports(all_rows, summary, percent, picoseconds)
     print(f"holdout {'PASS' if ok else 'FAIL'}")
     return ok
 
 
 def write_reports(rows, summary, percent, picoseconds):
-    fields = ["cell", "corner", "arc_class", "related_pin", "timing_sense", "quantity", "kind", "slew", "load",
+    fields = ["cell", "corner", "arc_class", "related_pin", "timing_sense", "when", "quantity", "kind", "slew", "load",
               "table", "spice", "error_ps", "error_pct", "pass"]
     with open(REPORTS / "holdout.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
@@ -239,8 +299,9 @@ def write_reports(rows, summary, percent, picoseconds):
         writer.writerows(rows)
     import datetime
     from ..reports import commit
+    grids = corners_module.load(build.BUILD / "corners.json").get("grids", "refined")
     (REPORTS / "holdout.json").write_text(json.dumps({
-        "percent": percent, "picoseconds": picoseconds, "commit": commit(),
+        "percent": percent, "picoseconds": picoseconds, "commit": commit(), "grids": grids,
         "date": datetime.date.today().isoformat(), "classes": summary}, indent=1) + "\n")
     histograms(rows)
 
@@ -286,18 +347,30 @@ def report(out="reports/holdout.md"):
     grid_rows = [(c, e, f"{v['grid_pct']:+.2f}%", f"{v['grid_ps']:+.2f} ps",
                   f"{v['between_pct']:+.2f}%", f"{v['between_ps']:+.2f} ps")
                  for (c, e), v in sorted(_split_by_kind(data).items())]
+    cells = ", ".join(sorted({item["cell"] for item in data["classes"]}))
+    on_kit_grids = data.get("grids") == "kit"
+    grid_words = ("the kit's own index grids, with none of the points of cornersigma/grids.toml "
+                  "(`make holdout CORNERS_FLAGS=--kit-grids`)" if on_kit_grids else
+                  "the written grids, which hold the points added by `make refine-grid`")
+    closing = ("This run measures the kit's grids before refinement. The written libraries use the refined "
+               "grids of reports/corners.md." if on_kit_grids else
+               "The added grid points (reports/corners.md) were chosen on our model at the third points of each "
+               "interval, not at the middles that this check simulates.")
     text = [
-        "# Holdout check",
+        "# Holdout check" + (" on the kit's grids" if on_kit_grids else ""),
         "",
         f"Generated by `python -m cornersigma report-holdout` from the run of `make holdout` at commit "
         f"{data['commit']} on {data['date']}.",
         "",
-        "Every entry of each written NLDM table (cell_rise, cell_fall, rise_transition, fall_transition) and "
-        "the middle of every grid interval, in both axes and including the last interval, is compared with a "
-        "direct ngspice transient of the kit's inv_8 netlist at that corner, driven by the library's driver "
-        "waveform and measured at its thresholds. Between grid points the table value is the bilinear lookup "
-        f"that timers use. An entry passes within {data['percent']:g}% or {data['picoseconds']:g} ps of ngspice, "
-        "whichever is larger, and an arc class (cell and output edge) passes when all its entries do.",
+        "Every entry of each written NLDM table (cell_rise, cell_fall, rise_transition, fall_transition) of every "
+        "timing group and the middle of every grid interval, in both axes and including the last interval, is "
+        f"compared with a direct ngspice transient of the kit's netlist ({cells}) at that corner, on {grid_words}. "
+        "The transients are driven by the library's driver waveform and measured at its thresholds. A conditional "
+        "group is simulated with the side inputs at its `when` state, and the default group is compared at each "
+        "point with the slowest state's delay and that state's transition. Between grid points the table value "
+        "is the bilinear lookup that timers use. An entry passes within "
+        f"{data['percent']:g}% or {data['picoseconds']:g} ps of ngspice, whichever is larger, and an arc class "
+        "(cell and output edge) passes when all its entries do.",
         "",
         table(["cell", "corner", "arc class", "values", "worst error", "in ps", "table", "at", "verdict"], rows),
         "",
@@ -305,9 +378,8 @@ def report(out="reports/holdout.md"):
         "",
         table(["corner", "arc class", "grid entries", "in ps", "between entries", "in ps"], grid_rows),
         "",
-        "The added grid points (reports/corners.md) were chosen on our model at the third points of each "
-        "interval, not at the middles that this check simulates. Error histograms per arc class are written "
-        "by the check to build/reports/holdout_CELL_EDGE.csv and .png and are not committed.",
+        closing + " Error histograms per arc class are written by the check to "
+        "build/reports/holdout_CELL_EDGE.csv and .png and are not committed.",
         "",
     ]
     Path(out).write_text("\n".join(text))
