@@ -6,6 +6,7 @@ CELLS ?= inv_8
 JOBS ?= $(shell nproc)
 CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
+CORNERS_FLAGS ?=
 
 .PHONY: all corners render run tables lib merge holdout refine-grid test unit clean
 
@@ -17,7 +18,7 @@ all: merge
 	touch $@
 
 corners: $(PYTHON)
-	$(CLI) corners --cells $(CELLS)
+	$(CLI) corners --cells $(CELLS) $(CORNERS_FLAGS)
 
 render: corners
 	$(CLI) render
@@ -38,7 +39,9 @@ merge: lib
 holdout: $(PYTHON)
 	$(CLI) holdout -j $(JOBS)
 
-refine-grid: tables
+# The refinement starts from the kit's grids, so it runs before grids.toml holds the cells
+refine-grid: $(PYTHON)
+	$(MAKE) tables CORNERS_FLAGS=--kit-grids
 	$(CLI) refine-grid
 	$(CLI) corners --cells $(CELLS)
 

@@ -11,6 +11,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     corners = sub.add_parser("corners", help="read kit headers, pick grids, derive arcs")
     corners.add_argument("--cells", nargs="+", default=["inv_8"])
+    corners.add_argument("--kit-grids", action="store_true",
+                         help="use the kit's index grids without the points in cornersigma/grids.toml")
     sub.add_parser("render", help="render every deck into its run folder")
     run = sub.add_parser("run", help="run every rendered deck not yet run")
     run.add_argument("-j", "--jobs", type=int, default=None)
@@ -19,7 +21,8 @@ def main(argv=None):
     sub.add_parser("merge", help="merge the cells of each corner into one library")
     sub.add_parser("time-deck", help="time one nominal CSM deck under taskset -c 0,1, alone and as a pair")
     sub.add_parser("report-corners", help="write reports/corners.md")
-    sub.add_parser("report-holdout", help="write reports/holdout.md from the last holdout run")
+    report_holdout = sub.add_parser("report-holdout", help="write reports/holdout.md from the last holdout run")
+    report_holdout.add_argument("--out", default="reports/holdout.md")
     sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
     holdout = sub.add_parser("holdout", help="compare the written Liberty with direct ngspice transients")
     holdout.add_argument("-j", "--jobs", type=int, default=None)
@@ -27,7 +30,7 @@ def main(argv=None):
 
     started = time.monotonic()
     if args.command == "corners":
-        build.do_corners(args.cells)
+        build.do_corners(args.cells, kit_grids_only=args.kit_grids)
     elif args.command == "render":
         build.do_render()
     elif args.command == "run":
@@ -44,7 +47,7 @@ def main(argv=None):
         build.do_report_corners()
     elif args.command == "report-holdout":
         from .checks import holdout as holdout_check
-        holdout_check.report()
+        holdout_check.report(args.out)
     elif args.command == "refine-grid":
         build.do_refine_grid()
     elif args.command == "holdout":

@@ -34,8 +34,8 @@ def load_arcs(path=BUILD / "arcs.json"):
 
 # corners
 
-def do_corners(cells):
-    data = corners_module.build(cells, BUILD / "corners.json")
+def do_corners(cells, kit_grids_only=False):
+    data = corners_module.build(cells, BUILD / "corners.json", kit_grids_only=kit_grids_only)
     reference = data["corners"][0]["header"]
     arcs_module.write_arcs(cells, data["kit"], reference, BUILD / "arcs.json")
     return data
@@ -226,7 +226,12 @@ def do_refine_grid(workers=None):
             for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(_refine_one, jobs))
+    # Cells and corners outside this build keep their committed points
     entries = {}
+    if grids.ADDED.is_file():
+        for corner_name, cells in grids.added_points().items():
+            for cell_name, entry in cells.items():
+                entries[(corner_name, cell_name)] = {**entry, "history": entry.get("worst", [])}
     for job, result in zip(jobs, results):
         entries[(job[0]["name"], job[1])] = result
         print(f"{job[0]['name']} {job[1]}: added index_1 {result['index_1']} index_2 {result['index_2']}, "
@@ -241,14 +246,18 @@ def do_time_deck():
     data = corners_module.load(BUILD / "corners.json")
     corner = data["corners"][0]
     cell = corner["cells"]["inv_8"]
+    from .reports import commit
     text, meta = csm.render_csm(corner, cell, data["kit"], "A", {})
+    load_text = spice.render("load.sp.j2", **csm.common_context(corner, cell, data["kit"], "A", {}))
     result = {
         "corner": corner["name"],
         "analyses": f"{len(meta['vi'])} DC sweeps, {len(meta['vo_rows'])} Vo ramp rows and "
                     f"{len(meta['vi_rows'])} Vi ramp rows",
         "date": datetime.date.today().isoformat(),
+        "commit": commit(),
         "alone": time_deck(text, copies=1),
         "pair": time_deck(text, copies=2),
+        "load_only": time_deck(load_text, copies=1),
     }
     (BUILD / "deck_time.json").write_text(json.dumps(result, indent=1) + "\n")
     return result

@@ -257,13 +257,15 @@ def table_template(fields, grid):
 
 # Build
 
-def build(cells, out_path, spec=None):
+def build(cells, out_path, spec=None, kit_grids_only=False, added_path=grids_module.ADDED):
+    """corners.json for the cells. With kit_grids_only the kit's own index grids are used, as
+    `make refine-grid` needs before it has chosen the added points."""
     spec = spec or load_spec()
     kit_name = spec["kit"]
     present = present_corners(kit_name)
     choice = check_choice(spec, present)
     corners = []
-    added = grids_module.added_points()
+    added = {} if kit_grids_only else grids_module.added_points(added_path)
     for corner in spec["corner"]:
         path = kit.liberty_file(kit_name, corner["header"])
         header = kit.read_header(path)
@@ -274,7 +276,10 @@ def build(cells, out_path, spec=None):
         for cell in cells:
             full = f"{kit.library_name(kit_name)}__{cell}"
             kit_grids = cell_grids(path, full)
-            extra = added.get(corner["name"], {}).get(cell, {})
+            if kit_grids_only:
+                extra = {"index_1": [], "index_2": []}
+            else:
+                extra = grids_module.added_for(added, corner["name"], cell, added_path)
             grids = {table: grids_module.merged(grid, extra) for table, grid in kit_grids.items()}
             for grid in grids.values():
                 grid["template"] = table_template(entry["header_fields"], grid)
@@ -282,7 +287,8 @@ def build(cells, out_path, spec=None):
                                     "added_points": {axis: extra.get(axis, []) for axis in ("index_1", "index_2")},
                                     **cell_view(path, full)}
         corners.append(entry)
-    data = {"kit": kit_name, "present": present, "choice": choice, "corners": corners}
+    data = {"kit": kit_name, "present": present, "choice": choice, "corners": corners,
+            "grids": "kit" if kit_grids_only else "refined"}
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(json.dumps(data, indent=1) + "\n")
     return data

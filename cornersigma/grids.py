@@ -15,10 +15,27 @@ class GridError(RuntimeError):
 
 
 def added_points(path=ADDED):
-    if not Path(path).is_file():
-        return {}
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    path = Path(path)
+    if not path.is_file():
+        raise GridError(f"{path}: added grid points missing; run `make refine-grid`")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as exc:
+        raise GridError(f"{path}: unreadable: {exc}") from None
+
+
+def added_for(added, corner, cell, path=ADDED):
+    """The points added to one cell's grid at one corner; a corner or cell the file lacks is an error."""
+    if corner not in added:
+        raise GridError(f"{path}: no added grid points for corner {corner}; run `make refine-grid`")
+    if cell not in added[corner]:
+        raise GridError(f"{path}: no added grid points for {cell} at corner {corner}; run `make refine-grid`")
+    entry = added[corner][cell]
+    for axis in ("index_1", "index_2"):
+        if axis not in entry:
+            raise GridError(f"{path}: {cell} at corner {corner} has no {axis}")
+    return entry
 
 
 def merged(grid, added):
@@ -65,7 +82,13 @@ def worst_interval(slews, loads, evaluate, percent, picoseconds):
     pairs = [(f, g) for f in fractions for g in fractions]
     for f, g in pairs:
         points += [(s, l) for s in inner_s[fractions.index(f)] for l in inner_l[fractions.index(g)]]
-    values = evaluate(points)
+    values = np.asarray(evaluate(points), dtype=float)
+
+    # Refuse NaN and infinity here. The builtin max in refine would quietly skip a NaN.
+    broken = ~np.isfinite(values.reshape(len(points), -1)).all(axis=1)
+    if broken.any():
+        slew, load = points[int(np.argmax(broken))]
+        raise GridError(f"model gives no finite delay or transition at slew {slew:.6g} ns, load {load:.6g} pF")
 
     count = len(slews) * len(loads)
     grid = values[:count].reshape(len(slews), len(loads), -1)

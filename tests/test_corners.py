@@ -123,3 +123,86 @@ def test_unknown_kit_fails():
     spec["kit"] = "nokit"
     with pytest.raises(kit.KitError, match="nokit"):
         corners.present_corners(spec["kit"])
+
+
+# Limits of the corner choice
+
+def _spec_with(index, **changes):
+    spec = corners.load_spec()
+    spec["corner"][index].update(changes)
+    return spec
+
+
+def test_temperature_limits(present):
+    corners.check_choice(_spec_with(2, name="ss_125C_1v60", temp=125), present)
+    with pytest.raises(corners.CornerError, match="126.* outside -40 C to 125 C"):
+        corners.check_choice(_spec_with(2, name="ss_126C_1v60", temp=126), present)
+    corners.check_choice(_spec_with(2, name="ss_n40C_1v50", vdd=1.50, temp=-40, claim=None), present)
+    with pytest.raises(corners.CornerError, match="-41.* outside"):
+        corners.check_choice(_spec_with(2, name="ss_n41C_1v50", vdd=1.50, temp=-41, claim=None), present)
+
+
+def test_lowest_supply_is_not_below_itself(present):
+    with pytest.raises(corners.CornerError, match="not below lowest supply"):
+        corners.check_choice(_spec_with(1, name="ff_100C_1v28", vdd=1.28), present)
+    choice = corners.check_choice(_spec_with(1, name="ff_100C_1v27", vdd=1.27), present)
+    assert choice["corners"][1]["below_lowest_supply"]
+
+
+@pytest.mark.parametrize("changes", [{"process": "ss"}, {"vdd": 1.25}, {"temp": 90}],
+                         ids=["process", "supply", "temperature"])
+def test_name_that_disagrees_fails(present, changes):
+    with pytest.raises(corners.CornerError, match="name disagrees"):
+        corners.check_choice(_spec_with(1, **changes), present)
+
+
+def test_slew_derate_limits(tmp_path):
+    line = "slew_derate_from_library : 1.0000000000;"
+    assert corners.header_fields(_header_with(tmp_path, line, line), "same")["slew_derate"] == 1.0
+    for value, message in [("1.0001", "outside"), ("0.0", "outside"), ('"one"', "not a number")]:
+        header = _header_with(tmp_path, line, f"slew_derate_from_library : {value};")
+        with pytest.raises(corners.CornerError, match=f"slew_derate_from_library .*{message}"):
+            corners.header_fields(header, "garbled")
+
+
+@pytest.mark.parametrize("value", ["0.0000000000", "100.0000000000"])
+def test_threshold_at_zero_or_hundred_fails(tmp_path, value):
+    header = _header_with(tmp_path, "input_threshold_pct_fall : 50.000000000;", f"input_threshold_pct_fall : {value};")
+    with pytest.raises(corners.CornerError, match="input_threshold_pct_fall = .* outside 0 to 100"):
+        corners.header_fields(header, "garbled")
+
+
+# Added grid points
+
+def test_missing_added_points_fail(tmp_path):
+    from cornersigma import grids
+    with pytest.raises(grids.GridError, match=f"{tmp_path}/none.toml: added grid points missing"):
+        corners.build(["inv_8"], tmp_path / "corners.json", added_path=tmp_path / "none.toml")
+
+
+def test_added_points_lacking_a_corner_or_cell_fail(tmp_path):
+    from cornersigma import grids
+    added = grids.added_points()
+    path = tmp_path / "grids.toml"
+    lacking_corner = {name: cells for name, cells in added.items() if name != "ss_125C_1v60"}
+    with pytest.raises(grids.GridError, match=f"{path}: no added grid points for corner ss_125C_1v60"):
+        grids.added_for(lacking_corner, "ss_125C_1v60", "inv_8", path)
+    lacking_cell = dict(added, ff_100C_1v20={})
+    with pytest.raises(grids.GridError, match=f"{path}: no added grid points for inv_8 at corner ff_100C_1v20"):
+        grids.added_for(lacking_cell, "ff_100C_1v20", "inv_8", path)
+    path.write_text("[tt_025C_1v80.inv_8]\nindex_1 = [0.1]\n")
+    with pytest.raises(grids.GridError, match="inv_8 at corner tt_025C_1v80 has no index_2"):
+        corners.build(["inv_8"], tmp_path / "corners.json", added_path=path)
+    path.write_text("[tt_025C_1v80.inv_8]\nindex_1 = [0.1]\nindex_2 = []\n")
+    with pytest.raises(grids.GridError, match="no added grid points for corner ff_100C_1v20"):
+        corners.build(["inv_8"], tmp_path / "corners.json", added_path=path)
+    path.write_text("[tt_025C_1v80.inv_8\n")
+    with pytest.raises(grids.GridError, match="unreadable"):
+        grids.added_points(path)
+
+
+def test_kit_grids_only_needs_no_added_points(tmp_path):
+    data = corners.build(["inv_8"], tmp_path / "corners.json", kit_grids_only=True, added_path=tmp_path / "none.toml")
+    cell = data["corners"][2]["cells"]["inv_8"]
+    assert data["grids"] == "kit"
+    assert cell["grids"]["cell_rise"]["index_1"] == cell["kit_grids"]["cell_rise"]["index_1"]
