@@ -17,12 +17,28 @@ PROBE = [
 ]
 
 
-def commit():
+class ReportError(RuntimeError):
+    pass
+
+
+def _git(arguments, where):
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+        return subprocess.run(["git", *arguments], cwd=where, capture_output=True, text=True,
+                              check=True).stdout
+    except OSError as exc:
+        raise ReportError(f"git could not run: {exc}") from None
+    except subprocess.CalledProcessError as exc:
+        raise ReportError(f"git {' '.join(arguments)} failed in {where}: {exc.stderr.strip()}") from None
+
+
+def commit(where="."):
+    """The commit a report was made at, with -dirty when the tree held changes (untracked files too).
+    A report that cannot name a commit is not written."""
+    head = _git(["rev-parse", "--verify", "--short", "HEAD^{commit}"], where).strip()
+    if not head:
+        raise ReportError(f"no commit checked out in {where}")
+    changes = _git(["status", "--porcelain"], where)
+    return f"{head}-dirty" if changes.strip() else head
 
 
 def table(header, rows):
@@ -114,15 +130,17 @@ def corners_report(data, timing, out):
         raise FileNotFoundError("build/deck_time.json missing: run `python -m cornersigma time-deck` first")
     text += [
         f"One nominal CSM deck of inv_8 at {timing['corner']} ({timing['analyses']}) was run from scratch with "
-        f"`taskset -c 0,1` on {timing['date']} by `python -m cornersigma time-deck`.",
+        f"`taskset -c 0,1` on {timing['date']} by `python -m cornersigma time-deck` at commit {timing['commit']}. "
+        "The same run timed a deck that loads the same model section and cell netlist and solves one operating "
+        "point, which is the part of every deck spent reading the models.",
         "",
         table(["run", "wall time"], [
             ("one deck alone on cores 0 and 1", f"{timing['alone']['wall_s']} s"),
             ("two decks at once on cores 0 and 1", f"{timing['pair']['wall_s']} s"),
+            ("models and cell loaded, one operating point", f"{timing['load_only']['wall_s']} s"),
         ]),
         "",
-        "Reading the combined sky130 model library takes about 8 s of each deck. The variation work sizes its "
-        "grids and sample counts from these figures.",
+        "The variation work sizes its grids and sample counts from these figures.",
         "",
     ]
     Path(out).write_text("\n".join(text))
