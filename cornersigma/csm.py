@@ -150,6 +150,11 @@ def _legs(time, current, row):
 
 def _at(points, legs, what):
     (v_up, i_up), (v_down, i_down) = legs
+    shortest = min(v_up.size, v_down.size)
+    if shortest < 2:
+        raise TableError(f"{what}: ramp does not span the table axis, a leg holds {shortest} points")
+    if np.any(np.diff(v_up) < 0) or np.any(np.diff(v_down) < 0):
+        raise TableError(f"{what}: time goes backwards")
     if points[0] < max(v_up[0], v_down[0]) or points[-1] > min(v_up[-1], v_down[-1]):
         raise TableError(f"{what}: ramp does not span the table axis")
     return np.interp(points, v_up, i_up), np.interp(points, v_down, i_down)
@@ -159,6 +164,15 @@ def parse_csm(folder):
     folder = Path(folder)
     meta = json.loads((folder / "meta.json").read_text())
     vi, vo = np.asarray(meta["vi"]), np.asarray(meta["vo"])
+
+    # Row k of a ramp block belongs to point k of the other axis
+    if len(meta["vo_rows"]) != vi.size + 1 or len(meta["vi_rows"]) != vo.size:
+        raise TableError(f"{folder}: meta.json holds {len(meta['vo_rows'])} Vo ramp rows and "
+                         f"{len(meta['vi_rows'])} Vi ramp rows, expected {vi.size} and the self-test, and {vo.size}")
+    for key, axis in (("vo_rows", vi), ("vi_rows", vo)):
+        fixed = np.array([row["fixed"] for row in meta[key][:axis.size]])
+        if np.max(np.abs(fixed - axis)) > 1e-9:
+            raise TableError(f"{folder}: meta.json {key} do not follow the table axis")
 
     current = np.empty((vi.size, vo.size))
     dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
@@ -206,12 +220,22 @@ def static_output(vi, sweep, current):
     result = np.empty(vi.size)
     for k in range(vi.size):
         row = current[k]
-        sign = np.sign(row)
-        change = np.nonzero(sign[1:] != sign[:-1])[0]
+
+        # Sign changes between nonzero samples. A sample that is exactly zero would
+        # otherwise count twice, once on each side.
+        nonzero = np.flatnonzero(row)
+        sign = np.sign(row[nonzero])
+        change = np.flatnonzero(sign[1:] != sign[:-1])
         if change.size != 1:
             raise TableError(f"static output at Vi = {vi[k]:.4g} V: {change.size} zero crossings of the DC current")
-        j = change[0]
-        result[k] = sweep[j] - row[j] * (sweep[j + 1] - sweep[j]) / (row[j + 1] - row[j])
+
+        i, j = nonzero[change[0]], nonzero[change[0] + 1]
+        if j - i > 2:
+            raise TableError(f"static output at Vi = {vi[k]:.4g} V: DC current is zero over {j - i - 1} sweep points")
+        if j - i == 2:
+            result[k] = sweep[i + 1]
+        else:
+            result[k] = sweep[i] - row[i] * (sweep[j] - sweep[i]) / (row[j] - row[i])
     return result
 
 
@@ -227,6 +251,8 @@ def parse_pincap(folder):
         result[f"{name}_capacitance"] = abs(charge) / vdd
         result[f"{name}_charge"] = charge
         result[f"{name}_trace"] = {"time": time, "vin": traces[:, 0], "vout": traces[:, 1], "iin": traces[:, 2]}
+        if charge == 0:
+            raise TableError(f"{folder}: input charge of the {name} edge is zero")
         if (charge > 0) != edge["rising"]:
             raise TableError(f"{folder}: input charge of the {name} edge has the wrong sign")
     return result

@@ -41,6 +41,8 @@ class Ramp:
         self.values = np.atleast_2d(np.asarray(values, dtype=float))
         if self.times.shape != self.values.shape or np.any(np.diff(self.times, axis=1) < 0):
             raise SolverError("input breakpoints are not ordered in time or do not match their values")
+        if not (np.all(np.isfinite(self.times)) and np.all(np.isfinite(self.values))):
+            raise SolverError("input breakpoints hold a time or value that is not finite")
 
     @property
     def end(self):
@@ -70,13 +72,19 @@ def _check_inside(model, vi, vo, t, what):
                           f"(point {k}, Vi = {vi[k]:.4g} V, Vo = {vo[k]:.4g} V)")
 
 
-def initial_output(model, vi0, vo_guess, iterations=20):
+def initial_output(model, vi0, vo_guess, iterations=20, tolerance=1e-6):
+    """Static output at the first input value, by Newton on I(Vi, Vo) = 0 to tolerance volts."""
     vo = np.asarray(vo_guess, dtype=float).copy()
     for _ in range(iterations):
         current = model.current.ev(vi0, vo)
         slope = model.current.ev(vi0, vo, dy=1)
-        vo = np.clip(vo - current / np.where(np.abs(slope) > 1e-12, slope, 1e-12), model.vo[0], model.vo[-1])
-    return vo
+        updated = np.clip(vo - current / np.where(np.abs(slope) > 1e-12, slope, 1e-12), model.vo[0], model.vo[-1])
+        change, vo = np.abs(updated - vo), updated
+        if np.max(change) <= tolerance:
+            return vo
+    k = int(np.argmax(change))
+    raise SolverError(f"static output did not settle in {iterations} Newton iterations "
+                      f"(point {k}, Vi = {np.broadcast_to(vi0, vo.shape)[k]:.4g} V, last change {change[k]:.3g} V)")
 
 
 def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps=MAX_STEPS, what="arc"):

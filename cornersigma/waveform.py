@@ -7,8 +7,16 @@ class WaveformError(RuntimeError):
 
 def driver_times(driver, slew):
     """Times (s) at the driver waveform's normalized voltages for one slew (ns)."""
-    slews = np.asarray(driver["slews"])
-    times = np.asarray(driver["times"])
+    slews = np.asarray(driver["slews"], dtype=float)
+    times = np.asarray(driver["times"], dtype=float)
+
+    # np.interp gives no error on a table like this, only a wrong edge
+    shape = (len(slews), len(driver["voltages"]))
+    if slews.size == 0 or times.shape != shape:
+        raise WaveformError(f"driver waveform times have shape {times.shape}, expected {shape}")
+    if np.any(np.diff(slews) <= 0) or np.any(np.diff(times, axis=1) <= 0):
+        raise WaveformError("driver waveform slews or times do not increase")
+
     if not slews[0] <= slew <= slews[-1]:
         raise WaveformError(f"slew {slew} ns lies outside the driver waveform's {slews[0]} to {slews[-1]} ns")
     column = [np.interp(slew, slews, times[:, k]) for k in range(times.shape[1])]

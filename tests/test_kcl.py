@@ -96,3 +96,42 @@ def test_points_are_solved_independently():
     assert crossings[0] < crossings[1] < crossings[2]
     alone = kcl.solve(model, ramp(20e-12), loads[1:2], VDD, False, np.array([VDD]))
     assert last_crossing(alone[0], alone[2][:, 0], 0.5 * VDD) == pytest.approx(crossings[1], rel=1e-9)
+
+
+def test_newton_iteration_limit_is_an_error(monkeypatch):
+    monkeypatch.setattr(kcl, "MAX_NEWTON", 1)
+    monkeypatch.setattr(kcl, "NEWTON_TOLERANCE", 1e-30)
+    model = linear_inverter(1e-3, 10e-15)
+    with pytest.raises(kcl.SolverError, match="did not converge in 1 iterations at t = 0.50 ps"):
+        kcl.solve(model, ramp(20e-12, start=0.0), np.array([1e-15]), VDD, False, np.array([VDD]))
+
+
+def test_newton_converges_on_the_linear_inverter_in_two_iterations(monkeypatch):
+    # One correction solves the linear step and the second only confirms it
+    monkeypatch.setattr(kcl, "MAX_NEWTON", 2)
+    model = linear_inverter(1e-3, 10e-15)
+    time, vi, vo = kcl.solve(model, ramp(20e-12, start=0.0), np.array([1e-15]), VDD, False, np.array([VDD]))
+    assert abs(vo[-1, 0]) <= kcl.SETTLE * VDD
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ([0.0, 10e-12, 10e-12 - 1e-15], [0.0, 0.0, VDD], "not ordered"),
+    ([0.0, 10e-12, 30e-12], [0.0, 0.0], "do not match"),
+    ([0.0, np.nan, 30e-12], [0.0, 0.0, VDD], "not finite"),
+    ([0.0, 10e-12, 30e-12], [0.0, np.inf, VDD], "not finite"),
+], ids=["backwards by 1 fs", "values missing", "time not finite", "value not finite"])
+def test_bad_breakpoints_fail(times, values, message):
+    with pytest.raises(kcl.SolverError, match=message):
+        kcl.Ramp([times], [values])
+
+
+def test_breakpoints_at_the_same_time_are_a_step():
+    step = kcl.Ramp([[0.0, 10e-12, 10e-12, 30e-12]], [[0.0, 0.0, VDD, VDD]])
+    assert step(np.array([[9e-12], [11e-12]]))[:, 0] == pytest.approx([0.0, VDD])
+
+
+def test_static_output_that_does_not_settle_fails():
+    model = linear_inverter(1e-3, 10e-15)
+    assert kcl.initial_output(model, np.array([0.3]), np.array([VDD]))[0] == pytest.approx(VDD - 0.3, abs=1e-9)
+    with pytest.raises(kcl.SolverError, match="static output did not settle in 1 Newton"):
+        kcl.initial_output(model, np.array([0.3]), np.array([VDD]), iterations=1, tolerance=1e-12)
