@@ -82,22 +82,55 @@ def test_pin_capacitance_against_a_separate_integral(tmp_path):
         assert product[f"{edge}_capacitance"] == pytest.approx(capacitance, rel=0.01)
 
 
-def test_solver_stable_at_the_smallest_load_with_ten_times_the_explicit_step():
+def _smallest_point(corner_index=0):
     from cornersigma import kcl
     data = corners.load(build.BUILD / "corners.json")
-    corner = data["corners"][0]
+    corner = data["corners"][corner_index]
     grid = corner["cells"]["inv_8"]["grids"]["cell_rise"]
-    tables = dict(np.load(build.table_path(corner["name"], "inv_8", "A")))
-    model = kcl.CsmModel.from_tables(tables)
-    load = grid["index_2"][0] * 1e-12
+    model = kcl.CsmModel.from_tables(dict(np.load(build.table_path(corner["name"], "inv_8", "A"))))
 
     # Explicit limit C/g at the end of the falling edge, where the output conductance is largest
     vdd = corner["vdd"]
+    load = grid["index_2"][0]
     conductance = model.current.ev(vdd, 0.1 * vdd, dy=1)
-    limit = (load + model.cocm.ev(vdd, 0.1 * vdd)) / conductance
-    slews = np.array([grid["index_1"][0]])
-    fine = build.solve_points(model, corner, slews, [grid["index_2"][0]], True, False, step=0.05e-12)
-    coarse = build.solve_points(model, corner, slews, [grid["index_2"][0]], True, False, step=10 * limit)
+    limit = (load * 1e-12 + model.cocm.ev(vdd, 0.1 * vdd)) / conductance
+    return corner, model, np.array([grid["index_1"][0]]), [load], float(limit)
+
+
+def test_solver_within_the_arc_bound_at_twice_the_explicit_step():
+    # At 2 C/g an explicit step is at its stability edge; trapezoidal stays within the arc bound
+    # of the 0.5 ps result (measured 0.2 ps in delay and 1.0 ps in transition at tt_025C_1v80).
+    corner, model, slews, loads, limit = _smallest_point()
+    assert 2 * limit > 4 * 0.5e-12
+    for rising in (True, False):
+        fine = build.solve_points(model, corner, slews, loads, rising, not rising)
+        large = build.solve_points(model, corner, slews, loads, rising, not rising, step=2 * limit)
+        for exact, value in zip(fine, large):
+            assert abs(value[0] - exact[0]) <= max(0.05 * exact[0], 2e-3)
+
+
+def test_solver_stable_at_ten_times_the_explicit_step():
+    from cornersigma import kcl
+    corner, model, slews, loads, limit = _smallest_point()
+    vdd = corner["vdd"]
+    edges = [input_edge(corner["header_fields"]["driver_waveform"], s, vdd, True, csm.EDGE_START) for s in slews]
+    ramp = kcl.Ramp(np.array([e[0] for e in edges]), np.array([e[1] for e in edges]))
+    time, vi, vo = kcl.solve(model, ramp, np.asarray(loads) * 1e-12, vdd, False, np.array([vdd]), step=10 * limit)
     assert 10 * limit > 2 * kcl.STEP
-    assert np.all(np.isfinite(coarse[0])) and np.all(np.isfinite(coarse[1]))
-    assert coarse[0][0] == pytest.approx(fine[0][0], abs=10 * limit * 1e9)
+    assert np.all(np.isfinite(vo)) and vo.min() >= model.vo[0] and vo.max() <= model.vo[-1]
+    assert abs(vo[-1, 0]) <= kcl.SETTLE * vdd
+
+
+@pytest.mark.parametrize("entry", entries("pincap"), ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
+def test_written_pin_capacitance_is_the_measured_charge_over_swing(entry):
+    from liberty.parser import parse_liberty
+    measured = csm.parse_pincap(entry["folder"])
+    vdd = json.loads((Path(entry["folder"]) / "meta.json").read_text())["vdd"]
+    library = parse_liberty((build.BUILD / "lib" / entry["corner"] / f"{entry['cell']}.lib").read_text())
+    [pin] = [p for p in library.get_groups("cell")[0].get_groups("pin") if str(p.args[0]).strip('"') == entry["state"]]
+    rise = abs(measured["rise_charge"]) / vdd * 1e12
+    fall = abs(measured["fall_charge"]) / vdd * 1e12
+    assert rise != pytest.approx(fall, rel=1e-9)
+    assert float(pin["rise_capacitance"]) == pytest.approx(rise, rel=1e-5)
+    assert float(pin["fall_capacitance"]) == pytest.approx(fall, rel=1e-5)
+    assert float(pin["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-5)

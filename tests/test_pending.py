@@ -25,6 +25,13 @@ def test_missing_list_fails(tmp_path):
         pending.read(tmp_path / "pending")
 
 
-def test_committed_list_reads():
-    rows = pending.read()
-    assert rows and all(r["reason"] for r in rows)
+def test_committed_list_with_a_reason_dropped_fails(tmp_path):
+    lines = pending.PENDING.read_text().splitlines()
+    rows = [k for k, line in enumerate(lines) if line.strip() and not line.lstrip().startswith("#")]
+    assert len(pending.read()) == len(rows)
+    last = rows[-1]
+    lines[last] = lines[last].split()[0]
+    path = tmp_path / "pending"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(pending.PendingError, match=f":{last + 1}: a row needs a key and a reason"):
+        pending.read(path)
