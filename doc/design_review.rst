@@ -179,3 +179,43 @@ One more reviewer read findings 17 to 19 and the holdout's stopping rule alone, 
      - low
      - Rounding to the nearest count of VDD/8 steps, so the axis reaches 1.375 VDD at 1.8 V. The lib step prints the peak excursion against the axis.
      - The lib step output in CI, and the stop with an error when a waveform leaves a table.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+A second reading of the plan against the specification, with nothing simulated, gave four cases (Design review of the architecture, findings 17 to 20). The plan had already taken each fix on. We ran the shortest simulation that shows a case where one serves, and every case held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - Case
+     - Finding
+     - What we ran and saw
+     - Status
+     - Rule
+     - Covered by
+   * - 1
+     - The spread check must take the Lint and Wint shift from the drawn dimension, with the factor of two and its sign, not from the model's own lint or wint.
+     - ngspice 45, tt, one nfet (W 0.65, L 0.15, bin nshort_model.40, lint 11.93 nm) and one pfet_01v8_hvt (W 1.0 and 1.5, L 0.15, bin phighvt_model.32, lint -11.76 nm). Lowering lint and dlc by 1.25 nm with altermod gave the same saturation and linear drain current as drawing L 2.5 nm longer (nfet exactly, pfet within 0.04%, the rest being the wrapper's drawn-L delvto term), and the same Cgg within 0.004%. Scaling by the model's own lint moved the nfet current by a sixth of that and moved the pfet the wrong way, because its lint is negative. The width rule held within 0.35% (the rest being the drawn-W nrd, nrs and rsh terms).
+     - not built yet
+     - For lint, dlc, wint and dwc, twice the change with its sign against X spread/3 of the drawn L or W. For vth0, toxe and toxp, the change against X spread/3 of the instance model's own value.
+     - Rows ``brief:check:spread`` and ``brief:case:spread_drawn_dimension`` of ``signoff/pending``. The spread check's unit test on one nfet and one pfet at X = +1 and -1 comes with the check.
+   * - 2
+     - Holdout that simulates one side state leaves the other ``when`` tables unchecked, and at the hold corner a timer takes the fastest of them.
+     - o21ai_2 B1 at ff_100C_1v20, 23 ps input and 0.5 fF, falling output: 26.6 ps with A1 = A2 = 1, 31.4 ps with only A2 high and 43.9 ps with only A1 high. A fast-state table 20% slow (31.9 ps) stays below the slowest state, so a holdout of the default group alone passes it. The holdout then simulated only the first listed side state.
+     - fixed
+     - Holdout simulates every side state. Each conditional group is judged against its own state, and the default group at each point against the slowest state's delay and that state's transition, the same rule the Liberty writer uses (``cornersigma/checks/holdout.py``).
+     - ``tests/test_holdout.py`` (a fast-state table 20% slow fails, in both orders of the states; a default group that holds a faster state or the larger transition fails). On a real cell it runs once o21ai_2 lands, because inv_8 has one side state.
+   * - 3
+     - The slew sigma tables are compared with no simulation.
+     - Nothing to run: the Monte Carlo and the ocv_sigma tables are not built.
+     - not built yet
+     - The Monte Carlo decks measure output slew, and the sigma check compares both ocv_sigma transition tables with it at the tested points under the 1 ps bound.
+     - Rows ``brief:check:sigma`` and ``brief:case:slew_sigma_simulated``. A unit test in which the two transition tables are swapped must fail.
+   * - 4
+     - Sigma tested per arc class leaves most related pins' sigma tables untested.
+     - Nothing to run: the sigma check is not built.
+     - not built yet
+     - The four table corners and the centre of every written timing group (related pin, sense, output edge, ``when``). Arc classes only group the report.
+     - Rows ``brief:check:sigma`` and ``brief:case:sigma_every_group``.

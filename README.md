@@ -23,7 +23,7 @@ The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool on the machine that this project needs and does not own. CI runs `signoff run signoff/cornersigma.toml` on the fresh build. It reads the libraries with OpenSTA and Yosys, re-simulates delays and slews at grid points, between grid points and at bends, compares our tt_025C_1v80 tables with the kit's, checks that the committed samples in lib/ equal the fresh build, and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. While parts of the brief are not built, the last line is SIGNOFF OPEN and `signoff/pending` lists every unmet item with its reason.
+The project's sign-off is `signoff`, a tool on the machine that this project needs and does not own. CI runs `signoff run signoff/cornersigma.toml` on the fresh build. It reads the libraries with OpenSTA and Yosys, re-simulates delays and slews at grid points, between grid points and at bends, compares our tt_025C_1v80 tables with the kit's, checks that the committed samples in lib/ equal the fresh build, and plants the faults listed in the configuration. Only a last line of SIGNOFF PASS is signed off. signoff judges only what its configuration names (the cells, corners, committed samples and faults in signoff/cornersigma.toml), so it ends with SIGNOFF PASS while parts of the brief are still missing. SIGNOFF OPEN would mean that a check failed on an item that `signoff/pending` lists, and SIGNOFF FAIL fails CI. `signoff/pending` is the one list of what is not met: signoff's own open items (keys starting `cornersigma:`) and every cell, check, fault and review case of the brief that is not built yet (keys starting `brief:`), each with its reason. CI prints it, and fails if it holds a row for an accuracy check (arcs, reference, holdout, sigma, paths). No release is made while it holds a row.
 
 ## Flow
 
