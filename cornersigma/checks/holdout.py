@@ -350,7 +350,7 @@ def report(out="reports/holdout.md"):
     cells = ", ".join(sorted({item["cell"] for item in data["classes"]}))
     on_kit_grids = data.get("grids") == "kit"
     grid_words = ("the kit's own index grids, with none of the points of cornersigma/grids.toml "
-                  "(`make holdout CORNERS_FLAGS=--kit-grids`)" if on_kit_grids else
+                  "(`make merge CORNERS_FLAGS=--kit-grids`, then `make holdout`)" if on_kit_grids else
                   "the written grids, which hold the points added by `make refine-grid`")
     closing = ("This run measures the kit's grids before refinement. The written libraries use the refined "
                "grids of reports/corners.md." if on_kit_grids else
