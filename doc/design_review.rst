@@ -141,7 +141,7 @@ Building the first landing showed three more faults in the plan. Each was fixed 
      - The lib step, which solves every table point at every corner, prints the output's peak excursion against the axis, and stops if a waveform leaves a table. The holdout check.
    * - 19
      - The kit's index grids are too coarse for bilinear lookup between grid points.
-     - The first holdout run missed only between grid points. The worst was ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF, 10.6 ps against a 2 ps bound, while every grid entry was within 0.12 of the bound.
+     - The holdout on the kit's grids missed only between grid points. The worst was ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF, 10.6 ps against a 2 ps bound, while every grid entry was within 0.12 of the bound. The run at commit 949215b (``make merge CORNERS_FLAGS=--kit-grids`` and ``make holdout``, ``reports/holdout_kit_grids.md``) gave the same worst point and error.
      - high
      - ``make refine-grid`` adds interval midpoints until bilinear lookup on our model is within half the bound at each interval's third points. The points are committed in ``cornersigma/grids.toml`` and listed in ``reports/corners.md``.
      - The holdout check at the middle of every interval, and signoff's arcs check between grid points.
