@@ -56,18 +56,35 @@ def write_dc_row(folder, k, current):
     write_traces(folder / f"dc_{k:03d}.txt", sweep, current(sweep))
 
 
-def write_vo_row(folder, row, offset):
+# Sloped elements, each with its own slope in Vi and Vo, so that swapped axes show
+def output_capacitance(vi, vo, sloped=False):
+    return CO + (0.5e-15 * vo if sloped else 0.0)
+
+
+def miller_capacitance(vi, vo, sloped=False):
+    return CM + (0.3e-15 * vi - 0.2e-15 * vo if sloped else 0.0)
+
+
+def input_capacitance(vi, sloped=False):
+    return CI + (0.6e-15 * vi if sloped else 0.0)
+
+
+def write_vo_row(folder, row, offset, sloped=False):
     time, vo, slope = ramp_samples(row)
-    write_traces(folder / row["file"], time, dc_current(row["fixed"], vo, offset) + (CO + CM) * slope)
+    vi = row["fixed"]
+    capacitance = output_capacitance(vi, vo, sloped) + miller_capacitance(vi, vo, sloped)
+    write_traces(folder / row["file"], time, dc_current(vi, vo, offset) + capacitance * slope)
 
 
-def write_vi_row(folder, row, offset):
+def write_vi_row(folder, row, offset, sloped=False):
     time, vi, slope = ramp_samples(row)
-    write_traces(folder / row["file"], time, dc_current(vi, row["fixed"], offset) - CM * slope,
-                 (CI + CM) * slope)
+    vo = row["fixed"]
+    miller = miller_capacitance(vi, vo, sloped)
+    write_traces(folder / row["file"], time, dc_current(vi, vo, offset) - miller * slope,
+                 (input_capacitance(vi, sloped) + miller) * slope)
 
 
-def fake_csm(folder, offset=0.0):
+def fake_csm(folder, offset=0.0, sloped=False):
     folder.mkdir(parents=True, exist_ok=True)
     vi, vo = csm.vi_axis(VDD), csm.vo_axis(VDD)
     vo_rows = [csm.ramp_row(v, vo, VDD, csm.RAMP_RATE, f"vo_{k:03d}.txt") for k, v in enumerate(vi)]
@@ -80,9 +97,9 @@ def fake_csm(folder, offset=0.0):
     for k, v in enumerate(vi):
         write_dc_row(folder, k, lambda sweep: dc_current(v, sweep, offset))
     for row in vo_rows:
-        write_vo_row(folder, row, offset)
+        write_vo_row(folder, row, offset, sloped)
     for row in vi_rows:
-        write_vi_row(folder, row, offset)
+        write_vi_row(folder, row, offset, sloped)
     return folder
 
 
@@ -148,6 +165,14 @@ def test_fake_run_matches_a_real_render(clean, monkeypatch):
     assert sorted(written) == sorted(path.name for path in clean.glob("*.txt"))
     for name, traces in written.items():
         assert np.loadtxt(clean / name, max_rows=1).size == 2 * len(traces.split())
+
+
+def test_sloped_capacitances_keep_their_axes(tmp_path):
+    tables = csm.parse_csm(fake_csm(tmp_path / "run", sloped=True))
+    vi, vo = tables["vi"][:, None], tables["vo"][None, :]
+    assert_allclose(tables["cocm"], output_capacitance(vi, vo, True) + miller_capacitance(vi, vo, True), rtol=1e-3)
+    assert_allclose(tables["cm"], miller_capacitance(vi, vo, True), rtol=1e-3)
+    assert_allclose(tables["ci"], input_capacitance(tables["vi"], True), rtol=1e-3)
 
 
 # Ramp rows
