@@ -1,5 +1,6 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
-# one library per corner; `make test` runs the tests and the holdout check on that build.
+# one library per corner; `make test` runs the tests and the holdout, playback and
+# mapping checks on that build.
 
 PYTHON ?= .venv/bin/python
 CELLS ?= inv_8
@@ -8,7 +9,7 @@ CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
 CORNERS_FLAGS ?=
 
-.PHONY: all corners render run tables lib merge holdout refine-grid test unit clean
+.PHONY: all corners render run tables lib merge holdout playback mapping refine-grid test unit clean
 
 all: merge
 
@@ -39,6 +40,12 @@ merge: lib
 holdout: $(PYTHON)
 	$(CLI) holdout -j $(JOBS)
 
+playback: $(PYTHON)
+	$(CLI) playback -j $(JOBS)
+
+mapping: $(PYTHON)
+	$(CLI) mapping
+
 # The refinement starts from the kit's grids, so it runs before grids.toml holds the cells
 refine-grid: $(PYTHON)
 	$(MAKE) tables CORNERS_FLAGS=--kit-grids
@@ -51,6 +58,8 @@ unit: $(PYTHON)
 test: merge
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) holdout
+	$(MAKE) playback
+	$(MAKE) mapping
 
 clean:
 	rm -rf build

@@ -26,6 +26,13 @@ def main(argv=None):
     sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
     holdout = sub.add_parser("holdout", help="compare the written Liberty with direct ngspice transients")
     holdout.add_argument("-j", "--jobs", type=int, default=None)
+    playback = sub.add_parser("playback", help="play the exported CSM back in ngspice against the transistors and the solver")
+    playback.add_argument("-j", "--jobs", type=int, default=None)
+    playback.add_argument("--refine", type=int, default=None,
+                          help="sample the spline this many times finer in each axis (default 4)")
+    report_playback = sub.add_parser("report-playback", help="write reports/playback.md from the last playback run")
+    report_playback.add_argument("--out", default="reports/playback.md")
+    sub.add_parser("mapping", help="map the designs of tests/cases/mapping with each written library")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -53,6 +60,18 @@ def main(argv=None):
     elif args.command == "holdout":
         from .checks import holdout as holdout_check
         if not holdout_check.main(workers=args.jobs):
+            return 1
+    elif args.command == "playback":
+        from .checks import playback as playback_check
+        refine = playback_check.REFINE if args.refine is None else args.refine
+        if not playback_check.main(workers=args.jobs, refine=refine):
+            return 1
+    elif args.command == "report-playback":
+        from .checks import playback as playback_check
+        playback_check.report(args.out)
+    elif args.command == "mapping":
+        from .checks import mapping as mapping_check
+        if not mapping_check.main():
             return 1
     print(f"{args.command}: {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0

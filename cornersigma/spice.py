@@ -17,7 +17,8 @@ DECKS = Path(__file__).with_name("decks")
 _ENV = Environment(loader=FileSystemLoader(DECKS), undefined=StrictUndefined,
                    keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|\bmeasure\b.*\bfailed\b|failed to|singular matrix|"
-                         r"timestep too small|could not find|unknown (model|subckt|device)", re.I)
+                         r"timestep too small|could not find|unknown (model|subckt|device)|"
+                         r"cannot open file|exceeds table limits|not enough (data|numbers)|too many numbers", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -1,0 +1,256 @@
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .. import arcs, build, corners as corners_module, liberty, pending
+from .holdout import judge_class
+
+DESIGNS = Path("tests/cases/mapping")
+STA_SCRIPT = Path("sta/mapping.tcl")
+REPORTS = build.BUILD / "reports"
+INPUT_SLEW_NS = 0.1
+OUTPUT_LOAD_PF = 0.005
+PATHS = 3
+
+# ABC's scorr prints this for every network without latches. It is the first step of the
+# script that Yosys runs for -liberty and says nothing about the library or the mapping.
+ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+
+_STAT_CELL = re.compile(r"^\s+(\d+)\s+(?:[-0-9.eE+]+\s+)?(\S+)$")
+_STA_PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.I)
+_ARRIVAL = re.compile(r"^\s*(-?[0-9.]+)\s+data arrival time\s*$")
+
+
+class MappingError(RuntimeError):
+    pass
+
+
+# Library
+
+def truth_table(function, inputs):
+    tree = arcs.parse_function(function, inputs)
+    return tuple(arcs.evaluate(tree, dict(zip(inputs, values)))
+                 for values in itertools.product((0, 1), repeat=len(inputs)))
+
+
+def library_cells(path):
+    """Cells of a Liberty file with one output and a function, with the truth table of that function."""
+    path = Path(path)
+    if not path.is_file():
+        raise MappingError(f"{path}: library missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as exc:
+        raise MappingError(f"{path}: unreadable Liberty: {exc}") from exc
+    cells = []
+    for group in library.get_groups("cell"):
+        pins = group.get_groups("pin")
+        inputs = sorted(str(p.args[0]).strip('"') for p in pins if str(p.get("direction")).strip('"') == "input")
+        outputs = [p for p in pins if str(p.get("direction")).strip('"') == "output"]
+        if len(outputs) != 1 or outputs[0].get("function") is None:
+            continue
+        function = str(outputs[0].get("function")).strip('"')
+        try:
+            table = truth_table(function, inputs)
+        except arcs.ArcError as exc:
+            raise MappingError(f"{path}: cell {group.args[0]}: {exc}") from None
+        cells.append({"name": str(group.args[0]).strip('"'), "inputs": inputs, "function": function,
+                      "table": table})
+    return cells
+
+
+def is_inverter(cell):
+    return len(cell["inputs"]) == 1 and cell["table"] == (1, 0)
+
+
+def is_buffer(cell):
+    return len(cell["inputs"]) == 1 and cell["table"] == (0, 1)
+
+
+def precheck(cells, path):
+    if not cells:
+        raise MappingError(f"{path}: the library holds no cell with a logic function, so nothing can be mapped")
+    if not any(is_inverter(cell) for cell in cells):
+        raise MappingError(f"{path}: the library has no inverter, and ABC cannot map without one "
+                           f"(cells: {', '.join(cell['name'] for cell in cells)})")
+
+
+def hints(cells):
+    """What ABC 1.01 in Yosys 0.69 was seen to need, for a message when it fails."""
+    found = []
+    if not any(is_buffer(cell) for cell in cells):
+        found.append("the library has no buffer, and ABC's mappers stop without one")
+    functions = {(len(cell["inputs"]), cell["table"]) for cell in cells}
+    if len(functions) < 3:
+        found.append(f"the library has {len(functions)} cell function(s), and ABC refuses fewer than three")
+    return found
+
+
+# Yosys
+
+def yosys_script(design, top, library, netlist):
+    return "\n".join([
+        f"read_verilog {design}",
+        f"synth -top {top} -flatten",
+        f"abc -liberty {library}",
+        "opt_clean",
+        f"stat -liberty {library}",
+        f"write_verilog -noattr -noexpr {netlist}",
+    ]) + "\n"
+
+
+def yosys_problems(log):
+    """Warning lines of a Yosys log, less ABC's note on combinational networks."""
+    return [line for line in log.splitlines()
+            if ("Warning" in line and line.strip() != ABC_COMBINATIONAL
+                and (line.startswith("Warning") or line.startswith("ABC: Warning")))]
+
+
+def stat_cells(log):
+    """Cell counts by type from the last statistics that Yosys printed."""
+    start = log.rfind("Printing statistics")
+    if start < 0:
+        raise MappingError("Yosys printed no statistics")
+    counts = {}
+    for line in log[start:].splitlines():
+        match = _STAT_CELL.match(line)
+        if match and not match.group(2).endswith(("wires", "bits", "ports", "cells")):
+            counts[match.group(2)] = counts.get(match.group(2), 0) + int(match.group(1))
+        elif "Chip area" in line or line.startswith("End of script"):
+            break
+    return counts
+
+
+def judge_counts(counts, cells, design, library):
+    names = {cell["name"] for cell in cells}
+    unmapped = sorted(kind for kind in counts if kind not in names)
+    if unmapped:
+        raise MappingError(f"{design}: cells not in {library} remain after mapping: {', '.join(unmapped)}")
+    if not counts:
+        raise MappingError(f"{design}: the design maps to no cell of {library}")
+    return counts
+
+
+def run_yosys(design, top, library, folder, cells, yosys="yosys"):
+    folder = Path(folder)
+    if shutil.which(yosys) is None:
+        raise MappingError(f"{yosys} not found on PATH")
+    scratch = folder / "tmp"
+    scratch.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "mapped.v"
+    netlist.unlink(missing_ok=True)
+    (folder / "map.ys").write_text(yosys_script(Path(design).resolve(), top, Path(library).resolve(), netlist.resolve()))
+
+    # Yosys keeps its Liberty cache under TMPDIR, so each run gets its own
+    result = subprocess.run([yosys, "-s", "map.ys"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "TMPDIR": str(scratch.resolve())})
+    log = result.stdout + result.stderr
+    (folder / "yosys.log").write_text(log)
+    if result.returncode != 0:
+        errors = [line.strip() for line in log.splitlines()
+                  if line.startswith("ERROR") or "Error:" in line or "cell classes" in line]
+        reasons = errors[-3:] + hints(cells)
+        raise MappingError(f"Yosys could not map {Path(design).name} with {Path(library).name}: "
+                           + "; ".join(reasons or [f"exit {result.returncode}"]))
+    problems = yosys_problems(log)
+    if problems:
+        raise MappingError(f"Yosys warned while mapping {Path(design).name}: " + "; ".join(problems[:3]))
+    counts = judge_counts(stat_cells(log), cells, Path(design).name, Path(library).name)
+    if not netlist.is_file():
+        raise MappingError(f"{netlist}: Yosys wrote no netlist")
+    return counts
+
+
+# OpenSTA
+
+def sta_driver(library, netlist, top, script=STA_SCRIPT):
+    return "\n".join([
+        f"set library {{{Path(library).resolve()}}}",
+        f"set netlist {{{Path(netlist).resolve()}}}",
+        f"set top {top}",
+        f"set input_slew {INPUT_SLEW_NS}",
+        f"set output_load {OUTPUT_LOAD_PF}",
+        f"set paths {PATHS}",
+        f"source {{{Path(script).resolve()}}}",
+    ]) + "\n"
+
+
+def sta_result(log):
+    """Worst arrival (ns) of the reported paths; fails on any warning or error, or on no path."""
+    problems = [line.strip() for line in log.splitlines() if _STA_PROBLEM.match(line)]
+    if problems:
+        raise MappingError("OpenSTA: " + "; ".join(problems[:3]))
+    paths = sum(1 for line in log.splitlines() if line.startswith("Startpoint:"))
+    arrivals = [float(m.group(1)) for m in map(_ARRIVAL.match, log.splitlines()) if m]
+    if not paths or not arrivals:
+        raise MappingError("OpenSTA reported no path")
+    return max(arrivals), paths
+
+
+def run_sta(library, netlist, top, folder, sta="sta", script=STA_SCRIPT):
+    folder = Path(folder)
+    if shutil.which(sta) is None:
+        raise MappingError(f"{sta} not found on PATH")
+    if not Path(script).is_file():
+        raise MappingError(f"{script}: OpenSTA script missing")
+    (folder / "sta.tcl").write_text(sta_driver(library, netlist, top, script))
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "sta.tcl"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "sta.log").write_text(log)
+    if result.returncode != 0:
+        raise MappingError(f"OpenSTA exited with {result.returncode} (see {folder / 'sta.log'})")
+    return sta_result(log)
+
+
+# Check
+
+def map_design(design, library, folder, yosys="yosys", sta="sta"):
+    design, library = Path(design), Path(library)
+    if not design.is_file():
+        raise MappingError(f"{design}: design missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = library_cells(library)
+    precheck(cells, library)
+    counts = run_yosys(design, design.stem, library, folder, cells, yosys)
+    arrival, paths = run_sta(library, folder / "mapped.v", design.stem, folder, sta)
+    return {"cells": counts, "arrival_ns": arrival, "paths": paths}
+
+
+def designs(root=DESIGNS):
+    found = sorted(Path(root).glob("*.v"))
+    if not found:
+        raise MappingError(f"{root}: no design to map")
+    return found
+
+
+def main():
+    data = corners_module.load(build.BUILD / "corners.json")
+    keys = {row["key"] for row in pending.read()}
+    results, ok = [], True
+    for corner in data["corners"]:
+        library = build.BUILD / "lib" / f"{liberty.library_name(corner)}.lib"
+        for design in designs():
+            folder = build.BUILD / "mapping" / corner["name"] / design.stem
+            try:
+                found = map_design(design, library, folder)
+                passed, reason = True, ", ".join(f"{n} {name}" for name, n in sorted(found["cells"].items()))
+            except MappingError as exc:
+                found, passed, reason = None, False, str(exc)
+            listed = f"cornersigma-mapping:{design.stem}/{corner['name']}" in keys
+            verdict, good = judge_class(listed, passed)
+            ok &= good
+            results.append({"design": design.stem, "corner": corner["name"], "library": str(library),
+                            "verdict": verdict, "result": found, "reason": reason})
+            print(f"  {design.stem:6s} {corner['name']:14s} {verdict}: {reason}")
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    (REPORTS / "mapping.json").write_text(json.dumps(results, indent=1) + "\n")
+    print(f"mapping {'PASS' if ok else 'FAIL'}")
+    return ok

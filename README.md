@@ -17,7 +17,7 @@ tt_025C_1v80 is shipped by the kit and is written so that our tables can be comp
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
 
     make          # characterise inv_8 at the three corners: build/lib/cornersigma_CORNER.lib
-    make test     # the same build, then pytest and the holdout check against ngspice
+    make test     # the same build, then pytest and the holdout, playback and mapping checks
 
 `.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
 
@@ -38,6 +38,8 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | lib | tables, signoff/pending | build/lib/CORNER/CELL.lib, one whole library per cell |
 | merge | per-cell libraries | build/lib/cornersigma_CORNER.lib |
 | holdout | written Liberty, fresh ngspice transients | build/reports/holdout*.csv and *.png |
+| playback | CSM tables, fresh ngspice runs of the exported subcircuit and of the kit's netlist | build/reports/playback.csv and .json |
+| mapping | merged libraries, tests/cases/mapping/*.v | build/mapping/CORNER/DESIGN/, build/reports/mapping.json |
 
 A run folder is named by a hash of the deck text and of the parser version, so a changed corner, grid or template runs again and everything else is reused. A failed run (non-zero exit, an error line in the log, a missing output) stops the job with an error naming the deck. It never turns into a default value.
 
@@ -64,16 +66,23 @@ The kit's index grids are too coarse for bilinear lookup to stay within the arc 
 | --- | --- | --- | --- |
 | holdout | every NLDM entry of every timing group and the middle of every grid interval against a direct ngspice transient of the kit's netlist, each conditional group with the side inputs at its `when` state and the default group against the slowest state at each point | 5% or 2 ps, whichever is larger, per arc class | `make holdout`, CI |
 | characterisation self-tests | Co + CM at two ramp rates; charge of Ci plus the Miller charge against the pin's charge over swing; pin capacitance against ngspice's own integral | 1%, 5%, 1% | tests/test_characterisation.py |
+| playback | the model exported as an ngspice subcircuit, at the four table corners and the centre entry of every arc-state and input edge, against a transient of the kit's netlist and against the Python solver | 5% or 2 ps against the transistors, 1% or 0.2 ps between the two solutions of the model | `make playback`, CI |
+| mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
-The holdout check reads its bound from the same limits file as signoff. reports/holdout.md gives the errors of the last committed run.
+The holdout and playback checks read the transistor bound from the same limits file as signoff. reports/holdout.md and reports/playback.md give the errors of the last committed runs.
+
+The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.3 ps (1.4%) at ss_125C_1v60 with a 5 ns input and 0.5 fF. The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
+
+Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 alone, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
 
 ## Layout
 
     cornersigma/            package: kit, corners, arcs, csm, kcl, grids, liberty, build
     cornersigma/decks/      SPICE deck templates (jinja2)
-    cornersigma/checks/     holdout check
+    cornersigma/checks/     holdout, playback and mapping checks
     templates/              Liberty templates (jinja2)
+    sta/                    Tcl for OpenSTA
     signoff/                cornersigma.toml, cornersigma.limits.toml, pending
     lib/                    committed Liberty samples, compared with the fresh build by signoff
     reports/                short committed reports
