@@ -375,7 +375,8 @@ def report(out="reports/playback.md"):
         "",
         f"The playback must lie within {transistor[0]:g}% or {transistor[1]:g} ps of the transistor netlist, "
         f"and the solver within {solver[0]:g}% or {solver[1]:g} ps of the playback, whichever is larger. "
-        "The worst error of each arc class (cell and output edge) against either reference is:",
+        "The worst error of each arc class (cell and output edge) against either reference, the one with the "
+        "largest ratio to its bound, is:",
         "",
         table(["cell", "corner", "arc class", "points", "playback against transistors",
                "solver against playback", "verdict"], rows),

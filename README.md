@@ -72,7 +72,7 @@ The kit's index grids are too coarse for bilinear lookup to stay within the arc 
 
 The holdout and playback checks read the transistor bound from the same limits file as signoff. reports/holdout.md and reports/playback.md give the errors of the last committed runs.
 
-The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.3 ps (1.4%) at ss_125C_1v60 with a 5 ns input and 0.5 fF. The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
+The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
 Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 alone, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
 
