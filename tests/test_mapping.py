@@ -140,3 +140,11 @@ def test_unmapped_or_empty_result_fails():
         mapping.judge_counts({"case_inv_1": 3, "$_AND_": 1}, cells, "add4.v", "case.lib")
     with pytest.raises(mapping.MappingError, match="maps to no cell"):
         mapping.judge_counts({}, cells, "add4.v", "case.lib")
+
+
+def test_long_folder_under_a_dumb_terminal_maps(tmp_path, monkeypatch):
+    # ABC's readline once hung here on commands longer than 80 characters
+    monkeypatch.setenv("TERM", "dumb")
+    folder = tmp_path / ("long" * 20) / ("folder" * 10)
+    result = mapping.map_design(CASES / "mapping" / "add4.v", THREE_CELLS, folder)
+    assert result["paths"] == 2 * mapping.PATHS

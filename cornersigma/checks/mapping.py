@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -141,15 +142,25 @@ def run_yosys(design, top, library, folder, cells, yosys="yosys"):
     folder = Path(folder)
     if shutil.which(yosys) is None:
         raise MappingError(f"{yosys} not found on PATH")
-    scratch = folder / "tmp"
-    scratch.mkdir(parents=True, exist_ok=True)
     netlist = folder / "mapped.v"
     netlist.unlink(missing_ok=True)
-    (folder / "map.ys").write_text(yosys_script(Path(design).resolve(), top, Path(library).resolve(), netlist.resolve()))
 
-    # Yosys keeps its Liberty cache under TMPDIR, so each run gets its own
-    result = subprocess.run([yosys, "-s", "map.ys"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "TMPDIR": str(scratch.resolve())})
+    # ABC reads its commands through readline, which hangs under TERM=dumb once a command
+    # passes 80 characters, so Yosys runs in a folder with a short path on copies with short
+    # names. The folder also keeps Yosys's Liberty cache apart from other runs.
+    scratch = Path(tempfile.mkdtemp(prefix="cs-yosys-", dir="/tmp"))
+    try:
+        shutil.copyfile(design, scratch / "design.v")
+        shutil.copyfile(library, scratch / "cells.lib")
+        script = yosys_script("design.v", top, "cells.lib", "mapped.v")
+        (scratch / "map.ys").write_text(script)
+        (folder / "map.ys").write_text(script)
+        result = subprocess.run([yosys, "-s", "map.ys"], cwd=scratch, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, env={**os.environ, "TMPDIR": str(scratch)})
+        if (scratch / "mapped.v").is_file():
+            shutil.copyfile(scratch / "mapped.v", netlist)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     log = result.stdout + result.stderr
     (folder / "yosys.log").write_text(log)
     if result.returncode != 0:
@@ -201,7 +212,7 @@ def run_sta(library, netlist, top, folder, sta="sta", script=STA_SCRIPT):
         raise MappingError(f"{script}: OpenSTA script missing")
     (folder / "sta.tcl").write_text(sta_driver(library, netlist, top, script))
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "sta.tcl"], cwd=folder,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / "sta.log").write_text(log)
     if result.returncode != 0:
