@@ -41,6 +41,15 @@ def commit(where="."):
     return f"{head}-dirty" if changes.strip() else head
 
 
+def write_rows(path, fields, rows):
+    """CSV of the named fields of each row."""
+    import csv
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]

@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 
 from .. import build, corners as corners_module, csm, liberty, pending, spice
 from ..nldm import lookup
+from ..reports import write_rows
 from ..waveform import input_edge, measure_edge, pwl_text
 from .limits import arc_bound
 
@@ -293,10 +294,7 @@ def main(workers=None, percent=None, picoseconds=None):
 def write_reports(rows, summary, percent, picoseconds):
     fields = ["cell", "corner", "arc_class", "related_pin", "timing_sense", "when", "quantity", "kind", "slew", "load",
               "table", "spice", "error_ps", "error_pct", "pass"]
-    with open(REPORTS / "holdout.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(rows)
+    write_rows(REPORTS / "holdout.csv", fields, rows)
     import datetime
     from ..reports import commit
     grids = corners_module.load(build.BUILD / "corners.json").get("grids", "refined")

@@ -1,4 +1,3 @@
-import csv
 import hashlib
 import json
 import re
@@ -10,6 +9,7 @@ from scipy.interpolate import RectBivariateSpline
 from .. import build, corners as corners_module, csm, kcl, spice
 from ..waveform import input_edge, pwl_text
 from . import holdout
+from ..reports import write_rows
 from .limits import arc_bound
 
 REPORTS = build.BUILD / "reports"
@@ -335,10 +335,7 @@ def write_reports(rows, summary, refine):
     REPORTS.mkdir(parents=True, exist_ok=True)
     fields = ["cell", "corner", "arc_class", "state", "input_edge", "against", "quantity", "kind", "slew", "load",
               "value", "reference", "error_ps", "error_pct", "pass"]
-    with open(REPORTS / "playback.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(rows)
+    write_rows(REPORTS / "playback.csv", fields, rows)
     (REPORTS / "playback.json").write_text(json.dumps({
         "commit": commit(), "date": datetime.date.today().isoformat(), "refine": refine, "step_ps": STEP * 1e12,
         "transistor_bound": list(arc_bound()), "solver_bound": list(SOLVER_BOUND), "classes": summary},
