@@ -8,8 +8,9 @@ JOBS ?= $(shell nproc)
 CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
 CORNERS_FLAGS ?=
+NODES_FLAGS ?=
 
-.PHONY: all corners render run tables lib merge holdout playback mapping refine-grid test unit clean
+.PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test unit clean
 
 all: merge
 
@@ -21,7 +22,10 @@ all: merge
 corners: $(PYTHON)
 	$(CLI) corners --cells $(CELLS) $(CORNERS_FLAGS)
 
-render: corners
+nodes: corners
+	$(CLI) nodes -j $(JOBS) $(NODES_FLAGS)
+
+render: nodes
 	$(CLI) render
 
 run: render
@@ -31,7 +35,7 @@ tables: run
 	$(CLI) tables
 
 lib: tables
-	$(CLI) lib
+	$(CLI) lib -j $(JOBS)
 
 merge: lib
 	$(CLI) merge

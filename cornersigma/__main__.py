@@ -13,19 +13,29 @@ def main(argv=None):
     corners.add_argument("--cells", nargs="+", default=["inv_8"])
     corners.add_argument("--kit-grids", action="store_true",
                          help="use the kit's index grids without the points in cornersigma/grids.toml")
+    corners.add_argument("--pins", nargs="*", default=[], metavar="CELL:PIN,PIN",
+                         help="build only these related pins' arcs of a cell")
+    nodes = sub.add_parser("nodes", help="measure internal-node swings and choose the model's state nodes")
+    nodes.add_argument("-j", "--jobs", type=int, default=None)
+    nodes.add_argument("--max-nodes", type=int, default=None,
+                       help="most internal nodes kept as states (default 2; 0 builds single-node models)")
     sub.add_parser("render", help="render every deck into its run folder")
     run = sub.add_parser("run", help="run every rendered deck not yet run")
     run.add_argument("-j", "--jobs", type=int, default=None)
     sub.add_parser("tables", help="parse run folders into CSM tables")
-    sub.add_parser("lib", help="solve the models and write one Liberty file per cell and corner")
+    lib = sub.add_parser("lib", help="solve the models and write one Liberty file per cell and corner")
+    lib.add_argument("-j", "--jobs", type=int, default=None)
     sub.add_parser("merge", help="merge the cells of each corner into one library")
     sub.add_parser("time-deck", help="time one nominal CSM deck under taskset -c 0,1, alone and as a pair")
     sub.add_parser("report-corners", help="write reports/corners.md")
+    sub.add_parser("report-models", help="write reports/models.md: state nodes, table sizes and deck times")
     report_holdout = sub.add_parser("report-holdout", help="write reports/holdout.md from the last holdout run")
     report_holdout.add_argument("--out", default="reports/holdout.md")
     sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
     holdout = sub.add_parser("holdout", help="compare the written Liberty with direct ngspice transients")
     holdout.add_argument("-j", "--jobs", type=int, default=None)
+    holdout.add_argument("--sample", nargs="*", default=[], metavar="CELL",
+                         help="cells judged on a fixed sample of points instead of every point")
     playback = sub.add_parser("playback", help="play the exported CSM back in ngspice against the transistors and the solver")
     playback.add_argument("-j", "--jobs", type=int, default=None)
     playback.add_argument("--refine", type=int, default=None,
@@ -37,7 +47,15 @@ def main(argv=None):
 
     started = time.monotonic()
     if args.command == "corners":
-        build.do_corners(args.cells, kit_grids_only=args.kit_grids)
+        pins = {}
+        for item in args.pins:
+            cell, _, names = item.partition(":")
+            pins[cell] = [name for name in names.split(",") if name]
+        build.do_corners(args.cells, kit_grids_only=args.kit_grids, pins=pins)
+    elif args.command == "nodes":
+        from . import nodes as nodes_module
+        most = nodes_module.MOST if args.max_nodes is None else args.max_nodes
+        build.do_nodes(workers=args.jobs, most=most)
     elif args.command == "render":
         build.do_render()
     elif args.command == "run":
@@ -45,11 +63,14 @@ def main(argv=None):
     elif args.command == "tables":
         build.do_tables()
     elif args.command == "lib":
-        build.do_lib()
+        build.do_lib(workers=args.jobs)
     elif args.command == "merge":
         build.do_merge()
     elif args.command == "time-deck":
         print(json.dumps(build.do_time_deck()))
+    elif args.command == "report-models":
+        from .reports import models_report
+        models_report()
     elif args.command == "report-corners":
         build.do_report_corners()
     elif args.command == "report-holdout":
@@ -59,7 +80,7 @@ def main(argv=None):
         build.do_refine_grid()
     elif args.command == "holdout":
         from .checks import holdout as holdout_check
-        if not holdout_check.main(workers=args.jobs):
+        if not holdout_check.main(workers=args.jobs, sampled=args.sample):
             return 1
     elif args.command == "playback":
         from .checks import playback as playback_check

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import corners as corners_module
-from . import csm, grids, kcl, liberty, pending, spice
+from . import csm, grids, kcl, liberty, nodes, pending, spice
 from .waveform import input_edge
 
 BUILD = Path("build")
@@ -28,17 +28,94 @@ def arc_states(cell_arcs):
     return states
 
 
+def pincap_side(cell, pin):
+    """The first sensitizing side state of an input, from the cell's function, so that a pin whose
+    arcs a build leaves out still gets its capacitance."""
+    inputs = [p["name"] for p in cell["pins"] if p["direction"] == "input"]
+    for output in [p for p in cell["pins"] if p["direction"] == "output"]:
+        for arc in arcs_module.derive_arcs(output["function"], inputs, output["name"]):
+            if arc.related_pin == pin:
+                return arc.side_states[0]
+    raise KeyError(f"{cell['name']}: input {pin} switches no output")
+
+
 def load_arcs(path=BUILD / "arcs.json"):
     return {entry["cell"].split("__")[-1]: entry for entry in json.loads(Path(path).read_text())}
 
 
 # corners
 
-def do_corners(cells, kit_grids_only=False):
+def do_corners(cells, kit_grids_only=False, pins=None):
+    """corners.json and arcs.json for the cells. pins maps a cell to the related pins whose arcs are
+    built, where a build leaves the others out; every arc of a pin is kept, so its default group
+    still sees every side state."""
     data = corners_module.build(cells, BUILD / "corners.json", kit_grids_only=kit_grids_only)
     reference = data["corners"][0]["header"]
-    arcs_module.write_arcs(cells, data["kit"], reference, BUILD / "arcs.json")
+    results = arcs_module.write_arcs(cells, data["kit"], reference, BUILD / "arcs.json")
+    if pins:
+        unknown = [cell for cell in pins if cell not in cells]
+        if unknown:
+            raise KeyError(f"related pins named for {', '.join(unknown)}, which the build does not hold")
+        entries = json.loads((BUILD / "arcs.json").read_text())
+        for entry, result in zip(entries, results):
+            keep = pins.get(entry["cell"].split("__")[-1])
+            if keep is None:
+                continue
+            missing = [pin for pin in keep if pin not in result.inputs]
+            if missing:
+                raise KeyError(f"{entry['cell']} has no input {', '.join(missing)}")
+            entry["arcs"] = [arc for arc in entry["arcs"] if arc["related_pin"] in keep]
+            entry["left_out"] = sorted(set(result.inputs) - set(keep))
+        (BUILD / "arcs.json").write_text(json.dumps(entries, indent=1) + "\n")
     return data
+
+
+# nodes
+
+def do_nodes(workers=None, most=nodes.MOST):
+    """Measure the swing of every internal node per arc-state, output edge and corner, and write the
+    chosen states into arcs.json."""
+    data = corners_module.load(BUILD / "corners.json")
+    entries = json.loads((BUILD / "arcs.json").read_text())
+    jobs = []
+    for entry in entries:
+        cell_name = entry["cell"].split("__")[-1]
+        for arc in entry["arcs"]:
+            arc["nodes"] = [{} for _ in arc["side_states"]]
+            for index, side in enumerate(arc["side_states"]):
+                state = {"pin": arc["related_pin"], "side": side}
+                for corner in data["corners"]:
+                    cell = corner["cells"][cell_name]
+                    for input_name, output_edge in arc["output_edges"].items():
+                        folder = nodes.stage(corner, cell, data["kit"], state, input_name == "rise",
+                                             output_edge == "rise", RUNS)
+                        if folder is not None:
+                            jobs.append((arc, index, corner, output_edge, folder))
+    spice.run_all([job[-1] for job in jobs], workers=workers)
+    for arc, index, corner, output_edge, folder in jobs:
+        swings = nodes.parse(folder)
+        states, over = nodes.choose(swings, corner["vdd"], most=most)
+        arc["nodes"][index].setdefault(corner["name"], {})[output_edge] = {
+            "states": states, "over": over, "swings": swings, "run": str(folder)}
+        side = state_name(arc["related_pin"], arc["side_states"][index])
+        print(f"{corner['name']} {side} output {output_edge}: states {states or 'none'}"
+              + (f", also over the limit {over}" if over else "")
+              + " (" + ", ".join(f"{node} {swing / corner['vdd']:.2f} VDD" for node, swing in swings.items()) + ")")
+    (BUILD / "arcs.json").write_text(json.dumps(entries, indent=1) + "\n")
+    return jobs
+
+
+def state_nodes(arc, index, corner_name, output_edge):
+    """The internal nodes chosen as states for one side state, corner and output edge."""
+    chosen = arc.get("nodes")
+    if chosen is None:
+        raise KeyError(f"arcs.json has no node choice for {arc['related_pin']}: run the nodes step")
+    by_corner = chosen[index]
+    if not by_corner:
+        return []
+    # Netlist order, so that both edges of one node set share a model
+    choice = by_corner[corner_name][output_edge]
+    return sorted(choice["states"], key=list(choice["swings"]).index)
 
 
 # render
@@ -50,13 +127,23 @@ def do_render():
     for corner in data["corners"]:
         for cell_name, cell in corner["cells"].items():
             states = arc_states(all_arcs[cell_name])
-            for state, info in states.items():
-                text, meta = csm.render_csm(corner, cell, data["kit"], info["pin"], info["side"])
+            models = {}
+            for arc in all_arcs[cell_name]["arcs"]:
+                for index, side in enumerate(arc["side_states"]):
+                    state = state_name(arc["related_pin"], side)
+                    for output_edge in arc["output_edges"].values():
+                        chosen = tuple(state_nodes(arc, index, corner["name"], output_edge))
+                        models.setdefault((state, chosen), side)
+            for (state, chosen), side in models.items():
+                if chosen:
+                    text, meta = csm.render_csm_nodes(corner, cell, data["kit"], states[state]["pin"], side, chosen)
+                else:
+                    text, meta = csm.render_csm(corner, cell, data["kit"], states[state]["pin"], side)
                 folder = csm.stage(text, meta, RUNS)
-                manifest.append({"corner": corner["name"], "cell": cell_name, "state": state,
-                                 "purpose": "csm", "folder": str(folder)})
+                manifest.append({"corner": corner["name"], "cell": cell_name, "state": state, "nodes": list(chosen),
+                                 "purpose": "csm_nodes" if chosen else "csm", "folder": str(folder)})
             for pin in [p["name"] for p in cell["pins"] if p["direction"] == "input"]:
-                side = next(info["side"] for info in states.values() if info["pin"] == pin)
+                side = pincap_side(cell, pin)
                 slew = csm.pincap_slew(cell["grids"])
                 text, meta = csm.render_pincap(corner, cell, data["kit"], pin, side,
                                                corner["header_fields"]["driver_waveform"], slew)
@@ -74,8 +161,16 @@ def do_run(workers=None, manifest_path=BUILD / "manifest.json"):
 
 # tables
 
-def table_path(corner, cell, state):
-    return BUILD / "tables" / corner / cell / f"{state}.npz"
+def table_path(corner, cell, state, state_nodes=()):
+    name = state + "".join(f"@{node}" for node in state_nodes)
+    return BUILD / "tables" / corner / cell / f"{name}.npz"
+
+
+def load_model(corner_name, cell_name, state, state_nodes=()):
+    tables = dict(np.load(table_path(corner_name, cell_name, state, state_nodes)))
+    if state_nodes:
+        return kcl.StateModel.from_tables(tables)
+    return kcl.CsmModel.from_tables(tables)
 
 
 def do_tables():
@@ -84,9 +179,12 @@ def do_tables():
     for entry in manifest:
         if not spice.is_done(entry["folder"]):
             raise spice.SpiceError(f"{entry['folder']}: run has not finished")
-        if entry["purpose"] == "csm":
-            tables = csm.parse_csm(entry["folder"])
-            path = table_path(entry["corner"], entry["cell"], entry["state"])
+        if entry["purpose"] in ("csm", "csm_nodes"):
+            if entry["purpose"] == "csm":
+                tables = csm.parse_csm(entry["folder"])
+            else:
+                tables = csm.parse_csm_nodes(entry["folder"])
+            path = table_path(entry["corner"], entry["cell"], entry["state"], entry.get("nodes", ()))
             path.parent.mkdir(parents=True, exist_ok=True)
             np.savez(path, **tables)
         else:
@@ -112,13 +210,22 @@ def solve_points(model, corner, slews, loads, input_rising, output_rising, step=
     edges = [input_edge(fields["driver_waveform"], s, vdd, input_rising, EDGE_START) for s in slews]
     ramp = kcl.Ramp(np.array([e[0] for e in edges]), np.array([e[1] for e in edges]))
     start = np.where(output_rising, 0.0, vdd) * np.ones(len(slews))
-    time, vi, vo = kcl.solve(model, ramp, np.asarray(loads) * 1e-12, vdd, output_rising, start, step=step, what=what)
+    if isinstance(model, kcl.StateModel):
+        # Internal nodes start from the middle of the supply; Newton finds their DC values
+        guess = np.column_stack([start] + [np.full(len(slews), 0.5 * vdd)] * (model.states - 1))
+        time, vi, states = kcl.solve_states(model, ramp, np.asarray(loads) * 1e-12, vdd, output_rising, guess,
+                                            step=step, what=what)
+        vo = states[:, :, 0]
+    else:
+        time, vi, vo = kcl.solve(model, ramp, np.asarray(loads) * 1e-12, vdd, output_rising, start, step=step,
+                                 what=what)
     delay, transition = kcl.measure(time, vi, vo, vdd, fields["thresholds"], input_rising, output_rising,
                                     fields["slew_derate"])
     if peaks is not None:
         peaks["low"] = min(peaks.get("low", np.inf), float(vo.min()) / vdd)
         peaks["high"] = max(peaks.get("high", -np.inf), float(vo.max()) / vdd)
-        peaks["axis"] = [float(model.vo[0]) / vdd, float(model.vo[-1]) / vdd]
+        axis = model.vo if isinstance(model, kcl.CsmModel) else model.axes[1]
+        peaks["axis"] = [float(axis[0]) / vdd, float(axis[-1]) / vdd]
     return delay * 1e9, transition * 1e9
 
 
@@ -129,13 +236,12 @@ def cell_nldm(corner, cell_name, cell, cell_arcs):
     results = []
     for arc in cell_arcs["arcs"]:
         by_state = {}
-        for side, when in zip(arc["side_states"], arc["whens"]):
+        for index, (side, when) in enumerate(zip(arc["side_states"], arc["whens"])):
             state = state_name(arc["related_pin"], side)
-            tables = dict(np.load(table_path(corner["name"], cell_name, state)))
-            model = kcl.CsmModel.from_tables(tables)
             entry = {}
             peaks = {}
             for input_edge_name, output_edge in arc["output_edges"].items():
+                model = load_model(corner["name"], cell_name, state, state_nodes(arc, index, corner["name"], output_edge))
                 delay, transition = solve_points(
                     model, corner, slews, loads, input_edge_name == "rise", output_edge == "rise",
                     what=f"{cell_name} {state} {corner['name']} input {input_edge_name}", peaks=peaks)
@@ -160,36 +266,43 @@ def input_pins(corner_name, cell_name, cell):
     return pins
 
 
-def do_lib():
+def _nldm_job(job):
+    return cell_nldm(*job)
+
+
+def do_lib(workers=None):
+    from concurrent.futures import ProcessPoolExecutor
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
     skipped = pending.left_out(pending.read())
+    jobs = [(corner, cell_name, cell, all_arcs[cell_name])
+            for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        solved = list(pool.map(_nldm_job, jobs))
     written = []
-    for corner in data["corners"]:
+    for (corner, cell_name, cell, _), (grid, results) in zip(jobs, solved):
         folder = BUILD / "lib" / corner["name"]
         folder.mkdir(parents=True, exist_ok=True)
-        for cell_name, cell in corner["cells"].items():
-            target = folder / f"{cell_name}.lib"
-            grid, results = cell_nldm(corner, cell_name, cell, all_arcs[cell_name])
-            (BUILD / "nldm" / corner["name"]).mkdir(parents=True, exist_ok=True)
-            (BUILD / "nldm" / corner["name"] / f"{cell_name}.json").write_text(
-                json.dumps({"grid": grid, "arcs": results}) + "\n")
+        target = folder / f"{cell_name}.lib"
+        (BUILD / "nldm" / corner["name"]).mkdir(parents=True, exist_ok=True)
+        (BUILD / "nldm" / corner["name"] / f"{cell_name}.json").write_text(
+            json.dumps({"grid": grid, "arcs": results}) + "\n")
 
-            # A listed cell is still solved, so the checks can print its error, but not written
-            if (cell["name"], corner["name"]) in skipped or (cell_name, corner["name"]) in skipped:
-                target.unlink(missing_ok=True)
-                print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
-                continue
-            outputs = []
-            for pin in [p for p in cell["pins"] if p["direction"] == "output"]:
-                groups = []
-                for result in results:
-                    if result["arc"]["output"] == pin["name"]:
-                        groups += liberty.timing_groups(result["arc"], result["by_state"], grid)
-                outputs.append({**pin, "timing": groups})
-            text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
-            target.write_text(text)
-            written.append(target)
+        # A listed cell is still solved, so the checks can print its error, but not written
+        if (cell["name"], corner["name"]) in skipped or (cell_name, corner["name"]) in skipped:
+            target.unlink(missing_ok=True)
+            print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
+            continue
+        outputs = []
+        for pin in [p for p in cell["pins"] if p["direction"] == "output"]:
+            groups = []
+            for result in results:
+                if result["arc"]["output"] == pin["name"]:
+                    groups += liberty.timing_groups(result["arc"], result["by_state"], grid)
+            outputs.append({**pin, "timing": groups})
+        text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
+        target.write_text(text)
+        written.append(target)
     return written
 
 
@@ -206,13 +319,15 @@ def do_merge():
 
 def _refine_one(job):
     corner, cell_name, cell, cell_arcs, percent, picoseconds = job
-    tables, edges = [], set()
-    for state in arc_states(cell_arcs):
-        tables.append(dict(np.load(table_path(corner["name"], cell_name, state))))
+    cases = []
     for arc in cell_arcs["arcs"]:
-        for input_edge_name, output_edge in arc["output_edges"].items():
-            edges.add((input_edge_name == "rise", output_edge == "rise"))
-    solve = grids.model_solver(tables, corner, sorted(edges), solve_points)
+        for index, side in enumerate(arc["side_states"]):
+            state = state_name(arc["related_pin"], side)
+            for input_edge_name, output_edge in arc["output_edges"].items():
+                model = load_model(corner["name"], cell_name, state,
+                                   state_nodes(arc, index, corner["name"], output_edge))
+                cases.append((model, input_edge_name == "rise", output_edge == "rise"))
+    solve = grids.model_solver(cases, corner, solve_points)
     return grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
 
 

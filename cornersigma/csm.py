@@ -1,3 +1,4 @@
+import itertools
 import json
 from pathlib import Path
 
@@ -61,12 +62,14 @@ def ramp_row(fixed, axis, vdd, rate, file):
 
 # Arc-state wiring
 
-def port_map(ports, cell, pin, side):
-    nets = {}
+def port_map(ports, cell, pin, side, extra=None):
+    nets = dict(extra or {})
     output = [p["name"] for p in cell["pins"] if p["direction"] == "output"]
     if len(output) != 1:
         raise TableError(f"{cell['name']}: expected one output pin, found {output}")
     for port in ports:
+        if port in nets:
+            continue
         if port == pin:
             nets[port] = "in"
         elif port == output[0]:
@@ -256,3 +259,135 @@ def parse_pincap(folder):
         if (charge > 0) != edge["rising"]:
             raise TableError(f"{folder}: input charge of the {name} edge has the wrong sign")
     return result
+
+
+# Arc-states with internal nodes as states
+
+# Grids by the number of state nodes: DC rows over Vi, the node axis step for the currents,
+# and the coarser axes of the capacitance matrix, all in VDD
+# Points 0.03 VDD either side of each rail hold the capacitances on each side of their step there.
+NODE_GRIDS = {
+    1: {"dc_vi": None, "x_step": 1 / 20,
+        "cap_vi": [-0.75, -0.375] + [k / 10 for k in range(11)] + [1.375, 1.75],
+        "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
+        "cap_x": [-0.25, -0.03, 0.03, 0.25, 0.5, 0.75, 0.97, 1.03, 1.25]},
+    2: {"dc_vi": [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], "x_step": 1 / 10,
+        "cap_vi": [-0.75, 0.0, 0.2, 0.35, 0.5, 0.65, 0.8, 1.0, 1.75],
+        "cap_vo": [-0.03, 0.03, 0.25, 0.5, 0.75, 0.97, 1.03],
+        "cap_x": [-0.25, -0.03, 0.03, 0.5, 0.97, 1.03, 1.25]},
+}
+X_RANGE = (-0.25, 1.25)
+
+
+def node_axes(vdd, count):
+    """Axes of a model with `count` state nodes: currents on (Vi, Vo, x...), capacitances on a coarser grid."""
+    if count not in NODE_GRIDS:
+        raise TableError(f"no grid for {count} state nodes")
+    grid = NODE_GRIDS[count]
+    vo = vo_axis(vdd)
+    vi = vi_axis(vdd) if grid["dc_vi"] is None else np.asarray(grid["dc_vi"]) * vdd
+    steps = int(round((X_RANGE[1] - X_RANGE[0]) / grid["x_step"]))
+    x = np.linspace(X_RANGE[0], X_RANGE[1], steps + 1) * vdd
+    cap_vo = np.concatenate([[vo[0]], np.asarray(grid["cap_vo"]) * vdd, [vo[-1]]])
+    cap_x = np.asarray(grid["cap_x"]) * vdd
+    return {"axes": [vi, vo] + [x] * count,
+            "cap_axes": [np.asarray(grid["cap_vi"]) * vdd, cap_vo] + [cap_x] * count,
+            "dc_x": (float(x[0]), float(x[-1]), float(x[1] - x[0]))}
+
+
+def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes):
+    vdd = corner["vdd"]
+    count = len(state_nodes)
+    layout = node_axes(vdd, count)
+    axes, cap_axes = layout["axes"], layout["cap_axes"]
+    sources = [f"s{k + 1}" for k in range(count)]
+    subckt, ports, exposed = kit.exposed_subckt(kit_name, cell["name"], state_nodes)
+
+    # DC rows over Vi and every state node after the first
+    dc_rows = []
+    for k, combination in enumerate(itertools.product(axes[0], *axes[3:])):
+        hold = {"vin": float(combination[0])}
+        hold.update({f"v{source}": float(value) for source, value in zip(sources[1:], combination[1:])})
+        dc_rows.append({"hold": hold, "file": f"dc_{k:04d}.txt"})
+
+    # Ramp rows: each node in turn over its whole table axis, the others on the capacitance grid
+    names = ["vin", "vout"] + [f"v{source}" for source in sources]
+    ramp_rows = []
+    for ramped, source in enumerate(names):
+        held = [j for j in range(len(names)) if j != ramped]
+        for k, combination in enumerate(itertools.product(*[cap_axes[j] for j in held])):
+            row = ramp_row(0.0, axes[ramped], vdd, RAMP_RATE, f"ramp_{ramped}_{k:04d}.txt")
+            row.update(source=source, ramped=ramped, fixed=None,
+                       hold={names[j]: float(value) for j, value in zip(held, combination)})
+            ramp_rows.append(row)
+
+    context = common_context(corner, cell, kit_name, pin, side)
+    context.update(TOLERANCES)
+    context.update(subckt=subckt, exposed=exposed, nodes=list(state_nodes), sources=sources,
+                   ports=port_map(ports, cell, pin, side, extra=dict(zip(state_nodes, sources))),
+                   dc_rows=dc_rows, dc_vo=dc_sweep(vdd), dc_x=layout["dc_x"], ramp_rows=ramp_rows,
+                   step=f"{RAMP_STEP:.3g}")
+    meta = {"purpose": "csm_nodes", "vdd": vdd, "nodes": list(state_nodes),
+            "axes": [a.tolist() for a in axes], "cap_axes": [a.tolist() for a in cap_axes],
+            "dc_vo": list(dc_sweep(vdd)), "dc_x": list(layout["dc_x"]), "dc_rows": dc_rows, "ramp_rows": ramp_rows}
+    return spice.render("csm_nodes.sp.j2", **context), meta
+
+
+def parse_csm_nodes(folder):
+    folder = Path(folder)
+    meta = json.loads((folder / "meta.json").read_text())
+    axes = [np.asarray(a) for a in meta["axes"]]
+    cap_axes = [np.asarray(a) for a in meta["cap_axes"]]
+    count = len(meta["nodes"])
+    states = count + 1
+
+    # DC rows: Vo runs fastest, then the first state node
+    dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
+    dc_x = np.arange(meta["dc_x"][0], meta["dc_x"][1] + meta["dc_x"][2] / 2, meta["dc_x"][2])
+    if dc_x.size != axes[2].size or np.max(np.abs(dc_x - axes[2])) > 1e-9:
+        raise TableError(f"{folder}: the DC sweep of the first state node does not follow its table axis")
+    outer = [axes[0]] + axes[3:]
+    if len(meta["dc_rows"]) != int(np.prod([a.size for a in outer])):
+        raise TableError(f"{folder}: meta.json holds {len(meta['dc_rows'])} DC rows for axes of "
+                         f"{[a.size for a in outer]} points")
+    currents = np.empty(tuple(a.size for a in axes) + (states,))
+    for k, (row, index) in enumerate(zip(meta["dc_rows"], itertools.product(*[range(a.size) for a in outer]))):
+        sweep, traces = spice.read_wrdata(folder / row["file"], states)
+        if sweep.size != dc_vo.size * dc_x.size:
+            raise TableError(f"{folder}: dc row {k} holds {sweep.size} points, expected {dc_vo.size * dc_x.size}")
+        grid = traces.reshape(dc_x.size, dc_vo.size, states)
+        if np.max(np.abs(sweep.reshape(dc_x.size, dc_vo.size) - dc_vo[None, :])) > 1e-6:
+            raise TableError(f"{folder}: dc row {k} does not hold the expected Vo sweep")
+        for n in range(states):
+            # Onto the Vo table axis, for every point of the first state node's axis
+            values = np.array([np.interp(axes[1], dc_vo, grid[j, :, n]) for j in range(dc_x.size)]).T
+            currents[(index[0], slice(None), slice(None)) + tuple(index[1:]) + (n,)] = values
+
+    # Capacitance matrix, dq_n/dV_m, from the up and down legs of each ramp
+    # The input's own row (last trace) is kept apart from the states' rows
+    capacitances = np.empty(tuple(a.size for a in cap_axes) + (states + 1, states + 1))
+    filled = np.zeros(tuple(a.size for a in cap_axes) + (states + 1,), dtype=bool)
+    for row in meta["ramp_rows"]:
+        ramped = row["ramped"]
+        held = [j for j in range(len(cap_axes)) if j != ramped]
+        index = tuple(int(np.argmin(np.abs(cap_axes[j] - row["hold"][_source_name(j, count)]))) for j in held)
+        time, traces = spice.read_wrdata(folder / row["file"], states + 1)
+        for n in range(states + 1):
+            up, down = _at(cap_axes[ramped], _legs(time, traces[:, n], row), f"{folder}/{row['file']}")
+            for position, value in enumerate((up - down) / (2 * row["slope"])):
+                where = list(index)
+                where.insert(ramped, position)
+                capacitances[tuple(where) + (n, ramped)] = value
+                filled[tuple(where) + (ramped,)] = True
+    if not np.all(filled):
+        raise TableError(f"{folder}: ramp rows leave {int(np.sum(~filled))} capacitance entries unmeasured")
+
+    tables = {f"axis_{k}": a for k, a in enumerate(axes)}
+    tables.update({f"cap_axis_{k}": a for k, a in enumerate(cap_axes)})
+    tables.update(currents=currents, capacitances=capacitances[..., :states, :],
+                  input_capacitances=capacitances[..., states, :], nodes=np.asarray(meta["nodes"]))
+    return tables
+
+
+def _source_name(axis, count):
+    return ["vin", "vout"][axis] if axis < 2 else f"vs{axis - 1}"

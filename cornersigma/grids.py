@@ -151,16 +151,14 @@ def _split(values, failing):
     return result
 
 
-def model_solver(tables_by_state, corner, edges, solve_points):
-    """A function of (slews, loads) that returns delay and transition (ns) of every arc-state and edge."""
-    models = [kcl.CsmModel.from_tables(tables) for tables in tables_by_state]
-
+def model_solver(cases, corner, solve_points):
+    """A function of (slews, loads) that returns delay and transition (ns) of every (model, input
+    rising, output rising) case."""
     def solve(slews, loads):
         rows = []
-        for model in models:
-            for input_rising, output_rising in edges:
-                delay, transition = solve_points(model, corner, slews, loads, input_rising, output_rising)
-                rows += [delay, transition]
+        for model, input_rising, output_rising in cases:
+            delay, transition = solve_points(model, corner, slews, loads, input_rising, output_rising)
+            rows += [delay, transition]
         return np.array(rows)
     return solve
 

@@ -1,5 +1,5 @@
 import numpy as np
-from scipy.interpolate import RectBivariateSpline
+from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from .waveform import measure_edge
 
@@ -9,6 +9,7 @@ SETTLE = 0.01
 MAX_NEWTON = 30
 NEWTON_LIMIT = 0.1
 NEWTON_TOLERANCE = 1e-6
+SUBDIVIDE = 4
 
 
 class SolverError(RuntimeError):
@@ -159,3 +160,213 @@ def measure(time, inputs, outputs, vdd, thresholds, input_rising, output_rising,
         transitions.append(transition)
     return np.asarray(delays), np.asarray(transitions)
 
+
+
+# Arc-states with internal nodes as states
+
+def grid_spline(axes, values, degree=3):
+    """Interpolating tensor-product spline on a regular grid, built one axis at a time, of one degree
+    or one per axis. Values may carry trailing dimensions, which the spline returns as they are."""
+    from scipy.interpolate import NdBSpline, make_interp_spline
+    degrees = [degree] * len(axes) if np.ndim(degree) == 0 else list(degree)
+    coefficients = np.asarray(values, dtype=float)
+    knots = []
+    for axis, (points, order) in enumerate(zip(axes, degrees)):
+        if len(points) <= order or np.any(np.diff(points) <= 0):
+            raise SolverError(f"axis {axis} of {len(points)} points does not rise or is too short for degree {order}")
+        fitted = make_interp_spline(np.asarray(points, dtype=float), coefficients, k=order, axis=axis)
+        coefficients = np.moveaxis(fitted.c, 0, axis)
+        knots.append(fitted.t)
+    return NdBSpline(tuple(knots), coefficients, tuple(degrees))
+
+
+def split_resample(points, values, axis, subdivide=None):
+    """Values on an axis `subdivide` times finer: a cubic spline on each run of points between
+    gaps, and straight lines across each gap. A gap is an interval shorter than half the median
+    interval, as the pair of points either side of a rail is."""
+    subdivide = subdivide or SUBDIVIDE
+    points = np.asarray(points, dtype=float)
+    widths = np.diff(points)
+    gaps = widths < 0.5 * np.median(widths)
+    fine = np.append((points[:-1, None] + np.linspace(0, 1, subdivide + 1)[None, :-1]
+                      * widths[:, None]).ravel(), points[-1])
+    values = np.moveaxis(np.asarray(values, dtype=float), axis, 0)
+    result = np.empty((fine.size,) + values.shape[1:])
+    start = 0
+    for end in [k for k in range(widths.size) if gaps[k]] + [widths.size]:
+        # Points start..end form one run; the interval after `end` is a gap or the axis ends
+        run = slice(start, end + 1)
+        inside = (fine >= points[start]) & (fine <= points[end])
+        if end - start >= 3:
+            result[inside] = CubicSpline(points[run], values[run], axis=0)(fine[inside])
+        elif end > start:
+            for k in range(fine.size):
+                if inside[k]:
+                    result[k] = _lerp(points[run], values[run], fine[k])
+        else:
+            result[inside] = values[start]
+        if end < widths.size:
+            across = (fine > points[end]) & (fine < points[end + 1])
+            for k in np.flatnonzero(across):
+                result[k] = _lerp(points[end:end + 2], values[end:end + 2], fine[k])
+        start = end + 1
+    return fine, np.moveaxis(result, 0, axis)
+
+
+def _lerp(points, values, x):
+    k = min(max(int(np.searchsorted(points, x)) - 1, 0), len(points) - 2)
+    fraction = (x - points[k]) / (points[k + 1] - points[k])
+    return (1 - fraction) * values[k] + fraction * values[k + 1]
+
+
+class StateModel:
+    """Tables of an arc-state whose states are the output and one or two internal nodes.
+
+    Voltages are columns (Vi, Vo, x...). currents[..., n] is the DC current from state n into the
+    cell on the axes grid, and capacitances[..., n, m] is dq_n/dV_m on the coarser grid, with m = 0
+    the input and m = 1... the states."""
+
+    def __init__(self, axes, currents, cap_axes, capacitances):
+        self.axes = [np.asarray(a, dtype=float) for a in axes]
+        self.cap_axes = [np.asarray(a, dtype=float) for a in cap_axes]
+        self.states = len(self.axes) - 1
+        currents, capacitances = np.asarray(currents), np.asarray(capacitances)
+        if currents.shape != tuple(a.size for a in self.axes) + (self.states,):
+            raise SolverError(f"current tables of shape {currents.shape} do not fit axes of "
+                              f"{[a.size for a in self.axes]} and {self.states} states")
+        if capacitances.shape != tuple(a.size for a in self.cap_axes) + (self.states, self.states + 1):
+            raise SolverError(f"capacitance tables of shape {capacitances.shape} do not fit axes of "
+                              f"{[a.size for a in self.cap_axes]} and {self.states} states")
+        self.low = np.maximum([a[0] for a in self.axes], [a[0] for a in self.cap_axes])
+        self.high = np.minimum([a[-1] for a in self.axes], [a[-1] for a in self.cap_axes])
+        self._current = grid_spline(self.axes, currents)
+
+        # Diffusion capacitances step at the rails, where one cubic through the step rings. Along
+        # the output and the nodes the capacitances are resampled piece by piece onto an axis
+        # SUBDIVIDE times finer and read linearly (split_resample).
+        fine_axes = [self.cap_axes[0]]
+        for axis in range(1, self.states + 1):
+            fine, capacitances = split_resample(self.cap_axes[axis], capacitances, axis)
+            fine_axes.append(fine)
+        self._capacitance = grid_spline(fine_axes, capacitances, [3] + [1] * self.states)
+
+    @classmethod
+    def from_tables(cls, tables):
+        """From arrays named axis_0 (Vi), axis_1 (Vo), axis_2..., cap_axis_0..., currents and capacitances."""
+        count = int(np.asarray(tables["currents"]).ndim) - 1
+        return cls([tables[f"axis_{k}"] for k in range(count)], tables["currents"],
+                   [tables[f"cap_axis_{k}"] for k in range(count)], tables["capacitances"])
+
+    def inside(self, voltages):
+        return np.all((voltages >= self.low) & (voltages <= self.high), axis=1)
+
+    def currents(self, voltages):
+        return self._current(voltages)
+
+    def conductances(self, voltages):
+        """dI_n/dS_m at each point, as (points, n, m)."""
+        columns = []
+        for state in range(self.states):
+            order = [0] * (self.states + 1)
+            order[state + 1] = 1
+            columns.append(self._current(voltages, nu=order))
+        return np.stack(columns, axis=-1)
+
+    def capacitances(self, voltages):
+        return self._capacitance(voltages)
+
+
+def _check_states_inside(model, voltages, t, what, names):
+    ok = model.inside(voltages)
+    if np.all(ok):
+        return
+    k = int(np.argmin(ok))
+    outside = [names[j] for j in range(voltages.shape[1])
+               if not model.low[j] <= voltages[k, j] <= model.high[j]]
+    values = ", ".join(f"{names[j]} = {voltages[k, j]:.4g} V" for j in range(voltages.shape[1]))
+    raise SolverError(f"{what}: {', '.join(outside)} leaves the table at t = {t * 1e12:.2f} ps (point {k}, {values})")
+
+
+def initial_states(model, vi0, guess, iterations=50, tolerance=1e-6, names=None):
+    """States where every DC current is zero at the first input value, by Newton from a guess."""
+    states = np.array(guess, dtype=float, copy=True)
+    names = names or ["Vi", "Vo"] + [f"x{k}" for k in range(1, model.states)]
+    limit = 0.1 * (model.high[1] - model.low[1])
+    for _ in range(iterations):
+        voltages = np.column_stack([vi0, states])
+        residual = model.currents(voltages)
+        jacobian = model.conductances(voltages)
+        change = np.clip(np.linalg.solve(jacobian, -residual[..., None])[..., 0], -limit, limit)
+        states = np.clip(states + change, model.low[1:], model.high[1:])
+        if np.max(np.abs(change)) <= tolerance:
+            return states
+    raise SolverError(f"static states did not settle in {iterations} Newton iterations "
+                      f"(last change {np.max(np.abs(change)):.3g} V)")
+
+
+def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_steps=MAX_STEPS, what="arc",
+                 names=None):
+    """Trapezoidal integration of (M + CL) dS/dt = -I(Vi, S) - C_Si dVi/dt for every point at once,
+    with S the output and the internal nodes. Returns time (steps,), Vi (steps, points) and
+    S (steps, points, states)."""
+    loads = np.asarray(loads, dtype=float)
+    states = model.states
+    names = names or ["Vi", "Vo"] + [f"x{k}" for k in range(1, states)]
+    rail = vdd if output_rising else 0.0
+    final = 0.8 * vdd if output_rising else 0.2 * vdd
+    load_matrix = np.zeros((loads.size, states, states))
+    load_matrix[:, 0, 0] = loads
+
+    t = 0.0
+    vi = ramp(t)
+    now = initial_states(model, vi, start, names=names)
+    _check_states_inside(model, np.column_stack([vi, now]), t, what, names)
+    current = model.currents(np.column_stack([vi, now]))
+    previous = now.copy()
+    times, inputs, outputs = [t], [vi], [now]
+    passed = np.zeros(loads.size, dtype=bool)
+
+    chunk = 2000
+    for count in range(max_steps):
+        if count % chunk == 0:
+            upcoming = ramp(t + step * np.arange(1, chunk + 1)[:, None])
+        t_next = t + step
+        vi_next = upcoming[count % chunk]
+
+        # Capacitances at the step's midpoint, states extrapolated from the last step
+        middle = np.clip(now + 0.5 * (now - previous), model.low[1:], model.high[1:])
+        matrix = model.capacitances(np.column_stack([0.5 * (vi + vi_next), middle]))
+        mass = matrix[..., 1:] + load_matrix
+        coupling = matrix[..., 0]
+
+        # Newton on the trapezoidal step from a linear prediction
+        following = np.clip(2 * now - previous, model.low[1:], model.high[1:])
+        for _ in range(MAX_NEWTON):
+            voltages = np.column_stack([vi_next, following])
+            _check_states_inside(model, voltages, t_next, what, names)
+            current_next = model.currents(voltages)
+            residual = (np.einsum("pij,pj->pi", mass, following - now) + coupling * (vi_next - vi)[:, None]
+                        + 0.5 * step * (current + current_next))
+            jacobian = mass + 0.5 * step * model.conductances(voltages)
+            change = np.clip(np.linalg.solve(jacobian, -residual[..., None])[..., 0],
+                             -NEWTON_LIMIT * vdd, NEWTON_LIMIT * vdd)
+            following = following + change
+            if np.max(np.abs(change)) <= NEWTON_TOLERANCE * vdd:
+                break
+        else:
+            raise SolverError(f"{what}: Newton did not converge in {MAX_NEWTON} iterations at t = {t_next * 1e12:.2f} ps")
+        voltages = np.column_stack([vi_next, following])
+        _check_states_inside(model, voltages, t_next, what, names)
+
+        previous, now, vi, t = now, following, vi_next, t_next
+        current = model.currents(voltages)
+        times.append(t)
+        inputs.append(vi)
+        outputs.append(now)
+
+        output = now[:, 0]
+        passed |= (output >= final) if output_rising else (output <= final)
+        settled = passed & (np.abs(output - rail) <= SETTLE * vdd) & (t >= ramp.end)
+        if np.all(settled):
+            return np.asarray(times), np.vstack(inputs), np.stack(outputs)
+    raise SolverError(f"{what}: step count limit of {max_steps} reached before the output settled")

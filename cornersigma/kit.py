@@ -114,3 +114,41 @@ def subckt_ports(kit_name, cell):
             if match:
                 return match.group(1).split()
     raise KitError(f"{netlist}: no subcircuit {cell}")
+
+
+def subckt(kit_name, cell):
+    """Ports and device lines of a cell's subcircuit in the kit netlist."""
+    netlist = spice_netlist(kit_name)
+    pattern = re.compile(r"^\.subckt\s+%s\s+(.*?)$(.*?)^\.ends" % re.escape(cell), re.I | re.M | re.S)
+    match = pattern.search(netlist.read_text())
+    if match is None:
+        raise KitError(f"{netlist}: no subcircuit {cell}")
+    lines = [line.strip() for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    if any(line.startswith("+") for line in lines):
+        raise KitError(f"{netlist}: subcircuit {cell} has continuation lines, which are not read")
+    return match.group(1).split(), lines
+
+
+def internal_nodes(kit_name, cell):
+    """Nodes of a cell's devices that are not ports, in netlist order."""
+    ports, lines = subckt(kit_name, cell)
+    nodes = []
+    for line in lines:
+        words = [word for word in line.split()[1:] if "=" not in word]
+        if len(words) < 2:
+            raise KitError(f"{cell}: device line '{line}' has no nodes")
+        for node in words[:-1]:
+            if node not in ports and node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+def exposed_subckt(kit_name, cell, nodes):
+    """A copy of a cell's subcircuit with internal nodes added to its ports, devices unchanged."""
+    ports, lines = subckt(kit_name, cell)
+    unknown = [node for node in nodes if node not in internal_nodes(kit_name, cell)]
+    if unknown:
+        raise KitError(f"{cell}: {', '.join(unknown)} is not an internal node")
+    name = f"{cell}_nodes"
+    text = "\n".join([f".subckt {name} {' '.join(ports + list(nodes))}", *lines, ".ends"]) + "\n"
+    return name, ports + list(nodes), text

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -59,10 +60,12 @@ def run(folder, ngspice="ngspice"):
     if shutil.which(ngspice) is None:
         raise SpiceError(f"{ngspice} not found on PATH")
     (folder / "rc").unlink(missing_ok=True)
+    started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
     check_log(folder, result.returncode)
+    (folder / "seconds").write_text(f"{time.monotonic() - started:.1f}\n")
     (folder / "rc").write_text("0\n")
     return folder
 

@@ -219,3 +219,63 @@ A second reading of the plan against the specification, with nothing simulated, 
      - not built yet
      - The four table corners and the centre of every written timing group (related pin, sense, output edge, ``when``). Arc classes only group the report.
      - Rows ``brief:check:sigma`` and ``brief:case:sigma_every_group``.
+
+Review of the internal-node design
+----------------------------------
+
+Before the internal-node states were built, one reviewer read the stack-node issue, the plan and
+the design notes (``doc/stack_nodes.rst``) and worked o21ai_2 and a22oi_1 through them with short
+ngspice runs at all three corners. The notes were changed as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The cost was underestimated by about 12 times for an arc-state with two state nodes, and the sample decks were not costed.
+     - o21ai_2 A1 (A2 = 0, B1 = 1) keeps both nodes on both edges at all three corners. At the 15 x 13 x 8 x 8 capacitance grid of the first notes it needs about 1,643 sweeps and 4,912 ramp rows (0.54 s to 0.82 s each), about 57 minutes per corner.
+     - high
+     - Grids by the number of state nodes, with their row counts in the notes: 495 ramp rows for one node and 2,016 for two. The deck times are measured and CI is costed from them. The sample decks of the variation model keep the capacitance matrix of the nominal deck unless a probe shows that this misses.
+     - The deck times of the o21ai_2 build in ``reports/holdout.md`` and the CI stage times. The variation model's own cost measurement (not built yet, row ``brief:model:variation``).
+   * - 24
+     - An eight-point node axis for the capacitances has no point at 0 or VDD, where a node's capacitance steps.
+     - o21ai_2 A1 at tt_025C_1v80, Vi = Vo = 0.9 V and a_29_47# = 0.45 V: the capacitance of a_112_297# to itself drops from 3.62 fF at 1.78 V to 2.64 fF at 1.82 V, and the node reaches 2.0 V on falling-output edges. A cubic spline on 8 uniform points was up to 0.91 fF (40%) off between 1.2 V and 2.1 V.
+     - high
+     - Points 0.03 VDD either side of 0 and VDD on the capacitance axes of the output and the nodes. Along those axes a cubic spline on each run of points between the rail pairs and straight lines across each pair (``cornersigma/csm.py``, ``split_resample`` in ``cornersigma/kcl.py``).
+     - ``tests/test_states.py`` (a 3.62 fF to 2.64 fF step at VDD is held on both sides without ringing, and a cubic between the pairs is kept), and the holdout of o21ai_2 on the kit's grids (``reports/holdout_o21ai_2.md``).
+   * - 25
+     - The notes' Newton Jacobian left out the load.
+     - Reasoned from measured values: dI_o/dVo reaches 1.23 mS, so (dt/2) dI/dVo is 0.31 fF at 0.5 ps, and at o21ai_2's largest load of 139.2 fF each Newton step would be about 30 times too large.
+     - medium
+     - The Jacobian is M + diag(CL, 0, ...) + (dt/2) dI/dS, as ``cornersigma/kcl.py`` has it.
+     - ``tests/test_states.py`` (the two-node ladder at 139.2 fF against its closed form).
+   * - 26
+     - a22oi_1 A2 with A1 = 1 and B1 B2 = 10 swings three nodes on a falling output, and the rule drops the one that hangs off Y through an on pfet.
+     - Swings at tt, ff and ss: a_381_47# 0.89, 0.98, 0.94 VDD, a_109_47# 0.60, 0.61, 0.62 VDD, a_109_297# 0.46, 0.46, 0.48 VDD. a_109_297# sits like o21ai_2's a_112_297#, and its lag behind its DC value (0.40 to 0.44 VDD) is no smaller than that of a_109_47#.
+     - medium
+     - The arc-state is listed with its measured error, as the rule for a third node says, and a22oi_1's node choice is tried against the holdout when that cell is built.
+     - Row ``brief:case:a22oi_1_third_node`` of ``signoff/pending``.
+   * - 27
+     - Two nodes can swing alike to within the simulator's tolerance, so the choice between them is noise.
+     - a22oi_1 A2 with B1 B2 = 10 at tt, rising output: a_109_47# 0.59970 VDD and a_381_47# 0.59972 VDD.
+     - medium
+     - Swings within 0.01 VDD of the largest of their group count as equal and keep netlist order (``cornersigma/nodes.py``).
+     - ``tests/test_nodes.py`` (two swings 36 uV apart, in both orders of the netlist).
+   * - 28
+     - The default group can hold a side state whose model misses.
+     - a22oi_1 A2 at tt, rising output, 0.5 fF: the three-node state B1 B2 = 10 is the slowest at every slew (92.4 ps against 64.4 ps and 73.7 ps at 10 ps). In o21ai_2 the slowest B1 state for a falling output is A1 A2 = 10, the state with a node.
+     - medium
+     - A miss is listed per cell (``cornersigma:liberty:CELL/CORNER/present``), so a default group is never written from a listed state.
+     - ``tests/test_pending.py`` and the holdout check, which judges the default group against the slowest simulated state.
+   * - 29
+     - With nodes held, the input's capacitance is not the single-node Ci.
+     - o21ai_2 A1 at tt with both nodes held: the input's coupling to the output is 0.000 fF, to a_29_47# -0.33 fF to -0.98 fF and to a_112_297# -0.15 fF to -1.10 fF, with C_ii 3.10 fF to 3.82 fF.
+     - low
+     - The node models keep the input's whole row of the matrix. The Liberty pin capacitances come from the transistor-level charge over swing, as before.
+     - ``cornersigma/csm.py`` (``input_capacitances`` in the tables) and signoff's arcs check of pin capacitance.

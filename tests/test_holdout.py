@@ -128,7 +128,7 @@ def test_listed_class_verdicts():
 
 
 def test_no_job_fails(monkeypatch):
-    monkeypatch.setattr(holdout, "plan", lambda: [])
+    monkeypatch.setattr(holdout, "plan", lambda sampled=(): [])
     with pytest.raises(holdout.HoldoutError, match="no holdout job"):
         holdout.main(workers=1)
 
@@ -244,3 +244,14 @@ def test_liberty_group_missing_a_table_fails(tmp_path):
     lib.write_text(text.replace("rise_transition (", "rise_transition_x (", 1))
     with pytest.raises(holdout.HoldoutError, match="when '' has 0 rise_transition tables"):
         holdout.liberty_groups(lib, "c", "B1", "negative_unate")
+
+
+def test_sample_holds_the_grid_corners_and_the_last_intervals():
+    grid = {"index_1": [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0], "index_2": [0.001, 0.002, 0.01, 0.1]}
+    points = holdout.sample_points(grid)
+    full = [(pytest.approx(s), pytest.approx(l), k) for s, l, k in holdout.holdout_points(grid)]
+    assert all(p in full for p in points)
+    grid_points = {(s, l) for s, l, kind in points if kind == "grid"}
+    assert {(0.01, 0.001), (0.01, 0.1), (1.0, 0.001), (1.0, 0.1)} <= grid_points
+    assert (pytest.approx(0.75), pytest.approx(0.055)) in [(s, l) for s, l, k in points if k == "between"]
+    assert len(points) == 4 * 4 + 4

@@ -230,3 +230,10 @@ def test_worst_is_found_in_either_order():
 def test_value_that_is_not_finite_fails():
     with pytest.raises(playback.PlaybackError, match="finite"):
         playback.compare(float("nan"), 0.1, 1.0, 0.2)
+
+
+def test_models_with_nodes_pass_only_while_listed():
+    missing = ["o21ai_2 A2_A10_B11 tt_025C_1v80 output fall (states a_29_47#)"]
+    assert playback.unplayed_listed([], set())
+    assert playback.unplayed_listed(missing, {playback.UNPLAYED_ROW, "brief:cell:a22oi_1"})
+    assert not playback.unplayed_listed(missing, {"brief:cell:a22oi_1"})

@@ -31,6 +31,22 @@ def holdout_points(grid):
     return points
 
 
+def sample_points(grid):
+    """A fixed subset of holdout_points: the entries at the first, third, two-thirds and last index
+    of each axis, and the middles of the first and last interval of each axis."""
+    slews, loads = np.asarray(grid["index_1"]), np.asarray(grid["index_2"])
+
+    def picks(axis):
+        last = axis.size - 1
+        return sorted({0, last // 3, (2 * last) // 3, last})
+
+    points = [(slews[i], loads[j], "grid") for i in picks(slews) for j in picks(loads)]
+    ends_s = [0.5 * (slews[0] + slews[1]), 0.5 * (slews[-2] + slews[-1])]
+    ends_l = [0.5 * (loads[0] + loads[1]), 0.5 * (loads[-2] + loads[-1])]
+    points += [(s, l, "between") for s in ends_s for l in ends_l]
+    return [(float(s), float(l), kind) for s, l, kind in points]
+
+
 def settle_time(slew_ns, load_pf, vdd):
     # Generous on purpose: the deck must not depend on the model under test, and a
     # waveform that has not crossed its thresholds by then fails the measurement.
@@ -207,7 +223,7 @@ def compare_groups(groups, by_state, output_edge):
 
 # Driver
 
-def plan():
+def plan(sampled=()):
     data = corners_module.load(build.BUILD / "corners.json")
     all_arcs = build.load_arcs()
     jobs = []
@@ -215,7 +231,7 @@ def plan():
         for cell_name, cell in corner["cells"].items():
             states = build.arc_states(all_arcs[cell_name])
             grid = cell["grids"]["cell_rise"]
-            points = holdout_points(grid)
+            points = sample_points(grid) if cell_name in sampled else holdout_points(grid)
             for arc in all_arcs[cell_name]["arcs"]:
                 for side, when in zip(arc["side_states"], arc["whens"]):
                     state = states[build.state_name(arc["related_pin"], side)]
@@ -228,10 +244,10 @@ def plan():
     return jobs
 
 
-def main(workers=None, percent=None, picoseconds=None):
+def main(workers=None, percent=None, picoseconds=None, sampled=()):
     if percent is None or picoseconds is None:
         percent, picoseconds = arc_bound()
-    jobs = plan()
+    jobs = plan(sampled)
     if not jobs:
         raise HoldoutError("no holdout job: the build names no arc to simulate")
     spice.run_all([job["folder"] for job in jobs], workers=workers)

@@ -25,6 +25,7 @@ SOLVER_BOUND = (1.0, 0.2)
 REFINE = 4
 
 STEP = 0.1e-12
+UNPLAYED_ROW = "brief:check:playback_nodes"
 _FILE = re.compile(r'file="([^"]+)"')
 _SHA = re.compile(r"^\* table (\S+) sha256 ([0-9a-f]{64})$", re.M)
 
@@ -221,6 +222,11 @@ def judge_point(point, transistor_bound, solver_bound):
     return rows
 
 
+def unplayed_listed(unplayed, keys):
+    """Models that the export cannot play back pass only while signoff/pending lists them."""
+    return not unplayed or UNPLAYED_ROW in keys
+
+
 def worst(rows, against):
     """The row with the largest ratio to its bound among those against `against`."""
     chosen = [row for row in rows if row["against"] == against]
@@ -231,7 +237,9 @@ def worst(rows, against):
 
 # Driver
 
-def plan(runs=build.RUNS, refine=REFINE):
+def plan(runs=build.RUNS, refine=REFINE, unplayed=None):
+    """Jobs for every arc-state and input edge of a single-node model. Those whose model has internal
+    nodes are added to `unplayed`, as the export has no table for them yet."""
     data = corners_module.load(build.BUILD / "corners.json")
     all_arcs = build.load_arcs()
     jobs, seen = [], set()
@@ -240,14 +248,20 @@ def plan(runs=build.RUNS, refine=REFINE):
             states = build.arc_states(all_arcs[cell_name])
             points = playback_points(cell["grids"]["cell_rise"])
             for arc in all_arcs[cell_name]["arcs"]:
-                for side in arc["side_states"]:
+                for index, side in enumerate(arc["side_states"]):
                     state_name = build.state_name(arc["related_pin"], side)
-                    tables = dict(np.load(build.table_path(corner["name"], cell_name, state_name)))
                     for input_name, output_edge in arc["output_edges"].items():
                         key = (corner["name"], cell_name, state_name, input_name)
                         if key in seen:
                             continue
                         seen.add(key)
+                        chosen = build.state_nodes(arc, index, corner["name"], output_edge)
+                        if chosen:
+                            if unplayed is not None:
+                                unplayed.append(f"{cell_name} {state_name} {corner['name']} output {output_edge} "
+                                                f"(states {', '.join(chosen)})")
+                            continue
+                        tables = dict(np.load(build.table_path(corner["name"], cell_name, state_name)))
                         rising_in, rising_out = input_name == "rise", output_edge == "rise"
                         model_folder = stage(corner, cell_name, state_name, tables, rising_in, rising_out, points,
                                              runs, refine)
@@ -289,9 +303,11 @@ def measured(job):
 
 
 def main(workers=None, refine=REFINE):
+    from .. import pending
     transistor_bound = arc_bound()
-    jobs = plan(refine=refine)
-    if not jobs:
+    unplayed = []
+    jobs = plan(refine=refine, unplayed=unplayed)
+    if not jobs and not unplayed:
         raise PlaybackError("no playback job: the build names no arc-state")
     spice.run_all([folder for job in jobs for folder in (job["playback"], job["spice"])], workers=workers)
 
@@ -308,6 +324,13 @@ def main(workers=None, refine=REFINE):
                 entry["runs"].update([str(job["playback"]), str(job["spice"])])
 
     ok = True
+    if unplayed:
+        listed = unplayed_listed(unplayed, {row["key"] for row in pending.read()})
+        ok = listed
+        print(f"playback: {len(unplayed)} models with internal nodes not played back"
+              + (f" (listed as {UNPLAYED_ROW})" if listed else f", and signoff/pending has no {UNPLAYED_ROW} row"))
+        for item in unplayed:
+            print(f"  {item}")
     summary = []
     print(f"playback: against the transistor netlist {transistor_bound[0]:g}% or {transistor_bound[1]:g} ps, "
           f"the solver against the playback {SOLVER_BOUND[0]:g}% or {SOLVER_BOUND[1]:g} ps")

@@ -25,7 +25,8 @@ alter cload = {{ '%.6g' % edge.load }}
 stop when v(done) > 0.5
 {% endif %}
 tran {{ '%.6g' % edge.step }} {{ '%.6g' % edge.stop }} 0 {{ '%.6g' % edge.step }}
-wrdata {{ edge.file }} v(in) v(out) i(vmi)
+wrdata {{ edge.file }} v(in) v(out) i(vmi){% for node in probes | default([]) %} v(x1.{{ node }}){% endfor %}
+
 {% if done %}
 delete all
 {% endif %}

@@ -32,6 +32,7 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | step | reads | writes |
 | --- | --- | --- |
 | corners | kit Liberty headers and cells, cornersigma/corners.toml, cornersigma/grids.toml | build/corners.json, build/arcs.json |
+| nodes | arcs, fresh transients of the kit's netlist at the smallest load | the internal nodes each arc-state keeps as states, with their swings, in build/arcs.json |
 | render | corners, arcs | one deck per (corner, purpose, arc-state) in build/runs/HASH/ |
 | run | rendered decks | ngspice output in each run folder, one process per core, one thread each |
 | tables | run folders | I(Vi, Vo), Co + CM, CM, Ci(Vi) and pin capacitance in build/tables/ |
@@ -59,6 +60,8 @@ For each arc-state (input pin with the side inputs held at a sensitizing state) 
 The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule at a 0.5 ps step, on bicubic tables, for all table points at once. Each step is solved by Newton iterations to 1e-6 VDD (one correction from the last value overshoots by volts at large steps, Design review findings, finding 17). It stops with an error when a waveform leaves a table or the step count limit is reached.
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
+
+Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2 is not among the cells that `make` builds yet (see signoff/pending).
 
 ## Checks
 
