@@ -384,7 +384,7 @@ def parse_csm_nodes(folder):
 
     tables = {f"axis_{k}": a for k, a in enumerate(axes)}
     tables.update({f"cap_axis_{k}": a for k, a in enumerate(cap_axes)})
-    tables.update(currents=currents, capacitances=capacitances[..., :states, :],
+    tables.update(vdd=np.float64(meta["vdd"]), currents=currents, capacitances=capacitances[..., :states, :],
                   input_capacitances=capacitances[..., states, :], nodes=np.asarray(meta["nodes"]))
     return tables
 

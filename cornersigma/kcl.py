@@ -180,14 +180,16 @@ def grid_spline(axes, values, degree=3):
     return NdBSpline(tuple(knots), coefficients, tuple(degrees))
 
 
-def split_resample(points, values, axis, subdivide=None):
+def split_resample(points, values, axis, vdd, subdivide=None):
     """Values on an axis `subdivide` times finer: a cubic spline on each run of points between
-    gaps, and straight lines across each gap. A gap is an interval shorter than half the median
-    interval, as the pair of points either side of a rail is."""
+    gaps, and straight lines across each gap. A gap is an interval of at most 0.1 VDD with a rail
+    (0 or VDD) inside it, as the pair of points either side of a rail is."""
     subdivide = subdivide or SUBDIVIDE
     points = np.asarray(points, dtype=float)
     widths = np.diff(points)
-    gaps = widths < 0.5 * np.median(widths)
+    gaps = np.zeros(widths.size, dtype=bool)
+    for rail in (0.0, vdd):
+        gaps |= (points[:-1] < rail) & (points[1:] > rail) & (widths <= 0.1 * vdd)
     fine = np.append((points[:-1, None] + np.linspace(0, 1, subdivide + 1)[None, :-1]
                       * widths[:, None]).ravel(), points[-1])
     values = np.moveaxis(np.asarray(values, dtype=float), axis, 0)
@@ -226,7 +228,7 @@ class StateModel:
     cell on the axes grid, and capacitances[..., n, m] is dq_n/dV_m on the coarser grid, with m = 0
     the input and m = 1... the states."""
 
-    def __init__(self, axes, currents, cap_axes, capacitances):
+    def __init__(self, axes, currents, cap_axes, capacitances, vdd):
         self.axes = [np.asarray(a, dtype=float) for a in axes]
         self.cap_axes = [np.asarray(a, dtype=float) for a in cap_axes]
         self.states = len(self.axes) - 1
@@ -246,16 +248,17 @@ class StateModel:
         # SUBDIVIDE times finer and read linearly (split_resample).
         fine_axes = [self.cap_axes[0]]
         for axis in range(1, self.states + 1):
-            fine, capacitances = split_resample(self.cap_axes[axis], capacitances, axis)
+            fine, capacitances = split_resample(self.cap_axes[axis], capacitances, axis, vdd)
             fine_axes.append(fine)
         self._capacitance = grid_spline(fine_axes, capacitances, [3] + [1] * self.states)
 
     @classmethod
     def from_tables(cls, tables):
-        """From arrays named axis_0 (Vi), axis_1 (Vo), axis_2..., cap_axis_0..., currents and capacitances."""
+        """From arrays named axis_0 (Vi), axis_1 (Vo), axis_2..., cap_axis_0..., currents, capacitances
+        and vdd."""
         count = int(np.asarray(tables["currents"]).ndim) - 1
         return cls([tables[f"axis_{k}"] for k in range(count)], tables["currents"],
-                   [tables[f"cap_axis_{k}"] for k in range(count)], tables["capacitances"])
+                   [tables[f"cap_axis_{k}"] for k in range(count)], tables["capacitances"], float(tables["vdd"]))
 
     def inside(self, voltages):
         return np.all((voltages >= self.low) & (voltages <= self.high), axis=1)

@@ -22,7 +22,7 @@ def ladder(g1, g2, c1, c2, coupling, cap_points=7):
     capacitances[..., 0, 2] = -coupling
     capacitances[..., 1, 1] = -coupling
     capacitances[..., 1, 2] = c2 + coupling
-    return kcl.StateModel([AXIS] * 3, currents, [cap_axis] * 3, capacitances)
+    return kcl.StateModel([AXIS] * 3, currents, [cap_axis] * 3, capacitances, VDD)
 
 
 def ladder_half_time(g1, g2, c1, c2, coupling, load):
@@ -84,9 +84,9 @@ def test_internal_node_leaving_the_table_fails():
 def test_tables_of_the_wrong_shape_fail():
     vi, vo, vx = np.meshgrid(AXIS, AXIS, AXIS, indexing="ij")
     with pytest.raises(kcl.SolverError, match="current tables"):
-        kcl.StateModel([AXIS] * 3, np.zeros(vi.shape + (3,)), [AXIS] * 3, np.zeros(vi.shape + (2, 3)))
+        kcl.StateModel([AXIS] * 3, np.zeros(vi.shape + (3,)), [AXIS] * 3, np.zeros(vi.shape + (2, 3)), VDD)
     with pytest.raises(kcl.SolverError, match="capacitance tables"):
-        kcl.StateModel([AXIS] * 3, np.zeros(vi.shape + (2,)), [AXIS] * 3, np.zeros(vi.shape + (2, 2)))
+        kcl.StateModel([AXIS] * 3, np.zeros(vi.shape + (2,)), [AXIS] * 3, np.zeros(vi.shape + (2, 2)), VDD)
 
 
 def test_step_count_limit_is_an_error():
@@ -115,7 +115,7 @@ def test_capacitance_steps_at_the_rail_without_ringing():
     capacitances[..., 0, 1] = 1e-15
     vi, vo, vx = np.meshgrid(AXIS, AXIS, AXIS, indexing="ij")
     currents = np.stack([vo - vi, vx - vo], axis=-1) * 1e-3
-    model = kcl.StateModel([AXIS] * 3, currents, cap_axes, capacitances)
+    model = kcl.StateModel([AXIS] * 3, currents, cap_axes, capacitances, VDD)
     below = model.capacitances(np.array([[0.9, 0.9, v * VDD] for v in (0.8, 0.9, 0.96)]))[:, 1, 2]
     above = model.capacitances(np.array([[0.9, 0.9, v * VDD] for v in (1.04, 1.1, 1.2)]))[:, 1, 2]
     assert np.allclose(below, 3.62e-15) and np.allclose(above, 2.64e-15)
@@ -125,10 +125,19 @@ def test_split_resample_keeps_cubics_between_the_rail_pairs():
     x = np.array([-0.25, -0.03, 0.03, 0.25, 0.5, 0.75, 0.97, 1.03, 1.25])
     inner = lambda v: 1 + v - 2 * v ** 2 + 0.7 * v ** 3
     values = np.where(x > 1.0, 5.0, np.where(x < 0.0, -3.0, inner(x)))
-    fine, result = kcl.split_resample(x, values[:, None] * np.ones((1, 2)), 0)
+    fine, result = kcl.split_resample(x, values[:, None] * np.ones((1, 2)), 0, 1.0)
     middle = (fine >= 0.03) & (fine <= 0.97)
     assert np.allclose(result[middle, 0], inner(fine[middle]))
     assert np.allclose(result[fine >= 1.03, 1], 5.0) and np.allclose(result[fine <= -0.03, 1], -3.0)
     # Straight across each gap, so nothing overshoots either side
     gap = (fine > 0.97) & (fine < 1.03)
     assert np.all(result[gap, 0] >= inner(0.97)) and np.all(result[gap, 0] <= 5.0)
+
+
+def test_rail_pairs_are_found_on_an_axis_with_uneven_steps():
+    # The output's capacitance axis of o21ai_2 at 1.8 V, where a step of 4.03 fF at 1.375 VDD
+    # once rang to -1.5 fF through a single cubic
+    vo = np.array([-0.675, -0.054, 0.054, 0.18, 0.36, 0.54, 0.72, 0.9, 1.08, 1.26, 1.44, 1.62, 1.746, 1.854, 2.475])
+    c = np.array([2.14, 1.95, 1.972, 1.959, 1.951, 1.953, 1.96, 1.933, 1.764, 1.63, 1.627, 1.762, 2.586, 2.185, 4.031])
+    fine, result = kcl.split_resample(vo, c, 0, 1.8)
+    assert result.min() >= c.min() - 0.2 and result[fine > 1.854].min() >= 2.185 - 1e-9
