@@ -1,6 +1,7 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
 # one library per corner; `make test` runs the tests and the holdout, playback and
-# mapping checks on that build.
+# mapping checks on that build. `make release` builds every arc of the cells and
+# runs the holdout at every point.
 
 PYTHON ?= .venv/bin/python
 CELLS ?= inv_8
@@ -10,7 +11,12 @@ CLI := $(PYTHON) -m cornersigma
 CORNERS_FLAGS ?=
 NODES_FLAGS ?=
 
-.PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test unit clean
+# Related pins a build keeps per cell (CELL:PIN,PIN) and cells whose holdout runs on
+# a fixed sample of points, for a CI build that cannot hold every arc
+PINS ?=
+HOLDOUT_FLAGS ?=
+
+.PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean
 
 all: merge
 
@@ -20,7 +26,7 @@ all: merge
 	touch $@
 
 corners: $(PYTHON)
-	$(CLI) corners --cells $(CELLS) $(CORNERS_FLAGS)
+	$(CLI) corners --cells $(CELLS) --pins $(PINS) $(CORNERS_FLAGS)
 
 nodes: corners
 	$(CLI) nodes -j $(JOBS) $(NODES_FLAGS)
@@ -42,7 +48,7 @@ merge: lib
 	@ls -1 $(foreach c,$(CORNERS),build/lib/cornersigma_$(c).lib)
 
 holdout: $(PYTHON)
-	$(CLI) holdout -j $(JOBS)
+	$(CLI) holdout -j $(JOBS) $(HOLDOUT_FLAGS)
 
 playback: $(PYTHON)
 	$(CLI) playback -j $(JOBS)
@@ -50,11 +56,12 @@ playback: $(PYTHON)
 mapping: $(PYTHON)
 	$(CLI) mapping
 
-# The refinement starts from the kit's grids, so it runs before grids.toml holds the cells
+# The refinement starts from the kit's grids, so it runs before grids.toml holds the cells,
+# and it judges every arc, as the release build holds them all
 refine-grid: $(PYTHON)
-	$(MAKE) tables CORNERS_FLAGS=--kit-grids
+	$(MAKE) tables CORNERS_FLAGS=--kit-grids PINS=
 	$(CLI) refine-grid
-	$(CLI) corners --cells $(CELLS)
+	$(CLI) corners --cells $(CELLS) --pins $(PINS)
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -62,6 +69,12 @@ unit: $(PYTHON)
 test: merge
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) holdout
+	$(MAKE) playback
+	$(MAKE) mapping
+
+release:
+	$(MAKE) merge PINS=
+	$(MAKE) holdout HOLDOUT_FLAGS=
 	$(MAKE) playback
 	$(MAKE) mapping
 

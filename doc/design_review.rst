@@ -247,8 +247,8 @@ ngspice runs at all three corners. The notes were changed as listed.
      - An eight-point node axis for the capacitances has no point at 0 or VDD, where a node's capacitance steps.
      - o21ai_2 A1 at tt_025C_1v80, Vi = Vo = 0.9 V and a_29_47# = 0.45 V: the capacitance of a_112_297# to itself drops from 3.62 fF at 1.78 V to 2.64 fF at 1.82 V, and the node reaches 2.0 V on falling-output edges. A cubic spline on 8 uniform points was up to 0.91 fF (40%) off between 1.2 V and 2.1 V.
      - high
-     - Points 0.03 VDD either side of 0 and VDD on the capacitance axes of the output and the nodes. Along those axes a cubic spline on each run of points between the rail pairs and straight lines across each pair (``cornersigma/csm.py``, ``split_resample`` in ``cornersigma/kcl.py``).
-     - ``tests/test_states.py`` (a 3.62 fF to 2.64 fF step at VDD is held on both sides without ringing, and a cubic between the pairs is kept), and the holdout of o21ai_2 on the kit's grids (``reports/holdout_o21ai_2.md``).
+     - Points 0.03 VDD either side of 0 and VDD on the capacitance axes of the output and the nodes. Along those axes a cubic spline on each run of points between the pairs and straight lines across each pair (``cornersigma/csm.py``, ``split_resample`` in ``cornersigma/kcl.py``).
+     - ``tests/test_states.py`` (a 3.62 fF to 2.64 fF step at VDD is held on both sides without ringing, and a cubic between the pairs is kept), and the holdout of o21ai_2 on the kit's grids (``doc/stack_nodes.rst``, Measured accuracy).
    * - 25
      - The notes' Newton Jacobian left out the load.
      - Reasoned from measured values: dI_o/dVo reaches 1.23 mS, so (dt/2) dI/dVo is 0.31 fF at 0.5 ps, and at o21ai_2's largest load of 139.2 fF each Newton step would be about 30 times too large.

@@ -81,7 +81,10 @@ cubic.
 We tried the simpler choices on o21ai_2 at tt_025C_1v80 (32 points per arc-state and edge,
 against transistor-level transients). Linear interpolation between the capacitance points put
 B1 (A1 A2 = 10) 2.9 ps off at 1.5 ns and 0.5 fF (1.45 of the bound), one cubic through the step
-made A1 miss by 2.55 of the bound, and the split form gave 0.96 and 0.82.
+made A1 miss by 2.55 of the bound, and the split form gave 1.05 and 0.82. Moving the inner point
+of each pair to 0.01 VDD, because a_112_297# rests at VDD in the middle of the gap, changed
+nothing that helps (B1 1.07, A1 at ss_125C_1v60 from 0.75 to 1.13 of the bound in the holdout
+below), so the pairs stay at 0.03 VDD.
 
 The input's row of the matrix is kept with the model. With internal nodes held the input couples
 to them as well as to the output, so its capacitance is C_ii less all its couplings. The Liberty
@@ -120,14 +123,83 @@ side state is its own arc-state with its own node choice and model. The Liberty 
 writes one conditional group per side state with ``when`` and ``sdf_cond`` and a default group
 holding, at each table point, the slowest side state's delay and that state's transition.
 
+Measured accuracy
+-----------------
+
+We built o21ai_2 (every arc) and inv_8 on the kit's index grids (`make merge CELLS="inv_8 o21ai_2"
+CORNERS_FLAGS=--kit-grids`) in a copy of the project whose cornersigma/ equals commit 0e6d082, the
+tables having been parsed by the code just before it (which did not yet store the input's row of
+the capacitance matrix and VDD, added to the tables afterwards), and ran `python -m cornersigma
+holdout` on it. The kit's grids are too coarse for bilinear lookup between points (as they were for
+inv_8), so the table compares the model at the grid entries, 588 values per corner and output edge.
+The single-node models were built the same way with `NODES_FLAGS="--max-nodes 0"` and solved at the
+same points against the same transients. Ratios are to the bound of 5% or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output
+     - with the state nodes, worst ratio
+     - where
+     - single-node models, worst ratio
+     - where
+   * - tt_025C_1v80
+     - fall
+     - 1.49 (8 values over: A1 and B1 with A1 = 1, A2 = 0)
+     - A1 fall_transition +2.99 ps (+7.6%) at 0.282 ns, 0.5 fF
+     - 4.35, and A2 leaves its table at 1 point
+     - B1 (A1 = 1, A2 = 0) cell_fall +8.70 ps (+27.9%) at 1.5 ns, 0.5 fF
+   * - tt_025C_1v80
+     - rise
+     - 0.60
+     - A1 cell_rise +4.70 ps (+3.0%) at 0.282 ns, 0.5 fF
+     - 1.97
+     - A1 rise_transition +10.1 ps (+9.9%) at 0.651 ns, 0.5 fF
+   * - ff_100C_1v20
+     - fall
+     - 0.86
+     - A1 fall_transition +3.25 ps (+4.3%) at 0.651 ns, 0.5 fF
+     - 6.78, and A2 leaves its table at 1 point
+     - A2 fall_transition +24.0 ps (+33.9%) at 0.651 ns, 0.5 fF
+   * - ff_100C_1v20
+     - rise
+     - 0.33
+     - A2 rise_transition +1.20 ps (+1.7%) at 0.123 ns, 0.5 fF
+     - 2.75
+     - A1 rise_transition +18.0 ps (+13.7%) at 0.651 ns, 0.5 fF
+   * - ss_125C_1v60
+     - fall
+     - 0.92
+     - B1 cell_fall -6.67 ps (-4.6%) at 5 ns, 0.5 fF
+     - 4.43, and A2 leaves its table at 2 points
+     - A2 fall_transition +15.7 ps (+22.1%) at 0.630 ns, 0.5 fF
+   * - ss_125C_1v60
+     - rise
+     - 0.51
+     - A1 cell_rise -2.23 ps (-2.5%) at 0.01 ns, 0.5 fF
+     - 2.91
+     - A1 rise_transition +16.5 ps (+14.6%) at 0.630 ns, 0.5 fF
+
+The nodes chosen were the same at all three corners: A1 (A2 = 0, B1 = 1) keeps a_29_47# and
+a_112_297# on both edges, A2 (A1 = 0, B1 = 1) keeps a_29_47#, B1 with A1 = 1, A2 = 0 keeps
+a_112_297#, and B1 with A1 = 0, A2 = 1 or A1 = A2 = 1 keeps none. The misses that remain are at the
+smallest loads at tt_025C_1v80, on A1's two-node model and on B1 (A1 = 1, A2 = 0) at the slowest
+input, 2.10 ps against a 2 ps bound.
+
 Cost and CI
 -----------
 
-The nominal inv_8 deck takes about 85 s on one core, almost all of it in 101 ramp rows at a
-0.2 ps step. A one-node arc-state adds 31 DC rows of about 0.4 s and about 400 ramp rows on the
-coarse grid, so we expect a few minutes per arc-state, edge set and corner. o21ai_2 has five
-arc-states, which is about 15 to 30 such decks over three corners. The first build measures the
-deck times and the holdout error with and without the state nodes, and the CI sample is then
-fixed from those times: o21ai_2 joins the CI cells, its holdout in CI runs on a fixed sample of
-table points (the grid corners, the centre and the last interval of each axis), and ``make
-release`` runs every point.
+In the build above (four decks at a time on eight busy cores, times from the run folders' files
+after the first output) a single-node o21ai_2 deck took 44 s to 62 s, a one-node deck 241 s to
+294 s and a two-node deck 929 s to 1,055 s, plus about 8 s of model loading each. The node choice
+adds one short transient deck per arc-state, edge and corner (about 10 s each). Per corner o21ai_2
+costs about 1,700 s of one core, about 1,000 s of it for A1, so all three corners come to about 43
+minutes on two cores, more than CI has left. The Python solve of a one-node model is about four
+times slower than a single-node one (about 20 s for 216 table points and one edge).
+
+A CI build can therefore keep some arcs (`PINS=CELL:PIN,PIN`) and judge the holdout of a cell on a
+fixed sample of points (`HOLDOUT_FLAGS="--sample CELL"`, the grid entries at the first, third,
+two-thirds and last index of each axis and the middles of the first and last intervals), with
+``make release`` building and judging everything. o21ai_2 is not yet among the CI cells, because
+``make refine-grid`` on its node models did not finish in 45 minutes a corner.

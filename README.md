@@ -2,7 +2,7 @@
 
 CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). LVF sigma tables from the paper's hitting-time statistics (Section 3) are planned and are listed as not built in `signoff/pending`.
 
-This landing characterises inv_8 at three corners.
+This landing characterises inv_8 at three corners. The internal-node model for stacked cells is built and measured on o21ai_2, which is not yet among the cells that `make` builds (see below).
 
 | corner | model section | VDD | temperature | header and grids from the kit's |
 | --- | --- | --- | --- | --- |
@@ -61,7 +61,7 @@ The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
 
-Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2 is not among the cells that `make` builds yet (see signoff/pending).
+Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes about 17 minutes a corner against about 4.5 minutes for a one-node arc-state. For a CI build that cannot hold every arc, `PINS=CELL:PIN,PIN` keeps only the named related pins' arcs of a cell (every side state of each) and `HOLDOUT_FLAGS="--sample CELL"` judges that cell's holdout on a fixed sample of points (the grid entries at the first, third, two-thirds and last index of each axis, and the middles of the first and last intervals). `make release` builds every arc and runs the holdout at every point. o21ai_2 is not among the default cells yet, because its grid refinement on the node models has not been run (signoff/pending).
 
 ## Checks
 
