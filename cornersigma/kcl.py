@@ -73,6 +73,17 @@ def _check_inside(model, vi, vo, t, what):
                           f"(point {k}, Vi = {vi[k]:.4g} V, Vo = {vo[k]:.4g} V)")
 
 
+def _input_steps(ramp, step, max_steps, chunk=2000):
+    """(time, input values) at the end of each step, the input sampled a chunk of steps at a time
+    to keep the loop cheap."""
+    t = 0.0
+    for count in range(max_steps):
+        if count % chunk == 0:
+            upcoming = ramp(t + step * np.arange(1, chunk + 1)[:, None])
+        t += step
+        yield t, upcoming[count % chunk]
+
+
 def initial_output(model, vi0, vo_guess, iterations=20, tolerance=1e-6):
     """Static output at the first input value, by Newton on I(Vi, Vo) = 0 to tolerance volts."""
     vo = np.asarray(vo_guess, dtype=float).copy()
@@ -106,13 +117,7 @@ def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps
     times, inputs, outputs = [t], [vi], [vo]
     passed = np.zeros(points, dtype=bool)
 
-    chunk = 2000
-    for count in range(max_steps):
-        # Input values a chunk of steps at a time, to keep the loop cheap
-        if count % chunk == 0:
-            upcoming = ramp(t + step * np.arange(1, chunk + 1)[:, None])
-        t_next = t + step
-        vi_next = upcoming[count % chunk]
+    for t_next, vi_next in _input_steps(ramp, step, max_steps):
         _check_inside(model, vi_next, vo, t_next, what)
 
         # Capacitances at the step's midpoint, output extrapolated from the last step
@@ -329,13 +334,7 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
     times, inputs, outputs = [t], [vi], [now]
     passed = np.zeros(loads.size, dtype=bool)
 
-    chunk = 2000
-    for count in range(max_steps):
-        if count % chunk == 0:
-            upcoming = ramp(t + step * np.arange(1, chunk + 1)[:, None])
-        t_next = t + step
-        vi_next = upcoming[count % chunk]
-
+    for t_next, vi_next in _input_steps(ramp, step, max_steps):
         # Capacitances at the step's midpoint, states extrapolated from the last step
         middle = np.clip(now + 0.5 * (now - previous), model.low[1:], model.high[1:])
         matrix = model.capacitances(np.column_stack([0.5 * (vi + vi_next), middle]))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import csm, kit, spice
-from .waveform import crossings, input_edge, pwl_text
+from .waveform import crossings
 
 LIMIT = 0.2
 MOST = 2
@@ -38,21 +38,12 @@ def choose(swings, vdd, limit=LIMIT, most=MOST, tie=TIE):
 
 
 def render(corner, cell, kit_name, state, input_rising, output_rising, slews, load, nodes):
-    from .checks.holdout import settle_time
-    vdd = corner["vdd"]
-    driver = corner["header_fields"]["driver_waveform"]
-    edges = []
-    for k, slew in enumerate(slews):
-        times, values = input_edge(driver, slew, vdd, input_rising, csm.EDGE_START)
-        edges.append({"pwl": pwl_text(times, values), "load": load * 1e-12,
-                      "step": max(0.1e-12, min(2e-12, slew * 1e-9 / 100)),
-                      "stop": times[-1] + settle_time(slew, load, vdd), "file": f"nodes_{k:03d}.txt"})
-    context = csm.common_context(corner, cell, kit_name, state["pin"], state["side"])
-    finished = f"u(v(in) - {0.99 * vdd:.6g})" if input_rising else f"u({0.01 * vdd:.6g} - v(in))"
-    passed = f"u(v(out) - {0.9 * vdd:.6g})" if output_rising else f"u({0.1 * vdd:.6g} - v(out))"
-    context.update(purpose="nodes", edges=edges, done=f"{finished} * {passed}", probes=list(nodes))
-    meta = {"purpose": "nodes", "vdd": vdd, "input_rising": input_rising, "output_rising": output_rising,
-            "slews": list(slews), "load": load, "nodes": list(nodes), "edges": edges}
+    from .checks.holdout import edge_context
+    points = [(slew, load, "nodes") for slew in slews]
+    context = edge_context(corner, cell, kit_name, state, input_rising, output_rising, points, "nodes", "nodes")
+    context.update(probes=list(nodes))
+    meta = {"purpose": "nodes", "vdd": corner["vdd"], "input_rising": input_rising, "output_rising": output_rising,
+            "slews": list(slews), "load": load, "nodes": list(nodes), "edges": context["edges"]}
     return spice.render("edge.sp.j2", **context), meta
 
 
