@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -63,3 +65,59 @@ def test_written_cell_reads_back(corner):
     assert read[0, -1] != read[-1, 0]
     template = timing.get_groups("cell_fall")[0].args[0]
     assert str(template).strip('"') in {t["name"] for t in corner["header_fields"]["templates"]}
+
+
+THIRD = state([[2.5, 2.5, 2.5], [2.5, 2.5, 2.5]], [[25.0, 25.0, 25.0], [25.0, 25.0, 25.0]])
+
+
+@pytest.mark.parametrize("order", [("A1", "A2", "B2"), ("B2", "A2", "A1"), ("A2", "B2", "A1")])
+def test_slowest_of_three_states_in_every_order(order):
+    states = {"A1": SLOW_LEFT, "A2": SLOW_RIGHT, "B2": THIRD}
+    picked = liberty.slowest({w: states[w] for w in order})
+    assert picked["cell_rise"].tolist() == [[3.0, 2.5, 2.5], [2.5, 2.5, 4.0]]
+    assert picked["rise_transition"].tolist() == [[30.0, 25.0, 25.0], [25.0, 25.0, 40.0]]
+
+
+@pytest.mark.parametrize("order", [("A1", "A2"), ("A2", "A1")])
+def test_a_tie_takes_the_first_listed_state(order):
+    # Equal delays with unequal transitions: the state listed first (the arc's own order) wins
+    one = state([[1.0, 1.0, 1.0], [1.0, 1.0, 1.0]], [[10.0, 10.0, 10.0], [10.0, 10.0, 10.0]])
+    two = state([[1.0, 1.0, 1.0], [1.0, 1.0, 1.0]], [[20.0, 20.0, 20.0], [20.0, 20.0, 20.0]])
+    states = {"A1": one, "A2": two}
+    picked = liberty.slowest({w: states[w] for w in order})
+    assert picked["rise_transition"][0, 0] == (10.0 if order[0] == "A1" else 20.0)
+
+
+def test_every_when_of_o21ai_2_reads_back_and_sensitizes_its_pin(tmp_path):
+    from cornersigma import arcs
+    data = corners.build(["o21ai_2"], tmp_path / "corners.json", kit_grids_only=True)
+    corner = data["corners"][0]
+    cell = corner["cells"]["o21ai_2"]
+    grid = cell["grids"]["cell_rise"]
+    shape = (len(grid["index_1"]), len(grid["index_2"]))
+    output_pin = [p for p in cell["pins"] if p["direction"] == "output"][0]
+    inputs = [p["name"] for p in cell["pins"] if p["direction"] == "input"]
+    derived = arcs.derive_arcs(output_pin["function"], inputs, output_pin["name"])
+    groups = []
+    for arc in derived:
+        tables = {name: np.full(shape, 0.1) for name in liberty.TABLES}
+        groups += liberty.timing_groups({"related_pin": arc.related_pin, "timing_sense": arc.timing_sense},
+                                        {when: tables for when in arc.whens}, grid)
+    pins = [{**p, "capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}
+            for p in cell["pins"] if p["direction"] == "input"]
+    text = liberty.header(corner) + liberty.cell(cell, pins, [{**output_pin, "timing": groups}]) + "}\n"
+    written = parse_liberty(text).get_groups("cell")[0]
+    timing = [t for p in written.get_groups("pin") for t in p.get_groups("timing")]
+    whens = [(str(t["related_pin"]).strip('"'), str(t["when"]).strip('"'), str(t["sdf_cond"]).strip('"'))
+             for t in timing if t.get("when") is not None]
+    assert sorted(w for pin, w, _ in whens if pin == "B1") == ["!A1&A2", "A1&!A2", "A1&A2"]
+    function = arcs.parse_function(output_pin["function"], inputs)
+    for pin, when, sdf in whens:
+        assert sdf == when
+        others = [p for p in inputs if p != pin]
+        condition = arcs.parse_function(when, others)
+        true_states = [dict(zip(others, v)) for v in itertools.product((0, 1), repeat=len(others))
+                       if arcs.evaluate(condition, dict(zip(others, v)))]
+        assert len(true_states) == 1
+        side = true_states[0]
+        assert arcs.evaluate(function, {**side, pin: 0}) != arcs.evaluate(function, {**side, pin: 1})
