@@ -28,7 +28,6 @@ def main(argv=None):
     sub.add_parser("merge", help="merge the cells of each corner into one library")
     sub.add_parser("time-deck", help="time one nominal CSM deck under taskset -c 0,1, alone and as a pair")
     sub.add_parser("report-corners", help="write reports/corners.md")
-    sub.add_parser("report-models", help="write reports/models.md: state nodes, table sizes and deck times")
     report_holdout = sub.add_parser("report-holdout", help="write reports/holdout.md from the last holdout run")
     report_holdout.add_argument("--out", default="reports/holdout.md")
     sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
@@ -68,9 +67,6 @@ def main(argv=None):
         build.do_merge()
     elif args.command == "time-deck":
         print(json.dumps(build.do_time_deck()))
-    elif args.command == "report-models":
-        from .reports import models_report
-        models_report()
     elif args.command == "report-corners":
         build.do_report_corners()
     elif args.command == "report-holdout":

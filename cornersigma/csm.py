@@ -370,7 +370,7 @@ def parse_csm_nodes(folder):
     for row in meta["ramp_rows"]:
         ramped = row["ramped"]
         held = [j for j in range(len(cap_axes)) if j != ramped]
-        index = tuple(int(np.argmin(np.abs(cap_axes[j] - row["hold"][_source_name(j, count)]))) for j in held)
+        index = tuple(int(np.argmin(np.abs(cap_axes[j] - row["hold"][_source_name(j)]))) for j in held)
         time, traces = spice.read_wrdata(folder / row["file"], states + 1)
         for n in range(states + 1):
             up, down = _at(cap_axes[ramped], _legs(time, traces[:, n], row), f"{folder}/{row['file']}")
@@ -389,5 +389,5 @@ def parse_csm_nodes(folder):
     return tables
 
 
-def _source_name(axis, count):
+def _source_name(axis):
     return ["vin", "vout"][axis] if axis < 2 else f"vs{axis - 1}"

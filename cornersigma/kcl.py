@@ -198,32 +198,17 @@ def split_resample(points, values, axis, vdd, subdivide=None):
     fine = np.append((points[:-1, None] + np.linspace(0, 1, subdivide + 1)[None, :-1]
                       * widths[:, None]).ravel(), points[-1])
     values = np.moveaxis(np.asarray(values, dtype=float), axis, 0)
-    result = np.empty((fine.size,) + values.shape[1:])
-    start = 0
-    for end in [k for k in range(widths.size) if gaps[k]] + [widths.size]:
-        # Points start..end form one run; the interval after `end` is a gap or the axis ends
-        run = slice(start, end + 1)
-        inside = (fine >= points[start]) & (fine <= points[end])
-        if end - start >= 3:
-            result[inside] = CubicSpline(points[run], values[run], axis=0)(fine[inside])
-        elif end > start:
-            for k in range(fine.size):
-                if inside[k]:
-                    result[k] = _lerp(points[run], values[run], fine[k])
-        else:
-            result[inside] = values[start]
-        if end < widths.size:
-            across = (fine > points[end]) & (fine < points[end + 1])
-            for k in np.flatnonzero(across):
-                result[k] = _lerp(points[end:end + 2], values[end:end + 2], fine[k])
-        start = end + 1
+
+    # Straight lines everywhere, then a cubic over each run of four points or more between gaps
+    index = np.clip(np.searchsorted(points, fine, side="right") - 1, 0, widths.size - 1)
+    fraction = ((fine - points[index]) / widths[index]).reshape((-1,) + (1,) * (values.ndim - 1))
+    result = (1 - fraction) * values[index] + fraction * values[index + 1]
+    bounds = [0] + [k + 1 for k in np.flatnonzero(gaps)] + [points.size]
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if last - first >= 4:
+            inside = (fine >= points[first]) & (fine <= points[last - 1])
+            result[inside] = CubicSpline(points[first:last], values[first:last], axis=0)(fine[inside])
     return fine, np.moveaxis(result, 0, axis)
-
-
-def _lerp(points, values, x):
-    k = min(max(int(np.searchsorted(points, x)) - 1, 0), len(points) - 2)
-    fraction = (x - points[k]) / (points[k + 1] - points[k])
-    return (1 - fraction) * values[k] + fraction * values[k + 1]
 
 
 class StateModel:
@@ -295,10 +280,9 @@ def _check_states_inside(model, voltages, t, what, names):
     raise SolverError(f"{what}: {', '.join(outside)} leaves the table at t = {t * 1e12:.2f} ps (point {k}, {values})")
 
 
-def initial_states(model, vi0, guess, iterations=50, tolerance=1e-6, names=None):
+def initial_states(model, vi0, guess, iterations=50, tolerance=1e-6):
     """States where every DC current is zero at the first input value, by Newton from a guess."""
     states = np.array(guess, dtype=float, copy=True)
-    names = names or ["Vi", "Vo"] + [f"x{k}" for k in range(1, model.states)]
     limit = 0.1 * (model.high[1] - model.low[1])
     for _ in range(iterations):
         voltages = np.column_stack([vi0, states])
@@ -327,7 +311,7 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
 
     t = 0.0
     vi = ramp(t)
-    now = initial_states(model, vi, start, names=names)
+    now = initial_states(model, vi, start)
     _check_states_inside(model, np.column_stack([vi, now]), t, what, names)
     current = model.currents(np.column_stack([vi, now]))
     previous = now.copy()
