@@ -1,20 +1,23 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
 # one library per corner; `make test` runs the tests and the holdout, playback and
-# mapping checks on that build. `make release` builds every arc of the cells and
-# runs the holdout at every point.
+# mapping checks on that build. By default that is the CI sample: inv_8 whole and
+# o21ai_2's A2 and B1 arcs, the state-node tables on the CI sub-grid. `make release`
+# builds every arc of the cells on the full grids and runs the holdout at every point.
 
 PYTHON ?= .venv/bin/python
-CELLS ?= inv_8
+CELLS ?= inv_8 o21ai_2
 JOBS ?= $(shell nproc)
 CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
 CORNERS_FLAGS ?=
 NODES_FLAGS ?=
+# Grid of the state-node tables: sub (the CI sub-grid) or full (the release grid)
+NODE_GRID ?= sub
 
 # Related pins a build keeps per cell (CELL:PIN,PIN) and cells whose holdout runs on
 # a fixed sample of points, for a CI build that cannot hold every arc
-PINS ?=
-HOLDOUT_FLAGS ?=
+PINS ?= o21ai_2:A2,B1
+HOLDOUT_FLAGS ?= --sample o21ai_2
 
 .PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean
 
@@ -32,7 +35,7 @@ nodes: corners
 	$(CLI) nodes -j $(JOBS) $(NODES_FLAGS)
 
 render: nodes
-	$(CLI) render
+	$(CLI) render --node-grid $(NODE_GRID)
 
 run: render
 	$(CLI) run -j $(JOBS)
@@ -59,8 +62,8 @@ mapping: $(PYTHON)
 # The refinement starts from the kit's grids, so it runs before grids.toml holds the cells,
 # and it judges every arc, as the release build holds them all
 refine-grid: $(PYTHON)
-	$(MAKE) tables CORNERS_FLAGS=--kit-grids PINS=
-	$(CLI) refine-grid
+	$(MAKE) tables CORNERS_FLAGS=--kit-grids PINS= NODE_GRID=full
+	$(CLI) refine-grid -j $(JOBS)
 	$(CLI) corners --cells $(CELLS) --pins $(PINS)
 
 unit: $(PYTHON)
@@ -73,7 +76,7 @@ test: merge
 	$(MAKE) mapping
 
 release:
-	$(MAKE) merge PINS=
+	$(MAKE) merge PINS= NODE_GRID=full
 	$(MAKE) holdout HOLDOUT_FLAGS=
 	$(MAKE) playback
 	$(MAKE) mapping

@@ -19,7 +19,9 @@ def main(argv=None):
     nodes.add_argument("-j", "--jobs", type=int, default=None)
     nodes.add_argument("--max-nodes", type=int, default=None,
                        help="most internal nodes kept as states (default 2; 0 builds single-node models)")
-    sub.add_parser("render", help="render every deck into its run folder")
+    render = sub.add_parser("render", help="render every deck into its run folder")
+    render.add_argument("--node-grid", default="full", choices=["full", "sub"],
+                        help="grid of the state-node tables: the release grid or the CI sub-grid")
     run = sub.add_parser("run", help="run every rendered deck not yet run")
     run.add_argument("-j", "--jobs", type=int, default=None)
     sub.add_parser("tables", help="parse run folders into CSM tables")
@@ -30,7 +32,8 @@ def main(argv=None):
     sub.add_parser("report-corners", help="write reports/corners.md")
     report_holdout = sub.add_parser("report-holdout", help="write reports/holdout.md from the last holdout run")
     report_holdout.add_argument("--out", default="reports/holdout.md")
-    sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
+    refine_grid = sub.add_parser("refine-grid", help="add index points where bilinear lookup misses, judged on the model")
+    refine_grid.add_argument("-j", "--jobs", type=int, default=None)
     holdout = sub.add_parser("holdout", help="compare the written Liberty with direct ngspice transients")
     holdout.add_argument("-j", "--jobs", type=int, default=None)
     holdout.add_argument("--sample", nargs="*", default=[], metavar="CELL",
@@ -56,7 +59,7 @@ def main(argv=None):
         most = nodes_module.MOST if args.max_nodes is None else args.max_nodes
         build.do_nodes(workers=args.jobs, most=most)
     elif args.command == "render":
-        build.do_render()
+        build.do_render(node_grid=args.node_grid)
     elif args.command == "run":
         build.do_run(workers=args.jobs)
     elif args.command == "tables":
@@ -73,7 +76,7 @@ def main(argv=None):
         from .checks import holdout as holdout_check
         holdout_check.report(args.out)
     elif args.command == "refine-grid":
-        build.do_refine_grid()
+        build.do_refine_grid(workers=args.jobs)
     elif args.command == "holdout":
         from .checks import holdout as holdout_check
         if not holdout_check.main(workers=args.jobs, sampled=args.sample):

@@ -120,7 +120,9 @@ def state_nodes(arc, index, corner_name, output_edge):
 
 # render
 
-def do_render():
+def do_render(node_grid="full"):
+    """One deck per (corner, cell, arc-state, node set) and one pin-capacitance deck per input; the
+    decks of arc-states with state nodes use the node grid of that name (csm.NODE_GRIDS)."""
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
     manifest = []
@@ -136,7 +138,8 @@ def do_render():
                         models.setdefault((state, chosen), side)
             for (state, chosen), side in models.items():
                 if chosen:
-                    text, meta = csm.render_csm_nodes(corner, cell, data["kit"], states[state]["pin"], side, chosen)
+                    text, meta = csm.render_csm_nodes(corner, cell, data["kit"], states[state]["pin"], side, chosen,
+                                                         node_grid)
                 else:
                     text, meta = csm.render_csm(corner, cell, data["kit"], states[state]["pin"], side)
                 folder = csm.stage(text, meta, RUNS)
@@ -266,6 +269,24 @@ def input_pins(corner_name, cell_name, cell):
     return pins
 
 
+def output_pins(cell, cell_name, corner_name, results, grid, skipped_arcs):
+    """Output pins with their timing groups, leaving out the arcs of every related pin that
+    signoff/pending lists for this cell and corner."""
+    outputs = []
+    for pin in [p for p in cell["pins"] if p["direction"] == "output"]:
+        groups = []
+        for result in results:
+            if result["arc"]["output"] != pin["name"]:
+                continue
+            if (cell_name, corner_name, result["arc"]["related_pin"]) in skipped_arcs:
+                print(f"{corner_name} {cell_name}: arcs of {result['arc']['related_pin']} left out, "
+                      f"as signoff/pending lists them")
+                continue
+            groups += liberty.timing_groups(result["arc"], result["by_state"], grid)
+        outputs.append({**pin, "timing": groups})
+    return outputs
+
+
 def _nldm_job(job):
     return cell_nldm(*job)
 
@@ -274,7 +295,9 @@ def do_lib(workers=None):
     from concurrent.futures import ProcessPoolExecutor
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
-    skipped = pending.left_out(pending.read())
+    rows = pending.read()
+    skipped = pending.left_out(rows)
+    skipped_arcs = pending.left_out_arcs(rows)
     jobs = [(corner, cell_name, cell, all_arcs[cell_name])
             for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -293,13 +316,7 @@ def do_lib(workers=None):
             target.unlink(missing_ok=True)
             print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
             continue
-        outputs = []
-        for pin in [p for p in cell["pins"] if p["direction"] == "output"]:
-            groups = []
-            for result in results:
-                if result["arc"]["output"] == pin["name"]:
-                    groups += liberty.timing_groups(result["arc"], result["by_state"], grid)
-            outputs.append({**pin, "timing": groups})
+        outputs = output_pins(cell, cell_name, corner["name"], results, grid, skipped_arcs)
         text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
         target.write_text(text)
         written.append(target)
@@ -317,30 +334,71 @@ def do_merge():
     return merged
 
 
-def _refine_one(job):
-    corner, cell_name, cell, cell_arcs, percent, picoseconds = job
+_MODELS = {}
+
+
+def _solve_chunk(job):
+    """Delay and transition (ns) of one model at a chunk of points, in a worker that keeps the
+    models it has loaded."""
+    key, corner, slews, loads, input_rising, output_rising = job
+    if key not in _MODELS:
+        _MODELS[key] = load_model(*key)
+    return np.array(solve_points(_MODELS[key], corner, slews, loads, input_rising, output_rising))
+
+
+class _PoolSolver:
+    """A function of (slews, loads) that returns delay and transition of every case, as rows, with
+    each case's points solved in chunks of nearby slews and loads across a process pool (a chunk
+    runs as long as its slowest point)."""
+
+    def __init__(self, pool, corner, cases, chunk):
+        self.pool, self.corner, self.cases, self.chunk = pool, corner, cases, chunk
+
+    def __call__(self, slews, loads):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        order = np.lexsort((loads, slews))
+        pieces = [order[k:k + self.chunk] for k in range(0, order.size, self.chunk)]
+        jobs = [(key, self.corner, slews[piece], loads[piece], input_rising, output_rising)
+                for key, input_rising, output_rising in self.cases for piece in pieces]
+        results = iter(self.pool.map(_solve_chunk, jobs))
+        rows = []
+        for _ in self.cases:
+            values = np.empty((2, slews.size))
+            for piece in pieces:
+                values[:, piece] = next(results)
+            rows += [values[0], values[1]]
+        return np.array(rows)
+
+
+def refine_cases(corner, cell_name, cell_arcs):
+    """(model key, input rising, output rising) of every arc-state and edge of a cell."""
     cases = []
     for arc in cell_arcs["arcs"]:
         for index, side in enumerate(arc["side_states"]):
             state = state_name(arc["related_pin"], side)
             for input_edge_name, output_edge in arc["output_edges"].items():
-                model = load_model(corner["name"], cell_name, state,
-                                   state_nodes(arc, index, corner["name"], output_edge))
-                cases.append((model, input_edge_name == "rise", output_edge == "rise"))
-    solve = grids.model_solver(cases, corner, solve_points)
-    return grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
+                key = (corner["name"], cell_name, state,
+                       tuple(state_nodes(arc, index, corner["name"], output_edge)))
+                cases.append((key, input_edge_name == "rise", output_edge == "rise"))
+    return cases
 
 
-def do_refine_grid(workers=None):
-    from concurrent.futures import ProcessPoolExecutor
+def do_refine_grid(workers=None, chunk=24):
+    """Refine every (corner, cell) of the build at once: one thread a refinement, and one shared
+    process pool that solves the chunks of every round."""
+    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
     from .checks.limits import arc_bound
     percent, picoseconds = arc_bound()
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
-    jobs = [(corner, cell_name, cell, all_arcs[cell_name], percent, picoseconds)
-            for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
+    jobs = [(corner, cell_name, cell) for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(_refine_one, jobs))
+        def refine_one(job):
+            corner, cell_name, cell = job
+            solve = _PoolSolver(pool, corner, refine_cases(corner, cell_name, all_arcs[cell_name]), chunk)
+            return grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
+        with ThreadPoolExecutor(max_workers=len(jobs)) as threads:
+            results = list(threads.map(refine_one, jobs))
     # Cells and corners outside this build keep their committed points
     entries = {}
     if grids.ADDED.is_file():

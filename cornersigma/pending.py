@@ -33,3 +33,19 @@ def left_out(rows, name="cornersigma"):
         if match:
             result.add((match.group(1), match.group(2)))
     return result
+
+
+_ARC = re.compile(r"^arc:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
+
+
+def left_out_arcs(rows):
+    """(cell, corner, related pin) triples that the list leaves out of the written libraries, from
+    rows keyed arc:CELL/CORNER/PIN: every timing group of that pin at that corner."""
+    result = set()
+    for row in rows:
+        if row["key"].startswith("arc:"):
+            match = _ARC.match(row["key"])
+            if match is None:
+                raise PendingError(f"pending key {row['key']!r} is not arc:CELL/CORNER/PIN")
+            result.add(match.groups())
+    return result

@@ -53,22 +53,86 @@ elements keep the meaning of the single-node model.
      - a coarser grid (below), one row per point of the held axes
 
 The grids depend on the number of state nodes, because a second node multiplies every row count.
+``full`` is the release grid; CI builds its one-node arc-states on the ``sub`` grid
+(``render --node-grid sub``, the Makefile's default ``NODE_GRID``), as the plan's budget paragraph
+asks.
 
 .. list-table::
    :header-rows: 1
 
-   * - state nodes
+   * - grid, state nodes
      - current tables (Vi, Vo, x)
      - capacitance grid (Vi, Vo, x)
      - DC rows and ramp rows
-   * - one
-     - the single-node Vi and Vo axes, x at VDD/20 (31 points)
-     - 15 x 15 x 9
-     - 53 and 495
-   * - two
-     - 25 Vi points, the single-node Vo axis, x at VDD/10 (16 points each)
-     - 9 x 9 x 7 x 7
-     - 400 and 2,016
+   * - full, one
+     - the single-node Vi and Vo axes (53 x 47), x at VDD/20 (31 points)
+     - 15 x 15 x 13
+     - 53 and 615
+   * - sub, one
+     - 25 Vi points, the single-node Vo axis, x at VDD/10 (16 points)
+     - 11 x 15 x 13
+     - 25 and 503
+   * - full, two
+     - 25 Vi points, the single-node Vo axis, x at VDD/20 (31 points each)
+     - 9 x 9 x 13 x 13
+     - 775 and 5,148
+
+Along a state node the capacitance grid has the rail pairs and eighths of VDD between them. The
+capacitances of a_112_297# change most between 0.25 and 0.75 VDD, where the A2 pfets between it and
+the output turn on: at tt_025C_1v80, Vi = 0.5 VDD and Vo = 0.2 VDD, C_xx is 0.94 fF at 0.25 VDD
+and 2.07 fF at 0.75 VDD, and dq_o/dx goes from 0.01 fF to 0.77 fF. The grids
+were chosen by solving one model with one axis thinned (points taken out of the full tables) and
+by new decks, against transistor-level transients of B1 (A1 A2 = 10, falling output) at
+tt_025C_1v80:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - delay at 1.5 ns, 0.5 fF (ngspice 31.14 ps)
+     - at 1.5 ns, 5 fF (108.49 ps)
+     - transition at 1.5 ns, 0.5 fF (128.34 ps)
+   * - capacitances along x at quarters of VDD (the first grid)
+     - 29.04 ps (-2.10 ps)
+     - 106.70 ps
+     - 127.65 ps
+   * - the same, current tables at every other Vi point
+     - 29.04 ps
+     - 106.70 ps
+     - 127.67 ps
+   * - the same, current tables at every other x point
+     - 29.16 ps
+     - 106.82 ps
+     - 127.76 ps
+   * - the same, capacitances without x = 0.25 and 0.75 VDD
+     - 24.73 ps
+     - 103.45 ps
+     - 125.86 ps
+   * - the same, capacitances without Vo = 0.1, 0.3, 0.7 and 0.9 VDD
+     - 28.59 ps
+     - 106.63 ps
+     - 123.66 ps
+   * - the same, capacitances without Vi = 0.1, 0.3, 0.7 and 0.9 VDD
+     - 29.06 ps
+     - 106.70 ps
+     - 127.63 ps
+   * - capacitances along x at eighths of VDD (full grid above)
+     - 30.78 ps (-0.36 ps)
+     - 108.03 ps
+     - 129.24 ps
+   * - sub grid above
+     - 30.90 ps (-0.24 ps)
+     - 108.17 ps
+     - 129.39 ps
+   * - a first sub-grid: 25 Vi and x at VDD/8 in the currents, capacitances 15 x 9 x 7
+     - 25.52 ps (-5.62 ps)
+     - 104.21 ps
+     - 126.04 ps
+
+So the capacitances along the node and along Vo set the accuracy at small loads, and the current
+tables' Vi and x axes and the capacitances' Vi axis can be thinned. The sub-grid thins only
+those. On eight busy cores its decks took 199 s to 229 s against 243 s to 280 s for the full
+one-node decks.
 
 The diffusion capacitance of a node steps where its junctions change bias. The capacitance of
 a_112_297# to itself drops from 3.62 fF at 1.78 V to 2.64 fF at 1.82 V, and the node is pushed to

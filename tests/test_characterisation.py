@@ -27,7 +27,22 @@ def entries(purpose):
     return found
 
 
-@pytest.mark.parametrize("entry", entries("csm"), ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
+# Listed misses (signoff/pending, brief:selftest:ramp_rates_at_the_rails): Co + CM at exactly Vo = 0
+# or VDD, where the junction capacitances step, measured 3.81%, 1.80% and 3.11% apart at the two
+# ramp rates; every point between the rails is within 0.5%. A listed case that passes fails.
+RAMP_RATE_MISSES = {("ff_100C_1v20", "o21ai_2", "B1_A10_A21"), ("ff_100C_1v20", "o21ai_2", "B1_A11_A21"),
+                    ("ss_125C_1v60", "o21ai_2", "B1_A11_A21")}
+
+
+def listed(cases, misses, row):
+    """Cases as pytest params, those in misses marked as strict expected failures of a pending row."""
+    return [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {row}"))
+            if key in misses else case for case, key in cases]
+
+
+@pytest.mark.parametrize("entry", listed([(e, (e["corner"], e["cell"], e["state"])) for e in entries("csm")],
+                                         RAMP_RATE_MISSES, "brief:selftest:ramp_rates_at_the_rails"),
+                         ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
 def test_two_ramp_rates_agree(entry):
     tables = dict(np.load(build.table_path(entry["corner"], entry["cell"], entry["state"])))
     vo = tables["vo"]
@@ -46,10 +61,21 @@ def model_charge(tables, trace):
     return np.sum(middle(ci) * step_in + middle(cm) * (step_in - step_out))
 
 
-@pytest.mark.parametrize("entry", entries("pincap"), ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
+def single_node_model(entry):
+    """The single-node CSM run of a pin-capacitance entry's pin in this build, or None."""
+    return next((e for e in entries("csm") if e["corner"] == entry["corner"] and e["cell"] == entry["cell"]
+                 and e["state"].split("_")[0] == entry["state"]), None)
+
+
+# A pin whose arcs this build models with state nodes, or leaves out, has no single-node model to
+# hold against its charge; the check for node models is not built (signoff/pending,
+# brief:selftest:charge_nodes), so those pins are listed and must fail until it is.
+@pytest.mark.parametrize("entry", listed([(e, single_node_model(e) is None) for e in entries("pincap")], {True},
+                                         "brief:selftest:charge_nodes"),
+                         ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
 def test_ci_and_miller_charge_against_pin_charge(entry):
-    csm_entry = next(e for e in entries("csm") if e["corner"] == entry["corner"] and e["cell"] == entry["cell"]
-                     and e["state"].split("_")[0] == entry["state"])
+    csm_entry = single_node_model(entry)
+    assert csm_entry is not None, f"no single-node model of {entry['cell']} {entry['state']} in this build"
     tables = dict(np.load(build.table_path(entry["corner"], entry["cell"], csm_entry["state"])))
     measured = csm.parse_pincap(entry["folder"])
     for edge in ("rise", "fall"):

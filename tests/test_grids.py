@@ -185,3 +185,33 @@ def test_model_that_returns_nan_fails(where):
         grids.worst_interval(HAND_SLEWS, HAND_LOADS, broken, 5.0, 2.0)
     with pytest.raises(grids.GridError, match="no finite"):
         grids.refine({"index_1": HAND_SLEWS, "index_2": HAND_LOADS}, broken, 5.0, 2.0)
+
+
+class _ChunkPool:
+    """Stands in for the process pool: each job's value is a known function of its points, its
+    case and its chunk, so a point put back in the wrong place shows."""
+
+    def __init__(self):
+        self.sizes = []
+
+    def map(self, function, jobs):
+        from cornersigma import build
+        assert function is build._solve_chunk
+        results = []
+        for key, corner, slews, loads, input_rising, output_rising in jobs:
+            self.sizes.append(len(slews))
+            sign = (1.0 if input_rising else -1.0) * (2.0 if output_rising else 1.0)
+            results.append(np.array([sign * (slews + 10.0 * loads), key[1] * slews - loads]))
+        return iter(results)
+
+
+def test_pool_solver_puts_every_chunk_back_in_place():
+    from cornersigma import build
+    slews = np.array([3.0, 1.0, 2.0, 1.0, 5.0, 0.5, 4.0])
+    loads = np.array([0.2, 0.4, 0.1, 0.3, 0.6, 0.9, 0.7])
+    cases = [(("tt", 2.0), True, False), (("tt", 3.0), False, True)]
+    pool = _ChunkPool()
+    rows = build._PoolSolver(pool, {"name": "tt"}, cases, chunk=3)(slews, loads)
+    assert pool.sizes == [3, 3, 1, 3, 3, 1]
+    assert np.allclose(rows, [slews + 10 * loads, 2 * slews - loads,
+                              -2 * (slews + 10 * loads), 3 * slews - loads])

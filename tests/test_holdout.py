@@ -255,3 +255,47 @@ def test_sample_holds_the_grid_corners_and_the_last_intervals():
     assert {(0.01, 0.001), (0.01, 0.1), (1.0, 0.001), (1.0, 0.1)} <= grid_points
     assert (pytest.approx(0.75), pytest.approx(0.055)) in [(s, l) for s, l, k in points if k == "between"]
     assert len(points) == 4 * 4 + 4
+
+
+def run_two_arcs(monkeypatch, tmp_path, capsys, listed_rows, a1_factor):
+    """holdout.main on a cell with arcs of A1 and B1 at one corner, B1 exact and A1's tables off by
+    a factor; returns the verdict, what it printed and which reader served each arc."""
+    corner = {"name": "tt"}
+    jobs = [{"corner": corner, "cell_name": "c", "cell": {"name": "c"}, "arc": {**ARC, "related_pin": pin},
+             "when": "", "output_edge": "fall", "folder": tmp_path / pin, "grid": GRID} for pin in ("A1", "B1")]
+    read_by = {}
+
+    def tables(pin, reader):
+        read_by[pin] = reader
+        factor = a1_factor if pin == "A1" else 1.0
+        return groups_of({"": {name: factor * np.asarray(values) for name, values in SLOW.items()}})
+
+    monkeypatch.setattr(holdout, "plan", lambda sampled=(): jobs)
+    monkeypatch.setattr(holdout.spice, "run_all", lambda folders, workers=None: None)
+    monkeypatch.setattr(holdout, "parse", lambda folder, corner, rising: measured(SLOW))
+    monkeypatch.setattr(holdout.pending, "read", lambda: listed_rows)
+    monkeypatch.setattr(holdout, "liberty_groups", lambda path, cell, pin, sense: tables(pin, "liberty"))
+    monkeypatch.setattr(holdout, "json_groups", lambda path, pin, sense, grid: tables(pin, "json"))
+    monkeypatch.setattr(holdout, "write_reports", lambda *args: None)
+    monkeypatch.setattr(holdout, "REPORTS", tmp_path / "reports")
+    ok = holdout.main(workers=1, percent=5.0, picoseconds=2.0)
+    return ok, capsys.readouterr().out, read_by
+
+
+A1_LISTED = [{"key": "arc:c/tt/A1", "reason": "a listed miss"}]
+
+
+def test_a_listed_arc_that_misses_is_judged_apart_and_passes(monkeypatch, tmp_path, capsys):
+    ok, out, read_by = run_two_arcs(monkeypatch, tmp_path, capsys, A1_LISTED, 1.2)
+    assert ok
+    assert "fall (arcs of A1) listed miss" in out and read_by == {"A1": "json", "B1": "liberty"}
+
+
+def test_an_unlisted_arc_that_misses_fails(monkeypatch, tmp_path, capsys):
+    ok, out, read_by = run_two_arcs(monkeypatch, tmp_path, capsys, [], 1.2)
+    assert not ok and "FAIL" in out and read_by == {"A1": "liberty", "B1": "liberty"}
+
+
+def test_a_listed_arc_that_passes_fails_until_its_row_goes(monkeypatch, tmp_path, capsys):
+    ok, out, _ = run_two_arcs(monkeypatch, tmp_path, capsys, A1_LISTED, 1.0)
+    assert not ok and "listed, now passes" in out

@@ -121,3 +121,16 @@ def test_every_when_of_o21ai_2_reads_back_and_sensitizes_its_pin(tmp_path):
         assert len(true_states) == 1
         side = true_states[0]
         assert arcs.evaluate(function, {**side, pin: 0}) != arcs.evaluate(function, {**side, pin: 1})
+
+
+def test_a_listed_arc_is_left_out_of_its_corner_only():
+    from cornersigma import build
+    cell = {"pins": [{"name": "Y", "direction": "output"}, {"name": "A1", "direction": "input"},
+                     {"name": "B1", "direction": "input"}]}
+    results = [{"arc": {"output": "Y", "related_pin": pin, "timing_sense": "negative_unate"},
+                "by_state": {"": SLOW_LEFT}} for pin in ("A1", "B1")]
+    listed = {("o21ai_2", "tt_025C_1v80", "A1")}
+    kept = build.output_pins(cell, "o21ai_2", "tt_025C_1v80", results, GRID, listed)
+    assert [g["related_pin"] for g in kept[0]["timing"]] == ["B1"]
+    other = build.output_pins(cell, "o21ai_2", "ss_125C_1v60", results, GRID, listed)
+    assert [g["related_pin"] for g in other[0]["timing"]] == ["A1", "B1"]

@@ -141,3 +141,28 @@ def test_rail_pairs_are_found_on_an_axis_with_uneven_steps():
     c = np.array([2.14, 1.95, 1.972, 1.959, 1.951, 1.953, 1.96, 1.933, 1.764, 1.63, 1.627, 1.762, 2.586, 2.185, 4.031])
     fine, result = kcl.split_resample(vo, c, 0, 1.8)
     assert result.min() >= c.min() - 0.2 and result[fine > 1.854].min() >= 2.185 - 1e-9
+
+
+@pytest.mark.parametrize("grid_name, count", [("full", 1), ("full", 2), ("sub", 1)])
+def test_every_node_grid_keeps_the_rail_pairs_and_spans_its_tables(grid_name, count):
+    from cornersigma import csm
+    vdd = 1.6
+    layout = csm.node_axes(vdd, count, grid_name)
+    axes, cap_axes = layout["axes"], layout["cap_axes"]
+    for axis in cap_axes[1:]:
+        for rail in (0.0, vdd):
+            assert np.any(np.isclose(axis, rail - 0.03 * vdd)) and np.any(np.isclose(axis, rail + 0.03 * vdd))
+    # Eighths of VDD between the rail pairs of every state node, where its capacitances change most
+    for axis in cap_axes[2:]:
+        assert all(np.any(np.isclose(axis, k * vdd / 8)) for k in range(1, 8))
+    for axis, cap_axis in zip(axes, cap_axes):
+        assert np.all(np.diff(axis) > 0) and np.all(np.diff(cap_axis) > 0)
+        assert cap_axis[0] >= axis[0] - 1e-12 and cap_axis[-1] <= axis[-1] + 1e-12
+
+
+def test_unknown_node_grid_fails():
+    from cornersigma import csm
+    with pytest.raises(csm.TableError, match="no node grid"):
+        csm.node_axes(1.8, 1, "coarse")
+    with pytest.raises(csm.TableError, match="no grid for 2"):
+        csm.node_axes(1.8, 2, "sub")

@@ -258,7 +258,9 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
     if not jobs:
         raise HoldoutError("no holdout job: the build names no arc to simulate")
     spice.run_all([job["folder"] for job in jobs], workers=workers)
-    listed = pending.left_out(pending.read())
+    rows = pending.read()
+    listed = pending.left_out(rows)
+    listed_arcs = pending.left_out_arcs(rows)
     REPORTS.mkdir(parents=True, exist_ok=True)
 
     # Simulated side states of each arc and output edge
@@ -275,7 +277,9 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
     for (cell_name, corner_name, related_pin, sense, edge), entry in arcs.items():
         job = entry["job"]
         is_listed = (job["cell"]["name"], corner_name) in listed or (cell_name, corner_name) in listed
-        if is_listed:
+        # A listed arc is judged on its own, from the tables the writer left out
+        arc_listed = (cell_name, corner_name, related_pin) in listed_arcs
+        if is_listed or arc_listed:
             groups = json_groups(build.BUILD / "nldm" / corner_name / f"{cell_name}.json", related_pin, sense,
                                  job["grid"])
         else:
@@ -285,18 +289,20 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
         for row in rows:
             row.update(cell=cell_name, corner=corner_name, arc_class=edge, related_pin=related_pin,
                        timing_sense=sense)
-        target = classes.setdefault((cell_name, corner_name, edge), {"rows": [], "listed": is_listed, "runs": []})
+        target = classes.setdefault((cell_name, corner_name, edge, related_pin if arc_listed else ""),
+                                    {"rows": [], "listed": is_listed or arc_listed, "runs": []})
         target["rows"] += rows
         target["runs"] += entry["runs"]
         all_rows += rows
 
     ok = True
     summary = []
-    for (cell_name, corner_name, edge), entry in sorted(classes.items()):
+    for (cell_name, corner_name, edge, listed_pin), entry in sorted(classes.items()):
         _, worst = judge(entry["rows"], percent, picoseconds)
         verdict, good = judge_class(entry["listed"], all(row["pass"] for row in entry["rows"]))
         ok &= good
         summary.append({"cell": cell_name, "corner": corner_name, "arc_class": edge, "verdict": verdict,
+                        "listed_arc": listed_pin,
                         "points": len(entry["rows"]), "worst_quantity": worst["quantity"],
                         "worst_when": worst["when"], "worst_slew": worst["slew"], "worst_load": worst["load"],
                         "worst_error_ps": worst["error_ps"], "worst_error_pct": worst["error_pct"],
@@ -306,7 +312,8 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
 
     print(f"holdout: bound {percent:g}% or {picoseconds:g} ps, whichever is larger")
     for item in summary:
-        print(f"  {item['cell']:8s} {item['corner']:14s} {item['arc_class']:4s} {item['verdict']:5s} "
+        where = f" (arcs of {item['listed_arc']})" if item["listed_arc"] else ""
+        print(f"  {item['cell']:8s} {item['corner']:14s} {item['arc_class']:4s}{where} {item['verdict']:5s} "
               f"worst {item['worst_quantity']} {item['worst_error_pct']:+.2f}% {item['worst_error_ps']:+.3f} ps "
               f"at {item['worst_slew']:.4g} ns, {item['worst_load']:.4g} pF ({item['points']} values)")
     write_reports(all_rows, summary, percent, picoseconds)
@@ -361,13 +368,14 @@ def report(out="reports/holdout.md"):
     data = json.loads((REPORTS / "holdout.json").read_text())
     rows = []
     for item in data["classes"]:
-        rows.append((item["cell"], item["corner"], item["arc_class"], item["points"],
+        arc_class = item["arc_class"] + (f", arcs of {item['listed_arc']} (left out)" if item.get("listed_arc") else "")
+        rows.append((item["cell"], item["corner"], arc_class, item["points"],
                      f"{item['worst_error_pct']:+.2f}%", f"{item['worst_error_ps']:+.2f} ps",
                      item["worst_quantity"], f"{item['worst_slew']:.4g} ns, {item['worst_load'] * 1000:.4g} fF",
                      item["verdict"]))
-    grid_rows = [(c, e, f"{v['grid_pct']:+.2f}%", f"{v['grid_ps']:+.2f} ps",
+    grid_rows = [(cell, c, e, f"{v['grid_pct']:+.2f}%", f"{v['grid_ps']:+.2f} ps",
                   f"{v['between_pct']:+.2f}%", f"{v['between_ps']:+.2f} ps")
-                 for (c, e), v in sorted(_split_by_kind(data).items())]
+                 for (cell, c, e), v in sorted(_split_by_kind(data).items())]
     cells = ", ".join(sorted({item["cell"] for item in data["classes"]}))
     on_kit_grids = data.get("grids") == "kit"
     grid_words = ("the kit's own index grids, with none of the points of cornersigma/grids.toml "
@@ -397,7 +405,7 @@ def report(out="reports/holdout.md"):
         "",
         "Worst error by kind of point (largest ratio to the bound in each group):",
         "",
-        table(["corner", "arc class", "grid entries", "in ps", "between entries", "in ps"], grid_rows),
+        table(["cell", "corner", "arc class", "grid entries", "in ps", "between entries", "in ps"], grid_rows),
         "",
         closing + " Error histograms per arc class are written by the check to "
         "build/reports/holdout_CELL_EDGE.csv and .png and are not committed.",
@@ -408,15 +416,20 @@ def report(out="reports/holdout.md"):
 
 
 def _split_by_kind(data):
-    rows = list(csv.DictReader(open(REPORTS / "holdout.csv")))
+    """Worst error at grid entries and between them per (cell, corner, arc class), leaving out the
+    rows of arcs that signoff/pending lists."""
+    listed = {(item["cell"], item["corner"], item["listed_arc"]) for item in data["classes"] if item.get("listed_arc")}
+    rows = [r for r in csv.DictReader(open(REPORTS / "holdout.csv"))
+            if (r["cell"], r["corner"], r["related_pin"]) not in listed]
     result = {}
-    for (corner, edge) in {(r["corner"], r["arc_class"]) for r in rows}:
+    for (cell, corner, edge) in {(r["cell"], r["corner"], r["arc_class"]) for r in rows}:
         entry = {}
         for kind in ("grid", "between"):
-            subset = [r for r in rows if r["corner"] == corner and r["arc_class"] == edge and r["kind"] == kind]
+            subset = [r for r in rows if r["cell"] == cell and r["corner"] == corner and r["arc_class"] == edge
+                      and r["kind"] == kind]
             worst = max(subset, key=lambda r: abs(float(r["error_ps"])) / max(
                 data["percent"] / 100 * abs(float(r["spice"])) * 1e3, data["picoseconds"]))
             entry[f"{kind}_pct"] = float(worst["error_pct"])
             entry[f"{kind}_ps"] = float(worst["error_ps"])
-        result[(corner, edge)] = entry
+        result[(cell, corner, edge)] = entry
     return result

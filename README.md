@@ -2,7 +2,7 @@
 
 CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). LVF sigma tables from the paper's hitting-time statistics (Section 3) are planned and are listed as not built in `signoff/pending`.
 
-This landing characterises inv_8 at three corners. The internal-node model for stacked cells is built and measured on o21ai_2, which is not yet among the cells that `make` builds (see below).
+This landing characterises inv_8 and o21ai_2 at three corners. o21ai_2 is the first stacked cell: its internal stack nodes are states of the model (see below).
 
 | corner | model section | VDD | temperature | header and grids from the kit's |
 | --- | --- | --- | --- | --- |
@@ -16,7 +16,7 @@ tt_025C_1v80 is shipped by the kit and is written so that our tables can be comp
 
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
 
-    make          # characterise inv_8 at the three corners: build/lib/cornersigma_CORNER.lib
+    make          # characterise the CI sample (below) at the three corners: build/lib/cornersigma_CORNER.lib
     make test     # the same build, then pytest and the holdout, playback and mapping checks
 
 `.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
@@ -61,7 +61,9 @@ The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
 
-Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes about 17 minutes a corner against about 4.5 minutes for a one-node arc-state. For a CI build that cannot hold every arc, `PINS=CELL:PIN,PIN` keeps only the named related pins' arcs of a cell (every side state of each) and `HOLDOUT_FLAGS="--sample CELL"` judges that cell's holdout on a fixed sample of points (the grid entries at the first, third, two-thirds and last index of each axis, and the middles of the first and last intervals). `make release` builds every arc and runs the holdout at every point. o21ai_2 is not among the default cells yet, because its grid refinement on the node models has not been run (signoff/pending).
+Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes about 40 minutes a corner against about 4.5 minutes for a one-node arc-state.
+
+The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 and B1 (`PINS=o21ai_2:A2,B1`, every side state of each) with the one-node tables on the CI sub-grid (`NODE_GRID=sub`), and o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at the first, third, two-thirds and last index of each axis, and the middles of the first and last intervals). `make release` builds every arc of the cells on the full grids (`PINS= NODE_GRID=full`) and runs the holdout at every point.
 
 ## Checks
 
@@ -77,7 +79,7 @@ The holdout and playback checks read the transistor bound from the same limits f
 
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
-Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 alone, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
+Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 and o21ai_2, two cell functions and no buffer, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
 
 ## Layout
 
