@@ -275,16 +275,18 @@ CAP_X = [-0.25, -0.03, 0.03, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0.97, 
 # Grids by name and by count of state nodes, as fractions of VDD. "full" is the release grid.
 # "sub" is the CI sub-grid of one node: the axes whose thinning moved o21ai_2's delays and
 # transitions least (doc/stack_nodes.rst, Grids) are thinned, the current tables to 25 Vi points
-# and x at VDD/10 and the capacitances' Vi axis to 11 points. Two nodes have no sub-grid.
+# and x at VDD/10 and the capacitances' Vi axis to 11 points. Two nodes have no sub-grid. Their
+# current tables keep x at VDD/40 and the capacitances Vo at tenths of VDD: with x at VDD/20 and
+# Vo at quarters, o21ai_2 A1 came out 2.39 ps (5.02%) fast at 1.5 ns and 0.5 fF at tt_025C_1v80.
 NODE_GRIDS = {
     "full": {
         1: {"dc_vi": None, "x_step": 1 / 20,
             "cap_vi": [-0.75, -0.375] + [k / 10 for k in range(11)] + [1.375, 1.75],
             "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
             "cap_x": CAP_X},
-        2: {"dc_vi": [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], "x_step": 1 / 20,
+        2: {"dc_vi": [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], "x_step": 1 / 40,
             "cap_vi": [-0.75, 0.0, 0.2, 0.35, 0.5, 0.65, 0.8, 1.0, 1.75],
-            "cap_vo": [-0.03, 0.03, 0.25, 0.5, 0.75, 0.97, 1.03],
+            "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
             "cap_x": CAP_X},
     },
     "sub": {

@@ -73,9 +73,9 @@ asks.
      - 11 x 15 x 13
      - 25 and 503
    * - full, two
-     - 25 Vi points, the single-node Vo axis, x at VDD/20 (31 points each)
-     - 9 x 9 x 13 x 13
-     - 775 and 5,148
+     - 25 Vi points, the single-node Vo axis, x at VDD/40 (61 points each)
+     - 9 x 15 x 13 x 13
+     - 1,525 and 7,566
 
 Along a state node the capacitance grid has the rail pairs and eighths of VDD between them. The
 capacitances of a_112_297# change most between 0.25 and 0.75 VDD, where the A2 pfets between it and
@@ -133,6 +133,43 @@ So the capacitances along the node and along Vo set the accuracy at small loads,
 tables' Vi and x axes and the capacitances' Vi axis can be thinned. The sub-grid thins only
 those. On eight busy cores its decks took 199 s to 229 s against 243 s to 280 s for the full
 one-node decks.
+
+Two nodes need more. A1 (A2 = 0, B1 = 1, falling output) at tt_025C_1v80 against ngspice, by grid
+of its two-node tables (all with x capacitances at eighths of VDD):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - delay at 1.5 ns, 0.5 fF (ngspice 47.55 ps)
+     - transition (126.70 ps)
+     - delay at 0.282 ns, 0.5 fF (66.75 ps)
+     - transition (39.55 ps)
+   * - currents with x at VDD/20, capacitances Vo at quarters of VDD
+     - 45.16 ps (-2.38 ps)
+     - 124.70 ps
+     - 66.12 ps
+     - 38.83 ps
+   * - the same, currents at every other point of a_29_47#
+     - 41.34 ps
+     - 128.52 ps
+     - 62.76 ps
+     - 40.97 ps
+   * - the same, capacitances without Vo = 0.5 VDD
+     - 47.42 ps
+     - 129.17 ps
+     - 67.29 ps
+     - 41.10 ps
+   * - currents with x at VDD/40, capacitances Vo at tenths of VDD (full grid above)
+     - 47.09 ps (-0.46 ps)
+     - 127.39 ps
+     - 66.46 ps
+     - 39.81 ps
+
+In the first grid the nfet stack node a_29_47# was read at VDD/20 (90 mV) steps, about a decade of
+subthreshold current per step near the input's threshold, and at slow inputs the delay follows
+those currents. With x at VDD/10 and capacitances at quarters of VDD along x (the first notes),
+A1 missed by 1.49 of the bound on the kit's grids.
 
 The diffusion capacitance of a node steps where its junctions change bias. The capacitance of
 a_112_297# to itself drops from 3.62 fF at 1.78 V to 2.64 fF at 1.82 V, and the node is pushed to
