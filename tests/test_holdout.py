@@ -257,22 +257,26 @@ def test_sample_holds_the_grid_corners_and_the_last_intervals():
     assert len(points) == 4 * 4 + 4
 
 
-def run_two_arcs(monkeypatch, tmp_path, capsys, listed_rows, a1_factor):
-    """holdout.main on a cell with arcs of A1 and B1 at one corner, B1 exact and A1's tables off by
-    a factor; returns the verdict, what it printed and which reader served each arc."""
+def run_two_arcs(monkeypatch, tmp_path, capsys, listed_rows, a1_factor, a1_rise_factor=1.0):
+    """holdout.main on a cell with arcs of A1 and B1 at one corner, both output edges, B1 exact and
+    A1's falling-output tables off by a factor (its rising-output tables by another); returns the
+    verdict, what it printed and which reader served each arc."""
     corner = {"name": "tt"}
     jobs = [{"corner": corner, "cell_name": "c", "cell": {"name": "c"}, "arc": {**ARC, "related_pin": pin},
-             "when": "", "output_edge": "fall", "folder": tmp_path / pin, "grid": GRID} for pin in ("A1", "B1")]
+             "when": "", "output_edge": edge, "folder": tmp_path / f"{pin}_{edge}", "grid": GRID}
+            for pin in ("A1", "B1") for edge in ("fall", "rise")]
     read_by = {}
 
     def tables(pin, reader):
         read_by[pin] = reader
-        factor = a1_factor if pin == "A1" else 1.0
-        return groups_of({"": {name: factor * np.asarray(values) for name, values in SLOW.items()}})
+        fall, rise = (a1_factor, a1_rise_factor) if pin == "A1" else (1.0, 1.0)
+        factors = {"cell_fall": fall, "fall_transition": fall, "cell_rise": rise, "rise_transition": rise}
+        return groups_of({"": {name: factors[name] * np.asarray(values) for name, values in SLOW.items()}})
 
     monkeypatch.setattr(holdout, "plan", lambda sampled=(): jobs)
     monkeypatch.setattr(holdout.spice, "run_all", lambda folders, workers=None: None)
-    monkeypatch.setattr(holdout, "parse", lambda folder, corner, rising: measured(SLOW))
+    monkeypatch.setattr(holdout, "parse",
+                        lambda folder, corner, rising: measured(SLOW, "rise" if rising else "fall"))
     monkeypatch.setattr(holdout.pending, "read", lambda: listed_rows)
     monkeypatch.setattr(holdout, "liberty_groups", lambda path, cell, pin, sense: tables(pin, "liberty"))
     monkeypatch.setattr(holdout, "json_groups", lambda path, pin, sense, grid: tables(pin, "json"))
@@ -288,7 +292,13 @@ A1_LISTED = [{"key": "arc:c/tt/A1", "reason": "a listed miss"}]
 def test_a_listed_arc_that_misses_is_judged_apart_and_passes(monkeypatch, tmp_path, capsys):
     ok, out, read_by = run_two_arcs(monkeypatch, tmp_path, capsys, A1_LISTED, 1.2)
     assert ok
-    assert "fall (arcs of A1) listed miss" in out and read_by == {"A1": "json", "B1": "liberty"}
+    assert "rise and fall (arcs of A1) listed miss" in out and read_by == {"A1": "json", "B1": "liberty"}
+
+
+@pytest.mark.parametrize("factors", [(1.2, 1.0), (1.0, 1.2)], ids=["fall_misses", "rise_misses"])
+def test_a_listed_arc_that_misses_on_one_edge_only_is_still_a_listed_miss(monkeypatch, tmp_path, capsys, factors):
+    ok, out, _ = run_two_arcs(monkeypatch, tmp_path, capsys, A1_LISTED, *factors)
+    assert ok and "rise and fall (arcs of A1) listed miss" in out and "now passes" not in out
 
 
 def test_an_unlisted_arc_that_misses_fails(monkeypatch, tmp_path, capsys):

@@ -289,7 +289,9 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
         for row in rows:
             row.update(cell=cell_name, corner=corner_name, arc_class=edge, related_pin=related_pin,
                        timing_sense=sense)
-        target = classes.setdefault((cell_name, corner_name, edge, related_pin if arc_listed else ""),
+        # A listed arc leaves both of its output edges out, so both are judged together
+        target = classes.setdefault((cell_name, corner_name, "rise and fall" if arc_listed else edge,
+                                     related_pin if arc_listed else ""),
                                     {"rows": [], "listed": is_listed or arc_listed, "runs": []})
         target["rows"] += rows
         target["runs"] += entry["runs"]
