@@ -1,8 +1,8 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
 # one library per corner; `make test` runs the tests and the holdout, playback and
 # mapping checks on that build. By default that is the CI sample: inv_8 whole and
-# o21ai_2's A2 and B1 arcs, the state-node tables on the CI sub-grid. `make release`
-# builds every arc of the cells on the full grids and runs the holdout at every point.
+# o21ai_2's A2 and B1 arcs. `make release` builds every arc of the cells and runs the
+# holdout at every point.
 
 PYTHON ?= .venv/bin/python
 CELLS ?= inv_8 o21ai_2
@@ -11,8 +11,6 @@ CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
 CORNERS_FLAGS ?=
 NODES_FLAGS ?=
-# Grid of the state-node tables: sub (the CI sub-grid) or full (the release grid)
-NODE_GRID ?= sub
 
 # Related pins a build keeps per cell (CELL:PIN,PIN) and cells whose holdout runs on
 # a fixed sample of points, for a CI build that cannot hold every arc
@@ -35,7 +33,7 @@ nodes: corners
 	$(CLI) nodes -j $(JOBS) $(NODES_FLAGS)
 
 render: nodes
-	$(CLI) render --node-grid $(NODE_GRID)
+	$(CLI) render
 
 run: render
 	$(CLI) run -j $(JOBS)
@@ -62,7 +60,7 @@ mapping: $(PYTHON)
 # The refinement starts from the kit's grids, so it runs before grids.toml holds the cells,
 # and it judges every arc, as the release build holds them all
 refine-grid: $(PYTHON)
-	$(MAKE) tables CORNERS_FLAGS=--kit-grids PINS= NODE_GRID=full
+	$(MAKE) tables CORNERS_FLAGS=--kit-grids PINS=
 	$(CLI) refine-grid -j $(JOBS)
 	$(CLI) corners --cells $(CELLS) --pins $(PINS)
 
@@ -76,7 +74,7 @@ test: merge
 	$(MAKE) mapping
 
 release:
-	$(MAKE) merge PINS= NODE_GRID=full
+	$(MAKE) merge PINS=
 	$(MAKE) holdout HOLDOUT_FLAGS=
 	$(MAKE) playback
 	$(MAKE) mapping

@@ -19,9 +19,7 @@ def main(argv=None):
     nodes.add_argument("-j", "--jobs", type=int, default=None)
     nodes.add_argument("--max-nodes", type=int, default=None,
                        help="most internal nodes kept as states (default 2; 0 builds single-node models)")
-    render = sub.add_parser("render", help="render every deck into its run folder")
-    render.add_argument("--node-grid", default="full", choices=["full", "sub"],
-                        help="grid of the state-node tables: the release grid or the CI sub-grid")
+    sub.add_parser("render", help="render every deck into its run folder")
     run = sub.add_parser("run", help="run every rendered deck not yet run")
     run.add_argument("-j", "--jobs", type=int, default=None)
     sub.add_parser("tables", help="parse run folders into CSM tables")
@@ -59,7 +57,7 @@ def main(argv=None):
         most = nodes_module.MOST if args.max_nodes is None else args.max_nodes
         build.do_nodes(workers=args.jobs, most=most)
     elif args.command == "render":
-        build.do_render(node_grid=args.node_grid)
+        build.do_render()
     elif args.command == "run":
         build.do_run(workers=args.jobs)
     elif args.command == "tables":

@@ -120,9 +120,8 @@ def state_nodes(arc, index, corner_name, output_edge):
 
 # render
 
-def do_render(node_grid="full"):
-    """One deck per (corner, cell, arc-state, node set) and one pin-capacitance deck per input; the
-    decks of arc-states with state nodes use the node grid of that name (csm.NODE_GRIDS)."""
+def do_render():
+    """One deck per (corner, cell, arc-state, node set) and one pin-capacitance deck per input."""
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
     manifest = []
@@ -138,8 +137,7 @@ def do_render(node_grid="full"):
                         models.setdefault((state, chosen), side)
             for (state, chosen), side in models.items():
                 if chosen:
-                    text, meta = csm.render_csm_nodes(corner, cell, data["kit"], states[state]["pin"], side, chosen,
-                                                         node_grid)
+                    text, meta = csm.render_csm_nodes(corner, cell, data["kit"], states[state]["pin"], side, chosen)
                 else:
                     text, meta = csm.render_csm(corner, cell, data["kit"], states[state]["pin"], side)
                 folder = csm.stage(text, meta, RUNS)

@@ -272,40 +272,28 @@ def parse_pincap(folder):
 # fast at 1.5 ns and 0.5 fF; with eighths, 0.4 ps (doc/stack_nodes.rst, Grids).
 CAP_X = [-0.25, -0.03, 0.03, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0.97, 1.03, 1.25]
 
-# Grids by name and by count of state nodes, as fractions of VDD. "full" is the release grid.
-# "sub" is the CI sub-grid of one node: the axes whose thinning moved o21ai_2's delays and
-# transitions least (doc/stack_nodes.rst, Grids) are thinned, the current tables to 25 Vi points
-# and x at VDD/10 and the capacitances' Vi axis to 11 points. Two nodes have no sub-grid. Their
-# current tables keep x at VDD/40 and the capacitances Vo at tenths of VDD: with x at VDD/20 and
-# Vo at quarters, o21ai_2 A1 came out 2.39 ps (5.02%) fast at 1.5 ns and 0.5 fF at tt_025C_1v80.
+# Grids by count of state nodes, as fractions of VDD. Two nodes keep the current tables' x at
+# VDD/40 and the capacitances' Vo at tenths of VDD: with x at VDD/20 and Vo at quarters, o21ai_2
+# A1 came out 2.39 ps (5.02%) fast at 1.5 ns and 0.5 fF at tt_025C_1v80. The one-node grid keeps
+# x at VDD/20: at VDD/10 (a CI sub-grid that was tried), A2 came out 6.0 ps (14.6%) fast at tt.
 NODE_GRIDS = {
-    "full": {
-        1: {"dc_vi": None, "x_step": 1 / 20,
-            "cap_vi": [-0.75, -0.375] + [k / 10 for k in range(11)] + [1.375, 1.75],
-            "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
-            "cap_x": CAP_X},
-        2: {"dc_vi": [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], "x_step": 1 / 40,
-            "cap_vi": [-0.75, 0.0, 0.2, 0.35, 0.5, 0.65, 0.8, 1.0, 1.75],
-            "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
-            "cap_x": CAP_X},
-    },
-    "sub": {
-        1: {"dc_vi": [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], "x_step": 1 / 10,
-            "cap_vi": [-0.75, -0.375, 0.0, 0.2, 0.4, 0.5, 0.6, 0.8, 1.0, 1.375, 1.75],
-            "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
-            "cap_x": CAP_X},
-    },
+    1: {"dc_vi": None, "x_step": 1 / 20,
+        "cap_vi": [-0.75, -0.375] + [k / 10 for k in range(11)] + [1.375, 1.75],
+        "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
+        "cap_x": CAP_X},
+    2: {"dc_vi": [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], "x_step": 1 / 40,
+        "cap_vi": [-0.75, 0.0, 0.2, 0.35, 0.5, 0.65, 0.8, 1.0, 1.75],
+        "cap_vo": [-0.03, 0.03] + [k / 10 for k in range(1, 10)] + [0.97, 1.03],
+        "cap_x": CAP_X},
 }
 X_RANGE = (-0.25, 1.25)
 
 
-def node_axes(vdd, count, grid_name="full"):
+def node_axes(vdd, count):
     """Axes of a model with `count` state nodes: currents on (Vi, Vo, x...), capacitances on a coarser grid."""
-    if grid_name not in NODE_GRIDS:
-        raise TableError(f"no node grid named {grid_name!r}")
-    if count not in NODE_GRIDS[grid_name]:
+    if count not in NODE_GRIDS:
         raise TableError(f"no grid for {count} state nodes")
-    grid = NODE_GRIDS[grid_name][count]
+    grid = NODE_GRIDS[count]
     vo = vo_axis(vdd)
     vi = vi_axis(vdd) if grid["dc_vi"] is None else np.asarray(grid["dc_vi"]) * vdd
     steps = int(round((X_RANGE[1] - X_RANGE[0]) / grid["x_step"]))
@@ -317,10 +305,10 @@ def node_axes(vdd, count, grid_name="full"):
             "dc_x": (float(x[0]), float(x[-1]), float(x[1] - x[0]))}
 
 
-def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes, grid_name="full"):
+def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes):
     vdd = corner["vdd"]
     count = len(state_nodes)
-    layout = node_axes(vdd, count, grid_name)
+    layout = node_axes(vdd, count)
     axes, cap_axes = layout["axes"], layout["cap_axes"]
     sources = [f"s{k + 1}" for k in range(count)]
     subckt, ports, exposed = kit.exposed_subckt(kit_name, cell["name"], state_nodes)
@@ -349,7 +337,7 @@ def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes, grid_name="
                    ports=port_map(ports, cell, pin, side, extra=dict(zip(state_nodes, sources))),
                    dc_rows=dc_rows, dc_vo=dc_sweep(vdd), dc_x=layout["dc_x"], ramp_rows=ramp_rows,
                    step=f"{RAMP_STEP:.3g}")
-    meta = {"purpose": "csm_nodes", "vdd": vdd, "nodes": list(state_nodes), "grid": grid_name,
+    meta = {"purpose": "csm_nodes", "vdd": vdd, "nodes": list(state_nodes),
             "axes": [a.tolist() for a in axes], "cap_axes": [a.tolist() for a in cap_axes],
             "dc_vo": list(dc_sweep(vdd)), "dc_x": list(layout["dc_x"]), "dc_rows": dc_rows, "ramp_rows": ramp_rows}
     return spice.render("csm_nodes.sp.j2", **context), meta

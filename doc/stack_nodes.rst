@@ -53,26 +53,20 @@ elements keep the meaning of the single-node model.
      - a coarser grid (below), one row per point of the held axes
 
 The grids depend on the number of state nodes, because a second node multiplies every row count.
-``full`` is the release grid; CI builds its one-node arc-states on the ``sub`` grid
-(``render --node-grid sub``, the Makefile's default ``NODE_GRID``), as the plan's budget paragraph
-asks.
+CI and the release build use the same grids (see Cost and CI for the sub-grid that was tried).
 
 .. list-table::
    :header-rows: 1
 
-   * - grid, state nodes
+   * - state nodes
      - current tables (Vi, Vo, x)
      - capacitance grid (Vi, Vo, x)
      - DC rows and ramp rows
-   * - full, one
+   * - one
      - the single-node Vi and Vo axes (53 x 47), x at VDD/20 (31 points)
      - 15 x 15 x 13
      - 53 and 615
-   * - sub, one
-     - 25 Vi points, the single-node Vo axis, x at VDD/10 (16 points)
-     - 11 x 15 x 13
-     - 25 and 503
-   * - full, two
+   * - two
      - 25 Vi points, the single-node Vo axis, x at VDD/40 (61 points each)
      - 9 x 15 x 13 x 13
      - 1,525 and 7,566
@@ -116,23 +110,22 @@ tt_025C_1v80:
      - 29.06 ps
      - 106.70 ps
      - 127.63 ps
-   * - capacitances along x at eighths of VDD (full grid above)
+   * - capacitances along x at eighths of VDD (the grid above)
      - 30.78 ps (-0.36 ps)
      - 108.03 ps
      - 129.24 ps
-   * - sub grid above
-     - 30.90 ps (-0.24 ps)
-     - 108.17 ps
-     - 129.39 ps
-   * - a first sub-grid: 25 Vi and x at VDD/8 in the currents, capacitances 15 x 9 x 7
+   * - sub-grid 1: 25 Vi and x at VDD/8 in the currents, capacitances 15 x 9 x 7
      - 25.52 ps (-5.62 ps)
      - 104.21 ps
      - 126.04 ps
+   * - sub-grid 2: 25 Vi and x at VDD/10 in the currents, capacitances 11 x 15 x 13
+     - 30.90 ps (-0.24 ps)
+     - 108.17 ps
+     - 129.39 ps
 
-So the capacitances along the node and along Vo set the accuracy at small loads, and the current
-tables' Vi and x axes and the capacitances' Vi axis can be thinned. The sub-grid thins only
-those. On eight busy cores its decks took 199 s to 229 s against 243 s to 280 s for the full
-one-node decks.
+For a_112_297# the capacitances along the node and along Vo set the accuracy at small loads, and
+the current tables' Vi and x axes could be thinned. They cannot for the nfet stack node a_29_47#
+(below).
 
 Two nodes need more. A1 (A2 = 0, B1 = 1, falling output) at tt_025C_1v80 against ngspice, by grid
 of its two-node tables (all with x capacitances at eighths of VDD):
@@ -291,16 +284,28 @@ input, 2.10 ps against a 2 ps bound.
 Cost and CI
 -----------
 
-In the build above (four decks at a time on eight busy cores, times from the run folders' files
-after the first output) a single-node o21ai_2 deck took 44 s to 62 s, a one-node deck 241 s to
-294 s and a two-node deck 929 s to 1,055 s, plus about 8 s of model loading each. The node choice
-adds one short transient deck per arc-state, edge and corner (about 10 s each). Per corner o21ai_2
-costs about 1,700 s of one core, about 1,000 s of it for A1, so all three corners come to about 43
-minutes on two cores, more than CI has left. The Python solve of a one-node model is about four
-times slower than a single-node one (about 20 s for 216 table points and one edge).
+Deck times of the o21ai_2 build at the commit that brought the grids above (from the run folders'
+files after the first output, on eight cores shared with other runs): a single-node deck 52 s to
+61 s, a one-node deck 243 s to 280 s, and a two-node deck (A1) 4,299 s to 4,315 s at tt_025C_1v80
+and ss_125C_1v60 and 4,602 s at ff_100C_1v20, against 2,216 s to 2,432 s with the
+two-node grid before it. The node choice adds one short transient deck per arc-state, edge and
+corner (about 10 s each). ``make refine-grid`` solves every arc-state of o21ai_2 at several
+hundred points a round; it shares the solves of all corners across a process pool, in chunks of
+nearby slews and loads, and took 2,092 s on seven workers for the three corners.
 
-A CI build can therefore keep some arcs (`PINS=CELL:PIN,PIN`) and judge the holdout of a cell on a
-fixed sample of points (`HOLDOUT_FLAGS="--sample CELL"`, the grid entries at the first, third,
-two-thirds and last index of each axis and the middles of the first and last intervals), with
-``make release`` building and judging everything. o21ai_2 is not yet among the CI cells, because
-``make refine-grid`` on its node models did not finish in 45 minutes a corner.
+A2 leaves its table at some points with the single-node model, so the single-node build of the
+refined grids stops with that error; the comparison with single-node models is the one on the
+kit's grids above.
+
+CI cannot hold A1's deck (more than an hour a corner), so it builds the arcs of A2 and B1 (every
+side state; `PINS=o21ai_2:A2,B1`) on the same tables as the release build and judges o21ai_2's
+holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`, the grid entries at the
+first, third, two-thirds and last index of each axis and the middles of the first and last
+intervals). ``make release`` builds and judges everything.
+
+The plan asks for the stack-node tables on a sub-grid in CI. Two were tried (table under Grids).
+The second held B1 (A1 A2 = 10) within 0.3 ps at tt_025C_1v80, but in a CI run
+(`.ci/run` on a clean clone of commit 3f3662d, two cores) A2, whose node is the nfet stack node
+a_29_47#, missed the holdout by up to 6.0 ps (-14.6%) at 0.467 ns and 0.5 fF at tt_025C_1v80, and
+its ramp rows were 18% fewer than the full grid's. CI therefore runs the full one-node grid; the
+sub-grid stands in signoff/pending.

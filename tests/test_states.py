@@ -143,11 +143,11 @@ def test_rail_pairs_are_found_on_an_axis_with_uneven_steps():
     assert result.min() >= c.min() - 0.2 and result[fine > 1.854].min() >= 2.185 - 1e-9
 
 
-@pytest.mark.parametrize("grid_name, count", [("full", 1), ("full", 2), ("sub", 1)])
-def test_every_node_grid_keeps_the_rail_pairs_and_spans_its_tables(grid_name, count):
+@pytest.mark.parametrize("count", [1, 2])
+def test_every_node_grid_keeps_the_rail_pairs_and_spans_its_tables(count):
     from cornersigma import csm
     vdd = 1.6
-    layout = csm.node_axes(vdd, count, grid_name)
+    layout = csm.node_axes(vdd, count)
     axes, cap_axes = layout["axes"], layout["cap_axes"]
     for axis in cap_axes[1:]:
         for rail in (0.0, vdd):
@@ -160,9 +160,7 @@ def test_every_node_grid_keeps_the_rail_pairs_and_spans_its_tables(grid_name, co
         assert cap_axis[0] >= axis[0] - 1e-12 and cap_axis[-1] <= axis[-1] + 1e-12
 
 
-def test_unknown_node_grid_fails():
+def test_a_node_count_without_a_grid_fails():
     from cornersigma import csm
-    with pytest.raises(csm.TableError, match="no node grid"):
-        csm.node_axes(1.8, 1, "coarse")
-    with pytest.raises(csm.TableError, match="no grid for 2"):
-        csm.node_axes(1.8, 2, "sub")
+    with pytest.raises(csm.TableError, match="no grid for 3"):
+        csm.node_axes(1.8, 3)

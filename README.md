@@ -61,9 +61,9 @@ The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
 
-Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes about 40 minutes a corner against about 4.5 minutes for a one-node arc-state.
+Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes 72 minutes a corner on a busy machine against about 4.5 minutes for a one-node arc-state.
 
-The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 and B1 (`PINS=o21ai_2:A2,B1`, every side state of each) with the one-node tables on the CI sub-grid (`NODE_GRID=sub`), and o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at the first, third, two-thirds and last index of each axis, and the middles of the first and last intervals). `make release` builds every arc of the cells on the full grids (`PINS= NODE_GRID=full`) and runs the holdout at every point.
+The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 and B1 (`PINS=o21ai_2:A2,B1`, every side state of each), on the same tables as the release build, and o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at the first, third, two-thirds and last index of each axis, and the middles of the first and last intervals). `make release` builds every arc of the cells (`PINS=`) and runs the holdout at every point.
 
 ## Checks
 
