@@ -220,15 +220,57 @@ holding, at each table point, the slowest side state's delay and that state's tr
 Measured accuracy
 -----------------
 
-We built o21ai_2 (every arc) and inv_8 on the kit's index grids (`make merge CELLS="inv_8 o21ai_2"
-CORNERS_FLAGS=--kit-grids`) in a copy of the project whose cornersigma/ equals commit 0e6d082, the
-tables having been parsed by the code just before it (which did not yet store the input's row of
-the capacitance matrix and VDD, added to the tables afterwards), and ran `python -m cornersigma
-holdout` on it. The kit's grids are too coarse for bilinear lookup between points (as they were for
-inv_8), so the table compares the model at the grid entries, 588 values per corner and output edge.
-The single-node models were built the same way with `NODES_FLAGS="--max-nodes 0"` and solved at the
-same points against the same transients. Ratios are to the bound of 5% or 2 ps.
+The release build (`make release` on a clean clone of commit 65b7c09, every arc of inv_8 and
+o21ai_2 on the grids above and the refined index grids of cornersigma/grids.toml) passed the
+holdout at every corner: every entry of every timing group and the middle of every grid interval,
+against transistor-level transients (reports/holdout.md). Worst ratio to the bound of 5% or 2 ps
+per arc class of o21ai_2:
 
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output
+     - values
+     - at grid entries
+     - between entries, and where
+   * - tt_025C_1v80
+     - fall
+     - 3,456
+     - 0.20 (B1 fall_transition +0.61 ps at 0.467 ns, 0.5 fF)
+     - 0.55 (A2 cell_fall -1.10 ps, -4.52%, at 1.29 ns, 1.77 fF)
+   * - tt_025C_1v80
+     - rise
+     - 3,456
+     - 0.37 (A2 rise_transition +0.85 ps at 0.088 ns, 0.5 fF)
+     - 0.52 (A2 rise_transition +1.26 ps at 0.070 ns, 0.89 fF)
+   * - ff_100C_1v20
+     - fall
+     - 2,652
+     - 0.29 (B1 fall_transition +0.59 ps at 0.123 ns, 0.5 fF)
+     - 0.47 (B1 with !A1&A2, fall_transition +0.95 ps at 0.038 ns, 0.91 fF)
+   * - ff_100C_1v20
+     - rise
+     - 2,652
+     - 0.44 (A2 rise_transition +1.62 ps at 0.123 ns, 0.5 fF)
+     - 0.63 (A2 rise_transition +2.64 ps at 0.162 ns, 0.91 fF)
+   * - ss_125C_1v60
+     - fall
+     - 5,400
+     - 0.31 (B1 fall_transition +0.62 ps at 0.152 ns, 0.5 fF)
+     - 0.50 (B1 fall_transition +1.47 ps at 0.115 ns, 5.13 fF)
+   * - ss_125C_1v60
+     - rise
+     - 5,400
+     - 0.39 (A2 rise_transition +1.28 ps at 0.152 ns, 0.5 fF)
+     - 0.74 (A2 rise_transition +2.40 ps at 0.115 ns, 0.74 fF)
+
+Before those grids, on the kit's index grids (`make merge CELLS="inv_8 o21ai_2"
+CORNERS_FLAGS=--kit-grids` in a copy of the project whose cornersigma/ equals commit 0e6d082, the
+tables parsed by the code just before it, then `python -m cornersigma holdout`), the model with
+quarters of VDD along the nodes and the single-node models (built the same way with
+`NODES_FLAGS="--max-nodes 0"`) compared as follows at the grid entries, 588 values per corner and
+output edge:
 .. list-table::
    :header-rows: 1
 
@@ -277,9 +319,10 @@ same points against the same transients. Ratios are to the bound of 5% or 2 ps.
 
 The nodes chosen were the same at all three corners: A1 (A2 = 0, B1 = 1) keeps a_29_47# and
 a_112_297# on both edges, A2 (A1 = 0, B1 = 1) keeps a_29_47#, B1 with A1 = 1, A2 = 0 keeps
-a_112_297#, and B1 with A1 = 0, A2 = 1 or A1 = A2 = 1 keeps none. The misses that remain are at the
-smallest loads at tt_025C_1v80, on A1's two-node model and on B1 (A1 = 1, A2 = 0) at the slowest
-input, 2.10 ps against a 2 ps bound.
+a_112_297#, and B1 with A1 = 0, A2 = 1 or A1 = A2 = 1 keeps none; the release build chose the same.
+The misses of that first build were at the smallest loads at tt_025C_1v80, on A1's two-node model
+and on B1 (A1 = 1, A2 = 0) at the slowest input (2.10 ps against a 2 ps bound); the finer grids
+above (Grids) took them back within the bound.
 
 Cost and CI
 -----------
@@ -291,7 +334,10 @@ and ss_125C_1v60 and 4,602 s at ff_100C_1v20, against 2,216 s to 2,432 s with th
 two-node grid before it. The node choice adds one short transient deck per arc-state, edge and
 corner (about 10 s each). ``make refine-grid`` solves every arc-state of o21ai_2 at several
 hundred points a round; it shares the solves of all corners across a process pool, in chunks of
-nearby slews and loads, and took 2,092 s on seven workers for the three corners.
+nearby slews and loads. On a clean clone of commit f7522c3 (these grids) it took 1,615 s on six
+workers for the three corners of o21ai_2 and wrote the same points as the run on the two-node
+tables before them (2,092 s on seven workers), so cornersigma/grids.toml is unchanged by the new
+tables.
 
 A2 leaves its table at some points with the single-node model, so the single-node build of the
 refined grids stops with that error; the comparison with single-node models is the one on the
@@ -307,5 +353,5 @@ The plan asks for the stack-node tables on a sub-grid in CI. Two were tried (tab
 The second held B1 (A1 A2 = 10) within 0.3 ps at tt_025C_1v80, but in a CI run
 (`.ci/run` on a clean clone of commit 3f3662d, two cores) A2, whose node is the nfet stack node
 a_29_47#, missed the holdout by up to 6.0 ps (-14.6%) at 0.467 ns and 0.5 fF at tt_025C_1v80, and
-its ramp rows were 18% fewer than the full grid's. CI therefore runs the full one-node grid; the
+the sub-grid's ramp rows were only 18% fewer than the full grid's. CI therefore runs the full one-node grid; the
 sub-grid stands in signoff/pending.
