@@ -263,16 +263,16 @@ def parse_pincap(folder):
 
 # Arc-states with internal nodes as states
 
-# Grids by the number of state nodes: DC rows over Vi, the node axis step for the currents,
-# and the coarser axes of the capacitance matrix, all in VDD
 # Points 0.03 VDD either side of each rail hold the capacitances on each side of their step there.
 # Capacitance points along a state node: the rail pairs and eighths of VDD between them. The
 # capacitances of o21ai_2's a_112_297# change most between 0.25 and 0.75 VDD (C_xx from 0.94 fF
-# to 2.04 fF at tt_025C_1v80), and with quarters of VDD there B1 (A1 A2 = 10) came out 2.1 ps
-# fast at 1.5 ns and 0.5 fF; with eighths, 0.4 ps (doc/stack_nodes.rst, Grids).
+# to 2.07 fF at tt_025C_1v80, Vi = 0.5 VDD, Vo = 0.2 VDD), and with quarters of VDD there B1
+# (A1 A2 = 10) came out 2.1 ps fast at 1.5 ns and 0.5 fF; with eighths, 0.4 ps
+# (doc/stack_nodes.rst, Grids).
 CAP_X = [-0.25, -0.03, 0.03, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0.97, 1.03, 1.25]
 
-# Grids by count of state nodes, as fractions of VDD. Two nodes keep the current tables' x at
+# Grids by count of state nodes: DC rows over Vi, the node axis step for the currents and the
+# coarser axes of the capacitance matrix, as fractions of VDD. Two nodes keep the current tables' x at
 # VDD/40 and the capacitances' Vo at tenths of VDD: with x at VDD/20 and Vo at quarters, o21ai_2
 # A1 came out 2.39 ps (5.02%) fast at 1.5 ns and 0.5 fF at tt_025C_1v80. The one-node grid keeps
 # x at VDD/20: at VDD/10 (a CI sub-grid that was tried), A2 came out 6.0 ps (14.6%) fast at tt.
