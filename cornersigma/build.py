@@ -385,7 +385,7 @@ def do_refine_grid(workers=None, chunk=24):
     """Refine every (corner, cell) of the build at once: one thread a refinement, and one shared
     process pool that solves the chunks of every round."""
     from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-    from .checks.limits import arc_bound
+    from .limits import arc_bound
     percent, picoseconds = arc_bound()
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()

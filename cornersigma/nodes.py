@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import csm, kit, spice
+from .edges import edge_context
 from .waveform import crossings
 
 LIMIT = 0.2
@@ -38,7 +39,6 @@ def choose(swings, vdd, limit=LIMIT, most=MOST, tie=TIE):
 
 
 def render(corner, cell, kit_name, state, input_rising, output_rising, slews, load, nodes):
-    from .checks.holdout import edge_context
     points = [(slew, load, "nodes") for slew in slews]
     context = edge_context(corner, cell, kit_name, state, input_rising, output_rising, points, "nodes", "nodes")
     context.update(probes=list(nodes))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cornersigma.checks import holdout
-from cornersigma.checks.limits import LimitsError, arc_bound
+from cornersigma.limits import LimitsError, arc_bound
 from cornersigma.waveform import WaveformError, measure_edge
 
 THRESHOLDS = {f"{kind}_pct_{edge}": value

@@ -7,10 +7,11 @@ import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
 from .. import build, corners as corners_module, csm, kcl, spice
+from ..edges import settle_time
 from ..waveform import input_edge, pwl_text
 from . import holdout
 from ..reports import write_rows
-from .limits import arc_bound
+from ..limits import arc_bound
 
 REPORTS = build.BUILD / "reports"
 MODEL_FILE = "model.sp"
@@ -174,7 +175,7 @@ def render(corner, cell_name, state, input_rising, output_rising, points, model_
     for k, (slew, load, _) in enumerate(points):
         times, values = input_edge(driver, slew, vdd, input_rising, csm.EDGE_START)
         edges.append({"pwl": pwl_text(times, values), "load": load * 1e-12, "step": step,
-                      "stop": times[-1] + holdout.settle_time(slew, load, vdd), "file": f"edge_{k:03d}.txt"})
+                      "stop": times[-1] + settle_time(slew, load, vdd), "file": f"edge_{k:03d}.txt"})
     finished = f"u(v(in) - {0.99 * vdd:.6g})" if input_rising else f"u({0.01 * vdd:.6g} - v(in))"
     passed = f"u(v(out) - {0.9 * vdd:.6g})" if output_rising else f"u({0.1 * vdd:.6g} - v(out))"
     text = spice.render("playback.sp.j2", cell=cell_name, state=state, corner=corner["name"],

@@ -85,7 +85,7 @@ Yosys's ABC needs a library of at least three cell functions, among them an inve
 
     cornersigma/            package: kit, corners, arcs, csm, kcl, grids, liberty, build
     cornersigma/decks/      SPICE deck templates (jinja2)
-    cornersigma/checks/     holdout, playback and mapping checks
+    cornersigma/checks/     holdout, playback and mapping checks, on top of the flow: nothing in the flow imports them
     templates/              Liberty templates (jinja2)
     sta/                    Tcl for OpenSTA
     signoff/                cornersigma.toml, cornersigma.limits.toml, pending
