@@ -83,7 +83,7 @@ Yosys's ABC needs a library of at least three cell functions, among them an inve
 
 ## Layout
 
-    cornersigma/            package: kit, corners, arcs, csm, kcl, grids, liberty, build
+    cornersigma/            package: kit, corners, arcs, csm, edges, kcl, grids, limits, liberty, build
     cornersigma/decks/      SPICE deck templates (jinja2)
     cornersigma/checks/     holdout, playback and mapping checks, on top of the flow: nothing in the flow imports them
     templates/              Liberty templates (jinja2)
