@@ -1,13 +1,22 @@
+import hashlib
+import json
+import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
+from cornersigma import pending, reports
 from cornersigma.checks import mapping
 
 CASES = Path("tests/cases")
 THREE_CELLS = CASES / "liberty" / "mapping_three_cells.lib"
 NO_INVERTER = CASES / "liberty" / "mapping_no_inverter.lib"
+ARRIVAL_CELLS = CASES / "liberty" / "mapping_arrival.lib"
+ONE_INVERTER = CASES / "mapping_arrival" / "inv1.v"
 INV_8_ONLY = Path("lib/cornersigma_tt_025C_1v80.lib")
+CORNER = "tt_025C_1v80"
+REFUSAL = "Library with only 2 cell classes cannot be used"
 
 
 # Library
@@ -148,3 +157,198 @@ def test_long_folder_under_a_dumb_terminal_maps(tmp_path, monkeypatch):
     folder = tmp_path / ("long" * 20) / ("folder" * 10)
     result = mapping.map_design(CASES / "mapping" / "add4.v", THREE_CELLS, folder)
     assert result["paths"] == 2 * mapping.PATHS
+
+
+# Arrival of a one-inverter design
+
+def bilinear(slews, loads, values, slew, load):
+    i = next(k for k in range(len(slews) - 1) if slews[k] <= slew <= slews[k + 1])
+    j = next(k for k in range(len(loads) - 1) if loads[k] <= load <= loads[k + 1])
+    t = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    u = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - t) * (1 - u) * values[i][j] + (1 - t) * u * values[i][j + 1]
+            + t * (1 - u) * values[i + 1][j] + t * u * values[i + 1][j + 1])
+
+
+def inverter_tables(path):
+    library = parse_liberty(Path(path).read_text())
+    cell = next(c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == "case_inv_1")
+    timing = cell.get_groups("pin")[1].get_groups("timing")[0]
+    tables = {}
+    for name in ("cell_rise", "cell_fall"):
+        group = timing.get_groups(name)[0]
+        tables[name] = (list(group.get_array("index_1").ravel()), list(group.get_array("index_2").ravel()),
+                        group.get_array("values").tolist())
+    return tables
+
+
+def swap_edges(text):
+    return text.replace("cell_rise (", "cell_swap (").replace("cell_fall (", "cell_rise (").replace(
+        "cell_swap (", "cell_fall (")
+
+
+@pytest.mark.parametrize("worse", ["cell_rise", "cell_fall"])
+def test_arrival_of_one_inverter_is_the_worse_edge_from_the_table(tmp_path, worse):
+    library = tmp_path / "cells.lib"
+    text = ARRIVAL_CELLS.read_text()
+    library.write_text(text if worse == "cell_rise" else swap_edges(text))
+    tables = inverter_tables(library)
+    slew, load = mapping.INPUT_SLEW_NS, mapping.OUTPUT_LOAD_PF
+
+    # the point lies inside the last interval of both axes, and the four corners around it all differ
+    for slews, loads, values in tables.values():
+        assert slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1]
+        corners = [values[-2][-2], values[-2][-1], values[-1][-2], values[-1][-1]]
+        assert len(set(corners)) == 4
+
+    # worked out in the test: 0.5225 ns on the worse edge and 0.348125 ns on the other
+    arrivals = {name: bilinear(*table, slew, load) for name, table in tables.items()}
+    other = "cell_fall" if worse == "cell_rise" else "cell_rise"
+    assert arrivals[worse] == pytest.approx(0.5225)
+    assert arrivals[other] == pytest.approx(0.348125)
+
+    result = mapping.map_design(ONE_INVERTER, library, tmp_path / "run")
+    assert result["cells"] == {"case_inv_1": 1}
+    assert result["paths"] == 2
+
+    # OpenSTA prints two decimals; the other edge, a swapped axis (0.3225 ns) or a factor of two are all
+    # more than 0.1 ns away
+    assert result["arrival_ns"] == pytest.approx(arrivals[worse], abs=0.005)
+
+
+# Whole check on a build folder of its own
+
+def make_build(tmp_path, library=None):
+    folder = tmp_path / "build"
+    folder.mkdir()
+    (folder / "corners.json").write_text(json.dumps({"corners": [{"name": CORNER}]}))
+    if library is not None:
+        (folder / "lib").mkdir()
+        shutil.copyfile(library, folder / "lib" / f"cornersigma_{CORNER}.lib")
+    return folder
+
+
+def make_pending(tmp_path, reason=f'ABC refuses the written library ("{REFUSAL}")'):
+    path = tmp_path / "pending"
+    rows = ["cornersigma:unrelated   a row of another check"]
+    if reason is not None:
+        rows += [f"cornersigma-mapping:{design.stem}/{CORNER}   {reason}" for design in mapping.designs()]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def fake_tool(tmp_path, name, text, status):
+    path = tmp_path / name
+    path.write_text(f"#!/bin/sh\necho '{text}'\nexit {status}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def reasons(folder):
+    report = json.loads((folder / "reports" / "mapping.json").read_text())
+    return [row["reason"] for row in report["results"]]
+
+
+def verdicts(folder):
+    report = json.loads((folder / "reports" / "mapping.json").read_text())
+    return [row["verdict"] for row in report["results"]]
+
+
+def test_listed_rows_with_no_library_fail(tmp_path):
+    folder = make_build(tmp_path)
+    assert not mapping.main(folder, make_pending(tmp_path))
+    report = json.loads((folder / "reports" / "mapping.json").read_text())
+    assert {row["verdict"] for row in report["results"]} == {"FAIL"}
+    assert all("library missing" in row["reason"] for row in report["results"])
+
+
+@pytest.mark.parametrize("tool", ["yosys", "sta"])
+def test_listed_rows_with_a_missing_tool_fail(tmp_path, tool):
+    folder = make_build(tmp_path, INV_8_ONLY)
+    assert not mapping.main(folder, make_pending(tmp_path), **{tool: "no-such-" + tool})
+    assert set(verdicts(folder)) == {"FAIL"}
+
+
+def test_listed_rows_with_an_unreadable_library_fail(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(INV_8_ONLY.read_text()[:600])
+    folder = make_build(tmp_path, garbled)
+    assert not mapping.main(folder, make_pending(tmp_path))
+
+
+def test_refusal_quoted_by_the_rows_is_a_listed_miss(tmp_path):
+    folder = make_build(tmp_path, INV_8_ONLY)
+    assert mapping.main(folder, make_pending(tmp_path))
+    assert set(verdicts(folder)) == {"listed miss"}
+
+
+@pytest.mark.parametrize("reason", [
+    'ABC refuses the written library ("Library with only 3 cell classes cannot be used")',
+    "ABC refuses the written library, which holds two cell classes",
+    f'ABC refuses the written library ("{REFUSAL}", "no buffer")',
+    'ABC refuses the written library ("")',
+    'ABC refuses the written library ("cell classes")',
+    'ABC refuses the written library ("ERROR")',
+])
+def test_rows_quoting_another_refusal_or_none_fail(tmp_path, reason):
+    folder = make_build(tmp_path, INV_8_ONLY)
+    assert not mapping.main(folder, make_pending(tmp_path, reason))
+    assert set(verdicts(folder)) == {"FAIL"}
+
+
+def test_listed_rows_with_a_yosys_failing_otherwise_fail(tmp_path):
+    folder = make_build(tmp_path, INV_8_ONLY)
+    crash = fake_tool(tmp_path, "crash", "Segmentation fault", 139)
+    assert not mapping.main(folder, make_pending(tmp_path), yosys=crash)
+
+    # the refusal text alone is not enough: Yosys must also have exited non-zero
+    quiet = fake_tool(tmp_path, "quiet", REFUSAL, 0)
+    assert not mapping.main(folder, make_pending(tmp_path), yosys=quiet)
+
+    # nor is it when a signal ended Yosys after it had printed the refusal
+    killed = tmp_path / "killed"
+    killed.write_text(f"#!/bin/sh\necho '{REFUSAL}'\nkill -SEGV $$\n")
+    killed.chmod(0o755)
+    assert not mapping.main(folder, make_pending(tmp_path), yosys=str(killed))
+    assert any("killed by signal" in row for row in reasons(folder))
+
+
+def test_listed_rows_with_the_opensta_script_missing_fail(tmp_path, monkeypatch):
+    folder = make_build(tmp_path, INV_8_ONLY)
+    monkeypatch.setattr(mapping, "STA_SCRIPT", tmp_path / "none.tcl")
+    assert not mapping.main(folder, make_pending(tmp_path))
+    assert all("OpenSTA script missing" in row for row in reasons(folder))
+
+
+def test_listed_rows_with_opensta_failing_fail(tmp_path):
+    folder = make_build(tmp_path, THREE_CELLS)
+    broken = fake_tool(tmp_path, "broken", REFUSAL, 1)
+    assert not mapping.main(folder, make_pending(tmp_path), sta=broken)
+    assert set(verdicts(folder)) == {"FAIL"}
+
+
+def test_listed_design_that_maps_fails(tmp_path):
+    folder = make_build(tmp_path, THREE_CELLS)
+    assert not mapping.main(folder, make_pending(tmp_path))
+    assert set(verdicts(folder)) == {"listed, now passes: remove its pending row"}
+
+
+def test_unlisted_design_that_maps_passes(tmp_path):
+    folder = make_build(tmp_path, THREE_CELLS)
+    assert mapping.main(folder, make_pending(tmp_path, reason=None))
+    assert set(verdicts(folder)) == {"pass"}
+
+
+def test_missing_pending_list_stops_the_check(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        mapping.main(make_build(tmp_path, THREE_CELLS), tmp_path / "none")
+
+
+def test_report_names_the_commit_and_libraries(tmp_path):
+    folder = make_build(tmp_path, THREE_CELLS)
+    mapping.main(folder, make_pending(tmp_path, reason=None))
+    report = json.loads((folder / "reports" / "mapping.json").read_text())
+    library = folder / "lib" / f"cornersigma_{CORNER}.lib"
+    assert report["commit"] == reports.commit()
+    assert report["libraries"] == {CORNER: {"path": str(library),
+                                            "sha256": hashlib.sha256(library.read_bytes()).hexdigest()}}

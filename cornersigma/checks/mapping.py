@@ -1,3 +1,4 @@
+import hashlib
 import itertools
 import json
 import os
@@ -9,12 +10,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import arcs, build, corners as corners_module, liberty, pending
+from .. import arcs, build, corners as corners_module, liberty, pending, reports
 from .holdout import judge_class
 
 DESIGNS = Path("tests/cases/mapping")
 STA_SCRIPT = Path("sta/mapping.tcl")
-REPORTS = build.BUILD / "reports"
 INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_PF = 0.005
 PATHS = 3
@@ -26,10 +26,19 @@ ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or 
 _STAT_CELL = re.compile(r"^\s+(\d+)\s+(?:[-0-9.eE+]+\s+)?(\S+)$")
 _STA_PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.I)
 _ARRIVAL = re.compile(r"^\s*(-?[0-9.]+)\s+data arrival time\s*$")
+_QUOTED = re.compile(r'"([^"]*)"')
 
 
 class MappingError(RuntimeError):
     pass
+
+
+class YosysFailed(MappingError):
+    """Yosys ran and exited non-zero; the log is kept so that a pending row's refusal can be looked up."""
+
+    def __init__(self, message, log):
+        super().__init__(message)
+        self.log = log
 
 
 # Library
@@ -167,8 +176,10 @@ def run_yosys(design, top, library, folder, cells, yosys="yosys"):
         errors = [line.strip() for line in log.splitlines()
                   if line.startswith("ERROR") or "Error:" in line or "cell classes" in line]
         reasons = errors[-3:] + hints(cells)
-        raise MappingError(f"Yosys could not map {Path(design).name} with {Path(library).name}: "
-                           + "; ".join(reasons or [f"exit {result.returncode}"]))
+        if result.returncode < 0:
+            raise MappingError(f"Yosys was killed by signal {-result.returncode} while mapping {Path(design).name}")
+        raise YosysFailed(f"Yosys could not map {Path(design).name} with {Path(library).name}: "
+                          + "; ".join(reasons or [f"exit {result.returncode}"]), log)
     problems = yosys_problems(log)
     if problems:
         raise MappingError(f"Yosys warned while mapping {Path(design).name}: " + "; ".join(problems[:3]))
@@ -224,6 +235,13 @@ def run_sta(library, netlist, top, folder, sta="sta", script=STA_SCRIPT):
 
 def map_design(design, library, folder, yosys="yosys", sta="sta"):
     design, library = Path(design), Path(library)
+
+    # Both tools are looked up first, so that a missing sta is not hidden behind a refusal from Yosys
+    for tool in (yosys, sta):
+        if shutil.which(tool) is None:
+            raise MappingError(f"{tool} not found on PATH")
+    if not STA_SCRIPT.is_file():
+        raise MappingError(f"{STA_SCRIPT}: OpenSTA script missing")
     if not design.is_file():
         raise MappingError(f"{design}: design missing")
     folder = Path(folder)
@@ -242,26 +260,68 @@ def designs(root=DESIGNS):
     return found
 
 
-def main():
-    data = corners_module.load(build.BUILD / "corners.json")
-    keys = {row["key"] for row in pending.read()}
-    results, ok = [], True
+# Pending rows
+
+def refusal(row):
+    """The ABC message that a pending row quotes in its reason. The row covers that refusal and nothing else."""
+    quoted = _QUOTED.findall(row["reason"])
+    if len(quoted) != 1 or not quoted[0].strip():
+        raise MappingError(f"pending row {row['key']} must quote exactly one refusal in double quotes, "
+                           f"and it quotes {len(quoted)}")
+    return quoted[0]
+
+
+def judge(row, error):
+    """Verdict of one design at one corner: (verdict, good, note). A listed design is a listed miss only
+    when Yosys exited non-zero with its row's quoted refusal in the log."""
+    if row is None or error is None:
+        verdict, good = judge_class(row is not None, error is None)
+        return verdict, good, ""
+    try:
+        quoted = refusal(row)
+    except MappingError as exc:
+        return "FAIL", False, str(exc)
+    # The quote must be a whole line of the log, so that a row quoting "ERROR" or "cell classes"
+    # does not cover every failure
+    lines = {line.strip().rstrip(".") for line in error.log.splitlines()} if isinstance(error, YosysFailed) else set()
+    if quoted.strip().rstrip(".") in lines:
+        verdict, good = judge_class(True, False)
+        return verdict, good, ""
+    return "FAIL", False, f"pending row {row['key']} covers only \"{quoted}\""
+
+
+def library_record(path):
+    path = Path(path)
+    digest = hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else None
+    return {"path": str(path), "sha256": digest}
+
+
+def main(build_folder=build.BUILD, pending_path=pending.PENDING, yosys="yosys", sta="sta"):
+    build_folder = Path(build_folder)
+    commit = reports.commit()
+    data = corners_module.load(build_folder / "corners.json")
+    rows = {row["key"]: row for row in pending.read(pending_path)}
+    results, libraries, ok = [], {}, True
     for corner in data["corners"]:
-        library = build.BUILD / "lib" / f"{liberty.library_name(corner)}.lib"
+        library = build_folder / "lib" / f"{liberty.library_name(corner)}.lib"
+        libraries[corner["name"]] = library_record(library)
         for design in designs():
-            folder = build.BUILD / "mapping" / corner["name"] / design.stem
+            folder = build_folder / "mapping" / corner["name"] / design.stem
             try:
-                found = map_design(design, library, folder)
-                passed, reason = True, ", ".join(f"{n} {name}" for name, n in sorted(found["cells"].items()))
+                found, error = map_design(design, library, folder, yosys, sta), None
+                reason = ", ".join(f"{n} {name}" for name, n in sorted(found["cells"].items()))
             except MappingError as exc:
-                found, passed, reason = None, False, str(exc)
-            listed = f"cornersigma-mapping:{design.stem}/{corner['name']}" in keys
-            verdict, good = judge_class(listed, passed)
+                found, error, reason = None, exc, str(exc)
+            verdict, good, note = judge(rows.get(f"cornersigma-mapping:{design.stem}/{corner['name']}"), error)
+            if note:
+                reason = f"{reason}; {note}"
             ok &= good
             results.append({"design": design.stem, "corner": corner["name"], "library": str(library),
                             "verdict": verdict, "result": found, "reason": reason})
             print(f"  {design.stem:6s} {corner['name']:14s} {verdict}: {reason}")
-    REPORTS.mkdir(parents=True, exist_ok=True)
-    (REPORTS / "mapping.json").write_text(json.dumps(results, indent=1) + "\n")
+    folder = build_folder / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    report = {"commit": commit, "libraries": libraries, "results": results}
+    (folder / "mapping.json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"mapping {'PASS' if ok else 'FAIL'}")
     return ok
