@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -106,8 +107,8 @@ def test_constant_conductance_gives_the_rc_delay(tmp_path):
     tables = linear_inverter(conductance, capacitance)
     (result,) = play(tmp_path, tables, 1e-6, [load * 1e12])
     tau = (capacitance + load) / conductance
-    assert result["delay"] * 1e-9 == pytest.approx(math.log(2) * tau, rel=0.01)
-    assert result["delay"] * 1e-9 == pytest.approx(0.693 * tau, rel=0.01)
+    assert result["delay"] * 1e-9 == pytest.approx(math.log(2) * tau, rel=0.01, abs=0)
+    assert result["delay"] * 1e-9 == pytest.approx(0.693 * tau, rel=0.01, abs=0)
 
 
 def test_miller_and_input_capacitance_agree_with_the_solver(tmp_path):
@@ -121,6 +122,32 @@ def test_miller_and_input_capacitance_agree_with_the_solver(tmp_path):
         assert played[k]["transition"] == pytest.approx(transition[k], rel=0.01)
     without = play(tmp_path, linear_inverter(2e-3, 20e-15), 0.05, loads)
     assert abs(without[0]["delay"] - played[0]["delay"]) > 0.05 * played[0]["delay"]
+
+
+@pytest.mark.parametrize("input_rising", [True, False])
+def test_input_charge_is_that_of_ci_and_the_miller_capacitance(tmp_path, input_rising):
+    # The source drives the input, so Ci moves no delay and is seen only in the input current.
+    # Over the run it carries Ci dVi + CM (dVi - dVo) for the swings of that run, worked out here.
+    input_capacitance, miller = 5e-15, 8e-15
+    tables = linear_inverter(2e-3, 20e-15, miller=miller, input_capacitance=input_capacitance)
+    points = [(0.1, load, "case") for load in (0.002, 0.05)]
+    folder = playback.stage(corner(0.05), "case", "A", tables, input_rising, not input_rising, points,
+                            runs=tmp_path)
+    spice.run(folder)
+    tolerance = playback.SOLVER_BOUND[0] / 100
+    for k in range(len(points)):
+        time, traces = spice.read_wrdata(folder / f"edge_{k:03d}.txt", 3)
+        swing_in, swing_out = traces[-1, :2] - traces[0, :2]
+        # The deck stops once the input is 99% and the output 90% of the way
+        assert abs(swing_in) >= 0.99 * VDD and abs(swing_out) >= 0.9 * VDD
+        charge = np.trapezoid(traces[:, 2], time)
+
+        def expected(ci):
+            return ci * swing_in + miller * (swing_in - swing_out)
+
+        assert charge == pytest.approx(expected(input_capacitance), rel=tolerance, abs=0)
+        for wrong in (-input_capacitance, 5 * input_capacitance, 0.0):
+            assert charge != pytest.approx(expected(wrong), rel=tolerance, abs=0)
 
 
 def test_missing_table_file_fails_before_the_run(tmp_path):
@@ -237,3 +264,177 @@ def test_models_with_nodes_pass_only_while_listed():
     assert playback.unplayed_listed([], set())
     assert playback.unplayed_listed(missing, {playback.UNPLAYED_ROW, "brief:cell:a22oi_1"})
     assert not playback.unplayed_listed(missing, {"brief:cell:a22oi_1"})
+
+
+def test_transistor_row_judges_the_playback_and_the_solver_row_the_solver():
+    # Playback 5.5% off the transistors, solver 4% off them
+    rows = playback.judge_point(point(0.1055, 0.100, 0.104), (5.0, 2.0), playback.SOLVER_BOUND)
+    delay = {r["against"]: r for r in rows if r["quantity"] == "delay"}
+    assert (delay["transistor"]["value"], delay["transistor"]["reference"]) == (0.1055, 0.100)
+    assert not delay["transistor"]["pass"]
+    assert (delay["solver"]["value"], delay["solver"]["reference"]) == (0.104, 0.1055)
+    assert not delay["solver"]["pass"]
+
+    # Playback 3% off, solver 6.5% off the transistors and 3.4% off the playback
+    rows = playback.judge_point(point(0.103, 0.100, 0.1065), (5.0, 2.0), playback.SOLVER_BOUND)
+    delay = {r["against"]: r for r in rows if r["quantity"] == "delay"}
+    assert delay["transistor"]["pass"] and not delay["solver"]["pass"]
+
+    # Solver 5.4% off the transistors but 0.86% off the playback
+    rows = playback.judge_point(point(0.1045, 0.100, 0.1054), (5.0, 2.0), playback.SOLVER_BOUND)
+    assert all(r["pass"] for r in rows)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_error_is_value_less_reference(offset):
+    spice_delay, spice_transition = 0.200, 0.150
+    played = {"delay": spice_delay + offset, "transition": spice_transition + offset}
+    solved = {"delay": played["delay"] + offset, "transition": played["transition"] + offset}
+    measured = {"slew": 0.1, "load": 0.01, "kind": "case", "playback": played, "solver": solved,
+                "spice": {"delay": spice_delay, "transition": spice_transition}}
+    rows = playback.judge_point(measured, (5.0, 2.0), playback.SOLVER_BOUND)
+    references = {("transistor", "delay"): spice_delay, ("transistor", "transition"): spice_transition,
+                  ("solver", "delay"): played["delay"], ("solver", "transition"): played["transition"]}
+    for row in rows:
+        reference = references[(row["against"], row["quantity"])]
+        assert row["error_ps"] == pytest.approx(offset * 1e3, abs=1e-9)
+        assert row["error_pct"] == pytest.approx(100 * offset / reference, rel=1e-9)
+        assert math.copysign(1, row["error_pct"]) == math.copysign(1, offset)
+
+    summary, _ = playback.judge([job("inv_8", "tt_025C_1v80", "fall", [measured])], [], set(), (5.0, 2.0))
+    (item,) = summary["classes"]
+    assert item["transistor"]["error_ps"] == pytest.approx(offset * 1e3, abs=1e-9)
+    assert item["solver"]["error_ps"] == pytest.approx(offset * 1e3, abs=1e-9)
+
+
+# Verdict of a run
+
+LEFT_OUT = {"cell": "o21ai_2", "state": "A2_A10_B11", "corner": "tt_025C_1v80", "input_edge": "rise",
+            "output_edge": "fall", "nodes": ["a_29_47#"]}
+
+
+def job(cell, corner, output_edge, points, state="A"):
+    return {"cell": cell, "corner": corner, "state": state, "output_edge": output_edge,
+            "input_edge": "rise" if output_edge == "fall" else "fall",
+            "runs": [f"runs/{cell}_{corner}_{output_edge}_{name}" for name in ("playback", "spice")],
+            "points": points}
+
+
+def within():
+    return [point(0.100, 0.101, 0.1003), point(0.2503, 0.2491, 0.2507)]
+
+
+def test_run_passes_only_while_every_point_is_within_its_bounds():
+    good = job("inv_8", "tt_025C_1v80", "rise", within())
+    summary, ok = playback.judge([good, job("inv_8", "tt_025C_1v80", "fall", within())], [], set(), (5.0, 2.0))
+    assert ok and [item["verdict"] for item in summary["classes"]] == ["pass", "pass"]
+
+    # 6.2 ps against a bound of 5.31 ps, first and last in the job
+    outside = point(0.100, 0.1062, 0.1003)
+    for points in (within() + [outside], [outside] + within()):
+        bad = job("inv_8", "tt_025C_1v80", "fall", points)
+        for jobs in ([good, bad], [bad, good]):
+            summary, ok = playback.judge(jobs, [], set(), (5.0, 2.0))
+            assert not ok
+            assert {item["arc_class"]: item["verdict"] for item in summary["classes"]} == {"rise": "pass",
+                                                                                          "fall": "FAIL"}
+            assert summary["classes"][0]["transistor"]["reference"] == 0.1062
+
+
+def test_run_without_a_played_point_fails():
+    summary, ok = playback.judge([], [LEFT_OUT], {playback.UNPLAYED_ROW}, (5.0, 2.0))
+    assert not ok and summary["rows"] == [] and summary["left_out"][0]["pending"] == playback.UNPLAYED_ROW
+    summary, ok = playback.judge([job("inv_8", "tt_025C_1v80", "rise", [])], [], set(), (5.0, 2.0))
+    assert not ok
+    empty = job("inv_8", "ss_125C_1v60", "rise", [])
+    summary, ok = playback.judge([job("inv_8", "tt_025C_1v80", "rise", within()), empty], [], set(), (5.0, 2.0))
+    assert not ok and [item["points"] for item in summary["played"]] == [2, 0]
+
+
+def test_models_left_out_fail_without_their_pending_row():
+    played = [job("inv_8", "tt_025C_1v80", "rise", within())]
+    summary, ok = playback.judge(played, [LEFT_OUT], {playback.UNPLAYED_ROW, "brief:cell:a22oi_1"}, (5.0, 2.0))
+    assert ok and summary["left_out"] == [dict(LEFT_OUT, pending=playback.UNPLAYED_ROW)]
+    summary, ok = playback.judge(played, [LEFT_OUT], {"brief:cell:a22oi_1"}, (5.0, 2.0))
+    assert not ok and summary["left_out"] == [dict(LEFT_OUT, pending=None)]
+
+
+@pytest.mark.parametrize("out_of_bounds", [False, True])
+def test_main_returns_the_verdict_of_the_measured_points(tmp_path, monkeypatch, capsys, out_of_bounds):
+    # Everything but the judging is replaced: no deck is staged or run
+    jobs = [{"cell_name": "inv_8", "corner": {"name": "tt_025C_1v80"}, "state": "A", "input_rising": input_rising,
+             "output_edge": "fall" if input_rising else "rise", "playback": tmp_path / f"playback_{input_rising}",
+             "spice": tmp_path / f"spice_{input_rising}"} for input_rising in (True, False)]
+
+    def plan(refine, unplayed):
+        unplayed.append(LEFT_OUT)
+        return jobs
+
+    def measured(job):
+        points = within()
+        if out_of_bounds and not job["input_rising"]:
+            points.append(point(0.100, 0.130, 0.100))
+        return points
+
+    monkeypatch.setattr(playback, "plan", plan)
+    monkeypatch.setattr(playback, "measured", measured)
+    monkeypatch.setattr(playback.spice, "run_all", lambda folders, workers=None: None)
+    monkeypatch.setattr(playback, "REPORTS", tmp_path)
+    monkeypatch.setattr("cornersigma.pending.read", lambda: [{"key": playback.UNPLAYED_ROW, "reason": "case"}])
+    assert playback.main() is not out_of_bounds
+    assert capsys.readouterr().out.splitlines()[-1] == f"playback {'FAIL' if out_of_bounds else 'PASS'}"
+    data = json.loads((tmp_path / "playback.json").read_text())
+    assert data["verdict"] == ("FAIL" if out_of_bounds else "pass")
+    assert data["left_out"] == [dict(LEFT_OUT, pending=playback.UNPLAYED_ROW)]
+
+
+def test_report_names_the_models_played_and_left_out(tmp_path):
+    played = [job("inv_8", "tt_025C_1v80", "rise", within()), job("inv_8", "ss_125C_1v60", "rise", within()),
+              job("o21ai_2", "tt_025C_1v80", "fall", within(), state="B1_A10_A21")]
+    other = dict(LEFT_OUT, state="B1_A11_A20", nodes=["a_112_297#"])
+    left_out = [LEFT_OUT, dict(LEFT_OUT, corner="ss_125C_1v60"), other]
+    summary, ok = playback.judge(played, left_out, {playback.UNPLAYED_ROW}, (5.0, 2.0))
+    playback.write_reports(summary, ok, 4, (5.0, 2.0), folder=tmp_path)
+    data = json.loads((tmp_path / "playback.json").read_text())
+    assert data["verdict"] == "pass"
+    assert data["left_out"] == [dict(model, pending=playback.UNPLAYED_ROW) for model in left_out]
+    assert [(item["cell"], item["state"], item["corner"]) for item in data["played"]] == [
+        ("inv_8", "A", "tt_025C_1v80"), ("inv_8", "A", "ss_125C_1v60"), ("o21ai_2", "B1_A10_A21", "tt_025C_1v80")]
+
+    lines = Path(playback.report(tmp_path / "playback.md", source=tmp_path / "playback.json")).read_text().splitlines()
+    assert "| inv_8 | A | fall | rise | ss_125C_1v60, tt_025C_1v80 | 4 |" in lines
+    assert "| o21ai_2 | B1_A10_A21 | rise | fall | tt_025C_1v80 | 2 |" in lines
+    assert ("| o21ai_2 | A2_A10_B11 | rise | fall | ss_125C_1v60, tt_025C_1v80 | `a_29_47#` | "
+            "`brief:check:playback_nodes` |") in lines
+    assert ("| o21ai_2 | B1_A11_A20 | rise | fall | tt_025C_1v80 | `a_112_297#` | "
+            "`brief:check:playback_nodes` |") in lines
+    assert "every corner" not in "\n".join(lines)
+    assert lines[-1] == "Verdict of the run: pass."
+
+    summary, ok = playback.judge(played, [LEFT_OUT], set(), (5.0, 2.0))
+    playback.write_reports(summary, ok, 4, (5.0, 2.0), folder=tmp_path)
+    lines = Path(playback.report(tmp_path / "playback.md", source=tmp_path / "playback.json")).read_text().splitlines()
+    assert ("| o21ai_2 | A2_A10_B11 | rise | fall | tt_025C_1v80 | `a_29_47#` | none, so the check fails |"
+            in lines)
+    assert lines[-1] == "Verdict of the run: FAIL."
+
+
+def test_report_of_a_missing_or_garbled_summary_fails(tmp_path):
+    with pytest.raises(playback.PlaybackError, match="missing"):
+        playback.report(tmp_path / "playback.md", source=tmp_path / "playback.json")
+    summary, ok = playback.judge([job("inv_8", "tt_025C_1v80", "rise", within())], [LEFT_OUT],
+                                 {playback.UNPLAYED_ROW}, (5.0, 2.0))
+    playback.write_reports(summary, ok, 4, (5.0, 2.0), folder=tmp_path)
+    data = json.loads((tmp_path / "playback.json").read_text())
+    del data["left_out"]
+    (tmp_path / "playback.json").write_text(json.dumps(data))
+    with pytest.raises(playback.PlaybackError, match="without left_out"):
+        playback.report(tmp_path / "playback.md", source=tmp_path / "playback.json")
+    data["left_out"] = [{"cell": "o21ai_2"}]
+    (tmp_path / "playback.json").write_text(json.dumps(data))
+    with pytest.raises(playback.PlaybackError, match="garbled"):
+        playback.report(tmp_path / "playback.md", source=tmp_path / "playback.json")
+    (tmp_path / "playback.json").write_text("{ garbled")
+    with pytest.raises(playback.PlaybackError, match="unreadable"):
+        playback.report(tmp_path / "playback.md", source=tmp_path / "playback.json")
+    assert not (tmp_path / "playback.md").exists()

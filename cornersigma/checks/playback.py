@@ -240,7 +240,8 @@ def worst(rows, against):
 
 def plan(runs=build.RUNS, refine=REFINE, unplayed=None):
     """Jobs for every arc-state and input edge of a single-node model. Those whose model has internal
-    nodes are added to `unplayed`, as the export has no table for them yet."""
+    nodes are added to `unplayed` (cell, state, corner, edges and nodes), as the export has no table
+    for them yet."""
     data = corners_module.load(build.BUILD / "corners.json")
     all_arcs = build.load_arcs()
     jobs, seen = [], set()
@@ -259,8 +260,9 @@ def plan(runs=build.RUNS, refine=REFINE, unplayed=None):
                         chosen = build.state_nodes(arc, index, corner["name"], output_edge)
                         if chosen:
                             if unplayed is not None:
-                                unplayed.append(f"{cell_name} {state_name} {corner['name']} output {output_edge} "
-                                                f"(states {', '.join(chosen)})")
+                                unplayed.append({"cell": cell_name, "state": state_name, "corner": corner["name"],
+                                                 "input_edge": input_name, "output_edge": output_edge,
+                                                 "nodes": list(chosen)})
                             continue
                         tables = dict(np.load(build.table_path(corner["name"], cell_name, state_name)))
                         rising_in, rising_out = input_name == "rise", output_edge == "rise"
@@ -303,38 +305,32 @@ def measured(job):
     return points
 
 
-def main(workers=None, refine=REFINE):
-    from .. import pending
-    transistor_bound = arc_bound()
-    unplayed = []
-    jobs = plan(refine=refine, unplayed=unplayed)
-    if not jobs and not unplayed:
-        raise PlaybackError("no playback job: the build names no arc-state")
-    spice.run_all([folder for job in jobs for folder in (job["playback"], job["spice"])], workers=workers)
+def judge(results, unplayed, pending_keys, transistor_bound, solver_bound=SOLVER_BOUND):
+    """Rows, summary and verdict of a playback run.
 
-    classes, all_rows = {}, []
-    for job in jobs:
-        for point in measured(job):
-            for row in judge_point(point, transistor_bound, SOLVER_BOUND):
-                row.update(cell=job["cell_name"], corner=job["corner"]["name"], state=job["state"],
-                           arc_class=job["output_edge"], input_edge="rise" if job["input_rising"] else "fall")
-                all_rows.append(row)
-                entry = classes.setdefault((job["cell_name"], job["corner"]["name"], job["output_edge"]),
-                                           {"rows": [], "runs": set()})
+    `results` holds one entry per job (cell, corner, state, input_edge, output_edge, runs and its
+    measured points), `unplayed` the models left out (cell, state, corner, input_edge, output_edge,
+    nodes). The run passes when it played at least one point, every arc class is within both bounds
+    and signoff/pending lists the models left out."""
+    listed = unplayed_listed(unplayed, pending_keys)
+    left_out = [dict(model, pending=UNPLAYED_ROW if listed else None) for model in unplayed]
+    rows, classes, played = [], {}, []
+    for job in results:
+        played.append({key: job[key] for key in ("cell", "corner", "state", "input_edge", "output_edge")})
+        played[-1]["points"] = len(job["points"])
+        for point in job["points"]:
+            for row in judge_point(point, transistor_bound, solver_bound):
+                row.update(cell=job["cell"], corner=job["corner"], state=job["state"], arc_class=job["output_edge"],
+                           input_edge=job["input_edge"])
+                rows.append(row)
+                key = (job["cell"], job["corner"], job["output_edge"])
+                entry = classes.setdefault(key, {"rows": [], "runs": set()})
                 entry["rows"].append(row)
-                entry["runs"].update([str(job["playback"]), str(job["spice"])])
+                entry["runs"].update(str(run) for run in job["runs"])
 
-    ok = True
-    if unplayed:
-        listed = unplayed_listed(unplayed, {row["key"] for row in pending.read()})
-        ok = listed
-        print(f"playback: {len(unplayed)} models with internal nodes not played back"
-              + (f" (listed as {UNPLAYED_ROW})" if listed else f", and signoff/pending has no {UNPLAYED_ROW} row"))
-        for item in unplayed:
-            print(f"  {item}")
+    # A job without a measured point, or a run without any, decides nothing
+    ok = listed and bool(rows) and all(item["points"] for item in played)
     summary = []
-    print(f"playback: against the transistor netlist {transistor_bound[0]:g}% or {transistor_bound[1]:g} ps, "
-          f"the solver against the playback {SOLVER_BOUND[0]:g}% or {SOLVER_BOUND[1]:g} ps")
     for (cell_name, corner_name, edge), entry in sorted(classes.items()):
         passed = all(row["pass"] for row in entry["rows"])
         ok &= passed
@@ -345,38 +341,106 @@ def main(workers=None, refine=REFINE):
             item[against] = {key: row[key] for key in ("quantity", "slew", "load", "kind", "value", "reference",
                                                        "error_ps", "error_pct", "ratio")}
         summary.append(item)
-        print(f"  {cell_name:8s} {corner_name:14s} {edge:4s} {item['verdict']:4s} "
+    return {"rows": rows, "classes": summary, "played": played, "left_out": left_out}, ok
+
+
+def main(workers=None, refine=REFINE):
+    from .. import pending
+    transistor_bound = arc_bound()
+    unplayed = []
+    jobs = plan(refine=refine, unplayed=unplayed)
+    if not jobs and not unplayed:
+        raise PlaybackError("no playback job: the build names no arc-state")
+    spice.run_all([folder for job in jobs for folder in (job["playback"], job["spice"])], workers=workers)
+
+    results = [{"cell": job["cell_name"], "corner": job["corner"]["name"], "state": job["state"],
+                "input_edge": "rise" if job["input_rising"] else "fall", "output_edge": job["output_edge"],
+                "runs": [job["playback"], job["spice"]], "points": measured(job)} for job in jobs]
+    summary, ok = judge(results, unplayed, {row["key"] for row in pending.read()}, transistor_bound)
+
+    if unplayed:
+        listed = summary["left_out"][0]["pending"] is not None
+        print(f"playback: {len(unplayed)} models with internal nodes not played back"
+              + (f" (listed as {UNPLAYED_ROW})" if listed else f", and signoff/pending has no {UNPLAYED_ROW} row"))
+        for model in unplayed:
+            print(f"  {model['cell']} {model['state']} {model['corner']} input {model['input_edge']} "
+                  f"output {model['output_edge']} (states {', '.join(model['nodes'])})")
+    if not summary["rows"]:
+        print("playback: no point was played back")
+    print(f"playback: against the transistor netlist {transistor_bound[0]:g}% or {transistor_bound[1]:g} ps, "
+          f"the solver against the playback {SOLVER_BOUND[0]:g}% or {SOLVER_BOUND[1]:g} ps")
+    for item in summary["classes"]:
+        print(f"  {item['cell']:8s} {item['corner']:14s} {item['arc_class']:4s} {item['verdict']:4s} "
               + "  ".join(f"{against} {item[against]['error_pct']:+.2f}% {item[against]['error_ps']:+.3f} ps "
                           f"({item[against]['quantity']})" for against in ("transistor", "solver")))
-    write_reports(all_rows, summary, refine)
+    write_reports(summary, ok, refine, transistor_bound)
     print(f"playback {'PASS' if ok else 'FAIL'}")
     return ok
 
 
-def write_reports(rows, summary, refine):
+def write_reports(summary, ok, refine, transistor_bound, folder=None):
     import datetime
     from ..reports import commit
-    REPORTS.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder) if folder is not None else REPORTS
+    folder.mkdir(parents=True, exist_ok=True)
     fields = ["cell", "corner", "arc_class", "state", "input_edge", "against", "quantity", "kind", "slew", "load",
               "value", "reference", "error_ps", "error_pct", "pass"]
-    write_rows(REPORTS / "playback.csv", fields, rows)
-    (REPORTS / "playback.json").write_text(json.dumps({
+    write_rows(folder / "playback.csv", fields, summary["rows"])
+    (folder / "playback.json").write_text(json.dumps({
         "commit": commit(), "date": datetime.date.today().isoformat(), "refine": refine, "step_ps": STEP * 1e12,
-        "transistor_bound": list(arc_bound()), "solver_bound": list(SOLVER_BOUND), "classes": summary},
-        indent=1) + "\n")
+        "transistor_bound": list(transistor_bound), "solver_bound": list(SOLVER_BOUND),
+        "verdict": "pass" if ok else "FAIL", "classes": summary["classes"], "played": summary["played"],
+        "left_out": summary["left_out"]}, indent=1) + "\n")
 
 
-def report(out="reports/playback.md"):
+REPORT_KEYS = ("commit", "date", "refine", "step_ps", "transistor_bound", "solver_bound", "verdict", "classes",
+               "played", "left_out")
+
+
+def report(out="reports/playback.md", source=None):
     from ..reports import table
-    data = json.loads((REPORTS / "playback.json").read_text())
+    source = Path(source) if source is not None else REPORTS / "playback.json"
+    if not source.is_file():
+        raise PlaybackError(f"{source}: playback summary missing, run make playback")
+    try:
+        data = json.loads(source.read_text())
+    except json.JSONDecodeError as exc:
+        raise PlaybackError(f"{source}: unreadable playback summary: {exc}") from None
+    missing = [key for key in REPORT_KEYS if not isinstance(data, dict) or key not in data]
+    if missing:
+        raise PlaybackError(f"{source}: playback summary without {', '.join(missing)}")
+    try:
+        text = _report_text(data, table)
+    except (KeyError, TypeError, ValueError) as exc:
+        raise PlaybackError(f"{source}: garbled playback summary ({type(exc).__name__}: {exc})") from None
+    Path(out).write_text(text)
+    return out
 
+
+def _grouped(models, fields):
+    """Models that differ only in their corner, as one row with the corners joined."""
+    groups = {}
+    for model in models:
+        key = tuple(tuple(model[f]) if isinstance(model[f], list) else model[f] for f in fields)
+        groups.setdefault(key, []).append(model)
+    return [(key, members) for key, members in sorted(groups.items(), key=lambda group: str(group[0]))]
+
+
+def _report_text(data, table):
     def cell(entry):
         return (f"{entry['error_pct']:+.2f}% ({entry['error_ps']:+.3f} ps), {entry['quantity']} at "
                 f"{entry['slew']:.4g} ns, {entry['load'] * 1000:.4g} fF")
 
     rows = [(item["cell"], item["corner"], item["arc_class"], item["points"], cell(item["transistor"]),
              cell(item["solver"]), item["verdict"]) for item in data["classes"]]
-    cells = ", ".join(sorted({item["cell"] for item in data["classes"]}))
+    played = [(cell_name, state, input_edge, output_edge, ", ".join(sorted(m["corner"] for m in members)),
+               sum(m["points"] for m in members))
+              for (cell_name, state, input_edge, output_edge), members
+              in _grouped(data["played"], ("cell", "state", "input_edge", "output_edge"))]
+    left_out = [(cell_name, state, input_edge, output_edge, ", ".join(sorted(m["corner"] for m in members)),
+                 ", ".join(f"`{node}`" for node in nodes), f"`{key}`" if key else "none, so the check fails")
+                for (cell_name, state, input_edge, output_edge, nodes, key), members
+                in _grouped(data["left_out"], ("cell", "state", "input_edge", "output_edge", "nodes", "pending"))]
     transistor, solver = data["transistor_bound"], data["solver_bound"]
     text = [
         "# Playback of the current-source model",
@@ -390,18 +454,38 @@ def report(out="reports/playback.md"):
            f"{data['refine']} times finer in each axis. " if data["refine"] > 1 else
            "The export holds the table grid itself, which table2d interpolates bilinearly. ")
         + "The subcircuit is driven by the library's driver waveform "
-        f"at the four corners and the centre entry of the table ({cells}, every corner), with a "
+        "at the four corners and the centre entry of the table, with a "
         f"{data['step_ps']:g} ps step limit, and its delay and output slew are compared with a transient of the "
         "kit's transistor netlist and with the Python solver on the same points.",
         "",
+        "## Models played",
+        "",
+    ]
+    header = ["cell", "arc-state", "input edge", "output edge", "corners", "points (all corners)"]
+    text += [table(header, played) if played else "No model was played back, so the check fails.", ""]
+    text += ["## Models left out", ""]
+    if left_out:
+        text += ["The export has table2d sources over Vi and Vo only, so a model that keeps internal nodes as "
+                 "states is not played back. Each one is listed with the pending key that covers it, and the "
+                 "check fails when signoff/pending has no such row.", "",
+                 table(["cell", "arc-state", "input edge", "output edge", "corners", "state nodes", "pending key"],
+                       left_out), ""]
+    else:
+        text += ["Every model of the build was played back.", ""]
+    text += [
+        "## Errors",
+        "",
         f"The playback must lie within {transistor[0]:g}% or {transistor[1]:g} ps of the transistor netlist, "
         f"and the solver within {solver[0]:g}% or {solver[1]:g} ps of the playback, whichever is larger. "
+        "An error is the value less its reference, so a positive error means the playback is slower than the "
+        "transistors, or the solver slower than the playback. "
         "The worst error of each arc class (cell and output edge) against either reference, the one with the "
         "largest ratio to its bound, is:",
         "",
         table(["cell", "corner", "arc class", "points", "playback against transistors",
                "solver against playback", "verdict"], rows),
         "",
+        f"Verdict of the run: {data['verdict']}.",
+        "",
     ]
-    Path(out).write_text("\n".join(text))
-    return out
+    return "\n".join(text)
