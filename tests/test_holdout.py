@@ -1,10 +1,13 @@
 import json
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from cornersigma.checks import holdout
 from cornersigma.limits import LimitsError, arc_bound
+from cornersigma.nldm import lookup
 from cornersigma.waveform import WaveformError, measure_edge
 
 THRESHOLDS = {f"{kind}_pct_{edge}": value
@@ -40,6 +43,27 @@ def test_worst_is_found_in_either_order():
     for rows in ([row(1.01, 1.0), row(1.04, 1.0)], [row(1.04, 1.0), row(1.01, 1.0)]):
         _, worst = verdicts(rows)
         assert worst["table"] == 1.04
+
+
+@pytest.mark.parametrize("spice", [0.05, 1.2, -0.01], ids=["fast_edge", "slow_edge", "negative_delay"])
+def test_a_table_one_picosecond_slow_is_a_positive_error(spice):
+    [slow], _ = holdout.judge([row(spice + 0.001, spice)], 5.0, 2.0)
+    assert slow["error_ps"] == pytest.approx(1.0)
+    assert slow["error_pct"] == pytest.approx(0.1 / abs(spice)) and slow["error_pct"] > 0
+
+    [fast], _ = holdout.judge([row(spice - 0.001, spice)], 5.0, 2.0)
+    assert fast["error_ps"] == pytest.approx(-1.0)
+    assert fast["error_pct"] == pytest.approx(-0.1 / abs(spice)) and fast["error_pct"] < 0
+
+
+@pytest.mark.parametrize("slow_ps, fast_ps", [(1.0, -1.5), (1.5, -1.0)])
+def test_worst_is_the_largest_error_of_either_sign(slow_ps, fast_ps):
+    slow, fast = row(0.050 + slow_ps / 1000, 0.050), row(0.050 + fast_ps / 1000, 0.050)
+    largest = max(slow_ps, fast_ps, key=abs)
+    for rows in ([dict(slow), dict(fast)], [dict(fast), dict(slow)]):
+        passes, worst = verdicts(rows)
+        assert passes == [True, True]
+        assert worst["error_ps"] == pytest.approx(largest)
 
 
 def test_nothing_to_judge_fails():
@@ -257,13 +281,50 @@ def test_sample_holds_the_grid_corners_and_the_last_intervals():
     assert len(points) == 4 * 4 + 4
 
 
+# Seven slews and four loads, unevenly spaced, so that the thirds of the slew axis (0, 2, 4, 6)
+# differ from its first three entries
+SLEWS = [0.01, 0.023, 0.047, 0.09, 0.18, 0.41, 1.3]
+LOADS = [0.0005, 0.0021, 0.0093, 0.047]
+WIDE = {"template": "del_1_7_4", "index_1": SLEWS, "index_2": LOADS}
+
+
+def test_sample_points_on_a_seven_by_four_grid():
+    expected = [
+        (0.01, 0.0005, "grid"), (0.01, 0.0021, "grid"), (0.01, 0.0093, "grid"), (0.01, 0.047, "grid"),
+        (0.047, 0.0005, "grid"), (0.047, 0.0021, "grid"), (0.047, 0.0093, "grid"), (0.047, 0.047, "grid"),
+        (0.18, 0.0005, "grid"), (0.18, 0.0021, "grid"), (0.18, 0.0093, "grid"), (0.18, 0.047, "grid"),
+        (1.3, 0.0005, "grid"), (1.3, 0.0021, "grid"), (1.3, 0.0093, "grid"), (1.3, 0.047, "grid"),
+        (0.0165, 0.0013, "between"), (0.0165, 0.02815, "between"),
+        (0.855, 0.0013, "between"), (0.855, 0.02815, "between"),
+    ]
+    points = holdout.sample_points(WIDE)
+    assert len(points) == len(expected)
+    assert sorted((round(s, 9), round(l, 9), kind) for s, l, kind in points) == sorted(expected)
+
+    rule = holdout.point_rule(WIDE, True)
+    assert rule == {"points": "sample", "slews": 7, "slew_entries": [0, 2, 4, 6], "slew_intervals": [0, 5],
+                    "loads": 4, "load_entries": [0, 1, 2, 3], "load_intervals": [0, 2]}
+    assert holdout.point_rule(WIDE, False) == {
+        "points": "every", "slews": 7, "slew_entries": list(range(7)), "slew_intervals": list(range(6)),
+        "loads": 4, "load_entries": list(range(4)), "load_intervals": list(range(3))}
+
+
+def test_a_two_entry_axis_is_sampled_once_and_one_entry_fails():
+    grid = {"index_1": [0.01, 0.3], "index_2": LOADS}
+    points = holdout.sample_points(grid)
+    assert len(points) == len(set(points)) == 2 * 4 + 1 * 2
+    with pytest.raises(holdout.HoldoutError, match="index_1 holds 1 entries"):
+        holdout.sample_points({"index_1": [0.01], "index_2": LOADS})
+
+
 def run_two_arcs(monkeypatch, tmp_path, capsys, listed_rows, a1_factor, a1_rise_factor=1.0):
     """holdout.main on a cell with arcs of A1 and B1 at one corner, both output edges, B1 exact and
     A1's falling-output tables off by a factor (its rising-output tables by another); returns the
     verdict, what it printed and which reader served each arc."""
     corner = {"name": "tt"}
     jobs = [{"corner": corner, "cell_name": "c", "cell": {"name": "c"}, "arc": {**ARC, "related_pin": pin},
-             "when": "", "output_edge": edge, "folder": tmp_path / f"{pin}_{edge}", "grid": GRID}
+             "when": "", "output_edge": edge, "folder": tmp_path / f"{pin}_{edge}", "grid": GRID,
+             "rule": holdout.point_rule(GRID, False)}
             for pin in ("A1", "B1") for edge in ("fall", "rise")]
     read_by = {}
 
@@ -309,3 +370,120 @@ def test_an_unlisted_arc_that_misses_fails(monkeypatch, tmp_path, capsys):
 def test_a_listed_arc_that_passes_fails_until_its_row_goes(monkeypatch, tmp_path, capsys):
     ok, out, _ = run_two_arcs(monkeypatch, tmp_path, capsys, A1_LISTED, 1.0)
     assert not ok and "listed, now passes" in out
+
+
+# Reports of a run
+
+def wide_tables(factor):
+    slews, loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
+    delay = factor * (0.02 + 0.3 * np.sqrt(slews) + 5.0 * loads + 2.0 * slews * loads)
+    return {"cell_fall": delay, "fall_transition": 0.7 * delay,
+            "cell_rise": 1.3 * delay, "rise_transition": 0.9 * delay}
+
+
+def run_report(monkeypatch, tmp_path, capsys, sampled, offset_ps):
+    """holdout.main on inv_8 and o21ai_2 at one corner on the 7 x 4 grid, with every table value
+    offset_ps above ngspice, and the real reports; returns holdout.json, what main printed and the
+    report text."""
+    corner = {"name": "tt_025C_1v80"}
+    tables = {"inv_8": wide_tables(1.0), "o21ai_2": wide_tables(1.4)}
+    jobs, simulated = [], {}
+    for cell in tables:
+        rule = holdout.point_rule(WIDE, cell in sampled)
+        for edge in ("fall", "rise"):
+            folder = tmp_path / "runs" / f"{cell}_{edge}"
+            jobs.append({"corner": corner, "cell_name": cell, "cell": {"name": cell}, "arc": ARC, "when": "",
+                         "output_edge": edge, "folder": folder, "grid": WIDE, "rule": rule})
+            delay, transition = holdout.CLASS_TABLES[edge]
+            simulated[folder] = [
+                {"slew": s, "load": l, "kind": kind,
+                 "delay": lookup(SLEWS, LOADS, tables[cell][delay], s, l) - offset_ps / 1000,
+                 "transition": lookup(SLEWS, LOADS, tables[cell][transition], s, l) - offset_ps / 1000}
+                for s, l, kind in holdout.rule_points(WIDE, rule)]
+
+    axes = {"index_1": np.asarray(SLEWS), "index_2": np.asarray(LOADS)}
+    monkeypatch.setattr(holdout, "plan", lambda sampled=(): jobs)
+    monkeypatch.setattr(holdout.spice, "run_all", lambda folders, workers=None: None)
+    monkeypatch.setattr(holdout, "parse", lambda folder, corner, rising: simulated[folder])
+    monkeypatch.setattr(holdout.pending, "read", lambda: [])
+    monkeypatch.setattr(holdout, "liberty_groups", lambda path, cell, pin, sense: {
+        "": {name: {**axes, "values": values} for name, values in tables[cell].items()}})
+    monkeypatch.setattr(holdout, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(holdout.build, "BUILD", tmp_path)
+    (tmp_path / "corners.json").write_text(json.dumps({"grids": "refined"}))
+
+    assert holdout.main(workers=1, percent=5.0, picoseconds=2.0, sampled=sampled)
+    out = capsys.readouterr().out
+    report = holdout.report(tmp_path / "holdout.md")
+    return json.loads((tmp_path / "reports" / "holdout.json").read_text()), out, Path(report).read_text()
+
+
+EVERY_ROW = "| all 7 | all 4 | all 6 | all 3 |"
+SAMPLE_ROW = "| 0, 2, 4 and 6 of 7 | all 4 | 0 and 5 of 6 | 0 and 2 of 3 |"
+
+
+@pytest.mark.parametrize("offset_ps", [1.0, -1.0], ids=["table_slow", "table_fast"])
+def test_report_of_a_sampled_run_says_which_points(monkeypatch, tmp_path, capsys, offset_ps):
+    data, out, text = run_report(monkeypatch, tmp_path, capsys, ("o21ai_2",), offset_ps)
+    coverage = {item["cell"]: item for item in data["coverage"]}
+    assert coverage["o21ai_2"]["points"] == "sample"
+    assert coverage["o21ai_2"]["slew_entries"] == [0, 2, 4, 6] and coverage["o21ai_2"]["slew_intervals"] == [0, 5]
+    assert coverage["o21ai_2"]["load_entries"] == [0, 1, 2, 3] and coverage["o21ai_2"]["load_intervals"] == [0, 2]
+    assert coverage["inv_8"]["points"] == "every"
+
+    assert "inv_8 is judged at every entry and every interval middle" in text
+    assert "o21ai_2 is judged on the fixed sample of `--sample`" in text
+    assert "middles of the first and last interval of each axis" in text
+    assert "| inv_8 | tt_025C_1v80 | every " + EVERY_ROW in text
+    assert "| o21ai_2 | tt_025C_1v80 | sample " + SAMPLE_ROW in text
+
+    # Two quantities at 28 entries and 18 middles, or at 16 entries and 4 middles
+    assert "| inv_8 | tt_025C_1v80 | fall | 92 |" in text
+    assert "| o21ai_2 | tt_025C_1v80 | fall | 40 |" in text
+
+    # The sign of every reported error is the table's side of ngspice
+    sign = re.escape("+" if offset_ps > 0 else "-")
+    for item in data["classes"]:
+        assert item["worst_error_ps"] == pytest.approx(offset_ps)
+        assert (item["worst_error_pct"] > 0) == (offset_ps > 0)
+    for cell, values in (("inv_8", 92), ("o21ai_2", 40)):
+        for edge in ("fall", "rise"):
+            head = rf"\| {cell} \| tt_025C_1v80 \| {edge} \| "
+            assert re.search(rf"{head}{values} \| {sign}\d\.\d\d% \| {sign}1\.00 ps \|", text)
+            assert re.search(rf"{head}{sign}\d\.\d\d% \| {sign}1\.00 ps \| {sign}\d\.\d\d% \| {sign}1\.00 ps \|", text)
+            assert re.search(rf"{cell} +tt_025C_1v80 +{edge} pass +worst \w+ {sign}\d\.\d\d% {sign}1\.000 ps", out)
+    assert "a positive error means that the table is slow" in text
+
+
+def test_report_of_an_unsampled_run_says_every_point(monkeypatch, tmp_path, capsys):
+    data, _, text = run_report(monkeypatch, tmp_path, capsys, (), 1.0)
+    assert {item["points"] for item in data["coverage"]} == {"every"}
+    assert "inv_8 is judged at every entry and every interval middle" in text
+    assert "o21ai_2 is judged at every entry and every interval middle" in text
+    assert "| o21ai_2 | tt_025C_1v80 | every " + EVERY_ROW in text
+    assert "sample" not in text
+    assert "| o21ai_2 | tt_025C_1v80 | fall | 92 |" in text
+
+
+def test_report_without_a_point_record_fails(monkeypatch, tmp_path, capsys):
+    run_report(monkeypatch, tmp_path, capsys, ("o21ai_2",), 1.0)
+    path = tmp_path / "reports" / "holdout.json"
+    data = json.loads(path.read_text())
+
+    path.write_text(json.dumps({key: value for key, value in data.items() if key != "coverage"}))
+    with pytest.raises(holdout.HoldoutError, match="does not record which points"):
+        holdout.report(tmp_path / "holdout.md")
+
+    path.write_text(json.dumps(dict(data, coverage=[c for c in data["coverage"] if c["cell"] != "inv_8"])))
+    with pytest.raises(holdout.HoldoutError, match="no points for inv_8 at tt_025C_1v80"):
+        holdout.report(tmp_path / "holdout.md")
+
+    garbled = [dict(c, points="some") if c["cell"] == "inv_8" else c for c in data["coverage"]]
+    path.write_text(json.dumps(dict(data, coverage=garbled)))
+    with pytest.raises(holdout.HoldoutError, match="unknown points 'some'"):
+        holdout.report(tmp_path / "holdout.md")
+
+
+def test_a_sampled_cell_the_build_does_not_hold_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(holdout.HoldoutError, match="--sample names o21ai2"):
+        run_report(monkeypatch, tmp_path, capsys, ("o21ai2",), 1.0)

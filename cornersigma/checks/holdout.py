@@ -22,30 +22,44 @@ class HoldoutError(RuntimeError):
 
 # Points
 
+AXES = (("index_1", "slew"), ("index_2", "load"))
+
+
+def point_rule(grid, sampled):
+    """Entry and interval indices of each axis that the holdout simulates, crossed with each other.
+    Interval i lies between entries i and i + 1."""
+    rule = {"points": "sample" if sampled else "every"}
+    for axis, name in AXES:
+        size = len(grid[axis])
+        if size < 2:
+            raise HoldoutError(f"{axis} holds {size} entries, so it has no interval to simulate")
+        last = size - 1
+        if sampled:
+            entries = sorted({0, last // 3, (2 * last) // 3, last})
+            intervals = sorted({0, last - 1})
+        else:
+            entries, intervals = list(range(size)), list(range(last))
+        rule.update({f"{name}s": size, f"{name}_entries": entries, f"{name}_intervals": intervals})
+    return rule
+
+
+def rule_points(grid, rule):
+    slews, loads = np.asarray(grid["index_1"], dtype=float), np.asarray(grid["index_2"], dtype=float)
+    points = [(slews[i], loads[j], "grid") for i in rule["slew_entries"] for j in rule["load_entries"]]
+    points += [(0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1]), "between")
+               for i in rule["slew_intervals"] for j in rule["load_intervals"]]
+    return [(float(s), float(l), kind) for s, l, kind in points]
+
+
 def holdout_points(grid):
     """Every grid entry, then the middle of every interval (the last one of each axis included)."""
-    slews, loads = np.asarray(grid["index_1"]), np.asarray(grid["index_2"])
-    points = [(s, l, "grid") for s in slews for l in loads]
-    middle_s = 0.5 * (slews[1:] + slews[:-1])
-    middle_l = 0.5 * (loads[1:] + loads[:-1])
-    points += [(s, l, "between") for s in middle_s for l in middle_l]
-    return points
+    return rule_points(grid, point_rule(grid, False))
 
 
 def sample_points(grid):
-    """A fixed subset of holdout_points: the entries at the first, third, two-thirds and last index
+    """A fixed subset of holdout_points: the entries at indices 0, last // 3, 2 * last // 3 and last
     of each axis, and the middles of the first and last interval of each axis."""
-    slews, loads = np.asarray(grid["index_1"]), np.asarray(grid["index_2"])
-
-    def picks(axis):
-        last = axis.size - 1
-        return sorted({0, last // 3, (2 * last) // 3, last})
-
-    points = [(slews[i], loads[j], "grid") for i in picks(slews) for j in picks(loads)]
-    ends_s = [0.5 * (slews[0] + slews[1]), 0.5 * (slews[-2] + slews[-1])]
-    ends_l = [0.5 * (loads[0] + loads[1]), 0.5 * (loads[-2] + loads[-1])]
-    points += [(s, l, "between") for s in ends_s for l in ends_l]
-    return [(float(s), float(l), kind) for s, l, kind in points]
+    return rule_points(grid, point_rule(grid, True))
 
 
 def render(corner, cell, kit_name, state, input_rising, output_rising, points):
@@ -215,7 +229,8 @@ def plan(sampled=()):
         for cell_name, cell in corner["cells"].items():
             states = build.arc_states(all_arcs[cell_name])
             grid = cell["grids"]["cell_rise"]
-            points = sample_points(grid) if cell_name in sampled else holdout_points(grid)
+            rule = point_rule(grid, cell_name in sampled)
+            points = rule_points(grid, rule)
             for arc in all_arcs[cell_name]["arcs"]:
                 for side, when in zip(arc["side_states"], arc["whens"]):
                     state = states[build.state_name(arc["related_pin"], side)]
@@ -224,7 +239,8 @@ def plan(sampled=()):
                                             output_edge == "rise", points)
                         folder = csm.stage(text, meta, build.RUNS)
                         jobs.append({"corner": corner, "cell_name": cell_name, "cell": cell, "arc": arc,
-                                     "when": when, "output_edge": output_edge, "folder": folder, "grid": grid})
+                                     "when": when, "output_edge": output_edge, "folder": folder, "grid": grid,
+                                     "rule": rule})
     return jobs
 
 
@@ -234,6 +250,9 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
     jobs = plan(sampled)
     if not jobs:
         raise HoldoutError("no holdout job: the build names no arc to simulate")
+    unknown = sorted(set(sampled) - {job["cell_name"] for job in jobs})
+    if unknown:
+        raise HoldoutError(f"--sample names {', '.join(unknown)}, which the build does not hold")
     spice.run_all([job["folder"] for job in jobs], workers=workers)
     rows = pending.read()
     listed = pending.left_out(rows)
@@ -248,6 +267,15 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
         entry = arcs.setdefault(key, {"job": job, "by_state": {}, "runs": []})
         entry["by_state"][job["when"]] = parse(job["folder"], corner, job["output_edge"] == "rise")
         entry["runs"].append(str(job["folder"]))
+
+    # Points judged per cell and corner, for the reports
+    coverage = {}
+    for job in jobs:
+        key = (job["cell_name"], job["corner"]["name"])
+        if coverage.setdefault(key, job["rule"]) != job["rule"]:
+            raise HoldoutError(f"{key[0]} at {key[1]} was simulated on two sets of points")
+    coverage = [{"cell": cell_name, "corner": corner_name, **rule}
+                for (cell_name, corner_name), rule in sorted(coverage.items())]
 
     classes = {}
     all_rows = []
@@ -290,17 +318,19 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
         raise HoldoutError("no arc class was judged")
 
     print(f"holdout: bound {percent:g}% or {picoseconds:g} ps, whichever is larger")
+    if sampled:
+        print(f"holdout: {', '.join(sorted(sampled))} on the fixed sample of points, other cells at every point")
     for item in summary:
         where = f" (arcs of {item['listed_arc']})" if item["listed_arc"] else ""
         print(f"  {item['cell']:8s} {item['corner']:14s} {item['arc_class']:4s}{where} {item['verdict']:5s} "
               f"worst {item['worst_quantity']} {item['worst_error_pct']:+.2f}% {item['worst_error_ps']:+.3f} ps "
               f"at {item['worst_slew']:.4g} ns, {item['worst_load']:.4g} pF ({item['points']} values)")
-    write_reports(all_rows, summary, percent, picoseconds)
+    write_reports(all_rows, summary, percent, picoseconds, coverage)
     print(f"holdout {'PASS' if ok else 'FAIL'}")
     return ok
 
 
-def write_reports(rows, summary, percent, picoseconds):
+def write_reports(rows, summary, percent, picoseconds, coverage):
     fields = ["cell", "corner", "arc_class", "related_pin", "timing_sense", "when", "quantity", "kind", "slew", "load",
               "table", "spice", "error_ps", "error_pct", "pass"]
     write_rows(REPORTS / "holdout.csv", fields, rows)
@@ -309,7 +339,7 @@ def write_reports(rows, summary, percent, picoseconds):
     grids = corners_module.load(build.BUILD / "corners.json").get("grids", "refined")
     (REPORTS / "holdout.json").write_text(json.dumps({
         "percent": percent, "picoseconds": picoseconds, "commit": commit(), "grids": grids,
-        "date": datetime.date.today().isoformat(), "classes": summary}, indent=1) + "\n")
+        "date": datetime.date.today().isoformat(), "coverage": coverage, "classes": summary}, indent=1) + "\n")
     histograms(rows)
 
 
@@ -356,6 +386,7 @@ def report(out="reports/holdout.md"):
                   f"{v['between_pct']:+.2f}%", f"{v['between_ps']:+.2f} ps")
                  for (cell, c, e), v in sorted(_split_by_kind(data).items())]
     cells = ", ".join(sorted({item["cell"] for item in data["classes"]}))
+    point_sentences, point_rows = _coverage_words(data)
     on_kit_grids = data.get("grids") == "kit"
     grid_words = ("the kit's own index grids, with none of the points of cornersigma/grids.toml "
                   "(`make merge CORNERS_FLAGS=--kit-grids`, then `make holdout`)" if on_kit_grids else
@@ -370,15 +401,25 @@ def report(out="reports/holdout.md"):
         f"Generated by `python -m cornersigma report-holdout` from the run of `make holdout` at commit "
         f"{data['commit']} on {data['date']}.",
         "",
-        "Every entry of each written NLDM table (cell_rise, cell_fall, rise_transition, fall_transition) of every "
-        "timing group and the middle of every grid interval, in both axes and including the last interval, is "
-        f"compared with a direct ngspice transient of the kit's netlist ({cells}) at that corner, on {grid_words}. "
+        "The written NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition) of every timing group "
+        "are compared at grid entries and at the middles of grid intervals with a direct ngspice transient of the "
+        f"kit's netlist ({cells}) at that corner, on {grid_words}. "
         "The transients are driven by the library's driver waveform and measured at its thresholds. A conditional "
         "group is simulated with the side inputs at its `when` state, and the default group is compared at each "
         "point with the slowest state's delay and that state's transition. Between grid points the table value "
         "is the bilinear lookup that timers use. An entry passes within "
         f"{data['percent']:g}% or {data['picoseconds']:g} ps of ngspice, whichever is larger, and an arc class "
-        "(cell and output edge) passes when all its entries do.",
+        "(cell and output edge) passes when all its entries do. An error is the table value less the ngspice "
+        "value, so a positive error means that the table is slow (a larger delay or transition than the "
+        "transistors give) and a negative one that it is fast.",
+        "",
+        " ".join(point_sentences),
+        "",
+        table(["cell", "corner", "points", "slew entries", "load entries", "slew interval middles",
+               "load interval middles"], point_rows),
+        "",
+        "Indices count from 0, and interval i lies between entries i and i + 1. Entries are crossed with "
+        "entries and interval middles with interval middles.",
         "",
         table(["cell", "corner", "arc class", "values", "worst error", "in ps", "table", "at", "verdict"], rows),
         "",
@@ -394,18 +435,62 @@ def report(out="reports/holdout.md"):
     return out
 
 
+def _indices(numbers, size):
+    if len(numbers) == size:
+        return f"all {size}"
+    words = [str(n) for n in numbers]
+    listed = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+    return f"{listed} of {size}"
+
+
+def _coverage_words(data):
+    """Sentences and table rows that say which points each cell was judged at, from holdout.json."""
+    coverage = data.get("coverage")
+    if not coverage:
+        raise HoldoutError("holdout.json does not record which points were judged: run the holdout again")
+    judged = {(item["cell"], item["corner"]): item for item in coverage}
+    missing = sorted({(item["cell"], item["corner"]) for item in data["classes"]} - set(judged))
+    if missing:
+        raise HoldoutError("holdout.json records no points for " + ", ".join(f"{c} at {k}" for c, k in missing))
+    words = {"every": "at every entry and every interval middle, the last interval of each axis included",
+             "sample": "on the fixed sample of `--sample`, which holds the entries at the first index, a third "
+                       "and two thirds of the way along (rounded down) and the last index of each axis, and the "
+                       "middles of the first and last interval of each axis"}
+    sentences, rows = [], []
+    for cell in sorted({cell for cell, _ in judged}):
+        modes = {}
+        for (name, corner), item in sorted(judged.items()):
+            if name != cell:
+                continue
+            if item["points"] not in words:
+                raise HoldoutError(f"holdout.json: {cell} at {corner} was judged at unknown points '{item['points']}'")
+            modes.setdefault(item["points"], []).append(corner)
+            rows.append((cell, corner, item["points"],
+                         _indices(item["slew_entries"], item["slews"]),
+                         _indices(item["load_entries"], item["loads"]),
+                         _indices(item["slew_intervals"], item["slews"] - 1),
+                         _indices(item["load_intervals"], item["loads"] - 1)))
+        if len(modes) == 1:
+            sentences.append(f"{cell} is judged {words[next(iter(modes))]}.")
+        else:
+            sentences += [f"{cell} is judged {words[mode]} at {', '.join(corners)}." for mode, corners in modes.items()]
+    return sentences, rows
+
+
 def _split_by_kind(data):
     """Worst error at grid entries and between them per (cell, corner, arc class), leaving out the
     rows of arcs that signoff/pending lists."""
     listed = {(item["cell"], item["corner"], item["listed_arc"]) for item in data["classes"] if item.get("listed_arc")}
-    rows = [r for r in csv.DictReader(open(REPORTS / "holdout.csv"))
-            if (r["cell"], r["corner"], r["related_pin"]) not in listed]
+    with open(REPORTS / "holdout.csv", newline="") as handle:
+        rows = [r for r in csv.DictReader(handle) if (r["cell"], r["corner"], r["related_pin"]) not in listed]
     result = {}
     for (cell, corner, edge) in {(r["cell"], r["corner"], r["arc_class"]) for r in rows}:
         entry = {}
         for kind in ("grid", "between"):
             subset = [r for r in rows if r["cell"] == cell and r["corner"] == corner and r["arc_class"] == edge
                       and r["kind"] == kind]
+            if not subset:
+                raise HoldoutError(f"holdout.csv holds no {kind} rows for {cell} {corner} {edge}")
             worst = max(subset, key=lambda r: abs(float(r["error_ps"])) / max(
                 data["percent"] / 100 * abs(float(r["spice"])) * 1e3, data["picoseconds"]))
             entry[f"{kind}_pct"] = float(worst["error_pct"])
