@@ -272,10 +272,14 @@ def parse_pincap(folder):
 CAP_X = [-0.25, -0.03, 0.03, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0.97, 1.03, 1.25]
 
 # Grids by count of state nodes: DC rows over Vi, the node axis step for the currents and the
-# coarser axes of the capacitance matrix, as fractions of VDD. Two nodes keep the current tables' x at
-# VDD/40 and the capacitances' Vo at tenths of VDD: with x at VDD/20 and Vo at quarters, o21ai_2
-# A1 came out 2.39 ps (5.02%) fast at 1.5 ns and 0.5 fF at tt_025C_1v80. The one-node grid keeps
-# x at VDD/20: at VDD/10 (a CI sub-grid that was tried), A2 came out 6.0 ps (14.6%) fast at tt.
+# coarser axes of the capacitance matrix, as fractions of VDD.
+# One node keeps the single-node Vi axis in the DC rows, x at VDD/20 and 15 Vi points in the
+# capacitances. The CI sub-grid of commit 3f3662d cut all three at once (25 DC Vi rows, x at VDD/10,
+# 11 capacitance Vi points), and o21ai_2 A2 then came out 6.0 ps (14.6%) fast at tt_025C_1v80,
+# 0.467 ns and 0.5 fF in the CI holdout. That run does not tell which cut caused the miss.
+# Two nodes keep x at VDD/40 in the currents and the capacitances' Vo at tenths of VDD. With x at
+# VDD/20 and Vo at quarters, o21ai_2 A1 at tt_025C_1v80, 1.5 ns and 0.5 fF gave 45.16 ps against
+# 47.55 ps from ngspice.
 NODE_GRIDS = {
     1: {"dc_vi": None, "x_step": 1 / 20,
         "cap_vi": [-0.75, -0.375] + [k / 10 for k in range(11)] + [1.375, 1.75],

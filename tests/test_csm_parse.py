@@ -1,6 +1,8 @@
 import json
 import re
 import shutil
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -342,3 +344,170 @@ def test_missing_pincap_output_fails(tmp_path):
     (fake_pincap(tmp_path) / "pincap_fall.txt").unlink()
     with pytest.raises(spice.SpiceError, match="output missing"):
         csm.parse_pincap(tmp_path)
+
+
+# Arc-states with state nodes
+
+NETWORKS = Path(__file__).parent / "cases" / "linear_networks.toml"
+
+# Few points on every axis, so a run holds 28 DC rows and 135 ramp rows
+SMALL_GRID = {"dc_vi": [-0.75, 0.0, 0.45, 1.75], "x_step": 1 / 4,
+              "cap_vi": [-0.5, 0.3, 1.6], "cap_vo": [0.3, 0.85], "cap_x": [-0.2, 0.55, 1.15]}
+
+# Voltage columns of the deck's held and ramped sources, and the wrdata traces of the output,
+# each node and then the input
+SOURCES = ["vin", "vout", "vs1", "vs2"]
+TRACES = [1, 2, 3, 0]
+
+
+def network(name):
+    with open(NETWORKS, "rb") as handle:
+        return tomllib.load(handle)[name]
+
+
+def network_currents(net, voltages):
+    """DC currents (Vi, Vo, x1, x2) at voltages (..., 4)."""
+    dc = np.asarray(net["dc"])
+    return dc[:, 0] + voltages @ dc[:, 1:].T
+
+
+def network_capacitances(net, voltages):
+    """Capacitance matrix (..., 4, 4) at voltages (..., 4)."""
+    scale = 1 + voltages @ np.asarray(net["capacitance_slope"])
+    return np.asarray(net["capacitance"]) * scale[..., None, None]
+
+
+def render_nodes(nodes, grid=None, vdd=VDD):
+    """Deck and meta of render_csm_nodes, with the kit's wiring stubbed and, if given, the grid of
+    len(nodes) state nodes replaced."""
+    cell = {"name": "fake", "pins": [{"name": "A1", "direction": "input"}, {"name": "Y", "direction": "output"}]}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(csm, "common_context", lambda corner, cell, kit_name, pin, side: {
+            "cell": "fake", "subckt": "fake", "pin": pin, "side": {}, "corner": corner["name"],
+            "process": "tt", "vdd": corner["vdd"], "temp": 25, "models": "models.lib",
+            "netlist": "cells.spice", "ports": []})
+        patch.setattr(csm.kit, "exposed_subckt", lambda kit_name, name, state_nodes: (
+            "fake_nodes", ["A1", "VGND", "VPWR", "Y"] + list(state_nodes), ".subckt fake_nodes\n.ends\n"))
+        if grid is not None:
+            patch.setitem(csm.NODE_GRIDS, len(nodes), grid)
+        return csm.render_csm_nodes({"name": "fake", "vdd": vdd}, cell, "fake", "A1", {}, nodes)
+
+
+def fake_csm_nodes(folder, net):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, meta = render_nodes(net["nodes"], SMALL_GRID, net["vdd"])
+    write_meta(folder, meta)
+
+    # DC rows: Vo runs fastest, then x1
+    dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
+    dc_x = np.arange(meta["dc_x"][0], meta["dc_x"][1] + meta["dc_x"][2] / 2, meta["dc_x"][2])
+    x1, vo = (a.ravel() for a in np.meshgrid(dc_x, dc_vo, indexing="ij"))
+    for row in meta["dc_rows"]:
+        voltages = np.column_stack([np.full(vo.size, row["hold"]["vin"]), vo, x1,
+                                    np.full(vo.size, row["hold"]["vs2"])])
+        write_traces(folder / row["file"], vo, *network_currents(net, voltages)[:, 1:].T)
+
+    for row in meta["ramp_rows"]:
+        time, swept, slope = ramp_samples(row)
+        voltages = np.empty((time.size, 4))
+        for column, source in enumerate(SOURCES):
+            voltages[:, column] = swept if column == row["ramped"] else row["hold"][source]
+        currents = (network_currents(net, voltages)
+                    + network_capacitances(net, voltages)[:, :, row["ramped"]] * slope[:, None])
+        write_traces(folder / row["file"], time, *currents[:, TRACES].T)
+    return folder, deck
+
+
+@pytest.fixture(scope="module")
+def nodes_run(tmp_path_factory):
+    return fake_csm_nodes(tmp_path_factory.mktemp("csm_nodes") / "run", network("parse"))
+
+
+@pytest.fixture
+def broken_nodes(nodes_run, tmp_path):
+    return shutil.copytree(nodes_run[0], tmp_path / "run")
+
+
+def test_network_tells_each_capacitance_from_its_transpose():
+    capacitance = np.asarray(network("parse")["capacitance"])
+    assert len(set(capacitance.ravel())) == capacitance.size
+    assert len(set(network("parse")["capacitance_slope"])) == 4
+
+
+def test_state_node_tables_match_the_network(nodes_run):
+    net = network("parse")
+    tables = csm.parse_csm_nodes(nodes_run[0])
+    meta = read_meta(nodes_run[0])
+    axes = [tables[f"axis_{k}"] for k in range(4)]
+    cap_axes = [tables[f"cap_axis_{k}"] for k in range(4)]
+    for k in range(4):
+        assert_allclose(axes[k], meta["axes"][k], rtol=0, atol=0)
+        assert_allclose(cap_axes[k], meta["cap_axes"][k], rtol=0, atol=0)
+    assert list(tables["nodes"]) == net["nodes"]
+    assert tables["vdd"] == net["vdd"]
+
+    # Every entry against its value worked out from the network on the table's own grid
+    grid = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1)
+    assert tables["currents"].shape == grid.shape[:-1] + (3,)
+    assert_allclose(tables["currents"], network_currents(net, grid)[..., 1:], rtol=1e-9, atol=1e-18)
+
+    expected = network_capacitances(net, np.stack(np.meshgrid(*cap_axes, indexing="ij"), axis=-1))
+    assert tables["capacitances"].shape == expected.shape[:-2] + (3, 4)
+    assert_allclose(tables["capacitances"], expected[..., 1:, :], rtol=1e-9, atol=0)
+    assert_allclose(tables["input_capacitances"], expected[..., 0, :], rtol=1e-9, atol=0)
+
+
+def test_fake_node_run_matches_its_deck(nodes_run):
+    folder, deck = nodes_run
+    written = dict(re.findall(r"^wrdata (\S+) (.+)$", deck, re.M))
+    assert sorted(written) == sorted(path.name for path in folder.glob("*.txt"))
+    for name, traces in written.items():
+        assert np.loadtxt(folder / name, max_rows=1).size == 2 * len(traces.split())
+    assert re.findall(r"^wrdata ramp_1_0000.txt (.+)$", deck, re.M) == ["i(vmo) i(vms1) i(vms2) i(vmi)"]
+    assert re.findall(r"^wrdata dc_0000.txt (.+)$", deck, re.M) == ["i(vmo) i(vms1) i(vms2)"]
+
+
+def cut_rows(path, keep, characters=0):
+    """Keep the first rows of a wrdata file, and the first characters of the row after them."""
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:keep]) + lines[keep][:characters])
+
+
+@pytest.mark.parametrize("change, error, message", [
+    ("dc rows cut", csm.TableError, "dc row 5 holds 490 points, expected 497"),
+    ("dc line cut", spice.SpiceError, "dc_0005.txt"),
+    ("ramp ends before its turn", csm.TableError, "does not span"),
+    ("ramp ends short of the axis", csm.TableError, "does not span"),
+    ("ramp without the input trace", spice.SpiceError, "expected 4 traces, found 3"),
+    ("ramp missing", spice.SpiceError, "output missing"),
+    ("ramp row missing", csm.TableError, "leave 4 capacitance entries unmeasured"),
+])
+def test_truncated_node_run_fails(broken_nodes, change, error, message):
+    meta = read_meta(broken_nodes)
+    row = meta["ramp_rows"][40]
+    path = broken_nodes / row["file"]
+    if change == "dc rows cut":
+        cut_rows(broken_nodes / "dc_0005.txt", 490)
+    elif change == "dc line cut":
+        cut_rows(broken_nodes / "dc_0005.txt", 100, 30)
+    elif change == "ramp ends before its turn":
+        truncate(path, 0.9 * row["half"])
+    elif change == "ramp ends short of the axis":
+        truncate(path, 0.98 * row["stop"])
+    elif change == "ramp without the input trace":
+        np.savetxt(path, np.loadtxt(path)[:, :-2], fmt="%.15e")
+    elif change == "ramp missing":
+        path.unlink()
+    else:
+        meta["ramp_rows"].pop(40)
+        write_meta(broken_nodes, meta)
+    with pytest.raises(error, match=message):
+        csm.parse_csm_nodes(broken_nodes)
+
+
+@pytest.mark.parametrize("count, dc_rows, ramp_rows", [(1, 53, 615), (2, 1525, 7566)])
+def test_node_decks_hold_the_documented_row_counts(count, dc_rows, ramp_rows):
+    deck, meta = render_nodes(["a_29_47#", "a_112_297#"][:count])
+    assert (len(meta["dc_rows"]), len(meta["ramp_rows"])) == (dc_rows, ramp_rows)
+    assert len(re.findall(r"^dc vout ", deck, re.M)) == dc_rows
+    assert len(re.findall(r"^tran ", deck, re.M)) == ramp_rows

@@ -1,10 +1,15 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
+from numpy.testing import assert_allclose
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from cornersigma import kcl
-from cornersigma.waveform import last_crossing
+from cornersigma import build, csm, kcl
+from cornersigma.checks.playback import SOLVER_BOUND
+from cornersigma.waveform import input_edge, last_crossing
 
 VDD = 1.8
 AXIS = np.linspace(-0.5 * VDD, 1.5 * VDD, 21)
@@ -160,7 +165,200 @@ def test_every_node_grid_keeps_the_rail_pairs_and_spans_its_tables(count):
         assert cap_axis[0] >= axis[0] - 1e-12 and cap_axis[-1] <= axis[-1] + 1e-12
 
 
+@pytest.mark.parametrize("count, dc_vi, x_points, cap_points", [
+    (1, None, 31, [15, 15, 13]),
+    (2, [-0.75, -0.375] + [k / 20 for k in range(21)] + [1.375, 1.75], 61, [9, 15, 13, 13]),
+], ids=["one", "two"])
+def test_node_grids_as_documented(count, dc_vi, x_points, cap_points):
+    # x at VDD/20 for one node and VDD/40 for two, and the capacitances' Vo at tenths of VDD with
+    # the rail pairs and the ends of the output's axis (-0.375 and 1.375 VDD at 1.8 V)
+    layout = csm.node_axes(VDD, count)
+    vi, vo = layout["axes"][:2]
+    assert_allclose(vi, csm.vi_axis(VDD) if dc_vi is None else np.asarray(dc_vi) * VDD, rtol=0, atol=1e-12)
+    assert_allclose(vo, csm.vo_axis(VDD), rtol=0, atol=0)
+    x = np.linspace(-0.25, 1.25, x_points) * VDD
+    for axis in layout["axes"][2:]:
+        assert_allclose(axis, x, rtol=0, atol=1e-12)
+    assert layout["dc_x"] == pytest.approx((-0.25 * VDD, 1.25 * VDD, 1.5 * VDD / (x_points - 1)), abs=1e-12)
+
+    cap_vo = [-0.375, -0.03, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.97, 1.03, 1.375]
+    assert_allclose(layout["cap_axes"][1], np.asarray(cap_vo) * VDD, rtol=0, atol=1e-12)
+    assert [axis.size for axis in layout["cap_axes"]] == cap_points
+
+
 def test_a_node_count_without_a_grid_fails():
     from cornersigma import csm
     with pytest.raises(csm.TableError, match="no grid for 3"):
         csm.node_axes(1.8, 3)
+
+
+# Linear networks under a ramp
+
+NETWORKS = Path(__file__).parent / "cases" / "linear_networks.toml"
+
+
+def network(name, flip_input=False, transpose_mass=False):
+    """A ladder of tests/cases/linear_networks.toml as arrays, with the input's column negated or the
+    states' block transposed if asked."""
+    with open(NETWORKS, "rb") as handle:
+        net = tomllib.load(handle)[name]
+    conductance, capacitance = np.asarray(net["conductance"]), np.asarray(net["capacitance"])
+    if flip_input:
+        capacitance[:, 0] = -capacitance[:, 0]
+    if transpose_mass:
+        capacitance[:, 1:] = capacitance[:, 1:].T.copy()
+    return conductance, capacitance, net["load"], net["transition"]
+
+
+def linear_model(conductance, capacitance, points=11, cap_points=5):
+    """State model of a linear network on tables over -0.5 to 1.5 VDD in every axis."""
+    states = conductance.shape[0]
+    axis = np.linspace(-0.5 * VDD, 1.5 * VDD, points)
+    grid = np.stack(np.meshgrid(*[axis] * (states + 1), indexing="ij"), axis=-1)
+    cap_axis = np.linspace(axis[0], axis[-1], cap_points)
+    capacitances = np.broadcast_to(capacitance, (cap_points,) * (states + 1) + capacitance.shape)
+    return kcl.StateModel([axis] * (states + 1), grid @ conductance.T, [cap_axis] * (states + 1),
+                          capacitances.copy(), VDD)
+
+
+class ClosedForm:
+    """States of a linear network under a piecewise-linear input, from DC at the first input
+    value. Each segment is solved by the matrix exponential of (S, Vi, 1)."""
+
+    def __init__(self, conductance, capacitance, load, times, values):
+        self.states = states = conductance.shape[0]
+        self.times = np.asarray(times, dtype=float)
+        mass = capacitance[:, 1:] + np.diag([load] + [0.0] * (states - 1))
+        rates = np.append(np.diff(values) / np.diff(self.times), 0.0)
+        self.systems = []
+        for rate in rates:
+            matrix = np.zeros((states + 2, states + 2))
+            matrix[:states, :states] = -np.linalg.solve(mass, conductance[:, 1:])
+            matrix[:states, states] = -np.linalg.solve(mass, conductance[:, 0])
+            matrix[:states, states + 1] = -np.linalg.solve(mass, capacitance[:, 0]) * rate
+            matrix[states, states + 1] = rate
+            self.systems.append(matrix)
+        start = -np.linalg.solve(conductance[:, 1:], conductance[:, 0] * values[0])
+        self.at_breakpoints = [np.concatenate([start, [values[0], 1.0]])]
+        for k in range(len(self.times) - 1):
+            span = self.times[k + 1] - self.times[k]
+            self.at_breakpoints.append(expm(self.systems[k] * span) @ self.at_breakpoints[-1])
+
+    def __call__(self, t):
+        k = int(np.searchsorted(self.times, t, side="right")) - 1
+        return (expm(self.systems[k] * (t - self.times[k])) @ self.at_breakpoints[k])[:self.states]
+
+    def sample(self, stop, step=0.1e-12):
+        """Times and states (times, states) from 0 to stop, at most `step` apart within each segment."""
+        times, states = [], []
+        ends = np.append(self.times[1:], np.inf)
+        for k, (begin, end) in enumerate(zip(self.times, ends)):
+            end = min(end, stop)
+            if end <= begin:
+                continue
+            count = int(np.ceil((end - begin) / step))
+            advance = expm(self.systems[k] * (end - begin) / count)
+            value = self.at_breakpoints[k]
+            for j in range(count + 1):
+                times.append(begin + j * (end - begin) / count)
+                states.append(value[:self.states])
+                value = advance @ value
+        return np.asarray(times), np.asarray(states)
+
+
+def exact_crossing(solution, state, level, stop):
+    """Last time a state of the exact solution passes `level` before `stop`."""
+    time, states = solution.sample(stop)
+    trace = states[:, state] - level
+    change = np.flatnonzero(np.sign(trace[1:]) != np.sign(trace[:-1]))
+    assert change.size, f"state {state} never passes {level:.4g} V before {stop:.4g} s"
+    k = change[-1]
+    return brentq(lambda t: solution(t)[state] - level, time[k], time[k + 1], xtol=1e-18)
+
+
+def solver_bound(reference):
+    """How far two solutions of one model may differ (s), as the playback check allows."""
+    percent, picoseconds = SOLVER_BOUND
+    return max(percent / 100 * abs(reference), picoseconds * 1e-12)
+
+
+def ramp_delays(solution, states, stop, start, transition):
+    """Each state's 50% crossing after the input's, and the output's 20% to 80% time."""
+    delays = [exact_crossing(solution, k, 0.5 * VDD, stop) - (start + transition / 2) for k in range(states)]
+    rise = exact_crossing(solution, 0, 0.8 * VDD, stop) - exact_crossing(solution, 0, 0.2 * VDD, stop)
+    return np.array(delays), rise
+
+
+@pytest.mark.parametrize("name", ["ladder_one", "ladder_two"])
+def test_ladder_with_input_couplings_under_a_ramp_against_closed_form(name):
+    conductance, capacitance, load, transition = network(name)
+    states = conductance.shape[0]
+    assert_allclose(conductance.sum(axis=1), 0.0, atol=1e-15)
+    start = 10e-12
+    times, values = np.array([0.0, start, start + transition]), np.array([0.0, 0.0, VDD])
+    time, vi, solved = kcl.solve_states(linear_model(conductance, capacitance), kcl.Ramp([times], [values]),
+                                        np.array([load]), VDD, True, np.zeros((1, states)))
+
+    delays, rise = ramp_delays(ClosedForm(conductance, capacitance, load, times, values),
+                               states, time[-1], start, transition)
+    for k in range(states):
+        solved_delay = last_crossing(time, solved[:, 0, k], 0.5 * VDD) - (start + transition / 2)
+        assert abs(solved_delay - delays[k]) <= solver_bound(delays[k]), f"state {k}"
+    solved_rise = last_crossing(time, solved[:, 0, 0], 0.8 * VDD) - last_crossing(time, solved[:, 0, 0], 0.2 * VDD)
+    assert abs(solved_rise - rise) <= solver_bound(rise)
+
+
+@pytest.mark.parametrize("name", ["ladder_one", "ladder_two"])
+@pytest.mark.parametrize("change", ["flip_input", "transpose_mass"])
+def test_closed_form_tells_a_flipped_input_or_a_transposed_mass_apart(name, change):
+    # Twice the bound apart, so no solver lies within the bound of both answers
+    conductance, capacitance, load, transition = network(name)
+    times, values = np.array([0.0, 10e-12, 10e-12 + transition]), np.array([0.0, 0.0, VDD])
+    right, _ = ramp_delays(ClosedForm(conductance, capacitance, load, times, values),
+                           conductance.shape[0], 300e-12, 10e-12, transition)
+    changed = network(name, **{change: True})
+    wrong, _ = ramp_delays(ClosedForm(changed[0], changed[1], load, times, values),
+                           conductance.shape[0], 300e-12, 10e-12, transition)
+    assert abs(wrong[0] - right[0]) > 2 * solver_bound(right[0])
+
+
+# Table points of a state model
+
+DRIVER = {"slews": [0.01, 1.5], "voltages": [0.0, 0.5, 1.0],
+          "times": [[0.0, 0.0083333333, 0.016666667], [0.0, 1.25, 2.5]]}
+THRESHOLDS = {f"{kind}_pct_{edge}": value for edge in ("rise", "fall")
+              for kind, value in (("input_threshold", 50.0), ("output_threshold", 50.0),
+                                  ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))}
+CORNER = {"vdd": VDD, "header_fields": {"driver_waveform": DRIVER, "thresholds": THRESHOLDS, "slew_derate": 1.0}}
+
+
+def exact_point(conductance, capacitance, slew, load, rising, state=0):
+    """Delay and 20% to 80% transition (ns) of one state at a table point (ns, pF)."""
+    times, values = input_edge(DRIVER, slew, VDD, rising, build.EDGE_START)
+    solution = ClosedForm(conductance, capacitance, load * 1e-12, times, values)
+    stop = times[-1] + 500e-12
+    middle = exact_crossing(solution, state, 0.5 * VDD, stop)
+    lower, upper = (exact_crossing(solution, state, level * VDD, stop) for level in (0.2, 0.8))
+    input_middle = times[np.flatnonzero(np.isclose(values, 0.5 * VDD))[0]]
+    return (middle - input_middle) * 1e9, abs(upper - lower) * 1e9
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_table_points_of_a_state_model_read_the_output(rising):
+    conductance, capacitance, _, _ = network("ladder_one")
+    slews, loads = np.array([0.02, 0.02, 0.08, 0.08]), np.array([0.001, 0.004, 0.001, 0.004])
+    delay, transition = build.solve_points(linear_model(conductance, capacitance), CORNER, slews, loads,
+                                           rising, rising)
+    for k in range(slews.size):
+        expected_delay, expected_transition = exact_point(conductance, capacitance, slews[k], loads[k], rising)
+        assert abs(delay[k] - expected_delay) <= solver_bound(expected_delay * 1e-9) * 1e9, f"point {k}"
+        assert abs(transition[k] - expected_transition) <= solver_bound(expected_transition * 1e-9) * 1e9, \
+            f"point {k}"
+
+
+def test_internal_node_is_far_from_the_output_at_a_table_point():
+    # Reading the node instead of the output must put the delay outside the bound
+    conductance, capacitance, _, _ = network("ladder_one")
+    output, _ = exact_point(conductance, capacitance, 0.02, 0.001, True)
+    node, _ = exact_point(conductance, capacitance, 0.02, 0.001, True, state=1)
+    assert abs(node - output) > 2 * solver_bound(output * 1e-9) * 1e9
