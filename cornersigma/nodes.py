@@ -64,6 +64,8 @@ def parse(folder):
     folder = Path(folder)
     meta = json.loads((folder / "meta.json").read_text())
     nodes = meta["nodes"]
+    if not meta["edges"]:
+        raise NodeError(f"{folder}: node-choice run has no edges")
     swings = {node: 0.0 for node in nodes}
     for edge in meta["edges"]:
         time, traces = spice.read_wrdata(folder / edge["file"], 3 + len(nodes))

@@ -1,11 +1,15 @@
 import json
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
+from jinja2 import Environment, StrictUndefined
 
-from cornersigma import kit, nodes, spice
+from cornersigma import build, corners, csm, kit, nodes, spice
 
 VDD = 1.8
+CASES = Path(__file__).parent / "cases"
 
 
 def test_nodes_above_the_limit_largest_first_in_either_order():
@@ -24,10 +28,27 @@ def test_swings_within_the_tie_keep_netlist_order():
     assert nodes.choose(apart, VDD)[0] == ["b", "a"]
 
 
+@pytest.mark.parametrize("gap, tied", [(0.0099, True), (0.0101, False)])
+def test_swings_0_0099_vdd_apart_tie_and_0_0101_do_not(gap, tied):
+    for vdd in (VDD, 1.2):
+        low, high = 0.5 * vdd, (0.5 + gap) * vdd
+        assert nodes.choose({"a": low, "b": high}, vdd)[0] == (["a", "b"] if tied else ["b", "a"])
+        assert nodes.choose({"b": low, "a": high}, vdd)[0] == (["b", "a"] if tied else ["a", "b"])
+        assert nodes.choose({"a": high, "b": low}, vdd)[0] == ["a", "b"]
+        assert nodes.choose({"b": high, "a": low}, vdd)[0] == ["b", "a"]
+
+
+def test_tie_is_measured_from_the_largest_of_the_group():
+    # c ties with b and b with a, but a is 0.012 VDD under c and starts a group of its own
+    swings = {"a": 0.500 * VDD, "b": 0.506 * VDD, "c": 0.512 * VDD}
+    assert nodes.choose(swings, VDD) == (["b", "c"], ["a"])
+
+
 def test_node_just_under_and_just_over_the_limit():
     assert nodes.choose({"a": 0.2 * VDD - 1e-6}, VDD) == ([], [])
     assert nodes.choose({"a": 0.2 * VDD + 1e-6}, VDD) == (["a"], [])
     assert nodes.choose({"a": 0.2 * VDD}, VDD) == ([], [])
+    assert nodes.choose({"a": 0.2 * 1.2 - 1e-6, "b": 0.2 * 1.2 + 1e-6}, 1.2) == (["b"], [])
 
 
 def test_a_third_node_is_reported_not_kept():
@@ -36,15 +57,90 @@ def test_a_third_node_is_reported_not_kept():
     assert nodes.choose({"a": 0.5, "b": 0.7}, VDD, most=0) == ([], ["b", "a"])
 
 
-def test_swing_counts_only_up_to_the_output_80_percent_point():
-    time = np.linspace(0, 100e-12, 1001)
-    output = np.clip(VDD * (1 - (time - 20e-12) / 40e-12), 0, VDD)   # 0.2 VDD at 52 ps
-    early = np.where(time < 40e-12, 0.0, 0.5)                         # moves before
-    late = np.where(time < 70e-12, 0.0, 1.5)                          # moves after
-    assert nodes.swing_before(time, output, early, VDD, False) == pytest.approx(0.5)
-    assert nodes.swing_before(time, output, late, VDD, False) == pytest.approx(0.0)
+def step_at(index, size):
+    trace = np.zeros(2001)
+    trace[index:] = size
+    return trace
+
+
+@pytest.mark.parametrize("output_rising", [True, False], ids=["output_rise", "output_fall"])
+def test_node_steps_just_before_and_just_after_the_80_percent_point(output_rising):
+    # 0.1 ps samples and a 100 ps output ramp from 20.05 ps put the 80% point (0.8 VDD rising,
+    # 0.2 VDD falling) at 100.05 ps, halfway between samples 1000 and 1001
+    time = np.arange(2001) * 0.1e-12
+    ramp = np.clip((time - 20.05e-12) / 100e-12, 0.0, 1.0) * VDD
+    output = ramp if output_rising else VDD - ramp
+    before = step_at(1000, -0.5)
+    after = step_at(1002, 0.7)
+    across = step_at(1001, 0.4)
+    assert nodes.swing_before(time, output, before, VDD, output_rising) == pytest.approx(0.5)
+    assert nodes.swing_before(time, output, after, VDD, output_rising) == 0.0
+    assert nodes.swing_before(time, output, across, VDD, output_rising) == pytest.approx(0.2)
+    assert nodes.swing_before(time, output, before + after, VDD, output_rising) == pytest.approx(0.5)
+
+
+def test_swing_is_largest_less_smallest():
+    time = np.arange(2001) * 0.1e-12
+    output = VDD - np.clip((time - 20.05e-12) / 100e-12, 0.0, 1.0) * VDD
+    dip_then_rise = 1.0 + step_at(300, -0.3) + step_at(600, 0.6)
+    assert nodes.swing_before(time, output, dip_then_rise, VDD, False) == pytest.approx(0.6)
+
+
+def test_output_that_never_reaches_its_80_percent_point_fails():
+    time = np.arange(2001) * 0.1e-12
+    short = np.clip((time - 20.05e-12) / 100e-12, 0.0, 0.79) * VDD
     with pytest.raises(nodes.NodeError, match="80%"):
-        nodes.swing_before(time, np.full(time.shape, VDD), early, VDD, False)
+        nodes.swing_before(time, short, step_at(500, 0.5), VDD, True)
+    with pytest.raises(nodes.NodeError, match="80%"):
+        nodes.swing_before(time, VDD - short, step_at(500, 0.5), VDD, False)
+
+
+# Synthetic node-choice runs
+
+NETLIST = ["a_112_297#", "a_29_47#"]
+
+# Node swings per edge up to the falling output's 80% point (0.2 VDD). Each node has its larger swing
+# on a different edge, and after the crossing every node moves by more than either.
+EDGES = [{"a_112_297#": 0.3, "a_29_47#": 0.9}, {"a_112_297#": 0.7, "a_29_47#": 0.4}]
+
+
+def synthetic_edge(swings):
+    """Columns of one falling-output edge: v(in), v(out), i(vmi) and the nodes, each its own shape."""
+    time = np.arange(401) * 0.5e-12
+    vin = np.clip((time - 20e-12) / 40e-12, 0.0, 1.0) * VDD
+    vout = VDD - np.clip((time - 50e-12) / 100e-12, 0.0, 1.0) * VDD   # 0.2 VDD at 130 ps
+    current = -35e-6 * np.exp(-(((time - 70e-12) / 15e-12) ** 2))
+    high = 1.6 - swings["a_112_297#"] * np.clip((time - 60e-12) / 40e-12, 0.0, 1.0) - 1.2 * (time > 160e-12)
+    low = 1.2 - swings["a_29_47#"] * np.clip((time - 40e-12) / 50e-12, 0.0, 1.0) + 1.4 * (time > 150e-12)
+    return time, [vin, vout, current, high, low]
+
+
+def write_run(folder, edges):
+    folder.mkdir()
+    files = []
+    for k, swings in enumerate(edges):
+        time, traces = synthetic_edge(swings)
+        name = f"nodes_{k:03d}.txt"
+        np.savetxt(folder / name, np.column_stack([column for trace in traces for column in (time, trace)]))
+        files.append({"file": name})
+    meta = {"purpose": "nodes", "vdd": VDD, "input_rising": True, "output_rising": False, "nodes": NETLIST,
+            "edges": files}
+    (folder / "meta.json").write_text(json.dumps(meta))
+    return folder
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]], ids=["first_then_second", "second_then_first"])
+def test_parse_keeps_each_node_largest_swing_over_the_edges(tmp_path, order):
+    swings = nodes.parse(write_run(tmp_path / "run", [EDGES[k] for k in order]))
+    assert list(swings) == NETLIST
+    assert swings == pytest.approx({"a_112_297#": 0.7, "a_29_47#": 0.9}, abs=1e-9)
+
+
+def test_parse_reads_the_node_columns(tmp_path):
+    # One edge: every column swings differently before the crossing (v(in) 1.8 V, v(out) 1.44 V,
+    # i(vmi) 35 uA), so a swing read from another column is told apart
+    swings = nodes.parse(write_run(tmp_path / "run", [{"a_112_297#": 0.25, "a_29_47#": 0.55}]))
+    assert swings == pytest.approx({"a_112_297#": 0.25, "a_29_47#": 0.55}, abs=1e-9)
 
 
 def test_missing_or_garbled_run_output_fails(tmp_path):
@@ -55,6 +151,9 @@ def test_missing_or_garbled_run_output_fails(tmp_path):
     (tmp_path / "nodes_000.txt").write_text("0 0 0 1.8 0 0\n1e-12 0 1e-12 1.7\n")
     with pytest.raises(spice.SpiceError):
         nodes.parse(tmp_path)
+    (tmp_path / "meta.json").write_text(json.dumps({**meta, "edges": []}))
+    with pytest.raises(nodes.NodeError, match="no edges"):
+        nodes.parse(tmp_path)
 
 
 def test_internal_nodes_of_the_kit_cells():
@@ -64,3 +163,54 @@ def test_internal_nodes_of_the_kit_cells():
     assert ports[-1] == "a_29_47#" and text.splitlines()[0].endswith("Y a_29_47#")
     with pytest.raises(kit.KitError, match="not an internal node"):
         kit.exposed_subckt("sky130hd", "sky130_fd_sc_hd__o21ai_2", ["Y"])
+
+
+def test_swing_against_a_second_measurement_with_ngspice_measure(tmp_path):
+    path = build.BUILD / "corners.json"
+    if not path.is_file():
+        pytest.fail(f"no build: {path} is missing, run `make` before this test")
+    data = corners.load(path)
+    corner = next((c for c in data["corners"] if c["name"] == "tt_025C_1v80"), None)
+    assert corner is not None and "o21ai_2" in corner["cells"], "build has no o21ai_2 at tt_025C_1v80"
+    cell = corner["cells"]["o21ai_2"]
+    vdd = corner["vdd"]
+
+    # A1 rising with A2 = 0 and B1 = 1, the middle slew and the smallest load
+    grid = cell["grids"]["cell_rise"]
+    slew, load = grid["index_1"][len(grid["index_1"]) // 2], grid["index_2"][0]
+    state = {"pin": "A1", "side": {"A2": 0, "B1": 1}}
+    names = kit.internal_nodes(data["kit"], cell["name"])
+    text, meta = nodes.render(corner, cell, data["kit"], state, True, False, [slew], load, names)
+    folder = csm.stage(text, meta, tmp_path / "nodes")
+    spice.run(folder)
+    swings = nodes.parse(folder)
+
+    # Same edge and load, extremes up to the 0.2 VDD crossing and the value at it by .measure
+    edge = meta["edges"][0]
+    ports = csm.port_map(kit.subckt_ports(data["kit"], cell["name"]), cell, state["pin"], state["side"])
+    template = Environment(undefined=StrictUndefined, trim_blocks=True, lstrip_blocks=True).from_string(
+        (CASES / "node_swing_meas.sp.j2").read_text())
+    deck = template.render(models=kit.model_library(), process=corner["process"], netlist=kit.spice_netlist(data["kit"]),
+                           temp=corner["temp"], vdd=vdd, pwl=edge["pwl"], load=edge["load"], side=state["side"],
+                           ports=" ".join(ports), subckt=cell["name"], step=edge["step"], stop=edge["stop"],
+                           level=0.2 * vdd, direction="fall", nodes=names)
+    log = (spice.run(spice.stage(deck, tmp_path / "measure")) / "ngspice.log").read_text()
+
+    def measured(name):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        assert found, f"no .measure result {name} in the log"
+        return float(found.group(1))
+
+    reference = {}
+    for k, node in enumerate(names):
+        last = measured(f"last{k}")
+        reference[node] = max(measured(f"high{k}"), last) - min(measured(f"low{k}"), last)
+
+    # Within the tie (0.01 VDD, 18 mV), the closest two swings the choice tells apart. Half or twice
+    # a_29_47#'s swing (1.27 V here at tt_025C_1v80) is at least 0.6 V off, and a_112_297# swings
+    # 0.52 V less, so a swapped node fails as well.
+    tolerance = nodes.TIE * vdd
+    assert abs(reference["a_29_47#"] - reference["a_112_297#"]) > tolerance
+    assert reference["a_29_47#"] > nodes.LIMIT * vdd
+    for node in names:
+        assert swings[node] == pytest.approx(reference[node], abs=tolerance), node
