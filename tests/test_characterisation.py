@@ -28,28 +28,38 @@ def entries(purpose):
 
 
 # Listed misses (signoff/pending, brief:selftest:ramp_rates_at_the_rails): Co + CM at exactly Vo = 0
-# or VDD, where the junction capacitances step, measured 3.81%, 1.80% and 3.11% apart at the two
-# ramp rates; every point between the rails is within 0.5%. A listed case that passes fails.
+# or VDD, where the junction capacitances step, differs by more than 1% between the two ramp rates.
+# Strictly between the rails these cases must stay within RAMP_RATE_INSIDE. A listed case that passes
+# fails.
 RAMP_RATE_MISSES = {("ff_100C_1v20", "o21ai_2", "B1_A10_A21"), ("ff_100C_1v20", "o21ai_2", "B1_A11_A21"),
                     ("ss_125C_1v60", "o21ai_2", "B1_A11_A21")}
+RAMP_RATE_INSIDE = 0.005
 
 
-def listed(cases, misses, row):
-    """Cases as pytest params, those in misses marked as strict expected failures of a pending row."""
-    return [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {row}"))
-            if key in misses else case for case, key in cases]
+def listed(cases, rows):
+    """Cases as pytest params; a case whose key maps to a pending row is a strict expected failure."""
+    return [pytest.param(case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {rows[key]}"))
+            if key in rows else case for case, key in cases]
+
+
+def ramp_rates(entry, keep):
+    tables = dict(np.load(build.table_path(entry["corner"], entry["cell"], entry["state"])))
+    vdd = json.loads((Path(entry["folder"]) / "meta.json").read_text())["vdd"]
+    chosen = keep(tables["vo"], vdd)
+    return np.max(np.abs(tables["selftest_fast"][chosen] / tables["selftest_slow"][chosen] - 1))
 
 
 @pytest.mark.parametrize("entry", listed([(e, (e["corner"], e["cell"], e["state"])) for e in entries("csm")],
-                                         RAMP_RATE_MISSES, "brief:selftest:ramp_rates_at_the_rails"),
+                                         dict.fromkeys(RAMP_RATE_MISSES, "brief:selftest:ramp_rates_at_the_rails")),
                          ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
 def test_two_ramp_rates_agree(entry):
-    tables = dict(np.load(build.table_path(entry["corner"], entry["cell"], entry["state"])))
-    vo = tables["vo"]
-    vdd = json.loads((Path(entry["folder"]) / "meta.json").read_text())["vdd"]
-    inside = (vo >= 0) & (vo <= vdd)
-    slow, fast = tables["selftest_slow"][inside], tables["selftest_fast"][inside]
-    assert np.max(np.abs(fast / slow - 1)) <= 0.01
+    assert ramp_rates(entry, lambda vo, vdd: (vo >= 0) & (vo <= vdd)) <= 0.01
+
+
+@pytest.mark.parametrize("entry", [e for e in entries("csm") if (e["corner"], e["cell"], e["state"]) in RAMP_RATE_MISSES],
+                         ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
+def test_listed_ramp_rates_agree_between_the_rails(entry):
+    assert ramp_rates(entry, lambda vo, vdd: (vo > 0) & (vo < vdd)) <= RAMP_RATE_INSIDE
 
 
 def model_charge(tables, trace):
@@ -67,11 +77,20 @@ def single_node_model(entry):
                  and e["state"].split("_")[0] == entry["state"]), None)
 
 
-# A pin whose arcs this build models with state nodes, or leaves out, has no single-node model to
-# hold against its charge; the check for node models is not built (signoff/pending,
-# brief:selftest:charge_nodes), so those pins are listed and must fail until it is.
-@pytest.mark.parametrize("entry", listed([(e, single_node_model(e) is None) for e in entries("pincap")], {True},
-                                         "brief:selftest:charge_nodes"),
+def charge_row(entry):
+    """The pending row of a pin with no single-node model to hold against its charge: its arcs are
+    modelled with state nodes (brief:selftest:charge_nodes), or this build leaves them out
+    (brief:selftest:charge_left_out)."""
+    if single_node_model(entry) is not None:
+        return None
+    with_nodes = any(e["purpose"] == "csm_nodes" and e["corner"] == entry["corner"] and e["cell"] == entry["cell"]
+                     and e["state"].split("_")[0] == entry["state"] for e in manifest())
+    return "brief:selftest:charge_nodes" if with_nodes else "brief:selftest:charge_left_out"
+
+
+@pytest.mark.parametrize("entry", listed([(e, charge_row(e)) for e in entries("pincap")],
+                                         {row: row for row in ("brief:selftest:charge_nodes",
+                                                               "brief:selftest:charge_left_out")}),
                          ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
 def test_ci_and_miller_charge_against_pin_charge(entry):
     csm_entry = single_node_model(entry)
@@ -160,3 +179,11 @@ def test_written_pin_capacitance_is_the_measured_charge_over_swing(entry):
     assert float(pin["rise_capacitance"]) == pytest.approx(rise, rel=1e-5)
     assert float(pin["fall_capacitance"]) == pytest.approx(fall, rel=1e-5)
     assert float(pin["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-5)
+
+
+def test_listed_rows_are_on_the_pending_list():
+    from cornersigma import pending
+    keys = {row["key"] for row in pending.read()}
+    for row in ("brief:selftest:ramp_rates_at_the_rails", "brief:selftest:charge_nodes",
+                "brief:selftest:charge_left_out"):
+        assert row in keys
