@@ -382,21 +382,28 @@ def refine_cases(corner, cell_name, cell_arcs):
 
 
 def do_refine_grid(workers=None, chunk=24):
-    """Refine every (corner, cell) of the build at once: one thread a refinement, and one shared
-    process pool that solves the chunks of every round."""
+    """Refine every (corner, cell) of the build, one corner at a time: one thread a cell, and one
+    process pool per corner that solves the chunks of every round."""
     from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
     from .limits import arc_bound
     percent, picoseconds = arc_bound()
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
-    jobs = [(corner, cell_name, cell) for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        def refine_one(job):
-            corner, cell_name, cell = job
-            solve = _PoolSolver(pool, corner, refine_cases(corner, cell_name, all_arcs[cell_name]), chunk)
-            return grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
-        with ThreadPoolExecutor(max_workers=len(jobs)) as threads:
-            results = list(threads.map(refine_one, jobs))
+    jobs, results = [], []
+    for corner in data["corners"]:
+        cells = [(corner, cell_name, cell) for cell_name, cell in corner["cells"].items()]
+
+        # Each worker keeps every model it loads (about 100 MB for a two-node model), so the pool
+        # closes after each corner and its memory goes with it
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            def refine_one(job):
+                _, cell_name, cell = job
+                solve = _PoolSolver(pool, corner, refine_cases(corner, cell_name, all_arcs[cell_name]), chunk)
+                return grids.refine(cell["kit_grids"]["cell_rise"], grids.Evaluator(solve), percent, picoseconds)
+            with ThreadPoolExecutor(max_workers=len(cells)) as threads:
+                results += list(threads.map(refine_one, cells))
+        jobs += cells
+
     # Cells and corners outside this build keep their committed points
     entries = {}
     if grids.ADDED.is_file():

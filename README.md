@@ -63,7 +63,7 @@ The kit's index grids are too coarse for bilinear lookup to stay within the arc 
 
 Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes 72 minutes a corner on a busy machine against about 4.5 minutes for a one-node arc-state.
 
-The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 and B1 (`PINS=o21ai_2:A2,B1`, every side state of each), on the same tables as the release build, and o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at the first, third, two-thirds and last index of each axis, and the middles of the first and last intervals). `make release` builds every arc of the cells (`PINS=`) and runs the holdout at every point.
+The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 and B1 (`PINS=o21ai_2:A2,B1`, every side state of each), on the same tables as the release build, and o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` builds every arc of the cells (`PINS=`) and runs the holdout at every point.
 
 ## Checks
 
@@ -71,7 +71,7 @@ The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 a
 | --- | --- | --- | --- |
 | holdout | every NLDM entry of every timing group and the middle of every grid interval against a direct ngspice transient of the kit's netlist, each conditional group with the side inputs at its `when` state and the default group against the slowest state at each point | 5% or 2 ps, whichever is larger, per arc class | `make holdout`, CI |
 | characterisation self-tests | Co + CM at two ramp rates; charge of Ci plus the Miller charge against the pin's charge over swing; pin capacitance against ngspice's own integral | 1%, 5%, 1% | tests/test_characterisation.py |
-| playback | the model exported as an ngspice subcircuit, at the four table corners and the centre entry of every arc-state and input edge, against a transient of the kit's netlist and against the Python solver | 5% or 2 ps against the transistors, 1% or 0.2 ps between the two solutions of the model | `make playback`, CI |
+| playback | the model exported as an ngspice subcircuit, at the four table corners and the centre entry of every arc-state and input edge whose model has no state node (the others are named in playback.json and the report, with the pending row that covers them), against a transient of the kit's netlist and against the Python solver | 5% or 2 ps against the transistors, 1% or 0.2 ps between the two solutions of the model | `make playback`, CI |
 | mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
@@ -79,7 +79,7 @@ The holdout and playback checks read the transistor bound from the same limits f
 
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
-Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 and o21ai_2, two cell functions and no buffer, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
+Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 and o21ai_2, two cell functions and no buffer, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. A row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash or any other message fails the check whether the design is listed or not. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. build/reports/mapping.json records the commit and the path and sha256 of each library it ran on. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
 
 ## Layout
 
