@@ -333,11 +333,15 @@ files after the first output, on eight cores shared with other runs): a single-n
 and ss_125C_1v60 and 4,602 s at ff_100C_1v20, against 2,216 s to 2,432 s with the
 two-node grid before it. The node choice adds one short transient deck per arc-state, edge and
 corner (about 10 s each). ``make refine-grid`` solves every arc-state of o21ai_2 at several
-hundred points a round; it shares the solves of all corners across a process pool, in chunks of
-nearby slews and loads. On a clean clone of commit f7522c3 (these grids) it took 1,615 s on six
-workers for the three corners of o21ai_2 and wrote the same points as the run on the two-node
-tables before them (2,092 s on seven workers), so cornersigma/grids.toml is unchanged by the new
-tables.
+hundred points a round, in chunks of nearby slews and loads across a process pool. On a clean clone
+of commit f7522c3 (these grids) it shared one pool between the three corners and took 1,615 s on six
+workers, and it wrote the same points as the run on the two-node tables before them (2,092 s on
+seven workers), so cornersigma/grids.toml is unchanged by the new tables. Each worker keeps every
+model it loads, and a fresh process that has loaded one two-node model holds 0.92 GB (9.2 s to load), so the pool
+now serves one corner at a time and closes after it. At commit 9d8a47a the refinement step
+(``python -m cornersigma refine-grid -j 6`` after ``make tables CORNERS_FLAGS=--kit-grids PINS=
+CELLS=o21ai_2``) took 3,085 s on six workers with a peak of 5.21 GiB summed over the process tree,
+sampled every 0.5 s, and wrote the same points again.
 
 A2 leaves its table at some points with the single-node model, so the single-node build of the
 refined grids stops with that error; the comparison with single-node models is the one on the
