@@ -9,7 +9,6 @@ from .waveform import input_edge, pwl_text
 
 # Ramp rate of the capacitance rows, in VDD per second
 RAMP_RATE = 1.0 / 200e-12
-RAMP_STEP = 0.2e-12
 RAMP_MARGIN = 0.05
 RAMP_MARGIN_MAX = 0.06
 MAX_FORWARD = 0.6
@@ -106,8 +105,7 @@ def render_csm(corner, cell, kit_name, pin, side):
     vi_rows = [ramp_row(v, vi, vdd, RAMP_RATE, f"vi_{k:03d}.txt") for k, v in enumerate(vo)]
     context = common_context(corner, cell, kit_name, pin, side)
     context.update(TOLERANCES)
-    context.update(dc_vi=[float(v) for v in vi], dc_vo=dc_sweep(vdd), vo_rows=vo_rows, vi_rows=vi_rows,
-                   step=f"{RAMP_STEP:.3g}")
+    context.update(dc_vi=[float(v) for v in vi], dc_vo=dc_sweep(vdd), vo_rows=vo_rows, vi_rows=vi_rows)
     meta = {"purpose": "csm", "vdd": vdd, "vi": vi.tolist(), "vo": vo.tolist(), "dc_vo": list(dc_sweep(vdd)),
             "vo_rows": vo_rows, "vi_rows": vi_rows}
     return spice.render("csm.sp.j2", **context), meta
@@ -309,42 +307,221 @@ def node_axes(vdd, count):
             "dc_x": (float(x[0]), float(x[-1]), float(x[1] - x[0]))}
 
 
+# Node models from device groups. With the input, the output and every state node held by a source,
+# the devices fall into groups that touch only some of those swept voltages, so each table is a sum
+# of small group tables. Each part (the groups of one axis set) is an instance of its own with its
+# own sources, measured over its own axes only. The whole cell runs a fixed list of rows beside them,
+# which the summed tables must meet.
+AXIS_NAMES = ["in", "out"]
+
+# Largest miss of the summed tables against the whole cell's rows, relative to the row's peak DC
+# current and to the row's largest capacitance. On o21ai_2 at the three corners a correct deck
+# missed by at most 2.7e-7 and 0.84%, and leaving out any one part by at least 3.3e-5 and 26%
+# (doc/stack_nodes.rst, Group decks).
+SELFTEST_CURRENT = 2e-6
+SELFTEST_CAPACITANCE = 0.025
+
+
+def axis_name(axis):
+    return AXIS_NAMES[axis] if axis < 2 else f"s{axis - 1}"
+
+
+def lattice_sweep(axis, vdd):
+    """A DC sweep at VDD/40 over an axis; every table axis lies on that lattice."""
+    step = vdd / 40
+    counts = (np.asarray(axis) / step)
+    if np.max(np.abs(counts - np.round(counts))) > 1e-6:
+        raise TableError("an axis point is off the VDD/40 lattice of the DC sweeps")
+    return (float(axis[0]), float(axis[-1]), step)
+
+
+def dc_text(sources, sweeps):
+    return " ".join(f"{source} {start:.6g} {stop:.6g} {step:.6g}" for source, (start, stop, step) in zip(sources, sweeps))
+
+
+def sweep_points(sweep):
+    start, stop, step = sweep
+    return start + step * np.arange(int(round((stop - start) / step)) + 1)
+
+
+def _dc_rows(prefix, axes_used, axes, vdd, traces, file_prefix):
+    """DC analyses over the axes of one part (or row set): the last two axes other than the input
+    are swept nested, the rest are held at each of their table points in turn."""
+    swept = [a for a in axes_used if a != 0][-2:] or [axes_used[-1]]
+    looped = [a for a in axes_used if a not in swept]
+    rows = []
+    for k, values in enumerate(itertools.product(*[axes[a] for a in looped])):
+        rows.append({"hold": {f"v{prefix}{axis_name(a)}": float(v) for a, v in zip(looped, values)},
+                     "looped": looped, "swept": swept, "at": {str(a): float(v) for a, v in zip(looped, values)},
+                     "sweeps": [lattice_sweep(axes[a], vdd) for a in swept],
+                     "dc": dc_text([f"v{prefix}{axis_name(a)}" for a in swept],
+                                   [lattice_sweep(axes[a], vdd) for a in swept]),
+                     "traces": traces, "file": f"{file_prefix}_{k:04d}.txt"})
+    return rows
+
+
+def _ramp_rows(prefix, axes_used, axes, cap_axes, vdd, traces, file_prefix):
+    rows = []
+    for ramped in axes_used:
+        held = [a for a in axes_used if a != ramped]
+        for k, values in enumerate(itertools.product(*[cap_axes[a] for a in held])):
+            row = ramp_row(0.0, axes[ramped], vdd, RAMP_RATE, f"{file_prefix}_{ramped}_{k:04d}.txt")
+            row.update(ramped=ramped, source=f"v{prefix}{axis_name(ramped)}", traces=traces,
+                       hold={f"v{prefix}{axis_name(a)}": float(v) for a, v in zip(held, values)},
+                       at={str(a): float(v) for a, v in zip(held, values)})
+            rows.append(row)
+    return rows
+
+
+def _meters(prefix, axes_used):
+    """Current traces of a part, the output and state nodes first and the input last."""
+    states = [a for a in axes_used if a != 0]
+    return [f"i(vm{prefix}{axis_name(a)})" for a in states] + ([f"i(vm{prefix}in)"] if 0 in axes_used else [])
+
+
+def part_nets(part, pin, output, state_nodes, side, index):
+    nets = []
+    for node in part["held"]:
+        if node == pin:
+            nets.append(f"p{index}_in")
+        elif node == output:
+            nets.append(f"p{index}_out")
+        elif node in state_nodes:
+            nets.append(f"p{index}_s{state_nodes.index(node) + 1}")
+        elif node in side:
+            nets.append(f"side_{node}")
+        elif node in ("VPWR", "VPB"):
+            nets.append("vpwr")
+        elif node in ("VGND", "VNB"):
+            nets.append("vgnd")
+        else:
+            raise TableError(f"held node {node} has no net")
+    return nets
+
+
+def selftest_rows(count, axes, cap_axes, vdd):
+    """Whole-cell rows off the group planes: per state node a DC sweep of the output and that node with
+    the input and the other nodes held at interior points (two input values), and one ramp of every
+    axis with the others at the middle of their capacitance axes."""
+    names = [axis_name(a) for a in range(count + 2)]
+    traces = ["i(vmout)"] + [f"i(vms{j})" for j in range(1, count + 1)]
+    dc = []
+    for node in range(2, count + 2):
+        for fraction in (0.25, 0.5):
+            hold = {0: axes[0][int(round(fraction * (axes[0].size - 1)))]}
+            hold.update({a: axes[a][axes[a].size // 3] for a in range(2, count + 2) if a != node})
+            dc.append({"hold": {f"v{names[a]}": float(v) for a, v in hold.items()},
+                       "at": {str(a): float(v) for a, v in hold.items()}, "swept": [1, node],
+                       "sweeps": [lattice_sweep(axes[1], vdd), lattice_sweep(axes[node], vdd)],
+                       "dc": dc_text(["vout", f"v{names[node]}"],
+                                     [lattice_sweep(axes[1], vdd), lattice_sweep(axes[node], vdd)]),
+                       "traces": traces,
+                       "file": f"self_dc_{len(dc):02d}.txt"})
+    ramps = []
+    for ramped in range(count + 2):
+        hold = {a: cap_axes[a][cap_axes[a].size // 2] for a in range(count + 2) if a != ramped}
+        row = ramp_row(0.0, axes[ramped], vdd, RAMP_RATE, f"self_ramp_{ramped}.txt")
+        row.update(ramped=ramped, source=f"v{names[ramped]}", traces=traces + ["i(vmin)"],
+                   hold={f"v{names[a]}": float(v) for a, v in hold.items()},
+                   at={str(a): float(v) for a, v in hold.items()})
+        ramps.append(row)
+    return dc, ramps
+
+
 def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes):
+    from .groups import arc_state_groups, parts as group_parts
     vdd = corner["vdd"]
     count = len(state_nodes)
     layout = node_axes(vdd, count)
     axes, cap_axes = layout["axes"], layout["cap_axes"]
-    sources = [f"s{k + 1}" for k in range(count)]
+    output = [p["name"] for p in cell["pins"] if p["direction"] == "output"][0]
     subckt, ports, exposed = kit.exposed_subckt(kit_name, cell["name"], state_nodes)
+    groups = arc_state_groups(kit_name, cell["name"], pin, output, state_nodes)
 
-    # DC rows over Vi and every state node after the first
-    dc_rows = []
-    for k, combination in enumerate(itertools.product(axes[0], *axes[3:])):
-        hold = {"vin": float(combination[0])}
-        hold.update({f"v{source}": float(value) for source, value in zip(sources[1:], combination[1:])})
-        dc_rows.append({"hold": hold, "file": f"dc_{k:04d}.txt"})
-
-    # Ramp rows: each node in turn over its whole table axis, the others on the capacitance grid
-    names = ["vin", "vout"] + [f"v{source}" for source in sources]
-    ramp_rows = []
-    for ramped, source in enumerate(names):
-        held = [j for j in range(len(names)) if j != ramped]
-        for k, combination in enumerate(itertools.product(*[cap_axes[j] for j in held])):
-            row = ramp_row(0.0, axes[ramped], vdd, RAMP_RATE, f"ramp_{ramped}_{k:04d}.txt")
-            row.update(source=source, ramped=ramped, fixed=None,
-                       hold={names[j]: float(value) for j, value in zip(held, combination)})
-            ramp_rows.append(row)
+    parts, dc_rows, ramp_rows = [], [], []
+    for index, part in enumerate(group_parts(groups)):
+        prefix = f"p{index}_"
+        traces = _meters(prefix, part["axes"])
+        parts.append({"name": f"part{index}", "ports": part["held"], "lines": part["lines"],
+                      "nets": part_nets(part, pin, output, list(state_nodes), side, index),
+                      "sources": [f"{prefix}{axis_name(a)}" for a in part["axes"]],
+                      "axes": part["axes"], "devices": part["devices"], "flagged": part["flagged"]})
+        for row in _dc_rows(prefix, part["axes"], axes, vdd, traces, f"dc_p{index}"):
+            if any(a != 0 for a in part["axes"]):
+                dc_rows.append({**row, "part": index})
+        ramp_rows += [{**row, "part": index} for row in
+                      _ramp_rows(prefix, part["axes"], axes, cap_axes, vdd, traces, f"ramp_p{index}")]
+    self_dc, self_ramps = selftest_rows(count, axes, cap_axes, vdd)
 
     context = common_context(corner, cell, kit_name, pin, side)
     context.update(TOLERANCES)
-    context.update(subckt=subckt, exposed=exposed, nodes=list(state_nodes), sources=sources,
-                   ports=port_map(ports, cell, pin, side, extra=dict(zip(state_nodes, sources))),
-                   dc_rows=dc_rows, dc_vo=dc_sweep(vdd), dc_x=layout["dc_x"], ramp_rows=ramp_rows,
-                   step=f"{RAMP_STEP:.3g}")
+    context.update(subckt=subckt, exposed=exposed, nodes=list(state_nodes),
+                   whole=["in", "out"] + [f"s{j}" for j in range(1, count + 1)],
+                   ports=port_map(ports, cell, pin, side, extra={n: f"s{j + 1}" for j, n in enumerate(state_nodes)}),
+                   parts=parts, dc_rows=self_dc + dc_rows, ramp_rows=self_ramps + ramp_rows)
     meta = {"purpose": "csm_nodes", "vdd": vdd, "nodes": list(state_nodes),
             "axes": [a.tolist() for a in axes], "cap_axes": [a.tolist() for a in cap_axes],
-            "dc_vo": list(dc_sweep(vdd)), "dc_x": list(layout["dc_x"]), "dc_rows": dc_rows, "ramp_rows": ramp_rows}
+            "groups": [{key: g[key] for key in ("devices", "free", "held", "axes", "flagged")} for g in groups],
+            "parts": [{key: p[key] for key in ("name", "axes", "devices", "flagged")} for p in parts],
+            "dc_rows": dc_rows, "ramp_rows": ramp_rows, "self_dc": self_dc, "self_ramps": self_ramps}
     return spice.render("csm_nodes.sp.j2", **context), meta
+
+
+def _dc_grid(folder, row, axes):
+    """Currents of a DC row on the table points of its swept axes, as (points of the first swept
+    axis, points of the second, traces)."""
+    sweeps = [sweep_points(s) for s in row["sweeps"]]
+    size = int(np.prod([s.size for s in sweeps]))
+    sweep, traces = spice.read_wrdata(folder / row["file"], len(row["traces"]))
+    if sweep.size != size:
+        raise TableError(f"{folder}: {row['file']} holds {sweep.size} points, expected {size}")
+    grid = traces.reshape([s.size for s in sweeps[::-1]] + [len(row["traces"])])
+    if len(sweeps) == 2:
+        grid = grid.transpose(1, 0, 2)
+    if np.max(np.abs(sweep.reshape([s.size for s in sweeps[::-1]])[..., :] - _first_axis(sweeps))) > 1e-6:
+        raise TableError(f"{folder}: {row['file']} does not hold the expected sweep")
+    for position, axis in enumerate(row["swept"]):
+        grid = _onto(grid, sweeps[position], np.asarray(axes[axis]), position)
+    return grid
+
+
+def _first_axis(sweeps):
+    # wrdata writes the inner sweep variable in the first column of every row
+    if len(sweeps) == 1:
+        return sweeps[0]
+    return np.broadcast_to(sweeps[0][None, :], (sweeps[1].size, sweeps[0].size))
+
+
+def _onto(grid, sweep, axis, position):
+    """Pick the table points of an axis out of a lattice sweep."""
+    index = np.round((axis - sweep[0]) / (sweep[1] - sweep[0])).astype(int)
+    if index.min() < 0 or index.max() >= sweep.size or np.max(np.abs(sweep[index] - axis)) > 1e-6:
+        raise TableError("a table point is not on the DC sweep")
+    return np.take(grid, index, axis=position)
+
+
+def _ramp_capacitances(folder, row, points, count):
+    """dq_n/dV of a ramp row at the capacitance points of the ramped axis, one column per trace."""
+    time, traces = spice.read_wrdata(folder / row["file"], count)
+    columns = []
+    for n in range(count):
+        up, down = _at(points, _legs(time, traces[:, n], row), f"{folder}/{row['file']}")
+        columns.append((up - down) / (2 * row["slope"]))
+    return np.array(columns).T
+
+
+def _add(target, held, values, value_axes, total):
+    """Add values laid out along value_axes into target at the held points (axis: index), broadcast
+    over every other axis."""
+    index = tuple(held.get(a, slice(None)) for a in range(total))
+    free = [a for a in range(total) if a not in held]
+    order = sorted(value_axes, key=free.index)
+    values = np.transpose(values, [value_axes.index(a) for a in order])
+    target[index] += values.reshape([values.shape[order.index(a)] if a in order else 1 for a in free])
+
+
+def _held(row, axes):
+    return {int(a): int(np.argmin(np.abs(np.asarray(axes[int(a)]) - value))) for a, value in row["at"].items()}
 
 
 def parse_csm_nodes(folder):
@@ -354,54 +531,70 @@ def parse_csm_nodes(folder):
     cap_axes = [np.asarray(a) for a in meta["cap_axes"]]
     count = len(meta["nodes"])
     states = count + 1
+    total = states + 1
+    _check_dc_cover(meta, axes)
 
-    # DC rows: Vo runs fastest, then the first state node
-    dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
-    dc_x = np.arange(meta["dc_x"][0], meta["dc_x"][1] + meta["dc_x"][2] / 2, meta["dc_x"][2])
-    if dc_x.size != axes[2].size or np.max(np.abs(dc_x - axes[2])) > 1e-9:
-        raise TableError(f"{folder}: the DC sweep of the first state node does not follow its table axis")
-    outer = [axes[0]] + axes[3:]
-    if len(meta["dc_rows"]) != int(np.prod([a.size for a in outer])):
-        raise TableError(f"{folder}: meta.json holds {len(meta['dc_rows'])} DC rows for axes of "
-                         f"{[a.size for a in outer]} points")
-    currents = np.empty(tuple(a.size for a in axes) + (states,))
-    for k, (row, index) in enumerate(zip(meta["dc_rows"], itertools.product(*[range(a.size) for a in outer]))):
-        sweep, traces = spice.read_wrdata(folder / row["file"], states)
-        if sweep.size != dc_vo.size * dc_x.size:
-            raise TableError(f"{folder}: dc row {k} holds {sweep.size} points, expected {dc_vo.size * dc_x.size}")
-        grid = traces.reshape(dc_x.size, dc_vo.size, states)
-        if np.max(np.abs(sweep.reshape(dc_x.size, dc_vo.size) - dc_vo[None, :])) > 1e-6:
-            raise TableError(f"{folder}: dc row {k} does not hold the expected Vo sweep")
-        for n in range(states):
-            # Onto the Vo table axis, for every point of the first state node's axis
-            values = np.array([np.interp(axes[1], dc_vo, grid[j, :, n]) for j in range(dc_x.size)]).T
-            currents[(index[0], slice(None), slice(None)) + tuple(index[1:]) + (n,)] = values
+    # Currents, part by part, each broadcast over the axes it does not touch
+    currents = np.zeros(tuple(a.size for a in axes) + (states,))
+    for row in meta["dc_rows"]:
+        part = meta["parts"][row["part"]]
+        grid = _dc_grid(folder, row, axes)
+        for n, axis in enumerate(a for a in part["axes"] if a != 0):
+            _add(currents[..., axis - 1], _held(row, axes), grid[..., n], row["swept"], total)
 
-    # Capacitance matrix, dq_n/dV_m, from the up and down legs of each ramp
-    # The input's own row (last trace) is kept apart from the states' rows
-    capacitances = np.empty(tuple(a.size for a in cap_axes) + (states + 1, states + 1))
-    filled = np.zeros(tuple(a.size for a in cap_axes) + (states + 1,), dtype=bool)
+    # Capacitances dq_n/dV_m, ramp by ramp; the input's own row is the last
+    capacitances = np.zeros(tuple(a.size for a in cap_axes) + (total, total))
     for row in meta["ramp_rows"]:
-        ramped = row["ramped"]
-        held = [j for j in range(len(cap_axes)) if j != ramped]
-        index = tuple(int(np.argmin(np.abs(cap_axes[j] - row["hold"][_source_name(j)]))) for j in held)
-        time, traces = spice.read_wrdata(folder / row["file"], states + 1)
-        for n in range(states + 1):
-            up, down = _at(cap_axes[ramped], _legs(time, traces[:, n], row), f"{folder}/{row['file']}")
-            for position, value in enumerate((up - down) / (2 * row["slope"])):
-                where = list(index)
-                where.insert(ramped, position)
-                capacitances[tuple(where) + (n, ramped)] = value
-                filled[tuple(where) + (ramped,)] = True
-    if not np.all(filled):
-        raise TableError(f"{folder}: ramp rows leave {int(np.sum(~filled))} capacitance entries unmeasured")
+        part = meta["parts"][row["part"]]
+        order = [a for a in part["axes"] if a != 0] + ([0] if 0 in part["axes"] else [])
+        values = _ramp_capacitances(folder, row, cap_axes[row["ramped"]], len(order))
+        for n, axis in enumerate(order):
+            _add(capacitances[..., axis - 1 if axis else states, row["ramped"]], _held(row, cap_axes),
+                 values[:, n], [row["ramped"]], total)
 
+    worst = selftest(folder, meta, axes, cap_axes, currents, capacitances)
     tables = {f"axis_{k}": a for k, a in enumerate(axes)}
     tables.update({f"cap_axis_{k}": a for k, a in enumerate(cap_axes)})
     tables.update(vdd=np.float64(meta["vdd"]), currents=currents, capacitances=capacitances[..., :states, :],
-                  input_capacitances=capacitances[..., states, :], nodes=np.asarray(meta["nodes"]))
+                  input_capacitances=capacitances[..., states, :], nodes=np.asarray(meta["nodes"]),
+                  selftest_current=np.float64(worst["current"]),
+                  selftest_capacitance=np.float64(worst["capacitance"]))
     return tables
 
 
-def _source_name(axis):
-    return ["vin", "vout"][axis] if axis < 2 else f"vs{axis - 1}"
+def _check_dc_cover(meta, axes):
+    """Every part with a state axis has one DC row for each combination of its looped axes."""
+    for index, part in enumerate(meta["parts"]):
+        if not any(a != 0 for a in part["axes"]):
+            continue
+        rows = [row for row in meta["dc_rows"] if row["part"] == index]
+        looped = rows[0]["looped"] if rows else []
+        expected = int(np.prod([axes[a].size for a in looped]))
+        if len(rows) != expected or {tuple(row["at"][str(a)] for a in looped) for row in rows} != set(
+                itertools.product(*[[float(v) for v in axes[a]] for a in looped])):
+            raise TableError(f"part {part['name']} has {len(rows)} DC rows, expected {expected} over its looped axes")
+
+
+def selftest(folder, meta, axes, cap_axes, currents, capacitances):
+    """Largest miss of the summed tables against the whole cell's rows, relative to each row's peak
+    current or largest capacitance. A miss past its bound stops the parse."""
+    total = len(axes)
+    worst = {"current": 0.0, "capacitance": 0.0}
+    for row in meta["self_dc"]:
+        whole = _dc_grid(folder, row, axes)
+        summed = currents[tuple(_held(row, axes).get(a, slice(None)) for a in range(total))]
+        miss = float(np.max(np.abs(summed - whole)) / np.max(np.abs(whole)))
+        worst["current"] = max(worst["current"], miss)
+        if miss > SELFTEST_CURRENT:
+            raise TableError(f"{folder}: summed currents miss the whole cell's row {row['file']} by {miss:.3g} "
+                             f"of its peak (bound {SELFTEST_CURRENT:g})")
+    for row in meta["self_ramps"]:
+        whole = _ramp_capacitances(folder, row, cap_axes[row["ramped"]], total)
+        held = _held(row, cap_axes)
+        summed = capacitances[tuple(held.get(a, slice(None)) for a in range(total)) + (slice(None), row["ramped"])]
+        miss = float(np.max(np.abs(summed - whole)) / np.max(np.abs(whole)))
+        worst["capacitance"] = max(worst["capacitance"], miss)
+        if miss > SELFTEST_CAPACITANCE:
+            raise TableError(f"{folder}: summed capacitances miss the whole cell's row {row['file']} by {miss:.3g} "
+                             f"of its largest (bound {SELFTEST_CAPACITANCE:g})")
+    return worst

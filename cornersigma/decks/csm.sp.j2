@@ -2,7 +2,7 @@
 .lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
 .temp {{ temp }}
-.option reltol={{ reltol }} abstol={{ abstol }} chgtol={{ chgtol }}
+.option reltol={{ reltol }} abstol={{ abstol }} chgtol={{ chgtol }} method=gear
 
 vpwr vpwr 0 {{ vdd }}
 vgnd vgnd 0 0
@@ -28,7 +28,7 @@ destroy all
 {% for row in vo_rows %}
 alter @vin[pwl] = [ 0 {{ '%.6g' % row.fixed }} 1 {{ '%.6g' % row.fixed }} ]
 alter @vout[pwl] = [ {{ row.pwl }} ]
-tran {{ step }} {{ '%.6g' % row.stop }} 0 {{ step }}
+tran 1p {{ '%.6g' % row.stop }} 0 {{ '%.6g' % row.stop }}
 wrdata {{ row.file }} i(vmo)
 destroy all
 {% endfor %}
@@ -37,7 +37,7 @@ destroy all
 {% for row in vi_rows %}
 alter @vout[pwl] = [ 0 {{ '%.6g' % row.fixed }} 1 {{ '%.6g' % row.fixed }} ]
 alter @vin[pwl] = [ {{ row.pwl }} ]
-tran {{ step }} {{ '%.6g' % row.stop }} 0 {{ step }}
+tran 1p {{ '%.6g' % row.stop }} 0 {{ '%.6g' % row.stop }}
 wrdata {{ row.file }} i(vmo) i(vmi)
 destroy all
 {% endfor %}

@@ -2,46 +2,60 @@
 .lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
 .temp {{ temp }}
-.option reltol={{ reltol }} abstol={{ abstol }} chgtol={{ chgtol }}
+.option reltol={{ reltol }} abstol={{ abstol }} chgtol={{ chgtol }} method=gear
 
 * the kit's subcircuit with the state nodes added to its ports
 {{ exposed }}
+* device groups: the groups of one axis set, with the held nodes they touch as ports
+{% for part in parts %}
+.subckt {{ part.name }} {{ part.ports | join(' ') }}
+{% for line in part.lines %}
+{{ line }}
+{% endfor %}
+.ends
+{% endfor %}
+
 vpwr vpwr 0 {{ vdd }}
 vgnd vgnd 0 0
-vin in_src 0 dc 0 pwl(0 0 1n 0)
-vmi in_src in 0
-vout out_src 0 dc 0 pwl(0 0 1n 0)
-vmo out_src out 0
-{% for node in sources %}
-v{{ node }} {{ node }}_src 0 dc 0 pwl(0 0 1n 0)
-vm{{ node }} {{ node }}_src {{ node }} 0
-{% endfor %}
 {% for name, value in side.items() %}
 vside_{{ name }} side_{{ name }} 0 {{ value * vdd }}
 {% endfor %}
+
+* whole cell, for the rows that the summed tables must meet
+{% for net in whole %}
+v{{ net }} {{ net }}_src 0 dc 0 pwl(0 0 1n 0)
+vm{{ net }} {{ net }}_src {{ net }} 0
+{% endfor %}
 x1 {{ ports | join(' ') }} {{ subckt }}
 
+* one instance of each part, on sources of its own
+{% for part in parts %}
+{% for net in part.sources %}
+v{{ net }} {{ net }}_src 0 dc 0 pwl(0 0 1n 0)
+vm{{ net }} {{ net }}_src {{ net }} 0
+{% endfor %}
+x{{ part.name }} {{ part.nets | join(' ') }} {{ part.name }}
+{% endfor %}
+
 .control
-* DC currents, one 2-D sweep of Vo and the first state node per row of the other axes
+* DC currents: at most two nested sweeps per row, the other axes held
 {% for row in dc_rows %}
 {% for source, value in row.hold.items() %}
 alter {{ source }} dc = {{ '%.6g' % value }}
 {% endfor %}
-dc vout {{ '%.6g' % dc_vo[0] }} {{ '%.6g' % dc_vo[1] }} {{ '%.6g' % dc_vo[2] }} v{{ sources[0] }} {{ '%.6g' % dc_x[0] }} {{ '%.6g' % dc_x[1] }} {{ '%.6g' % dc_x[2] }}
-wrdata {{ row.file }} i(vmo){% for node in sources %} i(vm{{ node }}){% endfor %}
-
+dc {{ row.dc }}
+wrdata {{ row.file }} {{ row.traces | join(' ') }}
 destroy all
 {% endfor %}
 
-* Capacitances, one node ramped up and down with the others held
+* Capacitances: one axis ramped up and down with the others held, gear integration at its own steps
 {% for row in ramp_rows %}
 {% for source, value in row.hold.items() %}
 alter @{{ source }}[pwl] = [ 0 {{ '%.6g' % value }} 1 {{ '%.6g' % value }} ]
 {% endfor %}
 alter @{{ row.source }}[pwl] = [ {{ row.pwl }} ]
-tran {{ step }} {{ '%.6g' % row.stop }} 0 {{ step }}
-wrdata {{ row.file }} i(vmo){% for node in sources %} i(vm{{ node }}){% endfor %} i(vmi)
-
+tran 1p {{ '%.6g' % row.stop }} 0 {{ '%.6g' % row.stop }}
+wrdata {{ row.file }} {{ row.traces | join(' ') }}
 destroy all
 {% endfor %}
 echo "cornersigma done"
