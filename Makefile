@@ -1,8 +1,7 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
 # one library per corner; `make test` runs the tests and the holdout, playback and
-# mapping checks on that build. By default that is the CI sample: inv_8 whole and
-# o21ai_2's A2 and B1 arcs. `make release` builds every arc of the cells and runs the
-# holdout at every point.
+# mapping checks on that build, with o21ai_2's holdout on a fixed sample of points.
+# `make release` runs the holdout at every point.
 
 PYTHON ?= .venv/bin/python
 CELLS ?= inv_8 o21ai_2
@@ -12,9 +11,9 @@ CLI := $(PYTHON) -m cornersigma
 CORNERS_FLAGS ?=
 NODES_FLAGS ?=
 
-# Related pins a build keeps per cell (CELL:PIN,PIN) and cells whose holdout runs on
-# a fixed sample of points, for a CI build that cannot hold every arc
-PINS ?= o21ai_2:A2,B1
+# Related pins a build keeps per cell (CELL:PIN,PIN; empty keeps every arc) and cells whose
+# holdout runs on a fixed sample of points
+PINS ?=
 HOLDOUT_FLAGS ?= --sample o21ai_2
 
 .PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean
@@ -74,7 +73,7 @@ test: merge
 	$(MAKE) mapping
 
 release:
-	$(MAKE) merge PINS=
+	$(MAKE) merge
 	$(MAKE) holdout HOLDOUT_FLAGS=
 	$(MAKE) playback
 	$(MAKE) mapping

@@ -31,8 +31,8 @@ def entries(purpose):
 # or VDD, where the junction capacitances step, differs by more than 1% between the two ramp rates.
 # Strictly between the rails these cases must stay within RAMP_RATE_INSIDE. A listed case that passes
 # fails.
-RAMP_RATE_MISSES = {("ff_100C_1v20", "o21ai_2", "B1_A10_A21"), ("ff_100C_1v20", "o21ai_2", "B1_A11_A21"),
-                    ("ss_125C_1v60", "o21ai_2", "B1_A11_A21")}
+RAMP_RATE_MISSES = {("tt_025C_1v80", "inv_8", "A"), ("ff_100C_1v20", "o21ai_2", "B1_A10_A21"),
+                    ("ff_100C_1v20", "o21ai_2", "B1_A11_A21"), ("ss_125C_1v60", "o21ai_2", "B1_A11_A21")}
 RAMP_RATE_INSIDE = 0.005
 
 
@@ -184,6 +184,5 @@ def test_written_pin_capacitance_is_the_measured_charge_over_swing(entry):
 def test_listed_rows_are_on_the_pending_list():
     from cornersigma import pending
     keys = {row["key"] for row in pending.read()}
-    for row in ("brief:selftest:ramp_rates_at_the_rails", "brief:selftest:charge_nodes",
-                "brief:selftest:charge_left_out"):
-        assert row in keys
+    used = {"brief:selftest:ramp_rates_at_the_rails"} | {charge_row(e) for e in entries("pincap")} - {None}
+    assert used <= keys

@@ -16,7 +16,7 @@ tt_025C_1v80 is shipped by the kit and is written so that our tables can be comp
 
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
 
-    make          # characterise the CI sample (below) at the three corners: build/lib/cornersigma_CORNER.lib
+    make          # characterise the cells at the three corners: build/lib/cornersigma_CORNER.lib
     make test     # the same build, then pytest and the holdout, playback and mapping checks
 
 `.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
@@ -57,13 +57,13 @@ For each arc-state (input pin with the side inputs held at a sensitizing state) 
 | CM | Vi ramped up and down with Vo held, from the output current |
 | Ci(Vi) | the input current of the same ramps less CM, along the static transfer curve |
 
-The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with a 0.2 ps step. One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule at a 0.5 ps step, on bicubic tables, for all table points at once. Each step is solved by Newton iterations to 1e-6 VDD (one correction from the last value overshoots by volts at large steps, Design review findings, finding 17). It stops with an error when a waveform leaves a table or the step count limit is reached.
+The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with gear integration at steps of ngspice's own choosing (`tran 1p STOP 0 STOP`). One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule at a 0.5 ps step, on bicubic tables, for all table points at once. Each step is solved by Newton iterations to 1e-6 VDD (one correction from the last value overshoots by volts at large steps, Design review findings, finding 17). It stops with an error when a waveform leaves a table or the step count limit is reached.
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
 
-Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their deck adds DC sweeps over the node voltages and the capacitance matrix between input, output and nodes, and the solver carries one KCL equation per node. doc/stack_nodes.rst describes the model, its grids and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner, and its deck takes 72 minutes a corner on a busy machine against about 4.5 minutes for a one-node arc-state.
+Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their tables hold the DC currents over the input, the output and the node voltages and the capacitance matrix between them, and the solver carries one KCL equation per node. With the input, the output and the state nodes held by sources, the devices fall into groups that touch only some of those voltages, so the deck measures each group over its own axes only (a plane for two, a volume for three) and the parser sums the groups into the full tables. The same deck runs the whole cell at a fixed list of rows, and the parse stops when the summed tables miss one of them by more than 2e-6 of the row's peak current or 2.5% of its largest capacitance. doc/stack_nodes.rst describes the model, its grids, the group decks and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner. Its group deck takes 39 s to 44 s, where the deck that swept every row of the full tables took 72 minutes a corner on a busy machine (reports/cost.md gives the costs of one run on the same core).
 
-The default build is the CI sample: inv_8 whole, and of o21ai_2 the arcs of A2 and B1 (`PINS=o21ai_2:A2,B1`, every side state of each), on the same tables as the release build, and o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` builds every arc of the cells (`PINS=`) and runs the holdout at every point.
+The default build holds every arc of inv_8 and o21ai_2. CI judges o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
 
 ## Checks
 
