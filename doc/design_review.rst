@@ -279,3 +279,52 @@ ngspice runs at all three corners. The notes were changed as listed.
      - low
      - The node models keep the input's whole row of the matrix. The Liberty pin capacitances come from the transistor-level charge over swing, as before.
      - ``cornersigma/csm.py`` (``input_capacitances`` in the tables) and signoff's arcs check of pin capacitance.
+
+Fourth round of the plan's review: group tables, gear ramps and the mapping cells
+-------------------------------------------------------------------------------
+
+After the o21ai_2 landing the plan changed in four places (node-model tables built from device
+groups, gear ramp rows, arc-states with three or more moving nodes solved on group tables, and
+buf_1 and nand2_1 added so that ABC can map), and one reviewer worked cases through the change by
+reading (Design review of the architecture, findings 21 to 25). The numbers below are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Fifty sample decks of inv_8 and o21ai_2 at three corners cost about four core-hours, twice the whole CI on two cores.
+     - At the 0.2 ps sensitivity step the group-plane decks of o21ai_2 A1 and A2 take 60.2 s and 31.2 s, so one sample deck of both cells is about 100 s and 150 of them about four core-hours.
+     - high
+     - CI runs the fit and the Monte Carlo on a fixed statistics sample chosen from measured sample-deck times, smaller than the nominal sample.
+     - Not built yet: the variation model's measured sample-deck time and its two-core CI timing (row ``brief:model:variation``). The nominal group decks are timed in ``reports/cost.md``.
+   * - 22
+     - The mapping check cannot map a CI library while buf_1 and nand2_1 are outside the CI cells.
+     - CI builds inv_8 and o21ai_2 only, and ABC refuses even the six specified cells.
+     - high
+     - buf_1 and nand2_1 join the CI cells, and the check names a library without a buffer or a two-input gate before Yosys runs.
+     - Not built yet: the mapping check in CI with the six ``cornersigma-mapping`` rows of ``signoff/pending`` removed.
+   * - 23
+     - Some groups span three swept terminals, which planes of two axes cannot represent.
+     - nand3b_4 B with both stack nodes held: the nfets gated by B have drain and source on a_215_47# and a_633_47#, so they span (Vi, x1, x2).
+     - medium
+     - The grouping flags every group with three or more swept terminals, and the deck measures such a group as a volume: the axes past the last two are held at each of their table points in turn, with a nested DC sweep of the last two, and its ramp rows hold every other axis of the group on the capacitance grid.
+     - ``tests/test_groups.py`` (nand3b_4 B with both nodes, four flagged devices, in both orders of the device lines). Its rows and time go into the cost report when nand3b_4 is built (row ``brief:cell:nand3b_4``).
+   * - 24
+     - A node near the 0.2 VDD threshold can drop out of one corner's model.
+     - nand3b_4's inverter output moves 0.20 VDD to 0.30 VDD on B edges, and o21ai_2 B1's a_112_297# 0.21 VDD.
+     - medium
+     - Once models are solved on group tables, the node set of an arc-state is the union over its edges and the three corners.
+     - Not built yet: group solving and the union's unit test. Until then the node choice stays per corner and edge, and the holdout at every corner fails a model that lost a node it needed.
+   * - 25
+     - Absolute self-test bounds stop a correct deck on a cell with many devices on one node.
+     - The group sum on o21ai_2 missed whole-cell rows by 2e-10 A and 0.030 fF against bounds of 1e-9 A and 0.05 fF, and the Y node of nand3b_4 touches 16 devices against o21ai_2's 6.
+     - medium
+     - Bounds relative to each whole-cell row's peak current and largest capacitance, set from the scatter measured on o21ai_2 at three corners (``cornersigma/csm.py``).
+     - ``tests/test_group_parse.py`` (a row just inside and just past each bound, a sum that leaves out each part in turn, missing and truncated outputs), and the self-test figures of every node model in ``reports/cost.md``.

@@ -42,14 +42,15 @@ elements keep the meaning of the single-node model.
      - measured by
      - axes
    * - I_o(Vi, Vo, x), current from the output into the cell
-     - DC sweeps, one 2-D sweep of (Vo, x) per row of the other axes, nodes held by ideal sources
+     - DC sweeps of each device group over its own axes (Group decks, below), nodes held by ideal
+       sources
      - below, x from -0.25 VDD to 1.25 VDD
    * - I_x(Vi, Vo, x), current from each state node into the cell
      - the same sweeps, through a 0 V source in series with the node's holding source
      - the same
    * - capacitance matrix C_nm = dq_n/dV_m for n in (i, o, x) and m in (i, o, x)
-     - V_m ramped up and down at VDD per 200 ps with every other node held, half the difference of
-       the up and down currents into n over the ramp rate
+     - V_m ramped up and down at VDD per 200 ps with every other node of the group held, half the
+       difference of the up and down currents into n over the ramp rate, with gear integration
      - a coarser grid (below), one row per point of the held axes
 
 The grids depend on the number of state nodes, because a second node multiplies every row count.
@@ -61,7 +62,7 @@ CI and the release build use the same grids (see Cost and CI for the sub-grid th
    * - state nodes
      - current tables (Vi, Vo, x)
      - capacitance grid (Vi, Vo, x)
-     - DC rows and ramp rows
+     - rows of the whole tables (DC and ramp)
    * - one
      - the single-node Vi and Vo axes (53 x 47), x at VDD/20 (31 points)
      - 15 x 15 x 13
@@ -190,6 +191,85 @@ nodes added to its ports. Its device lines and node names are the kit's, unchang
 For one state node, C_oo is Co + CM and C_oi is -CM in the single-node notation, so the output
 equation keeps its form. The matrix is not assumed symmetric, and both couplings (C_ox and C_xo)
 are measured.
+
+Group decks
+-----------
+
+With the input, the output and the state nodes held by ideal sources, the devices of an
+arc-state fall into groups: two devices are in one group when they share a node that no source
+holds, through any terminal. The currents and charges of a group depend only on the held nodes it
+touches, so every table of the model is a sum of group tables, each over the swept voltages
+(input, output and state nodes) of one group. ``cornersigma/groups.py`` finds the groups from the
+kit's subcircuit and flags every group that touches three or more swept nodes. On o21ai_2 A1 with
+both nodes held every device is its own group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - axes
+   * - X0, X6 (pfets gated by A2 between Y and a_112_297#)
+     - Vo, a_112_297#
+   * - X3, X8 (pfets gated by A1 between a_112_297# and VPWR)
+     - Vi, a_112_297#
+   * - X2, X7 (pfets gated by B1)
+     - Vo
+   * - X9, X11 (nfets gated by B1 between Y and a_29_47#)
+     - Vo, a_29_47#
+   * - X5, X10 (nfets gated by A1)
+     - Vi, a_29_47#
+   * - X1, X4 (nfets gated by A2)
+     - a_29_47#
+
+The groups of one axis set form a part, a subcircuit of the kit's own device lines with the held
+nodes it touches as ports. Each part is instanced in the deck on sources of its own and measured
+over its axes only: nested DC sweeps of its last two axes other than the input, on the VDD/40
+lattice that every table axis lies on, with the input and any further axis held at each of its
+table points in turn, and one ramp row for every capacitance point of its other axes. A part with
+three axes (nand3b_4 B with both stack nodes held has four such nfets) is measured the same way
+as a volume. The parser adds each part into the full tables, broadcast over the axes it does not
+touch, so the solver and its tables are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc-state
+     - parts
+     - DC rows
+     - ramp rows
+     - whole-cell rows (DC and ramp)
+   * - A1 (A2 = 0, B1 = 1), two nodes
+     - 6
+     - 54
+     - 102
+     - 4 and 4
+   * - A2 (A1 = 0, B1 = 1), one node
+     - 5
+     - 109
+     - 88
+     - 2 and 3
+   * - B1 (A1 A2 = 10), one node
+     - 3
+     - 55
+     - 59
+     - 2 and 3
+
+The same deck holds the whole cell on its own sources and runs a fixed list of rows off the
+planes: for each state node a nested DC sweep of the output and that node with the input at a
+quarter and at half of its axis and the other node at a third of its axis, and one ramp of every
+axis with the others at the middle of their capacitance axes. The parse stops when the summed
+tables miss one of those rows by more than 2e-6 of the row's peak current or 2.5% of the row's
+largest capacitance. On the CI build of o21ai_2 at the three corners the worst misses of a correct
+deck were 2.7e-7 (B1, tt_025C_1v80) and 0.84% (A1, ff_100C_1v20), and leaving any one part out of
+the sum missed by at least 3.3e-5 (A1's part of X1 and X4 at ff_100C_1v20, whose devices are off) and
+26%, so every left-out part fails the self-test on both counts. The worst miss of every model is
+kept in its tables (``selftest_current`` and ``selftest_capacitance``) and in reports/cost.md.
+
+Against the decks that swept every row of the full tables with 0.2 ps trapezoidal ramps, A1's
+tables at tt_025C_1v80 moved by at most 5.1e-10 A in current and 0.051 fF in capacitance (rms
+0.0027 fF, largest entry 4.0 fF). The ramp rows of every deck, single-node ones included, now run
+with gear integration at ngspice's own steps (``tran 1p STOP 0 STOP``, ``.option method=gear``)
+at the same rate and tolerances.
 
 Solver
 ------
