@@ -43,6 +43,12 @@ def main(argv=None):
     report_playback = sub.add_parser("report-playback", help="write reports/playback.md from the last playback run")
     report_playback.add_argument("--out", default="reports/playback.md")
     sub.add_parser("mapping", help="map the designs of tests/cases/mapping with each written library")
+    cost = sub.add_parser("cost", help="time the model decks, the solve and a direct characterisation of three arc-states")
+    cost.add_argument("--before", required=True, metavar="BUILD", help="a build folder whose decks came before")
+    cost.add_argument("--before-commit", required=True, metavar="REV", help="the commit that rendered those decks")
+    cost.add_argument("--core", default="0", help="the core every deck runs on, alone")
+    report_cost = sub.add_parser("report-cost", help="write reports/cost.md from the last cost run")
+    report_cost.add_argument("--out", default="reports/cost.md")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -91,6 +97,12 @@ def main(argv=None):
         from .checks import mapping as mapping_check
         if not mapping_check.main():
             return 1
+    elif args.command == "cost":
+        from . import cost as cost_module
+        cost_module.measure(args.before, args.before_commit, args.core)
+    elif args.command == "report-cost":
+        from . import cost as cost_module
+        cost_module.report(args.out)
     print(f"{args.command}: {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0
 
