@@ -1,4 +1,5 @@
 import json
+import time
 from pathlib import Path
 
 import numpy as np
@@ -230,28 +231,59 @@ def solve_points(model, corner, slews, loads, input_rising, output_rising, step=
     return delay * 1e9, transition * 1e9
 
 
-def cell_nldm(corner, cell_name, cell, cell_arcs):
-    grid = cell["grids"]["cell_rise"]
+def nldm_jobs(corner, cell_name, cell, cell_arcs):
+    """One solve job per arc-state and output edge of a cell at a corner."""
+    jobs = []
+    for arc_index, arc in enumerate(cell_arcs["arcs"]):
+        for index, side in enumerate(arc["side_states"]):
+            state = state_name(arc["related_pin"], side)
+            for input_edge_name, output_edge in arc["output_edges"].items():
+                nodes = state_nodes(arc, index, corner["name"], output_edge)
+                jobs.append({"corner": corner, "cell_name": cell_name, "grid": cell["grids"]["cell_rise"],
+                             "arc": arc_index, "side": index, "state": state, "nodes": nodes,
+                             "input_edge": input_edge_name, "output_edge": output_edge})
+    return jobs
+
+
+def solve_job(job):
+    """Delay and transition tables (ns) and the output's extremes of one nldm_jobs entry."""
+    corner, grid = job["corner"], job["grid"]
     slews, loads = grid_points(grid)
     shape = (len(grid["index_1"]), len(grid["index_2"]))
-    results = []
-    for arc in cell_arcs["arcs"]:
-        by_state = {}
-        for index, (side, when) in enumerate(zip(arc["side_states"], arc["whens"])):
-            state = state_name(arc["related_pin"], side)
-            entry = {}
-            peaks = {}
-            for input_edge_name, output_edge in arc["output_edges"].items():
-                model = load_model(corner["name"], cell_name, state, state_nodes(arc, index, corner["name"], output_edge))
-                delay, transition = solve_points(
-                    model, corner, slews, loads, input_edge_name == "rise", output_edge == "rise",
-                    what=f"{cell_name} {state} {corner['name']} input {input_edge_name}", peaks=peaks)
-                entry[f"cell_{output_edge}"] = delay.reshape(shape).tolist()
-                entry[f"{output_edge}_transition"] = transition.reshape(shape).tolist()
-            by_state[when] = entry
-            print(f"{corner['name']} {cell_name} {state}: output from {peaks['low']:.3f} to {peaks['high']:.3f} VDD "
-                  f"on an axis of {peaks['axis'][0]:.3f} to {peaks['axis'][1]:.3f} VDD")
-        results.append({"arc": arc, "by_state": by_state})
+    start = time.process_time()
+    model = load_model(corner["name"], job["cell_name"], job["state"], tuple(job["nodes"]))
+    peaks = {}
+    delay, transition = solve_points(
+        model, corner, slews, loads, job["input_edge"] == "rise", job["output_edge"] == "rise",
+        what=f"{job['cell_name']} {job['state']} {corner['name']} input {job['input_edge']}", peaks=peaks)
+    print(f"solve: {corner['name']} {job['cell_name']} {job['state']} input {job['input_edge']}, "
+          f"{len(job['nodes'])} node(s), {slews.size} points: {time.process_time() - start:.1f} s CPU", flush=True)
+    return delay.reshape(shape).tolist(), transition.reshape(shape).tolist(), peaks
+
+
+def cell_nldm(corner, cell_name, cell, cell_arcs, solved=None):
+    """Timing tables of every arc of a cell, from solve_job's results in nldm_jobs' order (solved
+    here, one after another, when not given)."""
+    grid = cell["grids"]["cell_rise"]
+    jobs = nldm_jobs(corner, cell_name, cell, cell_arcs)
+    if solved is None:
+        solved = [solve_job(job) for job in jobs]
+    results = [{"arc": arc, "by_state": {}} for arc in cell_arcs["arcs"]]
+    peaks = {}
+    for job, (delay, transition, job_peaks) in zip(jobs, solved):
+        arc = cell_arcs["arcs"][job["arc"]]
+        entry = results[job["arc"]]["by_state"].setdefault(arc["whens"][job["side"]], {})
+        entry[f"cell_{job['output_edge']}"] = delay
+        entry[f"{job['output_edge']}_transition"] = transition
+        key = (job["arc"], job["side"])
+        both = peaks.setdefault(key, {"low": np.inf, "high": -np.inf})
+        both["low"], both["high"] = min(both["low"], job_peaks["low"]), max(both["high"], job_peaks["high"])
+        both["axis"] = job_peaks["axis"]
+    for (arc_index, side), both in peaks.items():
+        arc = cell_arcs["arcs"][arc_index]
+        print(f"{corner['name']} {cell_name} {state_name(arc['related_pin'], arc['side_states'][side])}: output "
+              f"from {both['low']:.3f} to {both['high']:.3f} VDD on an axis of {both['axis'][0]:.3f} to "
+              f"{both['axis'][1]:.3f} VDD")
     return grid, results
 
 
@@ -285,10 +317,6 @@ def output_pins(cell, cell_name, corner_name, results, grid, skipped_arcs):
     return outputs
 
 
-def _nldm_job(job):
-    return cell_nldm(*job)
-
-
 def do_lib(workers=None):
     from concurrent.futures import ProcessPoolExecutor
     data = corners_module.load(BUILD / "corners.json")
@@ -296,12 +324,22 @@ def do_lib(workers=None):
     rows = pending.read()
     skipped = pending.left_out(rows)
     skipped_arcs = pending.left_out_arcs(rows)
-    jobs = [(corner, cell_name, cell, all_arcs[cell_name])
-            for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
+    cells = [(corner, cell_name, cell, all_arcs[cell_name])
+             for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
+    # One job per arc-state and edge, the models with most nodes and points first, so that the
+    # last jobs to start are short ones
+    jobs = [job for entry in cells for job in nldm_jobs(*entry)]
+    order = sorted(range(len(jobs)), key=lambda k: (-len(jobs[k]["nodes"]), -grid_points(jobs[k]["grid"])[0].size, k))
+    solved = [None] * len(jobs)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        solved = list(pool.map(_nldm_job, jobs))
+        for k, result in zip(order, pool.map(solve_job, [jobs[k] for k in order])):
+            solved[k] = result
     written = []
-    for (corner, cell_name, cell, _), (grid, results) in zip(jobs, solved):
+    first = 0
+    for corner, cell_name, cell, cell_arcs in cells:
+        count = len(nldm_jobs(corner, cell_name, cell, cell_arcs))
+        grid, results = cell_nldm(corner, cell_name, cell, cell_arcs, solved[first:first + count])
+        first += count
         folder = BUILD / "lib" / corner["name"]
         folder.mkdir(parents=True, exist_ok=True)
         target = folder / f"{cell_name}.lib"

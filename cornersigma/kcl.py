@@ -241,6 +241,7 @@ class StateModel:
             fine, capacitances = split_resample(self.cap_axes[axis], capacitances, axis, vdd)
             fine_axes.append(fine)
         self._capacitance = grid_spline(fine_axes, capacitances, [3] + [1] * self.states)
+        self._held = {}
 
     @classmethod
     def from_tables(cls, tables):
@@ -253,8 +254,44 @@ class StateModel:
     def inside(self, voltages):
         return np.all((voltages >= self.low) & (voltages <= self.high), axis=1)
 
+    def hold_input(self, values):
+        """Keep the tables at each of these input values as splines over the states alone: the same
+        sums taken in another order, cheaper for the steps where an input stands at a rail."""
+        from scipy.interpolate import BSpline, NdBSpline
+        for value in np.unique(np.asarray(values, dtype=float)):
+            if value in self._held or not self.low[0] <= value <= self.high[0]:
+                continue
+            pair = []
+            for spline in (self._current, self._capacitance):
+                row = BSpline.design_matrix(np.array([value]), spline.t[0], spline.k[0]).toarray()[0]
+                pair.append(NdBSpline(spline.t[1:], np.tensordot(row, spline.c, axes=(0, 0)), spline.k[1:]))
+            self._held[float(value)] = pair
+
+    def _evaluate(self, which, voltages, nu=None):
+        """One spline (0 currents, 1 capacitances) at the voltages, the points whose input stands
+        at a held value through its spline over the states."""
+        spline = (self._current, self._capacitance)[which]
+        if not self._held:
+            return spline(voltages, nu=nu)
+        vi = voltages[:, 0]
+        result, rest = None, np.ones(vi.size, dtype=bool)
+        for value, pair in self._held.items():
+            mask = vi == value
+            if not mask.any():
+                continue
+            part = pair[which](voltages[mask, 1:], nu=None if nu is None else nu[1:])
+            if result is None:
+                result = np.empty((vi.size,) + part.shape[1:])
+            result[mask] = part
+            rest &= ~mask
+        if result is None:
+            return spline(voltages, nu=nu)
+        if rest.any():
+            result[rest] = spline(voltages[rest], nu=nu)
+        return result
+
     def currents(self, voltages):
-        return self._current(voltages)
+        return self._evaluate(0, voltages)
 
     def conductances(self, voltages):
         """dI_n/dS_m at each point, as (points, n, m)."""
@@ -262,11 +299,11 @@ class StateModel:
         for state in range(self.states):
             order = [0] * (self.states + 1)
             order[state + 1] = 1
-            columns.append(self._current(voltages, nu=order))
+            columns.append(self._evaluate(0, voltages, nu=order))
         return np.stack(columns, axis=-1)
 
     def capacitances(self, voltages):
-        return self._capacitance(voltages)
+        return self._evaluate(1, voltages)
 
 
 def _check_states_inside(model, voltages, t, what, names):
@@ -311,6 +348,8 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
 
     t = 0.0
     vi = ramp(t)
+    # The input stands at its first and last values before and after its edge
+    model.hold_input(np.concatenate([ramp.values[:, 0], ramp(np.max(ramp.end) + 1.0)]))
     now = initial_states(model, vi, start)
     _check_states_inside(model, np.column_stack([vi, now]), t, what, names)
     current = model.currents(np.column_stack([vi, now]))

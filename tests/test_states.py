@@ -70,6 +70,51 @@ def test_spline_off_the_grid_in_every_axis_and_the_last_interval():
     assert spline(np.array([[0.2, -0.7, 0.3]]))[0] == pytest.approx(surface(0.2, -0.7, 0.3), rel=1e-9)
 
 
+def uneven_model():
+    """A two-state model whose tables are smooth but not polynomial, every corner different."""
+    axes = [np.array([-0.1, 0.0, 0.5, 0.9, 1.4, 1.8, 1.9]), np.linspace(-0.2, 2.0, 8), np.linspace(-0.2, 2.0, 6)]
+    vi, vo, vx = np.meshgrid(*axes, indexing="ij")
+    currents = np.stack([1e-4 * np.tanh(vo - vi) + 2e-5 * vx * vo, 3e-5 * np.sin(vx - 0.3 * vi) + 1e-6 * vo ** 2], -1)
+    cap_axes = [axes[0], np.linspace(-0.2, 2.0, 5), np.linspace(-0.2, 2.0, 4)]
+    ci, co, cx = np.meshgrid(*cap_axes, indexing="ij")
+    capacitances = np.stack([np.stack([1e-15 * (1 + ci + 0.1 * co), 2e-15 + 0.3e-15 * co * cx, -1e-16 * (1 + cx)], -1),
+                             np.stack([0.5e-15 * ci * cx, -1e-16 * (1 + co), 3e-15 + 0.2e-15 * ci], -1)], -2)
+    return kcl.StateModel(axes, currents, cap_axes, capacitances, VDD)
+
+
+@pytest.mark.parametrize("held", [0.0, VDD])
+def test_held_input_gives_the_same_tables(held):
+    """hold_input sums the same spline in another order: at a held input every table and
+    conductance equals the unheld model's, in a call that mixes held and moving inputs."""
+    plain, fast = uneven_model(), uneven_model()
+    fast.hold_input([held, held, -5.0])
+    assert list(fast._held) == [held]
+    rng = np.random.default_rng(3)
+    voltages = np.column_stack([rng.uniform(-0.1, 1.9, 40), rng.uniform(-0.2, 2.0, 40), rng.uniform(-0.2, 2.0, 40)])
+    voltages[::3, 0] = held
+    voltages[-1] = [held, 1.97, 1.99]
+    assert_allclose(fast.currents(voltages), plain.currents(voltages), rtol=1e-12, atol=1e-20)
+    assert_allclose(fast.conductances(voltages), plain.conductances(voltages), rtol=1e-10, atol=1e-18)
+    assert_allclose(fast.capacitances(voltages), plain.capacitances(voltages), rtol=1e-12, atol=1e-30)
+    # Values of the held path differ from those at a nearby moving input, so the mask is used
+    moved = voltages.copy()
+    moved[::3, 0] = held + (0.05 if held == 0.0 else -0.05)
+    assert np.abs(fast.currents(moved) - fast.currents(voltages)).max() > 1e-7
+
+
+def test_held_input_leaves_the_solution_unchanged():
+    plain, fast = ladder(1e-3, 0.5e-3, 5e-15, 10e-15, 4e-15), ladder(1e-3, 0.5e-3, 5e-15, 10e-15, 4e-15)
+    ramp = kcl.Ramp([[5e-12, 25e-12], [5e-12, 60e-12]], [[0.0, VDD], [0.0, VDD]])
+    loads = np.array([2e-15, 10e-15])
+    plain.hold_input = lambda values: None
+    start = np.zeros((2, 2))
+    one = kcl.solve_states(plain, ramp, loads, VDD, True, start, step=0.2e-12)
+    two = kcl.solve_states(fast, ramp, loads, VDD, True, start, step=0.2e-12)
+    assert sorted(fast._held) == [0.0, VDD] and not plain._held
+    assert one[0].size == two[0].size
+    assert_allclose(two[2], one[2], rtol=0, atol=1e-12)
+
+
 def test_spline_on_a_short_or_falling_axis_fails():
     with pytest.raises(kcl.SolverError, match="too short"):
         kcl.grid_spline([np.array([0.0, 1.0, 2.0])], np.zeros(3))
