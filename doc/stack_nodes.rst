@@ -265,11 +265,38 @@ the sum missed by at least 3.3e-5 (A1's part of X1 and X4 at ff_100C_1v20, whose
 26%, so every left-out part fails the self-test on both counts. The worst miss of every model is
 kept in its tables (``selftest_current`` and ``selftest_capacitance``) and in reports/cost.md.
 
-Against the decks that swept every row of the full tables with 0.2 ps trapezoidal ramps, A1's
-tables at tt_025C_1v80 moved by at most 5.1e-10 A in current and 0.051 fF in capacitance (rms
-0.0027 fF, largest entry 4.0 fF). The ramp rows of every deck, single-node ones included, now run
-with gear integration at ngspice's own steps (``tran 1p STOP 0 STOP``, ``.option method=gear``)
-at the same rate and tolerances.
+The ramp rows of every deck, single-node ones included, run with gear integration at ngspice's
+own steps (``tran 1p STOP 0 STOP``, ``.option method=gear``) at the same rate (VDD per 200 ps)
+and tolerances as the 0.2 ps trapezoidal ramps before them. The table below compares the tables of
+the release build at commit 9d8a47a (every row of the full tables swept, 0.2 ps trapezoidal ramps)
+with those of the clean-clone CI build at commit 933f8c2 (group decks, gear ramps), both solved by
+the solver of commit 933f8c2 at every point of the cell_rise grid on both edges (run of
+2026-12-21, a comparison script kept outside the repository that loads both sets of tables with
+``StateModel.from_tables`` or ``CsmModel.from_tables`` and solves them with
+``build.solve_points``). For inv_8 only the ramps changed, so its current tables are equal; for A1
+and A2 both the group decks and the gear ramps changed. The largest capacitance entry of A1 at
+tt_025C_1v80 is 4.0 fF.
+
+============  ==============  =========  ==============  ===============  ==========  ===============
+corner        model           points     current (A)     capacitance      delay (ps)  transition (ps)
+                                                         (fF)
+============  ==============  =========  ==============  ===============  ==========  ===============
+tt_025C_1v80  inv_8 A         216        0               0.242            0.011       0.009
+tt_025C_1v80  o21ai_2 A1      156        5.07e-10        0.051            0.064       0.192
+tt_025C_1v80  o21ai_2 A2      156        4.20e-10        0.041            0.063       0.144
+ff_100C_1v20  inv_8 A         168        0               0.237            0.075       0.063
+ff_100C_1v20  o21ai_2 A1      121        1.42e-10        0.043            0.182       0.108
+ff_100C_1v20  o21ai_2 A2      121        1.23e-10        0.117            0.143       0.146
+ss_125C_1v60  inv_8 A         304        0               0.227            0.032       0.022
+ss_125C_1v60  o21ai_2 A1      240        2.36e-10        0.035            0.097       0.113
+ss_125C_1v60  o21ai_2 A2      240        2.36e-10        0.115            0.107       0.253
+============  ==============  =========  ==============  ===============  ==========  ===============
+
+Each figure is the largest absolute change over the table (current and capacitance) or over the
+points and both edges (delay and transition). The probe quoted in the issue saw no capacitance
+move by more than 0.04 fF; inv_8's Co + CM moved by up to 0.24 fF against about 6 fF there (rms
+0.016 fF to 0.023 fF over the table), at Vi = 2.7 V and Vo = 0.63 V at tt_025C_1v80 and at Vo = 0
+at the other two corners, and its delays by at most 0.075 ps.
 
 Solver
 ------
