@@ -36,6 +36,8 @@ def main(argv=None):
     holdout.add_argument("-j", "--jobs", type=int, default=None)
     holdout.add_argument("--sample", nargs="*", default=[], metavar="CELL",
                          help="cells judged on a fixed sample of points instead of every point")
+    holdout.add_argument("--cells", nargs="+", default=None, metavar="CELL",
+                         help="judge only these cells of the build")
     playback = sub.add_parser("playback", help="play the exported CSM back in ngspice against the transistors and the solver")
     playback.add_argument("-j", "--jobs", type=int, default=None)
     playback.add_argument("--refine", type=int, default=None,
@@ -83,7 +85,7 @@ def main(argv=None):
         build.do_refine_grid(workers=args.jobs)
     elif args.command == "holdout":
         from .checks import holdout as holdout_check
-        if not holdout_check.main(workers=args.jobs, sampled=args.sample):
+        if not holdout_check.main(workers=args.jobs, sampled=args.sample, cells=args.cells):
             return 1
     elif args.command == "playback":
         from .checks import playback as playback_check

@@ -152,7 +152,7 @@ def test_listed_class_verdicts():
 
 
 def test_no_job_fails(monkeypatch):
-    monkeypatch.setattr(holdout, "plan", lambda sampled=(): [])
+    monkeypatch.setattr(holdout, "plan", lambda sampled=(), cells=None: [])
     with pytest.raises(holdout.HoldoutError, match="no holdout job"):
         holdout.main(workers=1)
 
@@ -334,7 +334,8 @@ def run_two_arcs(monkeypatch, tmp_path, capsys, listed_rows, a1_factor, a1_rise_
         factors = {"cell_fall": fall, "fall_transition": fall, "cell_rise": rise, "rise_transition": rise}
         return groups_of({"": {name: factors[name] * np.asarray(values) for name, values in SLOW.items()}})
 
-    monkeypatch.setattr(holdout, "plan", lambda sampled=(): jobs)
+    monkeypatch.setattr(holdout, "plan", lambda sampled=(), cells=None: [
+        job for job in jobs if cells is None or job["cell_name"] in cells])
     monkeypatch.setattr(holdout.spice, "run_all", lambda folders, workers=None: None)
     monkeypatch.setattr(holdout, "parse",
                         lambda folder, corner, rising: measured(SLOW, "rise" if rising else "fall"))
@@ -381,7 +382,7 @@ def wide_tables(factor):
             "cell_rise": 1.3 * delay, "rise_transition": 0.9 * delay}
 
 
-def run_report(monkeypatch, tmp_path, capsys, sampled, offset_ps):
+def run_report(monkeypatch, tmp_path, capsys, sampled, offset_ps, cells=None):
     """holdout.main on inv_8 and o21ai_2 at one corner on the 7 x 4 grid, with every table value
     offset_ps above ngspice, and the real reports; returns holdout.json, what main printed and the
     report text."""
@@ -402,7 +403,8 @@ def run_report(monkeypatch, tmp_path, capsys, sampled, offset_ps):
                 for s, l, kind in holdout.rule_points(WIDE, rule)]
 
     axes = {"index_1": np.asarray(SLEWS), "index_2": np.asarray(LOADS)}
-    monkeypatch.setattr(holdout, "plan", lambda sampled=(): jobs)
+    monkeypatch.setattr(holdout, "plan", lambda sampled=(), cells=None: [
+        job for job in jobs if cells is None or job["cell_name"] in cells])
     monkeypatch.setattr(holdout.spice, "run_all", lambda folders, workers=None: None)
     monkeypatch.setattr(holdout, "parse", lambda folder, corner, rising: simulated[folder])
     monkeypatch.setattr(holdout.pending, "read", lambda: [])
@@ -412,7 +414,7 @@ def run_report(monkeypatch, tmp_path, capsys, sampled, offset_ps):
     monkeypatch.setattr(holdout.build, "BUILD", tmp_path)
     (tmp_path / "corners.json").write_text(json.dumps({"grids": "refined"}))
 
-    assert holdout.main(workers=1, percent=5.0, picoseconds=2.0, sampled=sampled)
+    assert holdout.main(workers=1, percent=5.0, picoseconds=2.0, sampled=sampled, cells=cells)
     out = capsys.readouterr().out
     report = holdout.report(tmp_path / "holdout.md")
     return json.loads((tmp_path / "reports" / "holdout.json").read_text()), out, Path(report).read_text()
@@ -487,3 +489,15 @@ def test_report_without_a_point_record_fails(monkeypatch, tmp_path, capsys):
 def test_a_sampled_cell_the_build_does_not_hold_fails(monkeypatch, tmp_path, capsys):
     with pytest.raises(holdout.HoldoutError, match="--sample names o21ai2"):
         run_report(monkeypatch, tmp_path, capsys, ("o21ai2",), 1.0)
+
+
+def test_cells_option_judges_only_those_cells(monkeypatch, tmp_path, capsys):
+    data, out, _ = run_report(monkeypatch, tmp_path, capsys, ("inv_8",), 1.0, cells=["inv_8"])
+    assert {item["cell"] for item in data["coverage"]} == {"inv_8"}
+    assert {item["cell"] for item in data["classes"]} == {"inv_8"}
+    assert "only inv_8 judged" in out
+
+
+def test_a_cell_the_build_does_not_hold_fails(monkeypatch, tmp_path, capsys):
+    with pytest.raises(holdout.HoldoutError, match="--cells names inv8"):
+        run_report(monkeypatch, tmp_path, capsys, (), 1.0, cells=["inv_8", "inv8"])

@@ -221,12 +221,14 @@ def compare_groups(groups, by_state, output_edge):
 
 # Driver
 
-def plan(sampled=()):
+def plan(sampled=(), cells=None):
     data = corners_module.load(build.BUILD / "corners.json")
     all_arcs = build.load_arcs()
     jobs = []
     for corner in data["corners"]:
         for cell_name, cell in corner["cells"].items():
+            if cells is not None and cell_name not in cells:
+                continue
             states = build.arc_states(all_arcs[cell_name])
             grid = cell["grids"]["cell_rise"]
             rule = point_rule(grid, cell_name in sampled)
@@ -244,15 +246,17 @@ def plan(sampled=()):
     return jobs
 
 
-def main(workers=None, percent=None, picoseconds=None, sampled=()):
+def main(workers=None, percent=None, picoseconds=None, sampled=(), cells=None):
     if percent is None or picoseconds is None:
         percent, picoseconds = arc_bound()
-    jobs = plan(sampled)
+    jobs = plan(sampled, cells)
     if not jobs:
         raise HoldoutError("no holdout job: the build names no arc to simulate")
-    unknown = sorted(set(sampled) - {job["cell_name"] for job in jobs})
-    if unknown:
-        raise HoldoutError(f"--sample names {', '.join(unknown)}, which the build does not hold")
+    held = {job["cell_name"] for job in jobs}
+    for option, names in (("--cells", cells or ()), ("--sample", sampled)):
+        unknown = sorted(set(names) - held)
+        if unknown:
+            raise HoldoutError(f"{option} names {', '.join(unknown)}, which the build does not hold")
     spice.run_all([job["folder"] for job in jobs], workers=workers)
     rows = pending.read()
     listed = pending.left_out(rows)
@@ -318,6 +322,8 @@ def main(workers=None, percent=None, picoseconds=None, sampled=()):
         raise HoldoutError("no arc class was judged")
 
     print(f"holdout: bound {percent:g}% or {picoseconds:g} ps, whichever is larger")
+    if cells is not None:
+        print(f"holdout: only {', '.join(sorted(held))} judged, as --cells asks")
     if sampled:
         print(f"holdout: {', '.join(sorted(sampled))} on the fixed sample of points, other cells at every point")
     for item in summary:

@@ -63,7 +63,7 @@ The kit's index grids are too coarse for bilinear lookup to stay within the arc 
 
 Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their tables hold the DC currents over the input, the output and the node voltages and the capacitance matrix between them, and the solver carries one KCL equation per node. With the input, the output and the state nodes held by sources, the devices fall into groups that touch only some of those voltages, so the deck measures each group over its own axes only (a plane for two, a volume for three) and the parser sums the groups into the full tables. The same deck runs the whole cell at a fixed list of rows, and the parse stops when the summed tables miss one of them by more than 2e-6 of the row's peak current or 2.5% of its largest capacitance. doc/stack_nodes.rst describes the model, its grids, the group decks and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner. Its group deck takes 39 s to 44 s, where the deck that swept every row of the full tables took 72 minutes a corner on a busy machine (reports/cost.md gives the costs of one run on the same core).
 
-The default build holds every arc of inv_8 and o21ai_2. CI judges o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
+The default build holds every arc of inv_8 and o21ai_2. CI judges o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `--cells CELL ...` judges only some cells of the build, as the fault run of signoff/cornersigma.toml does on the clean build. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
 
 ## Checks
 
