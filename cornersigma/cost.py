@@ -119,7 +119,11 @@ def report(out="reports/cost.md", source=None):
         f"Each row is one arc-state at {data['corner']}: the deck that only loads the models, the model deck before and "
         "after, the lib step's solve of every table point on both edges (CPU time of one process), and a direct "
         "characterisation of the same points in ngspice (one transient per point and edge, one deck per input edge). "
-        "The ratio is the CSM cost (deck plus solve) over the direct one.",
+        "The ratio is the CSM cost (deck plus solve) over the direct one, and the last column puts the deck before "
+        "in place of the deck after, with the same solve. The solve runs in the cost process itself, which is not "
+        "pinned to the decks' core."
+        + (" The commit ends in -dirty because the tree held uncommitted changes when the run recorded it."
+           if str(data["commit"]).endswith("-dirty") else ""),
         "",
         table(["arc-state", "model", "points", "load only (s)", "deck before (s)", "deck after (s)", "solve (s)",
                "direct (s)", "CSM / direct", "before / direct"], rows),

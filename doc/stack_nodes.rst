@@ -434,35 +434,41 @@ above (Grids) took them back within the bound.
 Cost and CI
 -----------
 
-Deck times of the o21ai_2 build at the commit that brought the grids above (from the run folders'
-files after the first output, on eight cores shared with other runs): a single-node deck 52 s to
-61 s, a one-node deck 243 s to 280 s, and a two-node deck (A1) 4,299 s to 4,315 s at tt_025C_1v80
-and ss_125C_1v60 and 4,602 s at ff_100C_1v20, against 2,216 s to 2,432 s with the
-two-node grid before it. The node choice adds one short transient deck per arc-state, edge and
-corner (about 10 s each). ``make refine-grid`` solves every arc-state of o21ai_2 at several
-hundred points a round, in chunks of nearby slews and loads across a process pool. On a clean clone
-of commit f7522c3 (these grids) it shared one pool between the three corners and took 1,615 s on six
-workers, and it wrote the same points as the run on the two-node tables before them (2,092 s on
-seven workers), so cornersigma/grids.toml is unchanged by the new tables. Each worker keeps every
-model it loads, and a fresh process that has loaded one two-node model holds 0.92 GB (9.2 s to load), so the pool
-now serves one corner at a time and closes after it. At commit 9d8a47a the refinement step
-(``python -m cornersigma refine-grid -j 6`` after ``make tables CORNERS_FLAGS=--kit-grids PINS=
-CELLS=o21ai_2``) took 3,085 s on six workers with a peak of 5.21 GiB summed over the process tree,
-sampled every 0.5 s, and wrote the same points again.
+reports/cost.md gives the deck and solve times of one single-node, one one-node and one two-node
+arc-state at tt_025C_1v80, each deck run alone on one core, with the decks of commit 9d8a47a (every
+row of the full tables swept, 0.2 ps trapezoidal ramps) beside today's group decks and a direct
+ngspice characterisation of the same table points. In that run (``python -m cornersigma cost --before
+<release build of 9d8a47a> --before-commit 9d8a47a --core 6``, code of commit eca82ee, recorded as
+f01a8ca-dirty because the tree had moved on to f01a8ca with edits to this file when the run ended)
+A1's group deck took 43.4 s and its old deck 4,633 s. Before the group decks a two-node deck (A1) took
+4,299 s to 4,602 s a corner on eight shared cores, and CI could only build A2 and B1.
+
+``make refine-grid`` solves every arc-state at several hundred points a round, in chunks of nearby
+slews and loads across a process pool. At commit 9d8a47a the refinement of o21ai_2 (``python -m
+cornersigma refine-grid -j 6`` after ``make tables CORNERS_FLAGS=--kit-grids PINS= CELLS=o21ai_2``)
+took 3,085 s on six workers with a peak of 5.21 GiB summed over the process tree, sampled every
+0.5 s. Each worker keeps every model it loads, and a fresh process that has loaded one two-node
+model holds 0.92 GB (9.2 s to load), so the pool serves one corner at a time and closes after it.
 
 A2 leaves its table at some points with the single-node model, so the single-node build of the
 refined grids stops with that error; the comparison with single-node models is the one on the
 kit's grids above.
 
-CI cannot hold A1's deck (more than an hour a corner), so it builds the arcs of A2 and B1 (every
-side state; `PINS=o21ai_2:A2,B1`) on the same tables as the release build and judges o21ai_2's
-holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`, the grid entries at the
-first, third, two-thirds and last index of each axis and the middles of the first and last
-intervals). ``make release`` builds and judges everything.
+The lib step runs one job per arc-state and output edge, the models with the most nodes and points
+first, and prints each job's CPU time. The state solver keeps the current and capacitance tables at
+the input's first and last values as splines over the states alone (the same sums in another
+order), because most steps of a table solve have the input standing at a rail. Both changes left
+every written Liberty file of the CI build byte for byte the same, and the nldm tables moved by at
+most 2.7e-15 ns. On two cores the lib step of the CI build took 1,625 s before them and 763 s and
+566 s after them, in CI runs on a busy machine (clean clones of commits 933f8c2, dcf349c and
+f01a8ca). The two-node solves of A1 at ss_125C_1v60 remain the longest jobs (228 s and 166 s of CPU
+for the two input edges at commit dcf349c).
 
-The plan asks for the stack-node tables on a sub-grid in CI. Two were tried (table under Grids).
-The second held B1 (A1 A2 = 10) within 0.3 ps at tt_025C_1v80, but in a CI run
-(`.ci/run` on a clean clone of commit 3f3662d, two cores) A2, whose node is the nfet stack node
-a_29_47#, missed the holdout by up to 6.0 ps (-14.6%) at 0.467 ns and 0.5 fF at tt_025C_1v80, and
-the sub-grid's ramp rows were only 18% fewer than the full grid's. CI therefore runs the full one-node grid; the
-sub-grid stands in signoff/pending.
+The plan asked for the stack-node tables on a sub-grid in CI. Two were tried before the group
+decks. The second held B1 (A1 A2 = 10) within 0.3 ps at tt_025C_1v80, but A2 missed the holdout by
+up to 6.0 ps (-14.6%) at 0.467 ns and 0.5 fF at tt_025C_1v80 (`.ci/run` on a clean clone of commit
+3f3662d, two cores), and the sub-grid's ramp rows were only 18% fewer than the full grid's. With
+group decks CI builds every arc-state of o21ai_2 on the full grids at the three corners and judges
+o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`, the grid entries
+at the first, third, two-thirds and last index of each axis and the middles of the first and last
+intervals). ``make release`` judges every point.
