@@ -12,11 +12,14 @@ from cornersigma.checks import mapping
 CASES = Path("tests/cases")
 THREE_CELLS = CASES / "liberty" / "mapping_three_cells.lib"
 NO_INVERTER = CASES / "liberty" / "mapping_no_inverter.lib"
+NO_BUFFER = CASES / "liberty" / "mapping_no_buffer.lib"
+NO_TWO_INPUT_GATE = CASES / "liberty" / "mapping_no_two_input_gate.lib"
 ARRIVAL_CELLS = CASES / "liberty" / "mapping_arrival.lib"
 ONE_INVERTER = CASES / "mapping_arrival" / "inv1.v"
-INV_8_ONLY = Path("lib/cornersigma_tt_025C_1v80.lib")
 CORNER = "tt_025C_1v80"
 REFUSAL = "Library with only 2 cell classes cannot be used"
+NO_BUFFER_REASON = "has no buffer, and ABC refuses a library without one"
+NO_GATE_REASON = "has no two-input AND, NAND, OR or NOR, and ABC stops on an assertion without one"
 
 
 # Library
@@ -30,9 +33,53 @@ def test_inverter_and_buffer_by_truth_table(function, inverter, buffer):
     assert mapping.is_buffer(cell) == buffer
 
 
-def test_library_without_an_inverter_fails_with_a_clear_message(tmp_path):
-    with pytest.raises(mapping.MappingError, match="has no inverter, and ABC cannot map without one"):
-        mapping.map_design(CASES / "mapping" / "add4.v", NO_INVERTER, tmp_path)
+@pytest.mark.parametrize("function, inputs, gate", [
+    ("(A&B)", ["A", "B"], True), ("(!(A&B))", ["A", "B"], True), ("(A|B)", ["A", "B"], True),
+    ("(!(A|B))", ["A", "B"], True), ("(A^B)", ["A", "B"], False), ("(!(A^B))", ["A", "B"], False),
+    ("(A&!B)", ["A", "B"], False), ("(!(A&B&C))", ["A", "B", "C"], False), ("(!A)", ["A"], False),
+])
+def test_two_input_gate_by_truth_table(function, inputs, gate):
+    cell = {"inputs": inputs, "table": mapping.truth_table(function, inputs)}
+    assert mapping.is_two_input_gate(cell) == gate
+
+
+def marker_tool(tmp_path):
+    path = tmp_path / "yosys"
+    path.write_text(f"#!/bin/sh\ntouch {tmp_path / 'yosys.ran'}\necho 'ERROR: Yosys should not have run'\nexit 1\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+@pytest.mark.parametrize("library, reason, other", [
+    (NO_INVERTER, "has no inverter, and ABC cannot map without one", NO_BUFFER_REASON),
+    (NO_BUFFER, NO_BUFFER_REASON, NO_GATE_REASON),
+    (NO_TWO_INPUT_GATE, NO_GATE_REASON, NO_BUFFER_REASON),
+])
+def test_library_lacking_a_cell_fails_before_yosys(tmp_path, library, reason, other):
+    with pytest.raises(mapping.MappingError, match=reason) as error:
+        mapping.map_design(CASES / "mapping" / "add4.v", library, tmp_path / "run", yosys=marker_tool(tmp_path))
+    assert other not in str(error.value)
+    assert not (tmp_path / "yosys.ran").exists()
+    assert not (tmp_path / "run" / "yosys.log").exists()
+
+
+def test_library_lacking_several_cells_names_every_reason():
+    inverter = {"name": "case_inv_1", "inputs": ["A"], "table": (1, 0)}
+    xor = {"name": "case_xor2_1", "inputs": ["A", "B"], "table": (0, 1, 1, 0)}
+    with pytest.raises(mapping.MappingError) as error:
+        mapping.precheck([inverter], "case.lib")
+    assert NO_BUFFER_REASON in str(error.value) and NO_GATE_REASON in str(error.value)
+    assert "no inverter" not in str(error.value)
+    with pytest.raises(mapping.MappingError) as error:
+        mapping.precheck([xor], "case.lib")
+    assert all(reason in str(error.value) for reason in ("no inverter", NO_BUFFER_REASON, NO_GATE_REASON))
+    assert "(cells: case_xor2_1)" in str(error.value)
+
+
+def test_library_with_every_needed_cell_passes_the_precheck():
+    cells = mapping.library_cells(THREE_CELLS)
+    assert [cell["name"] for cell in cells] == ["case_inv_1", "case_buf_1", "case_nand2_1"]
+    mapping.precheck(cells, THREE_CELLS)
 
 
 def test_missing_or_garbled_library_fails(tmp_path):
@@ -49,17 +96,6 @@ def test_library_with_no_function_fails():
         mapping.precheck([], "case.lib")
 
 
-def test_hints_name_what_abc_lacks():
-    inverter = {"inputs": ["A"], "table": (1, 0)}
-    buffer = {"inputs": ["A"], "table": (0, 1)}
-    nand = {"inputs": ["A", "B"], "table": (1, 1, 1, 0)}
-    assert len(mapping.hints([inverter])) == 2
-    assert mapping.hints([inverter, buffer, nand]) == []
-    assert mapping.hints([inverter, nand, dict(nand)]) == [
-        "the library has no buffer, and ABC's mappers stop without one",
-        "the library has 2 cell function(s), and ABC refuses fewer than three"]
-
-
 # Mapping and reading back
 
 @pytest.mark.parametrize("design", ["add4", "cmp8"])
@@ -71,9 +107,11 @@ def test_design_maps_and_reads_back_with_no_warning(tmp_path, design):
     assert "Warning" not in (tmp_path / "sta.log").read_text()
 
 
-def test_library_of_one_inverter_fails_with_abc_message(tmp_path):
-    with pytest.raises(mapping.MappingError, match="cell classes cannot be used.*no buffer"):
-        mapping.map_design(CASES / "mapping" / "add4.v", INV_8_ONLY, tmp_path)
+def test_refusal_from_abc_is_quoted_in_the_message(tmp_path):
+    refusing = fake_tool(tmp_path, "refusing", REFUSAL, 1)
+    with pytest.raises(mapping.YosysFailed, match=f"could not map add4.v with {THREE_CELLS.name}: {REFUSAL}$"):
+        mapping.map_design(CASES / "mapping" / "add4.v", THREE_CELLS, tmp_path / "run", yosys=refusing)
+    assert (tmp_path / "run" / "yosys.log").read_text() == REFUSAL + "\n"
 
 
 def test_warning_from_opensta_fails(tmp_path):
@@ -244,6 +282,10 @@ def fake_tool(tmp_path, name, text, status):
     return str(path)
 
 
+def refusing_yosys(tmp_path):
+    return fake_tool(tmp_path, "refusing", REFUSAL, 1)
+
+
 def reasons(folder):
     report = json.loads((folder / "reports" / "mapping.json").read_text())
     return [row["reason"] for row in report["results"]]
@@ -264,22 +306,32 @@ def test_listed_rows_with_no_library_fail(tmp_path):
 
 @pytest.mark.parametrize("tool", ["yosys", "sta"])
 def test_listed_rows_with_a_missing_tool_fail(tmp_path, tool):
-    folder = make_build(tmp_path, INV_8_ONLY)
-    assert not mapping.main(folder, make_pending(tmp_path), **{tool: "no-such-" + tool})
+    folder = make_build(tmp_path, THREE_CELLS)
+    tools = {"yosys": refusing_yosys(tmp_path), "sta": "sta", tool: "no-such-" + tool}
+    assert not mapping.main(folder, make_pending(tmp_path), **tools)
     assert set(verdicts(folder)) == {"FAIL"}
+    assert all(f"no-such-{tool} not found on PATH" in row for row in reasons(folder))
 
 
 def test_listed_rows_with_an_unreadable_library_fail(tmp_path):
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text(INV_8_ONLY.read_text()[:600])
+    garbled.write_text(THREE_CELLS.read_text()[:600])
     folder = make_build(tmp_path, garbled)
-    assert not mapping.main(folder, make_pending(tmp_path))
+    assert not mapping.main(folder, make_pending(tmp_path), yosys=refusing_yosys(tmp_path))
+    assert all("unreadable Liberty" in row for row in reasons(folder))
 
 
 def test_refusal_quoted_by_the_rows_is_a_listed_miss(tmp_path):
-    folder = make_build(tmp_path, INV_8_ONLY)
-    assert mapping.main(folder, make_pending(tmp_path))
+    folder = make_build(tmp_path, THREE_CELLS)
+    assert mapping.main(folder, make_pending(tmp_path), yosys=refusing_yosys(tmp_path))
     assert set(verdicts(folder)) == {"listed miss"}
+
+
+def test_listed_rows_with_a_library_failing_the_precheck_fail(tmp_path):
+    folder = make_build(tmp_path, NO_BUFFER)
+    assert not mapping.main(folder, make_pending(tmp_path), yosys=refusing_yosys(tmp_path))
+    assert set(verdicts(folder)) == {"FAIL"}
+    assert all(NO_BUFFER_REASON in row for row in reasons(folder))
 
 
 @pytest.mark.parametrize("reason", [
@@ -291,13 +343,13 @@ def test_refusal_quoted_by_the_rows_is_a_listed_miss(tmp_path):
     'ABC refuses the written library ("ERROR")',
 ])
 def test_rows_quoting_another_refusal_or_none_fail(tmp_path, reason):
-    folder = make_build(tmp_path, INV_8_ONLY)
-    assert not mapping.main(folder, make_pending(tmp_path, reason))
+    folder = make_build(tmp_path, THREE_CELLS)
+    assert not mapping.main(folder, make_pending(tmp_path, reason), yosys=refusing_yosys(tmp_path))
     assert set(verdicts(folder)) == {"FAIL"}
 
 
 def test_listed_rows_with_a_yosys_failing_otherwise_fail(tmp_path):
-    folder = make_build(tmp_path, INV_8_ONLY)
+    folder = make_build(tmp_path, THREE_CELLS)
     crash = fake_tool(tmp_path, "crash", "Segmentation fault", 139)
     assert not mapping.main(folder, make_pending(tmp_path), yosys=crash)
 
@@ -314,9 +366,9 @@ def test_listed_rows_with_a_yosys_failing_otherwise_fail(tmp_path):
 
 
 def test_listed_rows_with_the_opensta_script_missing_fail(tmp_path, monkeypatch):
-    folder = make_build(tmp_path, INV_8_ONLY)
+    folder = make_build(tmp_path, THREE_CELLS)
     monkeypatch.setattr(mapping, "STA_SCRIPT", tmp_path / "none.tcl")
-    assert not mapping.main(folder, make_pending(tmp_path))
+    assert not mapping.main(folder, make_pending(tmp_path), yosys=refusing_yosys(tmp_path))
     assert all("OpenSTA script missing" in row for row in reasons(folder))
 
 

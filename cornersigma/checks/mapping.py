@@ -83,23 +83,32 @@ def is_buffer(cell):
     return len(cell["inputs"]) == 1 and cell["table"] == (0, 1)
 
 
+# AND, NAND, OR and NOR over inputs in product order
+TWO_INPUT_GATES = {(0, 0, 0, 1), (1, 1, 1, 0), (0, 1, 1, 1), (1, 0, 0, 0)}
+
+
+def is_two_input_gate(cell):
+    return len(cell["inputs"]) == 2 and cell["table"] in TWO_INPUT_GATES
+
+
+# What ABC 1.01 in Yosys 0.69 was seen to need. Without a buffer it refuses the library
+# ("Library with only N cell classes cannot be used"), and with a buffer but none of the
+# four two-input gates it stops on an assertion in Nf_ManCutMatch.
+NEEDS = [
+    (is_inverter, "the library has no inverter, and ABC cannot map without one"),
+    (is_buffer, "the library has no buffer, and ABC refuses a library without one"),
+    (is_two_input_gate, "the library has no two-input AND, NAND, OR or NOR, and ABC stops on an assertion "
+                        "without one"),
+]
+
+
 def precheck(cells, path):
     if not cells:
         raise MappingError(f"{path}: the library holds no cell with a logic function, so nothing can be mapped")
-    if not any(is_inverter(cell) for cell in cells):
-        raise MappingError(f"{path}: the library has no inverter, and ABC cannot map without one "
+    missing = [reason for found, reason in NEEDS if not any(found(cell) for cell in cells)]
+    if missing:
+        raise MappingError(f"{path}: {'; '.join(missing)} "
                            f"(cells: {', '.join(cell['name'] for cell in cells)})")
-
-
-def hints(cells):
-    """What ABC 1.01 in Yosys 0.69 was seen to need, for a message when it fails."""
-    found = []
-    if not any(is_buffer(cell) for cell in cells):
-        found.append("the library has no buffer, and ABC's mappers stop without one")
-    functions = {(len(cell["inputs"]), cell["table"]) for cell in cells}
-    if len(functions) < 3:
-        found.append(f"the library has {len(functions)} cell function(s), and ABC refuses fewer than three")
-    return found
 
 
 # Yosys
@@ -175,11 +184,10 @@ def run_yosys(design, top, library, folder, cells, yosys="yosys"):
     if result.returncode != 0:
         errors = [line.strip() for line in log.splitlines()
                   if line.startswith("ERROR") or "Error:" in line or "cell classes" in line]
-        reasons = errors[-3:] + hints(cells)
         if result.returncode < 0:
             raise MappingError(f"Yosys was killed by signal {-result.returncode} while mapping {Path(design).name}")
         raise YosysFailed(f"Yosys could not map {Path(design).name} with {Path(library).name}: "
-                          + "; ".join(reasons or [f"exit {result.returncode}"]), log)
+                          + "; ".join(errors[-3:] or [f"exit {result.returncode}"]), log)
     problems = yosys_problems(log)
     if problems:
         raise MappingError(f"Yosys warned while mapping {Path(design).name}: " + "; ".join(problems[:3]))
