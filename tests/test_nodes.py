@@ -165,27 +165,31 @@ def test_internal_nodes_of_the_kit_cells():
         kit.exposed_subckt("sky130hd", "sky130_fd_sc_hd__o21ai_2", ["Y"])
 
 
-def test_swing_against_a_second_measurement_with_ngspice_measure(tmp_path):
+# Node swings against ngspice's .measure
+
+def build_cell(name, corner_name="tt_025C_1v80"):
     path = build.BUILD / "corners.json"
     if not path.is_file():
         pytest.fail(f"no build: {path} is missing, run `make` before this test")
     data = corners.load(path)
-    corner = next((c for c in data["corners"] if c["name"] == "tt_025C_1v80"), None)
-    assert corner is not None and "o21ai_2" in corner["cells"], "build has no o21ai_2 at tt_025C_1v80"
-    cell = corner["cells"]["o21ai_2"]
-    vdd = corner["vdd"]
+    corner = next((c for c in data["corners"] if c["name"] == corner_name), None)
+    if corner is None or name not in corner["cells"]:
+        pytest.fail(f"build has no {name} at {corner_name} in {path}")
+    return data, corner, corner["cells"][name]
 
-    # A1 rising with A2 = 0 and B1 = 1, the middle slew and the smallest load
-    grid = cell["grids"]["cell_rise"]
+
+def swings_both_ways(folder, data, corner, cell, grid, state, input_rising, output_rising):
+    """Swings of every internal node on one edge at the middle slew and the smallest load of a grid,
+    from a node-choice run and from a .measure deck of the same edge."""
     slew, load = grid["index_1"][len(grid["index_1"]) // 2], grid["index_2"][0]
-    state = {"pin": "A1", "side": {"A2": 0, "B1": 1}}
     names = kit.internal_nodes(data["kit"], cell["name"])
-    text, meta = nodes.render(corner, cell, data["kit"], state, True, False, [slew], load, names)
-    folder = csm.stage(text, meta, tmp_path / "nodes")
-    spice.run(folder)
-    swings = nodes.parse(folder)
+    text, meta = nodes.render(corner, cell, data["kit"], state, input_rising, output_rising, [slew], load, names)
+    run = csm.stage(text, meta, folder / "nodes")
+    spice.run(run)
+    swings = nodes.parse(run)
 
-    # Same edge and load, extremes up to the 0.2 VDD crossing and the value at it by .measure
+    # extremes up to the output's 80% point and the value at it
+    vdd = corner["vdd"]
     edge = meta["edges"][0]
     ports = csm.port_map(kit.subckt_ports(data["kit"], cell["name"]), cell, state["pin"], state["side"])
     template = Environment(undefined=StrictUndefined, trim_blocks=True, lstrip_blocks=True).from_string(
@@ -193,8 +197,9 @@ def test_swing_against_a_second_measurement_with_ngspice_measure(tmp_path):
     deck = template.render(models=kit.model_library(), process=corner["process"], netlist=kit.spice_netlist(data["kit"]),
                            temp=corner["temp"], vdd=vdd, pwl=edge["pwl"], load=edge["load"], side=state["side"],
                            ports=" ".join(ports), subckt=cell["name"], step=edge["step"], stop=edge["stop"],
-                           level=0.2 * vdd, direction="fall", nodes=names)
-    log = (spice.run(spice.stage(deck, tmp_path / "measure")) / "ngspice.log").read_text()
+                           level=(0.8 if output_rising else 0.2) * vdd,
+                           direction="rise" if output_rising else "fall", nodes=names)
+    log = (spice.run(spice.stage(deck, folder / "measure")) / "ngspice.log").read_text()
 
     def measured(name):
         found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
@@ -205,6 +210,16 @@ def test_swing_against_a_second_measurement_with_ngspice_measure(tmp_path):
     for k, node in enumerate(names):
         last = measured(f"last{k}")
         reference[node] = max(measured(f"high{k}"), last) - min(measured(f"low{k}"), last)
+    return swings, reference
+
+
+def test_swing_against_a_second_measurement_with_ngspice_measure(tmp_path):
+    data, corner, cell = build_cell("o21ai_2")
+    vdd = corner["vdd"]
+
+    # A1 rising with A2 = 0 and B1 = 1, output falling
+    state = {"pin": "A1", "side": {"A2": 0, "B1": 1}}
+    swings, reference = swings_both_ways(tmp_path, data, corner, cell, cell["grids"]["cell_rise"], state, True, False)
 
     # Within the tie (0.01 VDD, 18 mV), the closest two swings the choice tells apart. Half or twice
     # a_29_47#'s swing (1.27 V here at tt_025C_1v80) is at least 0.6 V off, and a_112_297# swings
@@ -212,5 +227,26 @@ def test_swing_against_a_second_measurement_with_ngspice_measure(tmp_path):
     tolerance = nodes.TIE * vdd
     assert abs(reference["a_29_47#"] - reference["a_112_297#"]) > tolerance
     assert reference["a_29_47#"] > nodes.LIMIT * vdd
-    for node in names:
+    for node in reference:
         assert swings[node] == pytest.approx(reference[node], abs=tolerance), node
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["output_rise", "output_fall"])
+def test_buffer_stage_node_is_a_state_on_both_edges(tmp_path, rising):
+    data, corner, cell = build_cell("buf_1")
+    vdd = corner["vdd"]
+    assert kit.internal_nodes(data["kit"], cell["name"]) == ["a_27_47#"]
+
+    # The slew comes from the kit's grid because the stage node's swing falls with the input slew
+    # (0.94, 0.80 and 0.60 VDD on a falling output at 0.01, 0.12 and 1.5 ns), and refine-grid
+    # adds slews to the build's own grid, which would move its middle point. buf_1 is positive
+    # unate, so the output takes the input's edge.
+    state = {"pin": "A", "side": {}}
+    swings, reference = swings_both_ways(tmp_path, data, corner, cell, cell["kit_grids"]["cell_rise"], state,
+                                         rising, rising)
+
+    # At 0.122 ns and 0.5 fF, a_27_47# swung 1.000 VDD on the rising output and 0.805 VDD on the
+    # falling one by both routes, so half the swing fails the 0.8 VDD floor and twice it the agreement.
+    assert nodes.choose(swings, vdd) == (["a_27_47#"], [])
+    assert swings["a_27_47#"] == pytest.approx(reference["a_27_47#"], abs=nodes.TIE * vdd)
+    assert reference["a_27_47#"] > 0.8 * vdd
