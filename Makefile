@@ -4,7 +4,7 @@
 # `make release` runs the holdout at every point.
 
 PYTHON ?= .venv/bin/python
-CELLS ?= inv_8 o21ai_2
+CELLS ?= inv_8 o21ai_2 buf_1 nand2_1
 JOBS ?= $(shell nproc)
 CORNERS := tt_025C_1v80 ff_100C_1v20 ss_125C_1v60
 CLI := $(PYTHON) -m cornersigma
@@ -14,7 +14,7 @@ NODES_FLAGS ?=
 # Related pins a build keeps per cell (CELL:PIN,PIN; empty keeps every arc) and cells whose
 # holdout runs on a fixed sample of points
 PINS ?=
-HOLDOUT_FLAGS ?= --sample o21ai_2
+HOLDOUT_FLAGS ?= --sample o21ai_2 buf_1 nand2_1
 
 .PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean
 

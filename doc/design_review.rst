@@ -309,7 +309,7 @@ reading (Design review of the architecture, findings 21 to 25). The numbers belo
      - CI builds inv_8 and o21ai_2 only, and ABC refuses even the six specified cells.
      - high
      - buf_1 and nand2_1 join the CI cells, and the check names a library without a buffer or a two-input gate before Yosys runs.
-     - Not built yet: the mapping check in CI with the six ``cornersigma-mapping`` rows of ``signoff/pending`` removed.
+     - The mapping check in CI (``make mapping`` maps add4 and cmp8 with the merged library of every corner on the build with buf_1 and nand2_1, and the six ``cornersigma-mapping`` rows are gone) and ``tests/test_mapping.py`` (a library without a buffer, one without a two-input gate, and one with both).
    * - 23
      - Some groups span three swept terminals, which planes of two axes cannot represent.
      - nand3b_4 B with both stack nodes held: the nfets gated by B have drain and source on a_215_47# and a_633_47#, so they span (Vi, x1, x2).

@@ -431,6 +431,59 @@ The misses of that first build were at the smallest loads at tt_025C_1v80, on A1
 and on B1 (A1 = 1, A2 = 0) at the slowest input (2.10 ps against a 2 ps bound); the finer grids
 above (Grids) took them back within the bound.
 
+buf_1 and nand2_1
+-----------------
+
+buf_1 is two inverters, and its stage node a_27_47# swings nearly rail to rail, so the node choice
+keeps it as the state of the A arc on both edges and at every corner. The groups are the two
+stages: the input inverter over (Vi, a_27_47#) and the output inverter over (a_27_47#, Vo). The
+node is driven through the output inverter's gate capacitance and a full inverter, which the
+solver handles as any other state. nand2_1's B arc (A = 1) keeps its nfet stack node a_113_47#,
+and its A arc (B = 1) has no node over the limit. The swings below are the largest over the node
+step's input slews at the smallest load (for buf_1 at tt_025C_1v80, at the fastest slew), from the
+node step of the build of this landing:
+
+============  ====================  ==================  ==================
+corner        arc-state             output rise (VDD)   output fall (VDD)
+============  ====================  ==================  ==================
+tt_025C_1v80  buf_1 A, a_27_47#     1.12                0.94
+ff_100C_1v20  buf_1 A, a_27_47#     1.17                1.03
+ss_125C_1v60  buf_1 A, a_27_47#     1.15                1.01
+tt_025C_1v80  nand2_1 B, a_113_47#  0.60                0.87
+ff_100C_1v20  nand2_1 B, a_113_47#  0.56                0.97
+ss_125C_1v60  nand2_1 B, a_113_47#  0.59                0.93
+tt_025C_1v80  nand2_1 A, a_113_47#  0.07                0.17
+ff_100C_1v20  nand2_1 A, a_113_47#  0.08                0.16
+ss_125C_1v60  nand2_1 A, a_113_47#  0.09                0.18
+============  ====================  ==================  ==================
+
+The stage node's swing falls with the input slew (on a falling output at tt_025C_1v80, 0.94, 0.80
+and 0.60 VDD at 0.01, 0.12 and 1.5 ns), and tests/test_nodes.py checks the swing at 0.12 ns
+against ngspice's .measure on both edges. The grids of both cells were refined at the three
+corners (``make refine-grid CELLS="buf_1 nand2_1" JOBS=3``, 3,186 s on three cores). At
+tt_025C_1v80 the model decks, each run alone on one core with ``cornersigma.timing.time_deck``,
+took 16.7 s (buf_1 A, one node), 12.5 s (nand2_1 A, single-node) and 16.9 s (nand2_1 B, one
+node). The lib step's solves of both edges took 36 s, 18 s and 61 s of CPU at that corner and up to
+113 s, 61 s and 223 s at ss_125C_1v60. The holdout
+of the build of this landing on the fixed sample of points (``make holdout HOLDOUT_FLAGS="--sample
+o21ai_2 buf_1 nand2_1"``) passed every arc class:
+
+============  =========  ==========  ====================  ==========  ====================
+corner        cell       fall worst  at (ns, pF)           rise worst  at (ns, pF)
+============  =========  ==========  ====================  ==========  ====================
+tt_025C_1v80  buf_1      -1.09%      1.288, 0.00088        -1.94%      1.288, 0.00088
+ff_100C_1v20  buf_1      -0.89%      0.0165, 0.00090       -0.78%      1.288, 0.00090
+ss_125C_1v60  buf_1      -1.20%      4.194, 0.00097        -1.84%      4.194, 0.00097
+tt_025C_1v80  nand2_1    -7.45%      1.288, 0.00070        -0.90%      1.288, 0.00070
+ff_100C_1v20  nand2_1    -1.42%      1.288, 0.00093        -1.53%      1.288, 0.00093
+ss_125C_1v60  nand2_1    -2.53%      4.597, 0.00062        +0.53%      0.1515, 0.0005
+============  =========  ==========  ====================  ==========  ====================
+
+The bound is 5% or 2 ps, whichever is larger. nand2_1's -7.45% at tt_025C_1v80 is -0.984 ps on a
+13 ps cell_fall, inside the 2 ps. buf_1's worst in picoseconds is -4.53 ps (-1.84%) on cell_rise at
+ss_125C_1v60. The playback judged nand2_1 A and passed; buf_1 A and nand2_1 B have a node and are
+not played back (row ``brief:check:playback_nodes``).
+
 Cost and CI
 -----------
 
@@ -469,6 +522,7 @@ decks. The second held B1 (A1 A2 = 10) within 0.3 ps at tt_025C_1v80, but A2 mis
 up to 6.0 ps (-14.6%) at 0.467 ns and 0.5 fF at tt_025C_1v80 (`.ci/run` on a clean clone of commit
 3f3662d, two cores), and the sub-grid's ramp rows were only 18% fewer than the full grid's. With
 group decks CI builds every arc-state of o21ai_2 on the full grids at the three corners and judges
-o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`, the grid entries
+the holdout of o21ai_2, buf_1 and nand2_1 on a fixed sample of points (`HOLDOUT_FLAGS="--sample
+o21ai_2 buf_1 nand2_1"`, the grid entries
 at the first, third, two-thirds and last index of each axis and the middles of the first and last
 intervals). ``make release`` judges every point.

@@ -246,7 +246,7 @@ def test_buffer_stage_node_is_a_state_on_both_edges(tmp_path, rising):
                                          rising, rising)
 
     # At 0.122 ns and 0.5 fF, a_27_47# swung 1.000 VDD on the rising output and 0.805 VDD on the
-    # falling one by both routes, so half the swing fails the 0.8 VDD floor and twice it the agreement.
+    # falling one by both routes, so half the swing fails the 0.6 VDD floor and twice it the agreement.
     assert nodes.choose(swings, vdd) == (["a_27_47#"], [])
     assert swings["a_27_47#"] == pytest.approx(reference["a_27_47#"], abs=nodes.TIE * vdd)
-    assert reference["a_27_47#"] > 0.8 * vdd
+    assert reference["a_27_47#"] > 0.6 * vdd

@@ -317,7 +317,8 @@ def main(build_folder=build.BUILD, pending_path=pending.PENDING, yosys="yosys", 
             folder = build_folder / "mapping" / corner["name"] / design.stem
             try:
                 found, error = map_design(design, library, folder, yosys, sta), None
-                reason = ", ".join(f"{n} {name}" for name, n in sorted(found["cells"].items()))
+                reason = (", ".join(f"{n} {name}" for name, n in sorted(found["cells"].items()))
+                          + f"; worst arrival {found['arrival_ns']:.4f} ns over {found['paths']} paths")
             except MappingError as exc:
                 found, error, reason = None, exc, str(exc)
             verdict, good, note = judge(rows.get(f"cornersigma-mapping:{design.stem}/{corner['name']}"), error)

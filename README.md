@@ -2,7 +2,7 @@
 
 CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). LVF sigma tables from the paper's hitting-time statistics (Section 3) are planned and are listed as not built in `signoff/pending`.
 
-This landing characterises inv_8 and o21ai_2 at three corners. o21ai_2 is the first stacked cell: its internal stack nodes are states of the model (see below).
+This landing characterises inv_8, o21ai_2, buf_1 and nand2_1 at three corners. o21ai_2 is the first stacked cell: its internal stack nodes are states of the model (see below). buf_1 and nand2_1 are not among the brief's six cells. They are there because ABC cannot map with a library that lacks a buffer and a two-input gate (see the mapping check), and buf_1 is also the first two-stage cell, whose stage node is a state of its model.
 
 | corner | model section | VDD | temperature | header and grids from the kit's |
 | --- | --- | --- | --- | --- |
@@ -63,7 +63,7 @@ The kit's index grids are too coarse for bilinear lookup to stay within the arc 
 
 Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Per arc-state, output edge and corner, every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load is kept, at most two. Their tables hold the DC currents over the input, the output and the node voltages and the capacitance matrix between them, and the solver carries one KCL equation per node. With the input, the output and the state nodes held by sources, the devices fall into groups that touch only some of those voltages, so the deck measures each group over its own axes only (a plane for two, a volume for three) and the parser sums the groups into the full tables. The same deck runs the whole cell at a fixed list of rows, and the parse stops when the summed tables miss one of them by more than 2e-6 of the row's peak current or 2.5% of its largest capacitance. doc/stack_nodes.rst describes the model, its grids, the group decks and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner. In the cost run of reports/cost.md, every deck alone on one core at tt_025C_1v80, its group deck took 43 s against 4,633 s for the deck that swept every row of the full tables, and deck plus solve came to 2.2 times a direct ngspice characterisation of the same table points (1.2 times for the one-node A2 and 0.45 times for inv_8).
 
-The default build holds every arc of inv_8 and o21ai_2. CI judges o21ai_2's holdout on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `--cells CELL ...` judges only some cells of the build, as the fault run of signoff/cornersigma.toml does on the clean build. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
+The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judges the holdout of every cell but inv_8 on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2 buf_1 nand2_1"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `--cells CELL ...` judges only some cells of the build, as the fault run of signoff/cornersigma.toml does on the clean build. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
 
 ## Checks
 
@@ -79,7 +79,7 @@ The holdout and playback checks read the transistor bound from the same limits f
 
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
-Yosys's ABC needs a library of at least three cell functions, among them an inverter and a buffer. With fewer it stops with "Library with only N cell classes cannot be used", and with no buffer it ends with a bare exit status (seen with ABC 1.01 in Yosys 0.69, on test libraries in tests/cases/liberty). The check says so when the tools fail, and fails at once on a library without an inverter. The libraries written so far hold inv_8 and o21ai_2, two cell functions and no buffer, so nothing maps yet, and every design and corner stands in signoff/pending as `cornersigma-mapping:DESIGN/CORNER` with that reason. A row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash or any other message fails the check whether the design is listed or not. The check still runs both tools on every corner, and a listed design that maps fails the check until its row is removed. build/reports/mapping.json records the commit and the path and sha256 of each library it ran on. None of the brief's six cells is a buffer, so the designs will not map until one is characterised. The mapping tests use a made-up three-cell library (inverter, buffer, NAND2), on which both designs map and OpenSTA reports no warning.
+ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` on the build of this landing): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.35 ns and 1.13 ns at tt_025C_1v80, 2.66 ns and 2.20 ns at ff_100C_1v20, and 1.99 ns and 1.76 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
 
 ## Layout
 
