@@ -261,13 +261,9 @@ def solve_job(job):
     return delay.reshape(shape).tolist(), transition.reshape(shape).tolist(), peaks
 
 
-def cell_nldm(corner, cell_name, cell, cell_arcs, solved=None):
-    """Timing tables of every arc of a cell, from solve_job's results in nldm_jobs' order (solved
-    here, one after another, when not given)."""
+def cell_nldm(corner, cell_name, cell, cell_arcs, jobs, solved):
+    """Timing tables of every arc of a cell from its nldm_jobs and their solve_job results."""
     grid = cell["grids"]["cell_rise"]
-    jobs = nldm_jobs(corner, cell_name, cell, cell_arcs)
-    if solved is None:
-        solved = [solve_job(job) for job in jobs]
     results = [{"arc": arc, "by_state": {}} for arc in cell_arcs["arcs"]]
     peaks = {}
     for job, (delay, transition, job_peaks) in zip(jobs, solved):
@@ -326,9 +322,11 @@ def do_lib(workers=None):
     skipped_arcs = pending.left_out_arcs(rows)
     cells = [(corner, cell_name, cell, all_arcs[cell_name])
              for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
+    by_cell = [nldm_jobs(*entry) for entry in cells]
+
     # One job per arc-state and edge, the models with most nodes and points first, so that the
     # last jobs to start are short ones
-    jobs = [job for entry in cells for job in nldm_jobs(*entry)]
+    jobs = [job for cell_jobs in by_cell for job in cell_jobs]
     order = sorted(range(len(jobs)), key=lambda k: (-len(jobs[k]["nodes"]), -grid_points(jobs[k]["grid"])[0].size, k))
     solved = [None] * len(jobs)
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -336,10 +334,9 @@ def do_lib(workers=None):
             solved[k] = result
     written = []
     first = 0
-    for corner, cell_name, cell, cell_arcs in cells:
-        count = len(nldm_jobs(corner, cell_name, cell, cell_arcs))
-        grid, results = cell_nldm(corner, cell_name, cell, cell_arcs, solved[first:first + count])
-        first += count
+    for (corner, cell_name, cell, cell_arcs), cell_jobs in zip(cells, by_cell):
+        grid, results = cell_nldm(corner, cell_name, cell, cell_arcs, cell_jobs, solved[first:first + len(cell_jobs)])
+        first += len(cell_jobs)
         folder = BUILD / "lib" / corner["name"]
         folder.mkdir(parents=True, exist_ok=True)
         target = folder / f"{cell_name}.lib"
