@@ -16,7 +16,13 @@ NODES_FLAGS ?=
 PINS ?=
 HOLDOUT_FLAGS ?= --sample o21ai_2 buf_1 nand2_1
 
-.PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean
+# Statistics sample (CELL, CELL:STATE, either @CORNER) and antithetic samples per corner of the
+# first-order fit
+STATS ?= inv_8@tt_025C_1v80
+SAMPLES ?= 50
+
+.PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean \
+	variation-render variation spread sensitivity
 
 all: merge
 
@@ -56,6 +62,23 @@ playback: $(PYTHON)
 mapping: $(PYTHON)
 	$(CLI) mapping
 
+# The fit reads the nominal tables, so it follows `make`. Rendering the sample decks runs the
+# nominal listings that name every instance model.
+variation-render: $(PYTHON)
+	$(CLI) variation render --stats $(STATS) --samples $(SAMPLES) -j $(JOBS)
+	$(CLI) variation render --purpose direct --stats $(STATS) -j $(JOBS)
+
+variation: variation-render
+	$(CLI) variation run -j $(JOBS)
+	$(CLI) variation run --purpose direct -j $(JOBS)
+	$(CLI) variation fit
+
+spread: $(PYTHON)
+	$(CLI) spread
+
+sensitivity: $(PYTHON)
+	$(CLI) sensitivity
+
 # The refinement starts from the kit's grids, so it runs before grids.toml holds the cells,
 # and it judges every arc, as the release build holds them all
 refine-grid: $(PYTHON)
@@ -71,12 +94,18 @@ test: merge
 	$(MAKE) holdout
 	$(MAKE) playback
 	$(MAKE) mapping
+	$(MAKE) variation
+	$(MAKE) spread
+	$(MAKE) sensitivity
 
 release:
 	$(MAKE) merge
 	$(MAKE) holdout HOLDOUT_FLAGS=
 	$(MAKE) playback
 	$(MAKE) mapping
+	$(MAKE) variation STATS="$(CELLS)" SAMPLES=200
+	$(MAKE) spread
+	$(MAKE) sensitivity
 
 clean:
 	rm -rf build

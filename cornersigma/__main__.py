@@ -51,6 +51,20 @@ def main(argv=None):
     cost.add_argument("--core", default="0", help="the core every deck runs on, alone")
     report_cost = sub.add_parser("report-cost", help="write reports/cost.md from the last cost run")
     report_cost.add_argument("--out", default="reports/cost.md")
+    variation = sub.add_parser("variation", help="perturbed sample decks and the first-order fit")
+    variation.add_argument("action", choices=["render", "run", "fit", "accept", "probe", "cost"])
+    variation.add_argument("--purpose", default="fit", choices=["fit", "direct", "monte_carlo"])
+    variation.add_argument("--stats", nargs="+", default=["inv_8"], metavar="CELL[:STATE][@CORNER]",
+                           help="the statistics sample: cells, or one arc-state, or one corner of either")
+    variation.add_argument("--samples", type=int, default=50,
+                           help="antithetic samples per corner (0: plus and minus one sigma of each parameter)")
+    variation.add_argument("--setting", default="sample", help="deck setting (sample or reference)")
+    variation.add_argument("-j", "--jobs", type=int, default=None)
+    variation.add_argument("--cores", nargs="+", default=["0"], help="cores the cost run times its decks on, one a model")
+    sub.add_parser("spread", help="read back every altermod line of the rendered variation decks")
+    sub.add_parser("sensitivity", help="sensitivities of the fitted models against direct transients")
+    report_variation = sub.add_parser("report-variation", help="write reports/variation.md from the last runs")
+    report_variation.add_argument("--out", default="reports/variation.md")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -105,6 +119,32 @@ def main(argv=None):
     elif args.command == "report-cost":
         from . import cost as cost_module
         cost_module.report(args.out)
+    elif args.command == "spread":
+        from .checks import spread as spread_check
+        if not spread_check.main():
+            return 1
+    elif args.command == "report-variation":
+        from . import variation_report
+        variation_report.report(args.out)
+    elif args.command == "sensitivity":
+        from .checks import sensitivity as sensitivity_check
+        if not sensitivity_check.main():
+            return 1
+    elif args.command == "variation":
+        from . import variation as variation_module
+        if args.action == "render":
+            variation_module.do_render(args.purpose, args.stats, args.samples, args.setting, workers=args.jobs)
+        elif args.action == "run":
+            variation_module.do_run(args.purpose, workers=args.jobs)
+        elif args.action == "cost":
+            variation_module.do_cost(args.stats, args.cores)
+        elif args.action == "probe":
+            variation_module.do_probe(workers=args.jobs)
+        elif args.action == "accept":
+            if not variation_module.do_accept(args.stats, workers=args.jobs):
+                return 1
+        else:
+            variation_module.do_fit(args.purpose)
     print(f"{args.command}: {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0
 

@@ -481,4 +481,6 @@ def do_report_corners(out="reports/corners.md"):
     data = corners_module.load(BUILD / "corners.json")
     timing_path = BUILD / "deck_time.json"
     timing = json.loads(timing_path.read_text()) if timing_path.exists() else None
-    return corners_report(data, timing, out)
+    probe_path = BUILD / "reports" / "corner_probe.json"
+    probe = json.loads(probe_path.read_text()) if probe_path.exists() else None
+    return corners_report(data, timing, out, probe)

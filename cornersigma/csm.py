@@ -95,19 +95,36 @@ def common_context(corner, cell, kit_name, pin, side):
     }
 
 
+def prefixed(nets, block):
+    """Net names of one block of a shared deck; the supplies are common to every block."""
+    return [net if net in ("vpwr", "vgnd") else f"{block}{net}" for net in nets]
+
+
 # Render
 
-def render_csm(corner, cell, kit_name, pin, side):
+def csm_block(corner, cell, kit_name, pin, side, block="", rows_at=None, max_step=None):
+    """Template block and meta of a single-node arc-state. rows_at = (Vi of the Vo ramps, Vo of the Vi
+    ramps) measures the capacitances on those rows alone and leaves out the two-rate self-test."""
     vdd = corner["vdd"]
     vi, vo = vi_axis(vdd), vo_axis(vdd)
-    vo_rows = [ramp_row(v, vo, vdd, RAMP_RATE, f"vo_{k:03d}.txt") for k, v in enumerate(vi)]
-    vo_rows.append(ramp_row(SELFTEST_VI * vdd, vo, vdd, 2 * RAMP_RATE, "selftest_vo.txt"))
-    vi_rows = [ramp_row(v, vi, vdd, RAMP_RATE, f"vi_{k:03d}.txt") for k, v in enumerate(vo)]
+    vo_at, vi_at = (vi, vo) if rows_at is None else (np.asarray(rows_at[0]), np.asarray(rows_at[1]))
+    vo_rows = [ramp_row(v, vo, vdd, RAMP_RATE, f"{block}vo_{k:03d}.txt") for k, v in enumerate(vo_at)]
+    if rows_at is None:
+        vo_rows.append(ramp_row(SELFTEST_VI * vdd, vo, vdd, 2 * RAMP_RATE, f"{block}selftest_vo.txt"))
+    vi_rows = [ramp_row(v, vi, vdd, RAMP_RATE, f"{block}vi_{k:03d}.txt") for k, v in enumerate(vi_at)]
+    context = common_context(corner, cell, kit_name, pin, side)
+    context.update(p=block, ports=prefixed(context["ports"], block), dc_vi=[float(v) for v in vi],
+                   dc_vo=dc_sweep(vdd), vo_rows=vo_rows, vi_rows=vi_rows, max_step=max_step)
+    meta = {"purpose": "csm", "vdd": vdd, "vi": vi.tolist(), "vo": vo.tolist(), "dc_vo": list(dc_sweep(vdd)),
+            "vo_rows": vo_rows, "vi_rows": vi_rows, "prefix": block}
+    return context, meta
+
+
+def render_csm(corner, cell, kit_name, pin, side, method="gear", max_step=None):
+    block, meta = csm_block(corner, cell, kit_name, pin, side, max_step=max_step)
     context = common_context(corner, cell, kit_name, pin, side)
     context.update(TOLERANCES)
-    context.update(dc_vi=[float(v) for v in vi], dc_vo=dc_sweep(vdd), vo_rows=vo_rows, vi_rows=vi_rows)
-    meta = {"purpose": "csm", "vdd": vdd, "vi": vi.tolist(), "vo": vo.tolist(), "dc_vo": list(dc_sweep(vdd)),
-            "vo_rows": vo_rows, "vi_rows": vi_rows}
+    context.update(block=block, method=method)
     return spice.render("csm.sp.j2", **context), meta
 
 
@@ -161,9 +178,44 @@ def _at(points, legs, what):
     return np.interp(points, v_up, i_up), np.interp(points, v_down, i_down)
 
 
-def parse_csm(folder):
+def parse_csm_rows(folder, meta=None):
+    """The DC current table and the capacitances of every ramp row, as measured: Co + CM per Vo ramp
+    (rows x Vo), CM and Ci + CM per Vi ramp (Vi x rows)."""
     folder = Path(folder)
-    meta = json.loads((folder / "meta.json").read_text())
+    meta = meta or json.loads((folder / "meta.json").read_text())
+    vi, vo = np.asarray(meta["vi"]), np.asarray(meta["vo"])
+
+    current = np.empty((vi.size, vo.size))
+    dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
+    dc_fine = np.empty((vi.size, dc_vo.size))
+    for k in range(vi.size):
+        sweep, traces = spice.read_wrdata(folder / f"{meta.get('prefix', '')}dc_{k:03d}.txt", 1)
+        if sweep.size != dc_vo.size or np.max(np.abs(sweep - dc_vo)) > 1e-6:
+            raise TableError(f"{folder}: dc row {k} does not hold the expected Vo sweep")
+        dc_fine[k] = traces[:, 0]
+        current[k] = np.interp(vo, sweep, traces[:, 0])
+
+    cocm = np.empty((len(meta["vo_rows"]), vo.size))
+    for k, row in enumerate(meta["vo_rows"]):
+        time, traces = spice.read_wrdata(folder / row["file"], 1)
+        i_up, i_down = _at(vo, _legs(time, traces[:, 0], row), f"{folder}/{row['file']}")
+        cocm[k] = (i_up - i_down) / (2 * row["slope"])
+
+    cm = np.empty((vi.size, len(meta["vi_rows"])))
+    cicm = np.empty((vi.size, len(meta["vi_rows"])))
+    for k, row in enumerate(meta["vi_rows"]):
+        time, traces = spice.read_wrdata(folder / row["file"], 2)
+        out_up, out_down = _at(vi, _legs(time, traces[:, 0], row), f"{folder}/{row['file']}")
+        in_up, in_down = _at(vi, _legs(time, traces[:, 1], row), f"{folder}/{row['file']}")
+        cm[:, k] = (out_down - out_up) / (2 * row["slope"])
+        cicm[:, k] = (in_up - in_down) / (2 * row["slope"])
+    return {"vi": vi, "vo": vo, "current": current, "cocm": cocm, "cm": cm, "cicm": cicm,
+            "vo_static": static_output(vi, dc_vo, dc_fine)}
+
+
+def parse_csm(folder, meta=None):
+    folder = Path(folder)
+    meta = meta or json.loads((folder / "meta.json").read_text())
     vi, vo = np.asarray(meta["vi"]), np.asarray(meta["vo"])
 
     # Row k of a ramp block belongs to point k of the other axis
@@ -175,43 +227,15 @@ def parse_csm(folder):
         if np.max(np.abs(fixed - axis)) > 1e-9:
             raise TableError(f"{folder}: meta.json {key} do not follow the table axis")
 
-    current = np.empty((vi.size, vo.size))
-    dc_vo = np.arange(meta["dc_vo"][0], meta["dc_vo"][1] + meta["dc_vo"][2] / 2, meta["dc_vo"][2])
-    dc_fine = np.empty((vi.size, dc_vo.size))
-    for k in range(vi.size):
-        sweep, traces = spice.read_wrdata(folder / f"dc_{k:03d}.txt", 1)
-        if sweep.size != dc_vo.size or np.max(np.abs(sweep - dc_vo)) > 1e-6:
-            raise TableError(f"{folder}: dc row {k} does not hold the expected Vo sweep")
-        dc_fine[k] = traces[:, 0]
-        current[k] = np.interp(vo, sweep, traces[:, 0])
-
-    cocm = np.empty((vi.size, vo.size))
-    for k, row in enumerate(meta["vo_rows"][:vi.size]):
-        time, traces = spice.read_wrdata(folder / row["file"], 1)
-        i_up, i_down = _at(vo, _legs(time, traces[:, 0], row), f"{folder}/{row['file']}")
-        cocm[k] = (i_up - i_down) / (2 * row["slope"])
-
-    cm = np.empty((vi.size, vo.size))
-    cicm = np.empty((vi.size, vo.size))
-    for k, row in enumerate(meta["vi_rows"]):
-        time, traces = spice.read_wrdata(folder / row["file"], 2)
-        out_up, out_down = _at(vi, _legs(time, traces[:, 0], row), f"{folder}/{row['file']}")
-        in_up, in_down = _at(vi, _legs(time, traces[:, 1], row), f"{folder}/{row['file']}")
-        cm[:, k] = (out_down - out_up) / (2 * row["slope"])
-        cicm[:, k] = (in_up - in_down) / (2 * row["slope"])
-
-    vo_static = static_output(vi, dc_vo, dc_fine)
+    rows = parse_csm_rows(folder, meta)
+    cocm, cm, cicm, vo_static = rows["cocm"][:vi.size], rows["cm"], rows["cicm"], rows["vo_static"]
     ci = np.array([np.interp(v, vo, cicm[k]) - np.interp(v, vo, cm[k]) for k, v in enumerate(vo_static)])
-
-    selftest = meta["vo_rows"][vi.size]
-    time, traces = spice.read_wrdata(folder / selftest["file"], 1)
-    i_up, i_down = _at(vo, _legs(time, traces[:, 0], selftest), f"{folder}/{selftest['file']}")
-    selftest_row = int(np.argmin(np.abs(vi - selftest["fixed"])))
+    selftest_row = int(np.argmin(np.abs(vi - meta["vo_rows"][vi.size]["fixed"])))
     return {
-        "vi": vi, "vo": vo, "current": current, "cocm": cocm, "cm": cm, "cicm": cicm,
+        "vi": vi, "vo": vo, "current": rows["current"], "cocm": cocm, "cm": cm, "cicm": cicm,
         "ci": ci, "vo_static": vo_static,
         "selftest_vi": np.float64(vi[selftest_row]),
-        "selftest_fast": (i_up - i_down) / (2 * selftest["slope"]),
+        "selftest_fast": rows["cocm"][vi.size],
         "selftest_slow": cocm[selftest_row],
     }
 
@@ -379,17 +403,17 @@ def _meters(prefix, axes_used):
     return [f"i(vm{prefix}{axis_name(a)})" for a in states] + ([f"i(vm{prefix}in)"] if 0 in axes_used else [])
 
 
-def part_nets(part, pin, output, state_nodes, side, index):
+def part_nets(part, pin, output, state_nodes, side, index, block=""):
     nets = []
     for node in part["held"]:
         if node == pin:
-            nets.append(f"p{index}_in")
+            nets.append(f"{block}p{index}_in")
         elif node == output:
-            nets.append(f"p{index}_out")
+            nets.append(f"{block}p{index}_out")
         elif node in state_nodes:
-            nets.append(f"p{index}_s{state_nodes.index(node) + 1}")
+            nets.append(f"{block}p{index}_s{state_nodes.index(node) + 1}")
         elif node in side:
-            nets.append(f"side_{node}")
+            nets.append(f"{block}side_{node}")
         elif node in ("VPWR", "VPB"):
             nets.append("vpwr")
         elif node in ("VGND", "VNB"):
@@ -399,12 +423,12 @@ def part_nets(part, pin, output, state_nodes, side, index):
     return nets
 
 
-def selftest_rows(count, axes, cap_axes, vdd):
+def selftest_rows(count, axes, cap_axes, vdd, block=""):
     """Whole-cell rows off the group planes: per state node a DC sweep of the output and that node with
     the input and the other nodes held at interior points (two input values), and one ramp of every
     axis with the others at the middle of their capacitance axes."""
-    names = [axis_name(a) for a in range(count + 2)]
-    traces = ["i(vmout)"] + [f"i(vms{j})" for j in range(1, count + 1)]
+    names = [block + axis_name(a) for a in range(count + 2)]
+    traces = [f"i(vm{block}out)"] + [f"i(vm{block}s{j})" for j in range(1, count + 1)]
     dc = []
     for node in range(2, count + 2):
         for fraction in (0.25, 0.5):
@@ -413,22 +437,23 @@ def selftest_rows(count, axes, cap_axes, vdd):
             dc.append({"hold": {f"v{names[a]}": float(v) for a, v in hold.items()},
                        "at": {str(a): float(v) for a, v in hold.items()}, "swept": [1, node],
                        "sweeps": [lattice_sweep(axes[1], vdd), lattice_sweep(axes[node], vdd)],
-                       "dc": dc_text(["vout", f"v{names[node]}"],
+                       "dc": dc_text([f"v{names[1]}", f"v{names[node]}"],
                                      [lattice_sweep(axes[1], vdd), lattice_sweep(axes[node], vdd)]),
                        "traces": traces,
-                       "file": f"self_dc_{len(dc):02d}.txt"})
+                       "file": f"{block}self_dc_{len(dc):02d}.txt"})
     ramps = []
     for ramped in range(count + 2):
         hold = {a: cap_axes[a][cap_axes[a].size // 2] for a in range(count + 2) if a != ramped}
-        row = ramp_row(0.0, axes[ramped], vdd, RAMP_RATE, f"self_ramp_{ramped}.txt")
-        row.update(ramped=ramped, source=f"v{names[ramped]}", traces=traces + ["i(vmin)"],
+        row = ramp_row(0.0, axes[ramped], vdd, RAMP_RATE, f"{block}self_ramp_{ramped}.txt")
+        row.update(ramped=ramped, source=f"v{names[ramped]}", traces=traces + [f"i(vm{block}in)"],
                    hold={f"v{names[a]}": float(v) for a, v in hold.items()},
                    at={str(a): float(v) for a, v in hold.items()})
         ramps.append(row)
     return dc, ramps
 
 
-def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes):
+def nodes_block(corner, cell, kit_name, pin, side, state_nodes, block="", max_step=None):
+    """Template block and meta of an arc-state with state nodes, measured part by part."""
     from .groups import arc_state_groups, parts as group_parts
     vdd = corner["vdd"]
     count = len(state_nodes)
@@ -437,33 +462,44 @@ def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes):
     output = [p["name"] for p in cell["pins"] if p["direction"] == "output"][0]
     subckt, ports, exposed = kit.exposed_subckt(kit_name, cell["name"], state_nodes)
     groups = arc_state_groups(kit_name, cell["name"], pin, output, state_nodes)
+    if block:
+        exposed = exposed.replace(f".subckt {subckt} ", f".subckt {block}{subckt} ", 1)
+        subckt = block + subckt
 
     parts, dc_rows, ramp_rows = [], [], []
     for index, part in enumerate(group_parts(groups)):
-        prefix = f"p{index}_"
+        prefix = f"{block}p{index}_"
         traces = _meters(prefix, part["axes"])
         parts.append({"name": f"part{index}", "ports": part["held"], "lines": part["lines"],
-                      "nets": part_nets(part, pin, output, list(state_nodes), side, index),
-                      "sources": [f"{prefix}{axis_name(a)}" for a in part["axes"]],
+                      "nets": part_nets(part, pin, output, list(state_nodes), side, index, block),
+                      "sources": [f"p{index}_{axis_name(a)}" for a in part["axes"]],
                       "axes": part["axes"], "devices": part["devices"], "flagged": part["flagged"]})
-        for row in _dc_rows(prefix, part["axes"], axes, vdd, traces, f"dc_p{index}"):
+        for row in _dc_rows(prefix, part["axes"], axes, vdd, traces, f"{block}dc_p{index}"):
             if any(a != 0 for a in part["axes"]):
                 dc_rows.append({**row, "part": index})
         ramp_rows += [{**row, "part": index} for row in
-                      _ramp_rows(prefix, part["axes"], axes, cap_axes, vdd, traces, f"ramp_p{index}")]
-    self_dc, self_ramps = selftest_rows(count, axes, cap_axes, vdd)
+                      _ramp_rows(prefix, part["axes"], axes, cap_axes, vdd, traces, f"{block}ramp_p{index}")]
+    self_dc, self_ramps = selftest_rows(count, axes, cap_axes, vdd, block)
 
     context = common_context(corner, cell, kit_name, pin, side)
-    context.update(TOLERANCES)
-    context.update(subckt=subckt, exposed=exposed, nodes=list(state_nodes),
+    context.update(p=block, subckt=subckt, exposed=exposed, max_step=max_step,
                    whole=["in", "out"] + [f"s{j}" for j in range(1, count + 1)],
-                   ports=port_map(ports, cell, pin, side, extra={n: f"s{j + 1}" for j, n in enumerate(state_nodes)}),
+                   ports=prefixed(port_map(ports, cell, pin, side,
+                                           extra={n: f"s{j + 1}" for j, n in enumerate(state_nodes)}), block),
                    parts=parts, dc_rows=self_dc + dc_rows, ramp_rows=self_ramps + ramp_rows)
-    meta = {"purpose": "csm_nodes", "vdd": vdd, "nodes": list(state_nodes),
+    meta = {"purpose": "csm_nodes", "vdd": vdd, "nodes": list(state_nodes), "prefix": block,
             "axes": [a.tolist() for a in axes], "cap_axes": [a.tolist() for a in cap_axes],
             "groups": [{key: g[key] for key in ("devices", "free", "held", "axes", "flagged")} for g in groups],
             "parts": [{key: p[key] for key in ("name", "axes", "devices", "flagged")} for p in parts],
             "dc_rows": dc_rows, "ramp_rows": ramp_rows, "self_dc": self_dc, "self_ramps": self_ramps}
+    return context, meta
+
+
+def render_csm_nodes(corner, cell, kit_name, pin, side, state_nodes, method="gear", max_step=None):
+    block, meta = nodes_block(corner, cell, kit_name, pin, side, state_nodes, max_step=max_step)
+    context = common_context(corner, cell, kit_name, pin, side)
+    context.update(TOLERANCES)
+    context.update(block=block, method=method, nodes=list(state_nodes))
     return spice.render("csm_nodes.sp.j2", **context), meta
 
 
@@ -524,9 +560,9 @@ def _held(row, axes):
     return {int(a): int(np.argmin(np.abs(np.asarray(axes[int(a)]) - value))) for a, value in row["at"].items()}
 
 
-def parse_csm_nodes(folder):
+def parse_csm_nodes(folder, meta=None):
     folder = Path(folder)
-    meta = json.loads((folder / "meta.json").read_text())
+    meta = meta or json.loads((folder / "meta.json").read_text())
     axes = [np.asarray(a) for a in meta["axes"]]
     cap_axes = [np.asarray(a) for a in meta["cap_axes"]]
     count = len(meta["nodes"])

@@ -5,18 +5,6 @@ from pathlib import Path
 
 from . import corners as corners_module
 
-PROBE = [
-    ("tt_025C_1v80", "rise", "85.2 ps", "2.04 ps", "2.05 ps", "+0.21 ps"),
-    ("tt_025C_1v80", "fall", "44.9 ps", "2.24 ps", "2.24 ps", "+0.12 ps"),
-    ("ff_100C_1v20", "rise", "125.2 ps", "4.16 ps", "4.23 ps", "+0.51 ps"),
-    ("ff_100C_1v20", "fall", "85.9 ps", "3.38 ps", "3.38 ps", "+0.23 ps"),
-    ("ss_125C_1v60", "rise", "91.3 ps", "2.53 ps", "2.53 ps", "+0.28 ps"),
-    ("ss_125C_1v60", "fall", "63.5 ps", "2.58 ps", "2.58 ps", "+0.16 ps"),
-    ("tt_025C_1v20", "rise", "181.2 ps", "8.72 ps", "9.00 ps", "+1.15 ps"),
-    ("tt_025C_1v20", "fall", "96.2 ps", "3.30 ps", "3.30 ps", "+0.22 ps"),
-]
-
-
 class ReportError(RuntimeError):
     pass
 
@@ -56,7 +44,17 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def corners_report(data, timing, out):
+def probe_rows(probe):
+    rows = []
+    for row in probe["rows"]:
+        rows.append((row["corner"], row["output"], f"{row['delay_ps']:.1f} ps", f"{row['first_order_sigma_ps']:.2f} ps",
+                     f"{row['monte_carlo_sigma']:.2f} ps", f"{row['monte_carlo_sigma_error']:.2f} ps",
+                     f"{row['monte_carlo_sigma'] - row['first_order_sigma_ps']:+.2f} ps",
+                     f"{row['monte_carlo_mean_shift']:+.2f} ps"))
+    return rows
+
+
+def corners_report(data, timing, out, probe=None):
     spec = corners_module.load_spec()
     present = data["present"]
     lowest = data["choice"]["lowest_supply"]
@@ -94,23 +92,30 @@ def corners_report(data, timing, out):
         if finding["corner"] == "ss_125C_1v60":
             text.append(f"ss_125C_1v60 is absent from the kit, and 125 C lies above the highest shipped "
                         f"temperature ({hottest:g} C).")
+    if probe is None:
+        raise FileNotFoundError("build/reports/corner_probe.json missing: run `python -m cornersigma variation probe` first")
     text += [
         "",
         f"All temperatures, shipped and ours, lie within {spec['lowest_temperature']} C to "
         f"{spec['highest_temperature']} C.",
         "",
         "The new corners sit where the first-order sigma method of the variation model can hold its 1 ps bound. "
-        "The figures below are the planning probe of the CornerSigmaKit architecture (section Corners): "
-        "ngspice 45, inv_8, input slew 0.122 ns, 23 fF, the four variation parameters at the plan's spread, "
-        "first-order sigma from one-sigma shifts against a 100-draw Monte Carlo with the first-order delay as "
-        "control variate. They are quoted from the plan, not measured by this project, until the variation "
-        "work repeats the probe with our own decks.",
+        f"`python -m cornersigma variation probe` measured it on {probe['date']} at commit {probe['commit']}: "
+        f"inv_8 at an input slew of {probe['point'][0]:g} ns into {probe['point'][1] * 1000:g} fF, direct ngspice "
+        "transients of the transistor netlist with the four variation parameters applied by altermod at "
+        f"spread_3sigma = {probe['spread_3sigma']:g}. The first-order sigma comes from one-sigma shifts of each "
+        f"parameter (half the difference of the delays at plus and minus one sigma). The Monte Carlo holds "
+        f"{probe['draws']} draws in antithetic pairs (PCG64, seed {probe['seed']}) on the same decks, with the "
+        "first-order delay as control variate: its variance is |s|^2 + var(D - L) + 2 cov(L, D - L), and its "
+        "mean shift is the mean of D - L. tt_025C_1v20 uses the tt model section at 1.20 V and 25 C with the "
+        "header of tt_025C_1v80.",
         "",
-        table(["corner", "output edge", "delay", "first-order sigma", "Monte Carlo sigma", "mean shift"], PROBE),
+        table(["corner", "output edge", "delay", "first-order sigma", "Monte Carlo sigma", "its standard error",
+               "Monte Carlo less first-order", "mean shift"], probe_rows(probe)),
         "",
-        "At tt_025C_1v20 the first-order sigma misses by about 3% of sigma on the rising edge, and sigma grows "
-        "with load, so the 1 ps bound would break near 30 ps of sigma. ff_100C_1v20 misses by 1.7% and would "
-        "break near 60 ps, which is why it is the low-voltage corner and tt_025C_1v20 stays a stretch goal.",
+        "Sigma grows with load and with the low supply, and where the Monte Carlo sigma departs from the "
+        "first-order sigma by more than its standard error, the first-order method is near its limit at this "
+        "point. That is why ff_100C_1v20 is the low-voltage corner and tt_025C_1v20 stays a stretch goal.",
         "",
         "## Index grids",
         "",

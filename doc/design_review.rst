@@ -48,7 +48,7 @@ Before any design work the plan was reviewed, and this table holds the 16 findin
      - A 0.035 X^2 term over 50 random draws gives a slope error of 1.6% of the delay, about 3 ps at the centre of a 1.2 V table.
      - medium
      - Antithetic pairs and a second-order term in each X, of which only the first-order part is kept.
-     - Not built yet: the variation fit's unit test on a synthetic quadratic element (a row of ``signoff/pending``).
+     - ``tests/test_variation.py`` (the fit returns the slope of e0 + a X + c X^2 exactly from 50 antithetic samples, and an unfitted fifth parameter shows in the residual). The second-order terms and residual of every fitted table are in ``reports/variation.md``.
    * - 7
      - The mean of the delay distribution was never checked.
      - A delay taken from the start of the input ramp is off by slew / 1.2 and passed every check.
@@ -66,13 +66,13 @@ Before any design work the plan was reviewed, and this table holds the 16 findin
      - For inv_8 at 1.8 V the default reltol of 1e-3 allows 2.6 uA of error, more than the 1 uA of a one-sigma overlap change.
      - medium
      - The ramp analyses run with reltol 1e-6, abstol 1e-12 and chgtol 1e-16 (``cornersigma/decks/csm.sp.j2``).
-     - The two-rate self-test in ``tests/test_characterisation.py`` (one row at VDD per 100 ps against VDD per 200 ps, Co + CM within 1%).
+     - The two-rate self-test in ``tests/test_characterisation.py`` (one row at VDD per 100 ps against VDD per 200 ps, Co + CM within 1%). The sample decks keep these tolerances, and their setting is judged by the delay and slew sensitivities it gives against full-grid trapezoidal ramps at 0.2 ps (``reports/variation.md``).
    * - 10
      - Run folders reused by name give stale results under a patch.
      - A release build after CI in the same tree reuses three-cell results for six-cell decks.
      - medium
      - Run folders are named by a hash of the deck text and the parser version (``cornersigma/spice.py``). Render, run and parse are separate make steps.
-     - ``tests/test_spice.py`` (a changed deck parameter gives a new run folder). Not built yet: the spread fault.
+     - ``tests/test_spice.py`` (a changed deck parameter gives a new run folder), ``tests/test_variation.py`` (a sample deck with one shift changed gets a new run folder, the same shift the same one), and the ``[[fault]]`` entry ``spread_as_sigma``, whose build only renders the decks again in the copy that holds the build.
    * - 11
      - A noisy input leaves the table's voltage range.
      - The coupled-noise set-up at 1.2 V drives the inv_8 input to -0.55 VDD, where the table stopped at -0.25 VDD.
@@ -84,7 +84,7 @@ Before any design work the plan was reviewed, and this table holds the 16 findin
      - Four parameter sigmas, each held to a 95% interval over 200 draws, all pass for only 81% of seeds.
      - low
      - Each deck's shift is compared exactly with X times spread / 3 times the model value.
-     - Not built yet: the spread check and its fault (a row of ``signoff/pending``).
+     - The spread check (``cornersigma/checks/spread.py``, ``make spread`` in CI) reads every altermod line of every rendered variation deck back against X spread/3 to rounding, with ``tests/test_spread.py`` and the ``[[fault]]`` entry ``spread_as_sigma``.
    * - 13
      - Lumping fixed-gate nodes into Co removes the nodes that move most.
      - At 0.5 fF o21ai_2's a_29_47# falls from 1.40 V to 0.28 V on an A1 edge while the output reaches only 0.9 V.
@@ -108,7 +108,7 @@ Before any design work the plan was reviewed, and this table holds the 16 findin
      - A 2 ps step moves Co + CM by up to 0.2 fF (1.8 uA at VDD per 200 ps), two to three times a one-sigma change.
      - medium
      - Sensitivity ramps keep the 0.2 ps step unless a measurement shows the 2 ps step moves an antithetic pair's difference by less than 10% of its one-sigma value.
-     - Not built yet (stack-node issue, o21ai_2): that measurement in the variation report.
+     - Revised with the rule (Design review of the architecture, finding 16): a sample-deck setting is accepted by its delay and slew sensitivities at the four table corners and the centre of every arc-state of the statistics sample, within 0.1 ps or 5% of full-grid decks with 0.2 ps trapezoidal ramps. The measurement and its run are in ``reports/variation.md``.
 
 When a change builds the part that covers a finding, the same change updates the row's "Covered by" cell to name the test or run, and removes the matching row from ``signoff/pending``. The finding, failing case, severity and fix stay as the review gave them.
 
@@ -198,9 +198,9 @@ A second reading of the plan against the specification, with nothing simulated, 
    * - 1
      - The spread check must take the Lint and Wint shift from the drawn dimension, with the factor of two and its sign, not from the model's own lint or wint.
      - ngspice 45, tt, one nfet (W 0.65, L 0.15, bin nshort_model.40, lint 11.93 nm) and one pfet_01v8_hvt (W 1.0 and 1.5, L 0.15, bin phighvt_model.32, lint -11.76 nm). Lowering lint and dlc by 1.25 nm with altermod gave the same saturation and linear drain current as drawing L 2.5 nm longer (nfet exactly, pfet within 0.04%, the rest being the wrapper's drawn-L delvto term), and the same Cgg within 0.004%. Scaling by the model's own lint moved the nfet current by a sixth of that and moved the pfet the wrong way, because its lint is negative. The width rule held within 0.35% (the rest being the drawn-W nrd, nrs and rsh terms).
-     - not built yet
+     - fixed
      - For lint, dlc, wint and dwc, twice the change with its sign against X spread/3 of the drawn L or W. For vth0, toxe and toxp, the change against X spread/3 of the instance model's own value.
-     - Rows ``brief:check:spread`` and ``brief:case:spread_drawn_dimension`` of ``signoff/pending``. The spread check's unit test on one nfet and one pfet at X = +1 and -1 comes with the check.
+     - ``tests/test_spread.py`` (one nfet and one pfet at X = +1 and -1 pass, a lint shift with the wrong sign fails, a value just past rounding fails) and the spread check in CI.
    * - 2
      - Holdout that simulates one side state leaves the other ``when`` tables unchecked, and at the hold corner a timer takes the fastest of them.
      - o21ai_2 B1 at ff_100C_1v20, 23 ps input and 0.5 fF, falling output: 26.6 ps with A1 = A2 = 1, 31.4 ps with only A2 high and 43.9 ps with only A1 high. A fast-state table 20% slow (31.9 ps) stays below the slowest state, so a holdout of the default group alone passes it. The holdout then simulated only the first listed side state.
@@ -242,7 +242,7 @@ ngspice runs at all three corners. The notes were changed as listed.
      - o21ai_2 A1 (A2 = 0, B1 = 1) keeps both nodes on both edges at all three corners. At the 15 x 13 x 8 x 8 capacitance grid of the first notes it needs about 1,643 sweeps and 4,912 ramp rows (0.54 s to 0.82 s each), about 57 minutes per corner.
      - high
      - Grids by the number of state nodes, with their row counts in the notes: 495 ramp rows for one node and 2,016 for two. The deck times are measured and CI is costed from them. The sample decks of the variation model keep the capacitance matrix of the nominal deck unless a probe shows that this misses.
-     - The deck times of the o21ai_2 build in ``reports/holdout.md`` and the CI stage times. The variation model's own cost measurement (not built yet, row ``brief:model:variation``).
+     - The deck times of the o21ai_2 build in ``reports/holdout.md`` and the CI stage times. The sample decks' cost against a model-load-only deck and a direct sweep, per model of the statistics sample, in ``reports/variation.md``. The sample setting keeps the nominal group planes of node models.
    * - 24
      - An eight-point node axis for the capacitances has no point at 0 or VDD, where a node's capacitance steps.
      - o21ai_2 A1 at tt_025C_1v80, Vi = Vo = 0.9 V and a_29_47# = 0.45 V: the capacitance of a_112_297# to itself drops from 3.62 fF at 1.78 V to 2.64 fF at 1.82 V, and the node reaches 2.0 V on falling-output edges. A cubic spline on 8 uniform points was up to 0.91 fF (40%) off between 1.2 V and 2.1 V.
@@ -303,7 +303,7 @@ reading (Design review of the architecture, findings 21 to 25). The numbers belo
      - At the 0.2 ps sensitivity step the group-plane decks of o21ai_2 A1 and A2 take 60.2 s and 31.2 s, so one sample deck of both cells is about 100 s and 150 of them about four core-hours.
      - high
      - CI runs the fit and the Monte Carlo on a fixed statistics sample chosen from measured sample-deck times, smaller than the nominal sample.
-     - Not built yet: the variation model's measured sample-deck time and its two-core CI timing (row ``brief:model:variation``). The nominal group decks are timed in ``reports/cost.md``.
+     - The sample-deck times in ``reports/variation.md`` and the stage times of ``.ci/run``. On this machine the model parse alone takes about 9 s of a 12 s inv_8 sample deck, and a sample deck of o21ai_2 A2 about 50 s, so CI fits inv_8 at tt_025C_1v80 only (``STATS`` in the Makefile) and ``make variation STATS=...`` fits the rest outside CI.
    * - 22
      - The mapping check cannot map a CI library while buf_1 and nand2_1 are outside the CI cells.
      - CI builds inv_8 and o21ai_2 only, and ABC refuses even the six specified cells.

@@ -91,7 +91,7 @@ def fake_csm(folder, offset=0.0, sloped=False):
     vo_rows.append(csm.ramp_row(csm.SELFTEST_VI * VDD, vo, VDD, 2 * csm.RAMP_RATE, "selftest_vo.txt"))
     vi_rows = [csm.ramp_row(v, vi, VDD, csm.RAMP_RATE, f"vi_{k:03d}.txt") for k, v in enumerate(vo)]
     meta = {"purpose": "csm", "vdd": VDD, "vi": vi.tolist(), "vo": vo.tolist(),
-            "dc_vo": list(csm.dc_sweep(VDD)), "vo_rows": vo_rows, "vi_rows": vi_rows}
+            "dc_vo": list(csm.dc_sweep(VDD)), "vo_rows": vo_rows, "vi_rows": vi_rows, "prefix": ""}
     write_meta(folder, meta)
 
     for k, v in enumerate(vi):

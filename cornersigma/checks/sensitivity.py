@@ -1,0 +1,72 @@
+import json
+
+import numpy as np
+
+from .. import build, corners as corners_module
+from .. import variation
+from ..variation import PARAMETERS, VariationError
+
+PERCENT = 5.0
+PICOSECONDS = 0.2
+
+
+def fitted_for(all_arcs, corner_name, cell_name, state, output_rising):
+    """The fitted model that the build solves for one arc-state and output edge."""
+    for arc in all_arcs[cell_name]["arcs"]:
+        for index, side in enumerate(arc["side_states"]):
+            if build.state_name(arc["related_pin"], side) != state:
+                continue
+            nodes = build.state_nodes(arc, index, corner_name, "rise" if output_rising else "fall")
+            path = variation.fitted_path(corner_name, cell_name, state, nodes)
+            if not path.is_file():
+                raise VariationError(f"{path} missing: fit the statistics sample first")
+            return dict(np.load(path)), nodes
+    raise VariationError(f"{cell_name} has no arc-state {state}")
+
+
+def judge(model, direct):
+    """Rows of one arc-state and edge: each parameter's sensitivity from the fitted model against
+    the direct transients, within 5% or 0.2 ps, whichever is larger."""
+    miss = variation.sensitivity_miss(model, direct, PERCENT, PICOSECONDS)
+    return [{"parameter": name, "model_ps": float(m), "direct_ps": float(d), "ratio": float(r), "pass": bool(r <= 1)}
+            for name, m, d, r in zip(PARAMETERS, model, direct, miss)]
+
+
+def main():
+    try:
+        data = corners_module.load(build.BUILD / "corners.json")
+        all_arcs = build.load_arcs()
+        direct = variation.direct_sensitivities()
+    except (VariationError, OSError, KeyError, ValueError) as exc:
+        print(f"sensitivity FAIL: {exc}")
+        return False
+    if not direct:
+        print("sensitivity FAIL: no direct transients to compare with")
+        return False
+    rows, ok = [], True
+    for (corner_name, cell_name, state, input_edge), found in sorted(direct.items()):
+        part = found["part"]
+        corner = next(c for c in data["corners"] if c["name"] == corner_name)
+        try:
+            fitted, nodes = fitted_for(all_arcs, corner_name, cell_name, state, part["output_rising"])
+            points = [tuple(p[:2]) for p in part["points"]]
+            model, _ = variation.solver_sensitivities(fitted, corner, points, part["input_rising"],
+                                                      part["output_rising"])
+        except (VariationError, OSError, RuntimeError) as exc:
+            print(f"sensitivity FAIL: {corner_name} {cell_name} {state}: {exc}")
+            ok = False
+            continue
+        judged = judge(model[:, 0], found["delay"][:, 0])
+        ok &= all(row["pass"] for row in judged)
+        rows.append({"corner": corner_name, "cell": cell_name, "state": state, "nodes": nodes,
+                     "input": input_edge, "output": "rise" if part["output_rising"] else "fall",
+                     "slew": points[0][0], "load": points[0][1], "parameters": judged})
+        print(f"{corner_name} {cell_name} {state} output {rows[-1]['output']}: "
+              + ", ".join(f"{r['parameter']} {r['model_ps']:+.3f}/{r['direct_ps']:+.3f} ps" for r in judged)
+              + ("" if all(r["pass"] for r in judged) else "  FAIL"))
+    (build.BUILD / "reports").mkdir(parents=True, exist_ok=True)
+    (build.BUILD / "reports" / "sensitivity.json").write_text(json.dumps(
+        {"percent": PERCENT, "picoseconds": PICOSECONDS, "rows": rows}, indent=1) + "\n")
+    print(f"sensitivity {'PASS' if ok else 'FAIL'}: {len(rows)} arc-state edges, fitted model through the "
+          f"solver against direct transients at plus and minus one sigma, within {PERCENT:g}% or {PICOSECONDS:g} ps")
+    return ok

@@ -1,0 +1,144 @@
+import json
+import re
+from pathlib import Path
+
+from .. import build
+from ..variation import (CHANGED, MODEL_PARAMETERS, PARAMETERS, VARIATION, VariationError, parse_listing,
+                         parse_values, spread)
+
+# The decks print each value with 10 significant digits and the nominal run with 12
+ROUNDING = 1e-9
+
+_X = re.compile(r"^\*\s*x\s+" + r"\s+".join(PARAMETERS) + r"\s*=\s*(.*)$")
+_LISTING = re.compile(r"^\*\s*nominal listing\s+(\S+)\s+values\s+(\S+)\s*$")
+_ALTERMOD = re.compile(r"^altermod\s+@(\S+)\[(\w+)\]\s*=\s*(\S+)$", re.I)
+
+
+class SpreadError(RuntimeError):
+    pass
+
+
+def deck_notes(text):
+    """X and the nominal run folders that a deck names in its title comments."""
+    x = listing = None
+    for line in text.splitlines():
+        found = _X.match(line.strip())
+        if found:
+            try:
+                x = [float(word) for word in found.group(1).split()]
+            except ValueError:
+                raise SpreadError(f"X line '{line.strip()}' holds a word that is not a number") from None
+            if len(x) != len(PARAMETERS):
+                raise SpreadError(f"X line '{line.strip()}' holds {len(x)} values, expected {len(PARAMETERS)}")
+        found = _LISTING.match(line.strip())
+        if found:
+            listing = (found.group(1), found.group(2))
+    if x is None:
+        raise SpreadError("deck gives no X line")
+    if listing is None:
+        raise SpreadError("deck names no nominal listing")
+    return x, listing
+
+
+def altermod_values(text):
+    """(model, parameter) -> value of every altermod line; a line that holds anything else fails."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.strip()
+        if not words.lower().startswith("altermod"):
+            continue
+        match = _ALTERMOD.match(words)
+        if match is None:
+            raise SpreadError(f"line {number}: '{words}' is not one parameter set on one model")
+        key = (match.group(1), match.group(2).lower())
+        if key in found:
+            raise SpreadError(f"line {number}: {key[1]} of {key[0]} is set twice")
+        try:
+            found[key] = float(match.group(3))
+        except ValueError:
+            raise SpreadError(f"line {number}: '{match.group(3)}' is not a number") from None
+    return found
+
+
+def expected_change(parameter, nominal, length, width, x, spread_3sigma):
+    """The change of the effective dimension or of the parameter that X asks for, and the same
+    change read from a parameter's new value: twice the lint, dlc, wint or dwc change with the sign
+    of Leff = L - 2 lint (Weff = W - 2 wint), the change itself for vth0, toxe and toxp."""
+    group = next(name for name in PARAMETERS if parameter in MODEL_PARAMETERS[name])
+    sigma = spread_3sigma / 3
+    if group == "lint":
+        return x[0] * sigma * length, lambda value: -2 * (value - nominal)
+    if group == "wint":
+        return -x[1] * sigma * width, lambda value: -2 * (value - nominal)
+    return x[PARAMETERS.index(group)] * sigma * nominal, lambda value: value - nominal
+
+
+def check_deck(text, instances, values, spread_3sigma, x):
+    """Every instance model's every varied parameter set once, each to its shift within rounding."""
+    lines = altermod_values(text)
+    by_model = {instance["model"]: instance for instance in instances.values()}
+    unknown = sorted({model for model, _ in lines if model not in by_model})
+    if unknown:
+        raise SpreadError(f"altermod names model copies that the nominal run did not list: {', '.join(unknown)}")
+    missing = [f"{parameter} of {model}" for model in sorted(by_model) for parameter in CHANGED
+               if (model, parameter) not in lines]
+    if missing:
+        raise SpreadError(f"no altermod line for {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
+    worst = 0.0
+    for (model, parameter), value in lines.items():
+        instance = by_model[model]
+        nominal = values[model][parameter]
+        expected, read = expected_change(parameter, nominal, instance["l"], instance["w"], x, spread_3sigma)
+        allowed = ROUNDING * (abs(value) + abs(nominal)) * 2
+        miss = abs(read(value) - expected)
+        if miss > allowed:
+            raise SpreadError(f"{parameter} of {model} = {value:.10g} changes it by {read(value):.6g} against "
+                              f"{expected:.6g} for X = {x} at spread {spread_3sigma:g}")
+        worst = max(worst, miss / allowed if allowed else 0.0)
+    return len(lines), worst
+
+
+def check_folder(folder, spread_3sigma, root="."):
+    text = (Path(folder) / "deck.sp").read_text()
+    x, (listing, value_run) = deck_notes(text)
+    logs = [Path(root) / run / "ngspice.log" for run in (listing, value_run)]
+    for log in logs:
+        if not log.is_file():
+            raise SpreadError(f"nominal run output {log} missing")
+    instances = parse_listing(logs[0].read_text(errors="replace"))
+    values = parse_values(logs[1].read_text(errors="replace"), [i["model"] for i in instances.values()])
+    return check_deck(text, instances, values, spread_3sigma, x)
+
+
+def main():
+    try:
+        spread_3sigma = spread()
+    except VariationError as exc:
+        print(f"spread FAIL: {exc}")
+        return False
+    manifests = sorted(VARIATION.glob("*.json"))
+    manifests = [path for path in manifests if not path.name.endswith("_summary.json")]
+    if not manifests:
+        print(f"spread FAIL: no variation decks rendered ({VARIATION} holds no manifest)")
+        return False
+    ok, decks, lines, failures = True, 0, 0, []
+    for path in manifests:
+        for entry in json.loads(path.read_text()):
+            try:
+                count, _ = check_folder(entry["folder"], spread_3sigma)
+            except (SpreadError, VariationError, OSError) as exc:
+                failures.append(f"{entry['folder']}: {exc}")
+                ok = False
+                continue
+            decks += 1
+            lines += count
+    for failure in failures[:10]:
+        print(f"  {failure}")
+    (build.BUILD / "reports").mkdir(parents=True, exist_ok=True)
+    (build.BUILD / "reports" / "spread.json").write_text(json.dumps(
+        {"spread_3sigma": spread_3sigma, "decks": decks, "lines": lines, "failures": failures}, indent=1) + "\n")
+    if ok:
+        print(f"spread PASS: {decks} decks, {lines} altermod lines, each within rounding of its shift")
+    else:
+        print(f"spread FAIL: {len(failures)} of {decks + len(failures)} decks")
+    return ok

@@ -1,6 +1,6 @@
 # CornerSigmaKit
 
-CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). LVF sigma tables from the paper's hitting-time statistics (Section 3) are planned and are listed as not built in `signoff/pending`.
+CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). The first-order variation model of the paper (Section 3, Equation 5) is fitted to perturbed ngspice runs for a statistics sample of arc-states. LVF sigma tables from the paper's hitting-time statistics are planned and are listed as not built in `signoff/pending`.
 
 This landing characterises inv_8, o21ai_2, buf_1 and nand2_1 at three corners. o21ai_2 is the first stacked cell: its internal stack nodes are states of the model (see below). buf_1 and nand2_1 are not among the brief's six cells. They are there because ABC cannot map with a library that lacks a buffer and a two-input gate (see the mapping check), and buf_1 is also the first two-stage cell, whose stage node is a state of its model.
 
@@ -17,7 +17,7 @@ tt_025C_1v80 is shipped by the kit and is written so that our tables can be comp
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
 
     make          # characterise the cells at the three corners: build/lib/cornersigma_CORNER.lib
-    make test     # the same build, then pytest and the holdout, playback and mapping checks
+    make test     # the same build, then pytest, the holdout, playback and mapping checks and the variation fit with its checks
 
 `.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
 
@@ -41,6 +41,8 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | holdout | written Liberty, fresh ngspice transients | build/reports/holdout*.csv and *.png |
 | playback | CSM tables, fresh ngspice runs of the exported subcircuit and of the kit's netlist | build/reports/playback.csv and .json |
 | mapping | merged libraries, tests/cases/mapping/*.v | build/mapping/CORNER/DESIGN/, build/reports/mapping.json |
+| variation-render | tables, arcs, cornersigma/spec.toml | nominal listing runs of each sample circuit, then one sample deck per (corner, sample) holding every arc-state of the statistics sample, and the direct decks at plus and minus one sigma; build/variation/fit.json and direct.json |
+| variation | sample decks | runs them and fits every table entry: build/variation/CORNER/CELL/STATE.npz, build/variation/fit_summary.json |
 
 A run folder is named by a hash of the deck text and of the parser version, so a changed corner, grid or template runs again and everything else is reused. A failed run (non-zero exit, an error line in the log, a missing output) stops the job with an error naming the deck. It never turns into a default value.
 
@@ -65,6 +67,26 @@ Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states o
 
 The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judges the holdout of every cell but inv_8 on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2 buf_1 nand2_1"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `--cells CELL ...` judges only some cells of the build, as the fault run of signoff/cornersigma.toml does on the clean build. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
 
+## Variation model
+
+Every element of the model (I, Co + CM, CM, Ci, and the currents and capacitance matrix of node models) is fitted as a nominal value plus sensitivities to four unit Gaussians X for Lint, Wint, VTH0 and Tox, positive when the cell gets slower. A sample deck holds every arc-state of the statistics sample at one corner and applies its X to every transistor instance's own model copy with `altermod`, one parameter a line, after the circuit is loaded:
+
+| X | parameters | change at X = 1 |
+| --- | --- | --- |
+| Lint | lint, dlc | each falls by half of spread / 3 of the instance's drawn length, so Leff = L - 2 lint grows by spread / 3 of L |
+| Wint | wint, dwc | each grows by half of spread / 3 of the drawn width |
+| VTH0 | vth0 | its magnitude grows by spread / 3 of its own value |
+| Tox | toxe, toxp | grow by spread / 3 of their own value |
+
+`spread_3sigma = 0.05` is read from cornersigma/spec.toml. The instance model names (x1.x0:nshort_model.40 and so on), their drawn L and W and their nominal values come from nominal runs of the same circuit: `show m : l w` with `altshow` set, which prints whole names where plain `show` cuts them at 21 characters, and `print` of every parameter after an operating point, because toxp takes toxe's value only when the models are set up. ngspice prints an Error line for an altermod on a name that does not exist and goes on with the old model, and it drops a second name=value pair on one altermod line without a word, so the run fails on any Error line and the spread check reads every line back.
+
+Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per purpose (cornersigma/variation.py, `SEEDS`). Each table entry is fitted by least squares on 1, X and X squared, and the first-order part is kept. Single-node models measure their capacitances on 7 Vo ramps and 7 Vi ramps in the sample decks (all DC sweeps), and the fitted terms are interpolated onto the full grid; node models keep their nominal group planes. That setting was accepted against full-grid decks with 0.2 ps trapezoidal ramps by the delay and slew sensitivities it gives (reports/variation.md).
+
+    make variation STATS="inv_8 o21ai_2:A2_A10_B11@tt_025C_1v80" SAMPLES=50   # fit a statistics sample
+    make spread sensitivity                                                   # its checks
+
+`STATS` takes cells, `CELL:STATE` for one arc-state, and `@CORNER` on either. CI fits inv_8 at tt_025C_1v80 with 50 samples, chosen by the measured deck times: on this machine the model parse alone takes about 9 s of a 12 s inv_8 sample deck. `make release` fits every cell with 200 samples. `python -m cornersigma variation accept`, `variation cost` and `variation probe` make the measurements in reports/variation.md and reports/corners.md, and `report-variation` and `report-corners` write those reports.
+
 ## Checks
 
 | check | compares | bound | where |
@@ -73,6 +95,8 @@ The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judge
 | characterisation self-tests | Co + CM at two ramp rates; charge of Ci plus the Miller charge against the pin's charge over swing; pin capacitance against ngspice's own integral | 1%, 5%, 1% | tests/test_characterisation.py |
 | playback | the model exported as an ngspice subcircuit, at the four table corners and the centre entry of every arc-state and input edge whose model has no state node (the others are named in playback.json and the report, with the pending row that covers them), against a transient of the kit's netlist and against the Python solver | 5% or 2 ps against the transistors, 1% or 0.2 ps between the two solutions of the model | `make playback`, CI |
 | mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
+| spread | every altermod line of every rendered variation deck (fit, direct, probe): twice the lint, dlc, wint or dwc change with its sign against X spread / 3 of the drawn L or W, the vth0, toxe or toxp change against X spread / 3 of the nominal value; every instance model and parameter present once, one parameter a line, no model the nominal run did not list | to rounding (1e-9 of the values) | `make spread`, CI |
+| sensitivity | the fitted model through the solver at X = +1 and -1 of each parameter against direct ngspice transients at the same shifts, at the table centre of every arc-state of the statistics sample | 5% or 0.2 ps, whichever is larger | `make sensitivity`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
 The holdout and playback checks read the transistor bound from the same limits file as signoff. reports/holdout.md and reports/playback.md give the errors of the last committed runs.
@@ -83,9 +107,10 @@ ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or N
 
 ## Layout
 
-    cornersigma/            package: kit, corners, arcs, csm, edges, kcl, grids, limits, liberty, build
+    cornersigma/            package: kit, corners, arcs, csm, edges, kcl, grids, limits, liberty, build, variation
+    cornersigma/spec.toml   figures of the specification that the build reads (spread_3sigma)
     cornersigma/decks/      SPICE deck templates (jinja2)
-    cornersigma/checks/     holdout, playback and mapping checks, on top of the flow: nothing in the flow imports them
+    cornersigma/checks/     holdout, playback, mapping, spread and sensitivity checks, on top of the flow: nothing in the flow imports them
     templates/              Liberty templates (jinja2)
     sta/                    Tcl for OpenSTA
     signoff/                cornersigma.toml, cornersigma.limits.toml, pending
