@@ -62,15 +62,16 @@ class Ramp:
         return result
 
 
-def _check_inside(model, vi, vo, t, what):
+def _check_inside(model, vi, vo, t, what, points=None):
     if (vi.min() >= model.vi[0] and vi.max() <= model.vi[-1]
             and vo.min() >= model.vo[0] and vo.max() <= model.vo[-1]):
         return
     ok = model.inside(vi, vo)
     if not np.all(ok):
         k = int(np.argmin(ok))
+        point = k if points is None else int(points[k])
         raise SolverError(f"{what}: waveform leaves the table at t = {t * 1e12:.2f} ps "
-                          f"(point {k}, Vi = {vi[k]:.4g} V, Vo = {vo[k]:.4g} V)")
+                          f"(point {point}, Vi = {vi[k]:.4g} V, Vo = {vo[k]:.4g} V)")
 
 
 def _input_steps(ramp, step, max_steps, chunk=2000):
@@ -117,34 +118,39 @@ def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps
     times, inputs, outputs = [t], [vi], [vo]
     passed = np.zeros(points, dtype=bool)
 
-    for t_next, vi_next in _input_steps(ramp, step, max_steps):
-        _check_inside(model, vi_next, vo, t_next, what)
+    # A point that has settled keeps its last values and leaves the active set. It stays within 1% of
+    # its rail after the input has finished, so no threshold is crossed after that.
+    active = np.arange(points)
+    for t_next, vi_step in _input_steps(ramp, step, max_steps):
+        vi_next, vi_now, vo_now = vi_step[active], vi[active], vo[active]
+        _check_inside(model, vi_next, vo_now, t_next, what, active)
 
         # Capacitances at the step's midpoint, output extrapolated from the last step
-        vi_mid = 0.5 * (vi + vi_next)
-        vo_mid = np.clip(vo + 0.5 * (vo - previous), model.vo[0], model.vo[-1])
-        total = loads + model.cocm.ev(vi_mid, vo_mid)
+        vi_mid = 0.5 * (vi_now + vi_next)
+        vo_mid = np.clip(vo_now + 0.5 * (vo_now - previous[active]), model.vo[0], model.vo[-1])
+        total = loads[active] + model.cocm.ev(vi_mid, vo_mid)
         miller = model.cm.ev(vi_mid, vo_mid)
 
         # Trapezoidal step solved by Newton from a linear prediction. One correction
         # is not enough at large steps: in saturation dI/dVo is small and a single
         # step from Vo(t_n) overshoots the rail by volts.
-        vo_next = np.clip(2 * vo - previous, model.vo[0], model.vo[-1])
+        vo_next = np.clip(2 * vo_now - previous[active], model.vo[0], model.vo[-1])
         for _ in range(MAX_NEWTON):
             current_next = model.current.ev(vi_next, vo_next)
             conductance = model.current.ev(vi_next, vo_next, dy=1)
-            residual = (total * (vo_next - vo) - miller * (vi_next - vi)
-                        + 0.5 * step * (current + current_next))
+            residual = (total * (vo_next - vo_now) - miller * (vi_next - vi_now)
+                        + 0.5 * step * (current[active] + current_next))
             change = np.clip(-residual / (total + 0.5 * step * conductance), -NEWTON_LIMIT * vdd, NEWTON_LIMIT * vdd)
             vo_next = vo_next + change
-            _check_inside(model, vi_next, vo_next, t_next, what)
+            _check_inside(model, vi_next, vo_next, t_next, what, active)
             if np.max(np.abs(change)) <= NEWTON_TOLERANCE * vdd:
                 break
         else:
             raise SolverError(f"{what}: Newton did not converge in {MAX_NEWTON} iterations at t = {t_next * 1e12:.2f} ps")
 
-        previous, vo, vi, t = vo, vo_next, vi_next, t_next
-        current = current_next + conductance * change
+        previous, vo, vi, t = vo, vo.copy(), vi_step, t_next
+        vo[active] = vo_next
+        current[active] = current_next + conductance * change
         times.append(t)
         inputs.append(vi)
         outputs.append(vo)
@@ -153,6 +159,7 @@ def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps
         settled = passed & (np.abs(vo - rail) <= SETTLE * vdd) & (t >= ramp.end)
         if np.all(settled):
             return np.asarray(times), np.vstack(inputs), np.vstack(outputs)
+        active = np.flatnonzero(~settled)
     raise SolverError(f"{what}: step count limit of {max_steps} reached before the output settled")
 
 
@@ -306,15 +313,16 @@ class StateModel:
         return self._evaluate(1, voltages)
 
 
-def _check_states_inside(model, voltages, t, what, names):
+def _check_states_inside(model, voltages, t, what, names, points=None):
     ok = model.inside(voltages)
     if np.all(ok):
         return
     k = int(np.argmin(ok))
+    point = k if points is None else int(points[k])
     outside = [names[j] for j in range(voltages.shape[1])
                if not model.low[j] <= voltages[k, j] <= model.high[j]]
     values = ", ".join(f"{names[j]} = {voltages[k, j]:.4g} V" for j in range(voltages.shape[1]))
-    raise SolverError(f"{what}: {', '.join(outside)} leaves the table at t = {t * 1e12:.2f} ps (point {k}, {values})")
+    raise SolverError(f"{what}: {', '.join(outside)} leaves the table at t = {t * 1e12:.2f} ps (point {point}, {values})")
 
 
 def initial_states(model, vi0, guess, iterations=50, tolerance=1e-6):
@@ -357,21 +365,25 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
     times, inputs, outputs = [t], [vi], [now]
     passed = np.zeros(loads.size, dtype=bool)
 
-    for t_next, vi_next in _input_steps(ramp, step, max_steps):
+    # Settled points leave the active set with their last values, as in solve
+    active = np.arange(loads.size)
+    for t_next, vi_step in _input_steps(ramp, step, max_steps):
+        vi_next, vi_now, now_active = vi_step[active], vi[active], now[active]
+
         # Capacitances at the step's midpoint, states extrapolated from the last step
-        middle = np.clip(now + 0.5 * (now - previous), model.low[1:], model.high[1:])
-        matrix = model.capacitances(np.column_stack([0.5 * (vi + vi_next), middle]))
-        mass = matrix[..., 1:] + load_matrix
+        middle = np.clip(now_active + 0.5 * (now_active - previous[active]), model.low[1:], model.high[1:])
+        matrix = model.capacitances(np.column_stack([0.5 * (vi_now + vi_next), middle]))
+        mass = matrix[..., 1:] + load_matrix[active]
         coupling = matrix[..., 0]
 
         # Newton on the trapezoidal step from a linear prediction
-        following = np.clip(2 * now - previous, model.low[1:], model.high[1:])
+        following = np.clip(2 * now_active - previous[active], model.low[1:], model.high[1:])
         for _ in range(MAX_NEWTON):
             voltages = np.column_stack([vi_next, following])
-            _check_states_inside(model, voltages, t_next, what, names)
+            _check_states_inside(model, voltages, t_next, what, names, active)
             current_next = model.currents(voltages)
-            residual = (np.einsum("pij,pj->pi", mass, following - now) + coupling * (vi_next - vi)[:, None]
-                        + 0.5 * step * (current + current_next))
+            residual = (np.einsum("pij,pj->pi", mass, following - now_active) + coupling * (vi_next - vi_now)[:, None]
+                        + 0.5 * step * (current[active] + current_next))
             jacobian = mass + 0.5 * step * model.conductances(voltages)
             change = np.clip(np.linalg.solve(jacobian, -residual[..., None])[..., 0],
                              -NEWTON_LIMIT * vdd, NEWTON_LIMIT * vdd)
@@ -381,10 +393,11 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
         else:
             raise SolverError(f"{what}: Newton did not converge in {MAX_NEWTON} iterations at t = {t_next * 1e12:.2f} ps")
         voltages = np.column_stack([vi_next, following])
-        _check_states_inside(model, voltages, t_next, what, names)
+        _check_states_inside(model, voltages, t_next, what, names, active)
 
-        previous, now, vi, t = now, following, vi_next, t_next
-        current = model.currents(voltages)
+        previous, now, vi, t = now, now.copy(), vi_step, t_next
+        now[active] = following
+        current[active] = model.currents(voltages)
         times.append(t)
         inputs.append(vi)
         outputs.append(now)
@@ -394,4 +407,5 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
         settled = passed & (np.abs(output - rail) <= SETTLE * vdd) & (t >= ramp.end)
         if np.all(settled):
             return np.asarray(times), np.vstack(inputs), np.stack(outputs)
+        active = np.flatnonzero(~settled)
     raise SolverError(f"{what}: step count limit of {max_steps} reached before the output settled")

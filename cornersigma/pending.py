@@ -49,3 +49,19 @@ def left_out_arcs(rows):
                 raise PendingError(f"pending key {row['key']!r} is not arc:CELL/CORNER/PIN")
             result.add(match.groups())
     return result
+
+
+_VARIATION = re.compile(r"^cornersigma-variation:([^/\s]+)/([^/\s]+)/([^/\s]+)/(rise|fall)$")
+
+
+def listed_variation(rows):
+    """(cell, corner, arc-state, output edge) of the variation models that the list names as missing
+    their sensitivity check, from rows keyed cornersigma-variation:CELL/CORNER/STATE/EDGE."""
+    result = set()
+    for row in rows:
+        if row["key"].startswith("cornersigma-variation:"):
+            match = _VARIATION.match(row["key"])
+            if match is None:
+                raise PendingError(f"pending key {row['key']!r} is not cornersigma-variation:CELL/CORNER/STATE/EDGE")
+            result.add(match.groups())
+    return result

@@ -495,13 +495,16 @@ def fitted_path(corner_name, cell_name, state, nodes):
     return VARIATION / corner_name / cell_name / (state + "".join(f"@{n}" for n in nodes) + ".npz")
 
 
-def do_fit(purpose="fit"):
-    manifest = read_manifest(purpose)
-    by_corner = {}
+def by_corner(manifest):
+    grouped = {}
     for entry in manifest:
-        by_corner.setdefault(entry["corner"], []).append(entry)
+        grouped.setdefault(entry["corner"], []).append(entry)
+    return grouped
+
+
+def do_fit(purpose="fit"):
     report = []
-    for corner_name, entries in by_corner.items():
+    for corner_name, entries in by_corner(read_manifest(purpose)).items():
         x = np.array([entry["x"] for entry in entries])
         parsed = [sample_tables(entry["folder"]) for entry in entries]
         meta = json.loads((Path(entries[0]["folder"]) / "meta.json").read_text())
@@ -632,12 +635,8 @@ def corner_points(grid):
 def setting_sensitivities(purpose, data, all_arcs):
     """Delay and transition sensitivities (ps per sigma) at the table corners and centre of every
     arc-state and edge of a set of unit-shift decks."""
-    manifest = read_manifest(purpose)
-    by_corner = {}
-    for entry in manifest:
-        by_corner.setdefault(entry["corner"], []).append(entry)
     results = []
-    for corner_name, entries in by_corner.items():
+    for corner_name, entries in by_corner(read_manifest(purpose)).items():
         corner = next(c for c in data["corners"] if c["name"] == corner_name)
         x = np.array([entry["x"] for entry in entries])
         parsed = [sample_tables(entry["folder"]) for entry in entries]

@@ -28,6 +28,34 @@ def _setting_words(name):
     return f"{setting['method']} ramps with {step}, {rows}"
 
 
+def central_sensitivities(sensitivity_rows):
+    """Delay sensitivities at each row's point from the accepted setting's plus and minus one sigma
+    decks, where the setting run holds that model."""
+    import numpy as np
+    from . import corners as corners_module, variation
+    path = variation.manifest_path("accept_sample")
+    if not path.is_file():
+        return {}
+    data = corners_module.load(build.BUILD / "corners.json")
+    found = {}
+    for corner_name, entries in variation.by_corner(variation.read_manifest("accept_sample")).items():
+        corner = next(c for c in data["corners"] if c["name"] == corner_name)
+        x = np.array([entry["x"] for entry in entries])
+        parsed = [variation.sample_tables(entry["folder"]) for entry in entries]
+        meta = json.loads((Path(entries[0]["folder"]) / "meta.json").read_text())
+        for part in meta["parts"]:
+            nominal = dict(np.load(build.table_path(corner_name, part["cell"], part["state"], part.get("nodes", []))))
+            model = variation.central_model(x, [tables[variation.part_key(part)] for tables in parsed], nominal)
+            for row in sensitivity_rows:
+                if (row["corner"], row["cell"], row["state"], row["nodes"]) != (corner_name, part["cell"],
+                                                                                part["state"], part.get("nodes", [])):
+                    continue
+                delay, _ = variation.solver_sensitivities(model, corner, [(row["slew"], row["load"])],
+                                                          row["input"] == "rise", row["output"] == "rise")
+                found[(row["corner"], row["cell"], row["state"], row["output"])] = delay[:, 0].tolist()
+    return found
+
+
 def report(out="reports/variation.md"):
     setting = _load(REPORTS / "setting.json", "python -m cornersigma variation accept")
     cost = _load(REPORTS / "variation_cost.json", "python -m cornersigma variation cost")
@@ -108,15 +136,27 @@ def report(out="reports/variation.md"):
         "whichever is larger.",
         "",
     ]
+    central = central_sensitivities(sensitivity["rows"])
     rows = []
     for row in sensitivity["rows"]:
-        for item in row["parameters"]:
+        unit = central.get((row["corner"], row["cell"], row["state"], row["output"]))
+        for j, item in enumerate(row["parameters"]):
             rows.append((row["corner"], f"{row['cell']} {row['state']}", row["output"],
                          f"{row['slew']:g} ns, {row['load'] * 1000:g} fF", item["parameter"],
                          f"{item['model_ps']:+.3f}", f"{item['direct_ps']:+.3f}",
-                         f"{item['model_ps'] - item['direct_ps']:+.3f}", "yes" if item["pass"] else "NO"))
-    text += [table(["corner", "arc-state", "output", "point", "parameter", "model (ps)", "direct (ps)",
-                    "difference (ps)", "within bound"], rows), ""]
+                         f"{item['model_ps'] - item['direct_ps']:+.3f}",
+                         "yes" if item["pass"] else ("NO, listed" if row.get("listed") else "NO"),
+                         "" if unit is None else f"{unit[j]:+.3f}"))
+    text += [table(["corner", "arc-state", "output", "point", "parameter", "fitted model (ps)", "direct (ps)",
+                    "difference (ps)", "within bound", "model from the +1 and -1 decks (ps)"], rows), ""]
+    text += [
+        "The last column takes the difference tables from the accepted setting's decks at plus and minus one "
+        "sigma (the setting run above) instead of the fit. Where it agrees with the direct transients and the "
+        "fitted model does not, the table entries are not linear over the sample: the least-squares slope "
+        "over Gaussian X takes in the odd higher-order terms (X cubed, and X times another parameter squared), "
+        "which the plus-and-minus-one-sigma difference of one parameter does not see.",
+        "",
+    ]
 
     text += [
         "## Fit",

@@ -98,6 +98,20 @@ def test_points_are_solved_independently():
     assert last_crossing(alone[0], alone[2][:, 0], 0.5 * VDD) == pytest.approx(crossings[1], rel=1e-9)
 
 
+def test_a_settled_point_keeps_its_values_while_the_others_run_on():
+    model = linear_inverter(1e-3, 5e-15)
+    loads = np.array([1e-15, 200e-15])
+    time, vi, vo = kcl.solve(model, ramp(20e-12, points=2), loads, VDD, False, np.full(2, VDD))
+    fast = vo[:, 0]
+    settled = np.flatnonzero(np.abs(fast) <= kcl.SETTLE * VDD)[0]
+    assert settled < time.size - 10
+    assert np.all(fast[settled + 1:] == fast[settled + 1])
+    assert np.all(np.diff(vo[settled + 1:, 1]) < 0)
+    alone = kcl.solve(model, ramp(20e-12), loads[:1], VDD, False, np.array([VDD]))
+    assert last_crossing(time, fast, 0.5 * VDD) == pytest.approx(last_crossing(alone[0], alone[2][:, 0], 0.5 * VDD),
+                                                                 rel=1e-12)
+
+
 def test_newton_iteration_limit_is_an_error(monkeypatch):
     monkeypatch.setattr(kcl, "MAX_NEWTON", 1)
     monkeypatch.setattr(kcl, "NEWTON_TOLERANCE", 1e-30)

@@ -65,6 +65,16 @@ def test_error_line_fails(tmp_path):
     assert not spice.is_done(folder)
 
 
+def test_altermod_on_a_model_that_does_not_exist_fails(tmp_path):
+    # ngspice prints an Error line and goes on with the old model
+    deck = DECK.format(resistance="1k").replace("r1 a 0 1k", "d1 a 0 dmod\n.model dmod d is=1e-14")
+    folder = spice.stage(deck.replace("op\n", "altermod @dmod[is] = 2e-14\naltermod @dmod2[is] = 2e-14\nop\n"), tmp_path)
+    with pytest.raises(spice.SpiceError, match="no such device or model name dmod2"):
+        spice.run(folder)
+    good = spice.stage(deck.replace("op\n", "altermod @dmod[is] = 2e-14\nop\n"), tmp_path)
+    spice.run(good)
+
+
 def test_missing_end_marker_fails(tmp_path):
     folder = spice.stage(DECK.format(resistance="1k").replace('echo "cornersigma done"\n', ""), tmp_path)
     with pytest.raises(spice.SpiceError, match="end marker"):

@@ -2,7 +2,7 @@ import json
 
 import numpy as np
 
-from .. import build, corners as corners_module
+from .. import build, corners as corners_module, pending
 from .. import variation
 from ..variation import PARAMETERS, VariationError
 
@@ -32,12 +32,21 @@ def judge(model, direct):
             for name, m, d, r in zip(PARAMETERS, model, direct, miss)]
 
 
+def verdict(passed, listed):
+    """Whether an arc-state edge leaves the check passing, and what to print: a listed miss is
+    printed and passes, and a listed edge that passes fails until its row is removed."""
+    return {(True, False): (True, ""), (False, False): (False, "FAIL"),
+            (False, True): (True, "miss, listed in signoff/pending"),
+            (True, True): (False, "FAIL: passes, but signoff/pending lists it")}[(bool(passed), bool(listed))]
+
+
 def main():
     try:
         data = corners_module.load(build.BUILD / "corners.json")
         all_arcs = build.load_arcs()
+        listed = pending.listed_variation(pending.read())
         direct = variation.direct_sensitivities()
-    except (VariationError, OSError, KeyError, ValueError) as exc:
+    except (VariationError, pending.PendingError, OSError, KeyError, ValueError) as exc:
         print(f"sensitivity FAIL: {exc}")
         return False
     if not direct:
@@ -57,13 +66,17 @@ def main():
             ok = False
             continue
         judged = judge(model[:, 0], found["delay"][:, 0])
-        ok &= all(row["pass"] for row in judged)
+        output = "rise" if part["output_rising"] else "fall"
+        passed = all(row["pass"] for row in judged)
+        is_listed = (cell_name, corner_name, state, output) in listed
+        good, words = verdict(passed, is_listed)
+        ok &= good
         rows.append({"corner": corner_name, "cell": cell_name, "state": state, "nodes": nodes,
-                     "input": input_edge, "output": "rise" if part["output_rising"] else "fall",
-                     "slew": points[0][0], "load": points[0][1], "parameters": judged})
-        print(f"{corner_name} {cell_name} {state} output {rows[-1]['output']}: "
+                     "input": input_edge, "output": output, "slew": points[0][0], "load": points[0][1],
+                     "listed": is_listed, "parameters": judged})
+        print(f"{corner_name} {cell_name} {state} output {output}: "
               + ", ".join(f"{r['parameter']} {r['model_ps']:+.3f}/{r['direct_ps']:+.3f} ps" for r in judged)
-              + ("" if all(r["pass"] for r in judged) else "  FAIL"))
+              + (f"  {words}" if words else ""))
     (build.BUILD / "reports").mkdir(parents=True, exist_ok=True)
     (build.BUILD / "reports" / "sensitivity.json").write_text(json.dumps(
         {"percent": PERCENT, "picoseconds": PICOSECONDS, "rows": rows}, indent=1) + "\n")
