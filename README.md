@@ -59,7 +59,7 @@ For each arc-state (input pin with the side inputs held at a sensitizing state) 
 | CM | Vi ramped up and down with Vo held, from the output current |
 | Ci(Vi) | the input current of the same ramps less CM, along the static transfer curve |
 
-The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with gear integration at steps of ngspice's own choosing (`tran 1p STOP 0 STOP`). One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule at a 0.5 ps step, on bicubic tables, for all table points at once. Each step is solved by Newton iterations to 1e-6 VDD (one correction from the last value overshoots by volts at large steps, Design review findings, finding 17). It stops with an error when a waveform leaves a table or the step count limit is reached.
+The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with gear integration at steps of ngspice's own choosing (`tran 1p STOP 0 STOP`). One row is repeated at VDD per 100 ps as a self-test. The solver integrates (CL + Co + CM) dVo/dt = CM dVi/dt - I(Vi, Vo) with the trapezoidal rule at a 0.5 ps step, on bicubic tables, for all table points at once. Each step is solved by Newton iterations to 1e-6 VDD (one correction from the last value overshoots by volts at large steps, Design review findings, finding 17). It stops with an error when a waveform leaves a table or the step count limit is reached. A point whose output has passed its 80% point (20% falling) and settled within 1% of the rail after its input edge keeps its last values and leaves the set of points the step solves, which took o21ai_2 A2 at ss_125C_1v60 (240 points, one input edge) from 90.9 s to 56.4 s of CPU with the same delays and transitions (a3abcd7).
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
 
