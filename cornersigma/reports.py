@@ -44,13 +44,19 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+PARAMETER_NAMES = ("Lint", "Wint", "VTH0", "Tox")
+
+
 def probe_rows(probe):
     rows = []
     for row in probe["rows"]:
+        largest = max(range(len(PARAMETER_NAMES)), key=lambda j: abs(row["quadratic_ps"][j]))
         rows.append((row["corner"], row["output"], f"{row['delay_ps']:.1f} ps", f"{row['first_order_sigma_ps']:.2f} ps",
                      f"{row['monte_carlo_sigma']:.2f} ps", f"{row['monte_carlo_sigma_error']:.2f} ps",
                      f"{row['monte_carlo_sigma'] - row['first_order_sigma_ps']:+.2f} ps",
-                     f"{row['monte_carlo_mean_shift']:+.2f} ps"))
+                     f"{row['monte_carlo_mean_shift']:+.2f} ps",
+                     f"{row['quadratic_ps'][largest]:+.2f} ps ({PARAMETER_NAMES[largest]})",
+                     f"{row['worst_rest_ps']:+.2f} ps"))
     return rows
 
 
@@ -99,8 +105,8 @@ def corners_report(data, timing, out, probe=None):
         f"All temperatures, shipped and ours, lie within {spec['lowest_temperature']} C to "
         f"{spec['highest_temperature']} C.",
         "",
-        "The new corners sit where the first-order sigma method of the variation model can hold its 1 ps bound. "
-        f"`python -m cornersigma variation probe` measured it on {probe['date']} at commit {probe['commit']}: "
+        "The plan placed the new corners where it expected the first-order sigma method of the variation model to "
+        f"hold its 1 ps bound. `python -m cornersigma variation probe` measured that on {probe['date']} at commit {probe['commit']}: "
         f"inv_8 at an input slew of {probe['point'][0]:g} ns into {probe['point'][1] * 1000:g} fF, direct ngspice "
         "transients of the transistor netlist with the four variation parameters applied by altermod at "
         f"spread_3sigma = {probe['spread_3sigma']:g}. The first-order sigma comes from one-sigma shifts of each "
@@ -110,12 +116,22 @@ def corners_report(data, timing, out, probe=None):
         "mean shift is the mean of D - L. tt_025C_1v20 uses the tt model section at 1.20 V and 25 C with the "
         "header of tt_025C_1v80.",
         "",
-        table(["corner", "output edge", "delay", "first-order sigma", "Monte Carlo sigma", "its standard error",
-               "Monte Carlo less first-order", "mean shift"], probe_rows(probe)),
+        "The last two columns show how far the delay is from linear over the draws: the largest quadratic "
+        "term of a least-squares fit on 1, X and X squared (ps per sigma squared), and the largest difference "
+        "of a draw's delay from the first-order delay.",
         "",
-        "Sigma grows with load and with the low supply, and where the Monte Carlo sigma departs from the "
-        "first-order sigma by more than its standard error, the first-order method is near its limit at this "
-        "point. That is why ff_100C_1v20 is the low-voltage corner and tt_025C_1v20 stays a stretch goal.",
+        table(["corner", "output edge", "delay", "first-order sigma", "Monte Carlo sigma", "its standard error",
+               "Monte Carlo less first-order", "mean shift", "largest quadratic term", "largest D - L"],
+              probe_rows(probe)),
+        "",
+        "Where the Monte Carlo sigma departs from the first-order sigma by more than its standard error, the "
+        "first-order method is near its limit at this point. The plan chose ff_100C_1v20 over tt_025C_1v20 from "
+        "its planning probe, which put the first-order sigma 1.7% low at ff_100C_1v20 and 3% low at tt_025C_1v20 "
+        "on the rising output. This probe does not bear that out. At tt_025C_1v20 the two sigmas agree within "
+        "their standard error. At ff_100C_1v20 the rising output's delay is U-shaped in Lint (the quadratic "
+        "term and the largest D - L in the table), so the first-order sigma is low and the mean late by the "
+        "amounts in the table. The corners stay as the plan sets them, and inv_8's rising output at ff_100C_1v20 stands in "
+        "signoff/pending with these figures.",
         "",
         "## Index grids",
         "",

@@ -792,8 +792,12 @@ def do_probe(workers=None):
             draws_x = np.array([entry["x"] for entry in mine if entry["role"] == "draw"])
             draws_d = np.array([d for d, r in zip(measured, roles_of) if r == "draw"])
             monte_carlo = control_variate(draws_d, draws_x, nominal, slopes)
+            _, _, quadratic, _ = fit(draws_x, draws_d[:, None])
+            rest = draws_d - (nominal + draws_x @ slopes)
+            worst = int(np.argmax(np.abs(rest)))
             rows.append({"corner": job.corner["name"], "output": "rise" if part["output_rising"] else "fall",
-                         "delay_ps": nominal, "slopes_ps": slopes.tolist(),
+                         "delay_ps": nominal, "slopes_ps": slopes.tolist(), "quadratic_ps": quadratic[:, 0].tolist(),
+                         "worst_rest_ps": float(rest[worst]), "worst_rest_x": draws_x[worst].tolist(),
                          "first_order_sigma_ps": float(np.sqrt(slopes @ slopes)), **{
                              f"monte_carlo_{k}": v for k, v in monte_carlo.items()}})
             print(f"probe {rows[-1]['corner']} output {rows[-1]['output']}: delay {nominal:.1f} ps, first-order "

@@ -30,7 +30,7 @@ Before any design work the plan was reviewed, and this table holds the 16 findin
      - With the corrected probe the first-order sigma of inv_8 is 3% low at tt_025C_1v20, which passes 1 ps near 30 ps of sigma.
      - high
      - ff_100C_1v20 replaces tt_025C_1v20, which stays a stretch goal. The corner code repeats the probe.
-     - The planning-probe table and the choice of ff_100C_1v20 in ``reports/corners.md``. Not built yet: the sigma check at ff_100C_1v20.
+     - The probe table in ``reports/corners.md``, measured with the project's own decks (``python -m cornersigma variation probe``: one-sigma shifts against 100 antithetic Monte Carlo draws with the first-order delay as control variate, at the three corners and tt_025C_1v20). It does not bear the choice out: at tt_025C_1v20 the two sigmas agree within their standard error, and at ff_100C_1v20 inv_8's rising output is U-shaped in Lint, with the first-order sigma 1.1 ps low. That output stands in ``signoff/pending`` (``cornersigma-variation:inv_8/ff_100C_1v20/A/rise``). Not built yet: the sigma check at ff_100C_1v20.
    * - 4
      - Leaving failing parts out automatically hides the planted faults.
      - With sigma written as variance every ocv_sigma group is stripped and listed, so 0 parts remain for the check to fail.
