@@ -36,32 +36,27 @@ def left_out(rows, name="cornersigma"):
 
 
 _ARC = re.compile(r"^arc:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
+_VARIATION = re.compile(r"^cornersigma-variation:([^/\s]+)/([^/\s]+)/([^/\s]+)/(rise|fall)$")
+
+
+def _keyed(rows, prefix, pattern, form):
+    result = set()
+    for row in rows:
+        if row["key"].startswith(prefix):
+            match = pattern.match(row["key"])
+            if match is None:
+                raise PendingError(f"pending key {row['key']!r} is not {form}")
+            result.add(match.groups())
+    return result
 
 
 def left_out_arcs(rows):
     """(cell, corner, related pin) triples that the list leaves out of the written libraries, from
     rows keyed arc:CELL/CORNER/PIN: every timing group of that pin at that corner."""
-    result = set()
-    for row in rows:
-        if row["key"].startswith("arc:"):
-            match = _ARC.match(row["key"])
-            if match is None:
-                raise PendingError(f"pending key {row['key']!r} is not arc:CELL/CORNER/PIN")
-            result.add(match.groups())
-    return result
-
-
-_VARIATION = re.compile(r"^cornersigma-variation:([^/\s]+)/([^/\s]+)/([^/\s]+)/(rise|fall)$")
+    return _keyed(rows, "arc:", _ARC, "arc:CELL/CORNER/PIN")
 
 
 def listed_variation(rows):
     """(cell, corner, arc-state, output edge) of the variation models that the list names as missing
     their sensitivity check, from rows keyed cornersigma-variation:CELL/CORNER/STATE/EDGE."""
-    result = set()
-    for row in rows:
-        if row["key"].startswith("cornersigma-variation:"):
-            match = _VARIATION.match(row["key"])
-            if match is None:
-                raise PendingError(f"pending key {row['key']!r} is not cornersigma-variation:CELL/CORNER/STATE/EDGE")
-            result.add(match.groups())
-    return result
+    return _keyed(rows, "cornersigma-variation:", _VARIATION, "cornersigma-variation:CELL/CORNER/STATE/EDGE")

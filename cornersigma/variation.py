@@ -255,10 +255,6 @@ class Job:
         self.purpose, self.corner, self.kit_name = purpose, corner, kit_name
         self.parts, self.metas, self.method = parts, metas, method
 
-    @property
-    def name(self):
-        return f"{self.purpose}_{self.corner['name']}"
-
     def text(self, mode, **extra):
         return render_deck(self.corner, self.kit_name, self.parts, mode, self.purpose, self.method, **extra)
 

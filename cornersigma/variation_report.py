@@ -125,6 +125,26 @@ def report(out="reports/variation.md"):
                      f"{50 * row['sample_s']:.0f} / {9 * row['direct_s']:.0f}"))
     text += [table(["corner", "model", "core", "load only (s)", "sample (s)", "sample / load", "reference (s)",
                     "reference / load", "direct sweep (s)", "50 samples / 9 sweeps (s)"], rows), ""]
+    over = [row for row in cost["rows"] if row["sample_s"] > 2 * row["load_s"]]
+    if over:
+        text += [
+            "The plan asks for a sample deck within twice the load-only deck. "
+            + " ".join(f"{row['cell']} {row['state']} at {row['corner']} takes {row['sample_s'] / row['load_s']:.1f} "
+                       f"times, and 50 of its samples cost {50 * row['sample_s'] / (9 * row['direct_s']):.1f} times the "
+                       "nine direct sweeps." for row in over)
+            + " Its sample deck keeps the nominal group planes, and no coarser capacitance grid for node models has "
+            "been measured against the reference yet.",
+            "",
+        ]
+    statistics = next((row for row in cost["rows"] if row["cell"] == "inv_8" and row["corner"] == "tt_025C_1v80"), None)
+    if statistics is not None:
+        text += [
+            "CI fits inv_8 at tt_025C_1v80 alone (`STATS` in the Makefile): 50 sample decks of about "
+            f"{statistics['sample_s']:.0f} s and eight direct decks, about {(58 * statistics['sample_s']) / 120:.0f} "
+            "minutes on two cores, most of it the model parse. The tables of this report come from the wider sample "
+            "`make variation STATS=\"inv_8 o21ai_2:A2_A10_B11@tt_025C_1v80\"`, which CI cannot afford.",
+            "",
+        ]
 
     text += [
         "## Sensitivities at the table centre",
