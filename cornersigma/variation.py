@@ -391,9 +391,9 @@ def part_key(part):
     return part["cell"], part["state"], tuple(part.get("nodes", []))
 
 
-def sample_tables(folder):
-    """Tables of every part of a sample deck, by (cell, state): csm parts as measured rows, node parts
-    as full tables."""
+def sample_tables(folder, only=None):
+    """Tables of every part of a sample deck, by (cell, state, nodes): csm parts as measured rows, node
+    parts as full tables. With `only`, the tables of that part alone."""
     folder = Path(folder)
     if not spice.is_done(folder):
         raise VariationError(f"{folder}: run has not finished")
@@ -401,6 +401,8 @@ def sample_tables(folder):
     tables = {}
     for part in meta["parts"]:
         key = part_key(part)
+        if only is not None and key != only:
+            continue
         if part["kind"] == "csm":
             rows = csm.parse_csm_rows(folder, part)
             rows_vo = np.array([row["fixed"] for row in part["vi_rows"]])
@@ -413,6 +415,10 @@ def sample_tables(folder):
             tables[key] = csm.parse_csm_nodes(folder, part)
         else:
             raise VariationError(f"{folder}: part {part['kind']} holds no tables")
+    if only is not None:
+        if only not in tables:
+            raise VariationError(f"{folder}: the deck holds no part {only}")
+        return tables[only]
     return tables
 
 
@@ -427,23 +433,58 @@ def edge_results(folder, part, corner):
     return results
 
 
+def design(x):
+    x = np.atleast_2d(np.asarray(x, dtype=float))
+    return np.column_stack([np.ones(len(x)), x, x ** 2])
+
+
+class Fit:
+    """Least squares on 1, X and X squared per parameter, for samples that are read one at a time:
+    the normal equations on a first pass, the residuals on a second, so that one sample's tables at a
+    time are held (a two-node model's currents take about 100 MB a sample)."""
+
+    def __init__(self, x):
+        self.design = design(x)
+        if np.linalg.matrix_rank(self.design) < self.design.shape[1]:
+            raise VariationError(f"{len(self.design)} samples cannot fit {self.design.shape[1]} terms")
+        self.right = self.terms = self.squares = None
+
+    def add(self, index, values):
+        values = np.asarray(values, dtype=float)
+        if self.right is None:
+            self.right = np.zeros((self.design.shape[1],) + values.shape)
+        self.right += np.multiply.outer(self.design[index], values)
+
+    def solve(self):
+        if self.right is None:
+            raise VariationError("no sample was added to the fit")
+        flat = self.right.reshape(len(self.right), -1)
+        self.terms = np.linalg.solve(self.design.T @ self.design, flat).reshape(self.right.shape)
+        self.squares = np.zeros(self.right.shape[1:])
+
+    def add_residual(self, index, values):
+        self.squares += (np.asarray(values, dtype=float) - np.tensordot(self.design[index], self.terms, axes=1)) ** 2
+
+    def result(self):
+        """The constant, the first-order terms (4 x ...), the second-order terms (4 x ...) and the rms
+        residual per entry."""
+        count = (self.design.shape[1] - 1) // 2
+        return (self.terms[0], self.terms[1:1 + count], self.terms[1 + count:],
+                np.sqrt(self.squares / len(self.design)))
+
+
 def fit(x, values):
-    """Least squares of values (samples x ...) on 1, X and X squared per parameter. Returns the constant,
-    the first-order terms (4 x ...), the second-order terms (4 x ...) and the rms residual per entry."""
-    x = np.asarray(x, dtype=float)
-    values = np.asarray(values, dtype=float)
+    """Least squares of values (samples x ...) on 1, X and X squared per parameter."""
+    x, values = np.asarray(x, dtype=float), np.asarray(values, dtype=float)
     if x.ndim != 2 or x.shape[0] != values.shape[0]:
         raise VariationError(f"{x.shape[0]} samples of X against {values.shape[0]} of values")
-    count = x.shape[1]
-    design = np.column_stack([np.ones(len(x)), x, x ** 2])
-    if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise VariationError(f"{len(x)} samples cannot fit {design.shape[1]} terms")
-    flat = values.reshape(len(x), -1)
-    terms, *_ = np.linalg.lstsq(design, flat, rcond=None)
-    residual = flat - design @ terms
-    shape = values.shape[1:]
-    return (terms[0].reshape(shape), terms[1:1 + count].reshape((count,) + shape),
-            terms[1 + count:].reshape((count,) + shape), np.sqrt(np.mean(residual ** 2, axis=0)).reshape(shape))
+    fitted = Fit(x)
+    for k, row in enumerate(values):
+        fitted.add(k, row)
+    fitted.solve()
+    for k, row in enumerate(values):
+        fitted.add_residual(k, row)
+    return fitted.result()
 
 
 def _onto(values, rows, axis, points):
@@ -461,21 +502,34 @@ NODE_TABLES = ("currents", "capacitances", "input_capacitances")
 
 def fit_model(x, samples, nominal):
     """Fitted tables of one model: the nominal tables with, for each varied table, its first- and
-    second-order terms on the nominal grid, the rms residual and a summary."""
-    fitted = dict(nominal)
-    summary = {}
+    second-order terms on the nominal grid, the rms residual and a summary. samples is a list of the
+    samples' tables, or a function that returns a fresh iterator over them, which is called twice."""
+    read = samples if callable(samples) else (lambda: iter(samples))
     kind = "csm" if "cocm" in nominal else "nodes"
     names = CSM_TABLES if kind == "csm" else dict.fromkeys(NODE_TABLES)
+    fits = {name: Fit(x) for name in names}
+    axis_rows = {}
+    for k, sample in enumerate(read()):
+        for name in names:
+            fits[name].add(k, sample[name])
+        for rows in filter(None, names.values()):
+            axis_rows.setdefault(rows[0], np.asarray(sample[rows[0]]))
+    for fitted_name in fits.values():
+        fitted_name.solve()
+    for k, sample in enumerate(read()):
+        for name in names:
+            fits[name].add_residual(k, sample[name])
+
+    fitted = dict(nominal)
+    summary = {}
     for name in names:
-        values = np.array([sample[name] for sample in samples])
-        constant, first, second, residual = fit(x, values)
+        _, first, second, residual = fits[name].result()
         rows = names[name]
         if rows is not None:
-            axis_rows = samples[0][rows[0]]
             points = np.asarray(nominal[rows[2]])
-            first = np.array([_onto(term, axis_rows, rows[1], points) for term in first])
-            second = np.array([_onto(term, axis_rows, rows[1], points) for term in second])
-            residual = _onto(residual, axis_rows, rows[1], points)
+            first = np.array([_onto(term, axis_rows[rows[0]], rows[1], points) for term in first])
+            second = np.array([_onto(term, axis_rows[rows[0]], rows[1], points) for term in second])
+            residual = _onto(residual, axis_rows[rows[0]], rows[1], points)
         if first.shape[1:] != np.shape(nominal[name]):
             raise VariationError(f"{name}: fitted shape {first.shape[1:]} against nominal {np.shape(nominal[name])}")
         fitted[f"{name}_first"], fitted[f"{name}_second"], fitted[f"{name}_residual"] = first, second, residual
@@ -502,13 +556,16 @@ def do_fit(purpose="fit"):
     report = []
     for corner_name, entries in by_corner(read_manifest(purpose)).items():
         x = np.array([entry["x"] for entry in entries])
-        parsed = [sample_tables(entry["folder"]) for entry in entries]
         meta = json.loads((Path(entries[0]["folder"]) / "meta.json").read_text())
         for part in meta["parts"]:
             key = part_key(part)
             nodes = part.get("nodes", [])
             nominal = dict(np.load(build.table_path(corner_name, part["cell"], part["state"], nodes)))
-            fitted, summary = fit_model(x, [tables[key] for tables in parsed], nominal)
+
+            # Each sample deck is parsed once a pass and part, so one sample's tables are held at a time
+            def samples(key=key):
+                return (sample_tables(entry["folder"], key) for entry in entries)
+            fitted, summary = fit_model(x, samples, nominal)
             path = fitted_path(corner_name, part["cell"], part["state"], nodes)
             path.parent.mkdir(parents=True, exist_ok=True)
             np.savez(path, **fitted)

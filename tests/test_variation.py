@@ -193,3 +193,36 @@ def test_control_variate_sees_the_curvature_that_the_slopes_miss():
     result = variation.control_variate(10.0 + x @ slopes + 0.5 * x[:, 0] ** 2, x, 10.0, slopes)
     assert result["sigma"] == pytest.approx(np.sqrt(1.0 + 2 * 0.25), rel=0.01)
     assert result["mean_shift"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_fit_from_a_stream_of_samples_equals_the_fit_from_a_list():
+    x = variation.draws(20, "fit")
+    rows = np.array([0.0, 1.0])
+    vi, vo = np.linspace(0, 1, 3), np.linspace(0, 1, 4)
+    generator = np.random.Generator(np.random.PCG64(3))
+    samples = []
+    for xs in x:
+        noise = generator.standard_normal(6)
+        samples.append({"current": np.outer(vi, vo) * (1 + xs[0]) + noise[0], "ci": vi * xs[1] + noise[1],
+                        "cocm": np.outer(rows, vo) * xs[2] + noise[2], "cm": np.outer(vi, rows) * xs[3] + noise[3],
+                        "cicm": np.outer(vi, rows) * xs[0] ** 2 + noise[4], "rows_vi": rows, "rows_vo": rows})
+    nominal = {"current": np.zeros((3, 4)), "ci": np.zeros(3), "cocm": np.zeros((3, 4)), "cm": np.zeros((3, 4)),
+               "cicm": np.zeros((3, 4)), "vi": vi, "vo": vo}
+    listed, _ = variation.fit_model(x, samples, nominal)
+    streamed, _ = variation.fit_model(x, lambda: (sample for sample in samples), nominal)
+    for name in listed:
+        assert_allclose(streamed[name], listed[name], rtol=1e-12, atol=1e-15)
+    _, first, _, _ = variation.fit(x, np.array([s["current"] for s in samples]))
+    assert_allclose(listed["current_first"], first)
+
+
+def test_the_fit_agrees_with_numpy_least_squares_on_noisy_values():
+    x = variation.draws(50, "fit")
+    values = np.random.Generator(np.random.PCG64(9)).standard_normal((50, 7, 3)) + 2.0 * x[:, :1, None]
+    constant, first, second, residual = variation.fit(x, values)
+    design = variation.design(x)
+    terms, *_ = np.linalg.lstsq(design, values.reshape(50, -1), rcond=None)
+    assert_allclose(first.reshape(4, -1), terms[1:5], rtol=1e-10, atol=1e-12)
+    assert_allclose(second.reshape(4, -1), terms[5:], rtol=1e-10, atol=1e-12)
+    rest = values.reshape(50, -1) - design @ terms
+    assert_allclose(residual.ravel(), np.sqrt(np.mean(rest ** 2, axis=0)), rtol=1e-10)
