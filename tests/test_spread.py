@@ -1,8 +1,9 @@
 import json
 
+import numpy as np
 import pytest
 
-from cornersigma import variation
+from cornersigma import build, csm, variation
 from cornersigma.checks import spread
 
 SPREAD = 0.05
@@ -64,6 +65,31 @@ def test_a_shift_just_past_rounding_fails():
     far = edited(text, "nshort_model.40[vth0]", lambda v: v * (1 + 5e-9))
     with pytest.raises(spread.SpreadError, match="vth0"):
         check(far, x)
+
+
+@pytest.mark.parametrize("factor, passes", [(0.9, True), (1.1, False)])
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+@pytest.mark.parametrize("key, parameter", [("nshort_model.40[vth0]", "vth0"), ("phighvt_model.40[lint]", "lint")])
+def test_a_shift_just_inside_and_just_past_the_rounding_bound(key, parameter, direction, factor, passes):
+    # The bound is ROUNDING times the sum of the new and nominal magnitudes, twice; a lint change
+    # counts twice in Leff
+    x = [1.0, -0.5, 0.7, -1.2]
+    text = deck(x)
+    model = key.split("[")[0]
+    nominal = next(v[parameter] for name, v in VALUES.items() if name.endswith(model))
+    written = next(float(line.split("=")[1]) for line in text.splitlines() if key in line)
+    allowed = 2 * spread.ROUNDING * (abs(written) + abs(nominal))
+    step = direction * factor * allowed / (2 if parameter == "lint" else 1)
+    moved = edited(text, key, lambda v: v + step)
+    if passes:
+        check(moved, x)
+    else:
+        with pytest.raises(spread.SpreadError, match=parameter):
+            check(moved, x)
+
+
+def test_the_rounding_bound_is_pinned():
+    assert spread.ROUNDING == 1e-9
 
 
 def test_lint_with_the_wrong_sign_fails():
@@ -145,10 +171,70 @@ def test_main_reads_a_rendered_deck_and_its_nominal_runs(tmp_path, monkeypatch, 
     x = [0.4, -1.1, 0.2, 0.9]
     (tmp_path / "deck").mkdir()
     (tmp_path / "deck" / "deck.sp").write_text(deck(x))
-    (tmp_path / "variation" / "fit.json").write_text(json.dumps([{"folder": "deck"}]))
+    (tmp_path / "variation" / "fit.json").write_text(json.dumps([{"folder": "deck", "x": x}]))
     assert spread.main()
     (tmp_path / "deck" / "deck.sp").write_text(edited(deck(x), "phighvt_model.40[toxe]", lambda v: v * 1.01))
     assert not spread.main()
     (tmp_path / "b" / "ngspice.log").write_text("garbled\n")
     assert not spread.main()
     assert "toxe" in capsys.readouterr().out
+
+
+def test_main_fails_on_a_manifest_that_lists_no_deck(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spread, "VARIATION", tmp_path)
+    (tmp_path / "fit.json").write_text("[]\n")
+    assert not spread.main()
+    assert "lists no deck" in capsys.readouterr().out
+
+
+def nominal_runs(root):
+    listing = "\n".join(f"{name}:\n    model              = {i['model']}\n          l  {i['l']:g}\n"
+                        f"          w  {i['w']:g}" for name, i in INSTANCES.items())
+    values = "\n".join(f"@{model}[{name}] = {value:.12e}" for model, params in VALUES.items()
+                       for name, value in params.items())
+    for run, text in (("listing", listing), ("values", values)):
+        (root / run).mkdir()
+        (root / run / "ngspice.log").write_text(text + "\n")
+    return {"listing": "listing", "values": "values", "instances": INSTANCES, "model_values": VALUES}
+
+
+def rendered_samples(tmp_path, monkeypatch, samples):
+    """Two sample decks of a made-up single-node part rendered by the project's own render_samples."""
+    vdd = 1.8
+    vi, vo = csm.vi_axis(vdd), csm.vo_axis(vdd)
+    block = {"kind": "csm", "cell": "inv_8", "label": "A", "p": "b0_", "side": {}, "vdd": vdd,
+             "ports": ["in", "vgnd", "vgnd", "vpwr", "vpwr", "out"], "subckt": "sky130_fd_sc_hd__inv_8",
+             "dc_vi": [0.0], "dc_vo": csm.dc_sweep(vdd), "max_step": None,
+             "vo_rows": [csm.ramp_row(0.9, vo, vdd, csm.RAMP_RATE, "vo_000.txt")],
+             "vi_rows": [csm.ramp_row(0.9, vi, vdd, csm.RAMP_RATE, "vi_000.txt")],
+             "models": "models.lib", "netlist": "cells.spice", "process": "tt", "temp": 25}
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(build, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(spread, "VARIATION", tmp_path / "variation")
+    monkeypatch.setattr(variation, "VARIATION", tmp_path / "variation")
+    job = variation.Job("fit", {"name": "tt_025C_1v80", "vdd": vdd}, "sky130hd", [block], [{"kind": "csm"}], "gear")
+    entries = variation.render_samples([job], [nominal_runs(tmp_path)], np.asarray(samples), SPREAD)
+    variation.write_manifest("fit", entries)
+    return entries
+
+
+def test_main_checks_the_manifest_x_of_each_rendered_sample(tmp_path, monkeypatch, capsys):
+    samples = [[0.4, -1.1, 0.2, 0.9], [-0.4, 1.1, -0.2, -0.9]]
+    entries = rendered_samples(tmp_path, monkeypatch, samples)
+    assert [entry["x"] for entry in entries] == samples
+    assert spread.main()
+    assert "2 decks" in capsys.readouterr().out
+
+    # The fit and the direct sensitivities read X from the manifest, so a flipped sign there must show
+    for index in range(len(entries)):
+        flipped = [dict(entry) for entry in entries]
+        flipped[index]["x"] = [-value for value in flipped[index]["x"]]
+        variation.write_manifest("fit", flipped)
+        assert not spread.main()
+        assert "the manifest gives X" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("x", [None, "garbled", [0.4, -1.1, 0.2]])
+def test_a_missing_or_garbled_manifest_x_fails(x):
+    with pytest.raises(spread.SpreadError):
+        spread.same_x(x, [0.4, -1.1, 0.2, 0.9])

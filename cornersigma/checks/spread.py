@@ -98,9 +98,25 @@ def check_deck(text, instances, values, spread_3sigma, x):
     return len(lines), worst
 
 
-def check_folder(folder, spread_3sigma, root="."):
+def same_x(manifest_x, deck_x):
+    """The X that the manifest gives a deck against the X in the deck's own note, to rounding."""
+    if manifest_x is None:
+        raise SpreadError("the manifest gives the deck no X")
+    try:
+        manifest_x = [float(value) for value in manifest_x]
+    except (TypeError, ValueError):
+        raise SpreadError(f"the manifest's X {manifest_x!r} is not a list of numbers") from None
+    if len(manifest_x) != len(deck_x) or any(abs(a - b) > ROUNDING * max(1.0, abs(a), abs(b))
+                                              for a, b in zip(manifest_x, deck_x)):
+        raise SpreadError(f"the manifest gives X = {manifest_x}, the deck's note X = {deck_x}")
+
+
+def check_folder(folder, spread_3sigma, manifest_x, root="."):
+    """One rendered deck against its nominal runs and against the X its manifest entry gives, which
+    is the X that the fit and the direct sensitivities read."""
     text = (Path(folder) / "deck.sp").read_text()
     x, (listing, value_run) = deck_notes(text)
+    same_x(manifest_x, x)
     logs = [Path(root) / run / "ngspice.log" for run in (listing, value_run)]
     for log in logs:
         if not log.is_file():
@@ -123,15 +139,27 @@ def main():
         return False
     ok, decks, lines, failures = True, 0, 0, []
     for path in manifests:
-        for entry in json.loads(path.read_text()):
+        try:
+            entries = json.loads(path.read_text())
+        except (OSError, ValueError) as exc:
+            failures.append(f"{path}: {exc}")
+            ok = False
+            continue
+        if not isinstance(entries, list) or not entries:
+            failures.append(f"{path}: the manifest lists no deck")
+            ok = False
+            continue
+        for entry in entries:
             try:
-                count, _ = check_folder(entry["folder"], spread_3sigma)
-            except (SpreadError, VariationError, OSError) as exc:
-                failures.append(f"{entry['folder']}: {exc}")
+                count, _ = check_folder(entry["folder"], spread_3sigma, entry.get("x"))
+            except (SpreadError, VariationError, OSError, KeyError, TypeError) as exc:
+                failures.append(f"{entry.get('folder') if isinstance(entry, dict) else entry}: {exc}")
                 ok = False
                 continue
             decks += 1
             lines += count
+    if decks == 0:
+        ok = False
     for failure in failures[:10]:
         print(f"  {failure}")
     (build.BUILD / "reports").mkdir(parents=True, exist_ok=True)
@@ -140,5 +168,5 @@ def main():
     if ok:
         print(f"spread PASS: {decks} decks, {lines} altermod lines, each within rounding of its shift")
     else:
-        print(f"spread FAIL: {len(failures)} of {decks + len(failures)} decks")
+        print(f"spread FAIL: {len(failures)} failures, {decks} decks judged")
     return ok
