@@ -1,8 +1,10 @@
+import datetime
 import json
+import zipfile
 
 import numpy as np
 
-from .. import build, corners as corners_module, pending
+from .. import build, corners as corners_module, pending, reports
 from .. import variation
 from ..variation import PARAMETERS, VariationError
 
@@ -20,7 +22,10 @@ def fitted_for(all_arcs, corner_name, cell_name, state, output_rising):
             path = variation.fitted_path(corner_name, cell_name, state, nodes)
             if not path.is_file():
                 raise VariationError(f"{path} missing: fit the statistics sample first")
-            return dict(np.load(path)), nodes
+            try:
+                return dict(np.load(path)), nodes
+            except (OSError, ValueError, zipfile.BadZipFile) as exc:
+                raise VariationError(f"{path} is not a fitted model: {exc}") from None
     raise VariationError(f"{cell_name} has no arc-state {state}")
 
 
@@ -29,7 +34,7 @@ def judge(model, direct):
     the direct transients, within 5% or 0.2 ps, whichever is larger."""
     miss = variation.sensitivity_miss(model, direct, PERCENT, PICOSECONDS)
     return [{"parameter": name, "model_ps": float(m), "direct_ps": float(d), "ratio": float(r), "pass": bool(r <= 1)}
-            for name, m, d, r in zip(PARAMETERS, model, direct, miss)]
+            for name, m, d, r in zip(PARAMETERS, model, direct, miss, strict=True)]
 
 
 def verdict(passed, listed):
@@ -46,26 +51,29 @@ def main():
         all_arcs = build.load_arcs()
         listed = pending.listed_variation(pending.read())
         direct = variation.direct_sensitivities()
-    except (VariationError, pending.PendingError, OSError, KeyError, ValueError) as exc:
+        run_commit = reports.commit()
+    except (VariationError, pending.PendingError, reports.ReportError, OSError, KeyError, ValueError) as exc:
         print(f"sensitivity FAIL: {exc}")
         return False
     if not direct:
         print("sensitivity FAIL: no direct transients to compare with")
         return False
+    corners = {corner["name"]: corner for corner in data["corners"]}
     rows, ok = [], True
     for (corner_name, cell_name, state, input_edge), found in sorted(direct.items()):
         part = found["part"]
-        corner = next(c for c in data["corners"] if c["name"] == corner_name)
         try:
+            if corner_name not in corners:
+                raise VariationError(f"corner {corner_name} is not in this build")
             fitted, nodes = fitted_for(all_arcs, corner_name, cell_name, state, part["output_rising"])
             points = [tuple(p[:2]) for p in part["points"]]
-            model, _ = variation.solver_sensitivities(fitted, corner, points, part["input_rising"],
+            model, _ = variation.solver_sensitivities(fitted, corners[corner_name], points, part["input_rising"],
                                                       part["output_rising"])
-        except (VariationError, OSError, RuntimeError) as exc:
-            print(f"sensitivity FAIL: {corner_name} {cell_name} {state}: {exc}")
+            judged = judge(model[:, 0], found["delay"][:, 0])
+        except (VariationError, OSError, RuntimeError, KeyError, ValueError) as exc:
+            print(f"sensitivity FAIL: {corner_name} {cell_name} {state} input {input_edge}: {exc}")
             ok = False
             continue
-        judged = judge(model[:, 0], found["delay"][:, 0])
         output = "rise" if part["output_rising"] else "fall"
         passed = all(row["pass"] for row in judged)
         is_listed = (cell_name, corner_name, state, output) in listed
@@ -79,7 +87,8 @@ def main():
               + (f"  {words}" if words else ""))
     (build.BUILD / "reports").mkdir(parents=True, exist_ok=True)
     (build.BUILD / "reports" / "sensitivity.json").write_text(json.dumps(
-        {"percent": PERCENT, "picoseconds": PICOSECONDS, "rows": rows}, indent=1) + "\n")
+        {"date": datetime.date.today().isoformat(), "commit": run_commit, "percent": PERCENT,
+         "picoseconds": PICOSECONDS, "rows": rows}, indent=1) + "\n")
     print(f"sensitivity {'PASS' if ok else 'FAIL'}: {len(rows)} arc-state edges, fitted model through the "
           f"solver against direct transients at plus and minus one sigma, within {PERCENT:g}% or {PICOSECONDS:g} ps")
     return ok
