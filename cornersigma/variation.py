@@ -397,6 +397,8 @@ def sample_tables(folder, only=None):
     folder = Path(folder)
     if not spice.is_done(folder):
         raise VariationError(f"{folder}: run has not finished")
+    if not (folder / "meta.json").is_file():
+        raise VariationError(f"{folder}: meta.json missing")
     meta = json.loads((folder / "meta.json").read_text())
     tables = {}
     for part in meta["parts"]:
@@ -405,11 +407,20 @@ def sample_tables(folder, only=None):
             continue
         if part["kind"] == "csm":
             rows = csm.parse_csm_rows(folder, part)
+
+            # A full-grid deck ends its Vo ramps with the two-rate self-test row, which is no table row
+            kept = [k for k, row in enumerate(part["vo_rows"]) if row["file"] != f"{part['prefix']}selftest_vo.txt"]
+            rows["cocm"] = rows["cocm"][kept]
+            rows_vi = np.array([part["vo_rows"][k]["fixed"] for k in kept])
             rows_vo = np.array([row["fixed"] for row in part["vi_rows"]])
+            for ramps, values in (("Vo ramps", rows_vi), ("Vi ramps", rows_vo)):
+                if values.size < 2 or np.any(np.diff(values) <= 0):
+                    raise VariationError(f"{folder}: the {ramps} of {' '.join(key[:2])} are not held at two or "
+                                         f"more increasing values")
+
             difference = rows["cicm"] - rows["cm"]
             rows["ci"] = np.array([np.interp(v, rows_vo, difference[k]) for k, v in enumerate(rows["vo_static"])])
-            rows["rows_vi"] = np.array([row["fixed"] for row in part["vo_rows"]])
-            rows["rows_vo"] = rows_vo
+            rows["rows_vi"], rows["rows_vo"] = rows_vi, rows_vo
             tables[key] = rows
         elif part["kind"] == "nodes":
             tables[key] = csm.parse_csm_nodes(folder, part)
@@ -435,39 +446,66 @@ def edge_results(folder, part, corner):
 
 def design(x):
     x = np.atleast_2d(np.asarray(x, dtype=float))
+    if x.ndim != 2 or x.shape[1] != len(PARAMETERS) or not np.all(np.isfinite(x)):
+        raise VariationError(f"X must hold {len(PARAMETERS)} finite values a sample, found shape {x.shape}")
     return np.column_stack([np.ones(len(x)), x, x ** 2])
 
 
 class Fit:
     """Least squares on 1, X and X squared per parameter, for samples that are read one at a time:
     the normal equations on a first pass, the residuals on a second, so that one sample's tables at a
-    time are held (a two-node model's currents take about 100 MB a sample)."""
+    time are held (a two-node model's currents take about 100 MB a sample). Each pass must add exactly
+    one sample per row of X, in order."""
 
     def __init__(self, x):
         self.design = design(x)
         if np.linalg.matrix_rank(self.design) < self.design.shape[1]:
             raise VariationError(f"{len(self.design)} samples cannot fit {self.design.shape[1]} terms")
         self.right = self.terms = self.squares = None
+        self.added = self.residuals = 0
+
+    def _take(self, index, count, values):
+        # A short pass is caught in solve and result, a long one here
+        if count == len(self.design):
+            raise VariationError(f"{count + 1} samples for {len(self.design)} rows of X")
+        if index != count:
+            raise VariationError(f"sample {index} added after {count} of {len(self.design)}: each row of X "
+                                 f"takes one sample, in order")
+        values = np.asarray(values, dtype=float)
+        if self.right is not None and values.shape != self.right.shape[1:]:
+            raise VariationError(f"sample {index} has shape {values.shape} against {self.right.shape[1:]}")
+        return values
 
     def add(self, index, values):
-        values = np.asarray(values, dtype=float)
+        if self.terms is not None:
+            raise VariationError(f"sample {index} added after the fit was solved")
+        values = self._take(index, self.added, values)
         if self.right is None:
             self.right = np.zeros((self.design.shape[1],) + values.shape)
         self.right += np.multiply.outer(self.design[index], values)
+        self.added += 1
 
     def solve(self):
-        if self.right is None:
-            raise VariationError("no sample was added to the fit")
+        if self.added != len(self.design):
+            raise VariationError(f"{self.added} samples for {len(self.design)} rows of X")
         flat = self.right.reshape(len(self.right), -1)
         self.terms = np.linalg.solve(self.design.T @ self.design, flat).reshape(self.right.shape)
         self.squares = np.zeros(self.right.shape[1:])
 
     def add_residual(self, index, values):
-        self.squares += (np.asarray(values, dtype=float) - np.tensordot(self.design[index], self.terms, axes=1)) ** 2
+        if self.terms is None:
+            raise VariationError(f"residual of sample {index} added before the fit was solved")
+        values = self._take(index, self.residuals, values)
+        self.squares += (values - np.tensordot(self.design[index], self.terms, axes=1)) ** 2
+        self.residuals += 1
 
     def result(self):
         """The constant, the first-order terms (4 x ...), the second-order terms (4 x ...) and the rms
         residual per entry."""
+        if self.terms is None:
+            raise VariationError("the fit was not solved")
+        if self.residuals != len(self.design):
+            raise VariationError(f"{self.residuals} samples for {len(self.design)} rows of X on the residual pass")
         count = (self.design.shape[1] - 1) // 2
         return (self.terms[0], self.terms[1:1 + count], self.terms[1 + count:],
                 np.sqrt(self.squares / len(self.design)))
@@ -490,6 +528,11 @@ def fit(x, values):
 def _onto(values, rows, axis, points):
     """Values measured at rows of one axis, linearly onto the full axis points (held flat past the
     end rows)."""
+    values, rows = np.asarray(values), np.asarray(rows, dtype=float)
+    if rows.ndim != 1 or rows.size != values.shape[axis]:
+        raise VariationError(f"{rows.size} rows for a table of {values.shape[axis]} along axis {axis}")
+    if rows.size < 2 or np.any(np.diff(rows) <= 0):
+        raise VariationError(f"rows {rows.tolist()} are not two or more increasing values")
     moved = np.moveaxis(values, axis, -1)
     result = np.apply_along_axis(lambda column: np.interp(points, rows, column), -1, moved)
     return np.moveaxis(result, -1, axis)
@@ -504,19 +547,34 @@ def fit_model(x, samples, nominal):
     """Fitted tables of one model: the nominal tables with, for each varied table, its first- and
     second-order terms on the nominal grid, the rms residual and a summary. samples is a list of the
     samples' tables, or a function that returns a fresh iterator over them, which is called twice."""
-    read = samples if callable(samples) else (lambda: iter(samples))
+    if callable(samples):
+        read = samples
+    elif iter(samples) is samples:
+        raise VariationError("samples is a one-shot iterator, which would leave the second pass empty: pass a "
+                             "list or a function that returns a fresh iterator")
+    else:
+        read = lambda: iter(samples)
     kind = "csm" if "cocm" in nominal else "nodes"
     names = CSM_TABLES if kind == "csm" else dict.fromkeys(NODE_TABLES)
     fits = {name: Fit(x) for name in names}
     axis_rows = {}
+
+    def same_rows(k, sample):
+        for rows in filter(None, names.values()):
+            found = np.asarray(sample[rows[0]], dtype=float)
+            kept = axis_rows.setdefault(rows[0], found)
+            if found.shape != kept.shape or np.any(found != kept):
+                raise VariationError(f"sample {k} holds {rows[0]} {found.tolist()} against {kept.tolist()}")
+
+    # Normal equations, then residuals
     for k, sample in enumerate(read()):
+        same_rows(k, sample)
         for name in names:
             fits[name].add(k, sample[name])
-        for rows in filter(None, names.values()):
-            axis_rows.setdefault(rows[0], np.asarray(sample[rows[0]]))
     for fitted_name in fits.values():
         fitted_name.solve()
     for k, sample in enumerate(read()):
+        same_rows(k, sample)
         for name in names:
             fits[name].add_residual(k, sample[name])
 
@@ -585,12 +643,25 @@ def do_fit(purpose="fit"):
 # Fitted models through the nominal solver
 
 def perturbed_tables(fitted, x):
+    """Nominal tables moved by the first-order terms at X = x."""
+    x = np.asarray(x, dtype=float)
+    if x.shape != (len(PARAMETERS),):
+        raise VariationError(f"a shift holds {len(PARAMETERS)} values, found shape {x.shape}")
     tables = {}
     for name, value in fitted.items():
+        if name.endswith("_first") and name[:-len("_first")] not in fitted:
+            raise VariationError(f"{name} has no nominal table {name[:-len('_first')]}")
         if name.endswith(("_first", "_second", "_residual")):
             continue
         first = fitted.get(f"{name}_first")
-        tables[name] = value if first is None else value + np.tensordot(np.asarray(x, dtype=float), first, axes=1)
+        if first is None:
+            tables[name] = value
+            continue
+
+        # A first-order term of the wrong shape would broadcast onto the table without an error
+        if np.shape(first) != (len(PARAMETERS),) + np.shape(value):
+            raise VariationError(f"{name}_first has shape {np.shape(first)} against the table's {np.shape(value)}")
+        tables[name] = value + np.tensordot(x, first, axes=1)
     return tables
 
 
@@ -603,6 +674,8 @@ def model_of(tables):
 def solver_sensitivities(fitted, corner, points, input_rising, output_rising):
     """Delay and transition sensitivities (ps per sigma, parameters x points) through the nominal solver
     at X = +1 and -1 of each parameter: half the difference."""
+    if not len(points):
+        raise VariationError("no point to solve the sensitivities at")
     slews = np.array([p[0] for p in points])
     loads = np.array([p[1] for p in points])
     results = []
@@ -621,6 +694,7 @@ def direct_sensitivities(purpose="direct"):
     manifest = read_manifest(purpose)
     data = corners_module.load(build.BUILD / "corners.json")
     corners = {corner["name"]: corner for corner in data["corners"]}
+    shifts = [tuple(float(v) for v in x) for x in unit_shifts()]
     results = {}
     for entry in manifest:
         if not spice.is_done(entry["folder"]):
@@ -628,15 +702,23 @@ def direct_sensitivities(purpose="direct"):
         meta = json.loads((Path(entry["folder"]) / "meta.json").read_text())
         for part in meta["parts"]:
             key = (entry["corner"], part["cell"], part["state"], "rise" if part["input_rising"] else "fall")
-            measured = edge_results(entry["folder"], part, corners[entry["corner"]])
-            results.setdefault(key, {"part": part, "by_shift": {}})["by_shift"][tuple(entry["x"])] = measured
+            shift = tuple(float(v) for v in entry["x"])
+            if shift not in shifts:
+                raise VariationError(f"{entry['folder']}: X = {list(shift)} is not a unit shift")
+            by_shift = results.setdefault(key, {"part": part, "by_shift": {}})["by_shift"]
+            if shift in by_shift:
+                raise VariationError(f"{key}: two direct runs at X = {list(shift)}")
+            by_shift[shift] = edge_results(entry["folder"], part, corners[entry["corner"]])
     sensitivities = {}
     for key, value in results.items():
         delays = []
-        for x in unit_shifts():
-            found = value["by_shift"].get(tuple(float(v) for v in x))
+        for shift in shifts:
+            found = value["by_shift"].get(shift)
             if found is None:
-                raise VariationError(f"{key}: no direct run at X = {list(x)}")
+                raise VariationError(f"{key}: no direct run at X = {list(shift)}")
+            if len(found) != len(value["part"]["points"]):
+                raise VariationError(f"{key}: the run at X = {list(shift)} holds {len(found)} points, the deck "
+                                     f"{len(value['part']['points'])}")
             delays.append([point["delay"] for point in found])
         delays = np.array(delays).reshape(len(PARAMETERS), 2, -1)
         sensitivities[key] = {"part": value["part"], "delay": 0.5 * (delays[:, 0] - delays[:, 1])}
@@ -747,28 +829,51 @@ def do_accept(items, workers=None, candidate="sample", reference="reference"):
 def sensitivity_miss(candidate, reference, percent=5.0, picoseconds=0.1):
     """Miss of each candidate sensitivity over its bound (0.1 ps or 5% of the reference, whichever
     is larger); a value above 1 fails."""
-    candidate, reference = np.asarray(candidate), np.asarray(reference)
+    candidate, reference = np.asarray(candidate, dtype=float), np.asarray(reference, dtype=float)
+    if candidate.shape != reference.shape:
+        raise VariationError(f"sensitivities of shape {candidate.shape} against a reference of {reference.shape}")
     bound = np.maximum(picoseconds, percent / 100 * np.abs(reference))
     return np.abs(candidate - reference) / bound
 
 
 def compare_settings(candidate_rows, reference_rows):
-    rows = []
-    index = {(r["corner"], r["cell"], r["state"], r["output"]): r for r in reference_rows}
-    for row in candidate_rows:
-        key = (row["corner"], row["cell"], row["state"], row["output"])
-        if key not in index:
+    """Per arc-state edge and figure, the sensitivity with the largest miss of the candidate setting
+    against the reference, over every parameter and point."""
+    index = {}
+    for name, found in (("candidate", candidate_rows), ("reference", reference_rows)):
+        index[name] = {}
+        for row in found:
+            key = (row["corner"], row["cell"], row["state"], row["output"])
+            if key in index[name]:
+                raise VariationError(f"the {name} holds {' '.join(key)} twice")
+            index[name][key] = row
+    if not index["candidate"]:
+        raise VariationError("no arc-state to compare: the candidate setting gave no sensitivities")
+    for key in index["candidate"]:
+        if key not in index["reference"]:
             raise VariationError(f"the reference holds no {' '.join(key)}")
-        for figure in ("delay", "transition"):
-            ratio = sensitivity_miss(row[figure], index[key][figure])
-            j, k = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
-            difference = np.abs(np.asarray(row[figure]) - np.asarray(index[key][figure]))
-            rows.append({"corner": key[0], "cell": key[1], "state": key[2], "output": key[3], "figure": figure,
-                         "worst_ps": float(difference[j, k]), "worst_ratio": float(ratio[j, k]),
-                         "worst_parameter": PARAMETERS[j], "worst_point": list(row["points"][k]),
-                         "reference_ps": float(index[key][figure][j][k]), "pass": bool(ratio.max() <= 1.0)})
-    if len(index) != len(candidate_rows):
+    if len(index["reference"]) != len(index["candidate"]):
         raise VariationError("the candidate and the reference hold different arc-states")
+
+    rows = []
+    for key, row in index["candidate"].items():
+        reference = index["reference"][key]
+        points = np.asarray(row["points"], dtype=float)
+        if not len(points) or not np.array_equal(points, np.asarray(reference["points"], dtype=float)):
+            raise VariationError(f"{' '.join(key)}: the candidate and the reference are not at the same points")
+        for figure in ("delay", "transition"):
+            candidate_ps = np.asarray(row[figure], dtype=float)
+            reference_ps = np.asarray(reference[figure], dtype=float)
+            if candidate_ps.shape != (len(PARAMETERS), len(points)):
+                raise VariationError(f"{' '.join(key)} {figure}: shape {candidate_ps.shape}, expected "
+                                     f"{len(PARAMETERS)} parameters by {len(points)} points")
+            ratio = sensitivity_miss(candidate_ps, reference_ps)
+            j, k = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+            rows.append({"corner": key[0], "cell": key[1], "state": key[2], "output": key[3], "figure": figure,
+                         "worst_ps": float(abs(candidate_ps[j, k] - reference_ps[j, k])),
+                         "worst_ratio": float(ratio[j, k]), "worst_parameter": PARAMETERS[j],
+                         "worst_point": list(row["points"][k]), "reference_ps": float(reference_ps[j, k]),
+                         "pass": bool(ratio.max() <= 1.0)})
     return rows
 
 
@@ -805,20 +910,57 @@ def probe_jobs(data, all_arcs, cell_name="inv_8"):
 
 def control_variate(delays, x, nominal, slopes):
     """Mean shift and sigma of a Monte Carlo with the first-order delay L = d0 + s . X as control
-    variate: var = |s|^2 + var(D - L) + 2 cov(L, D - L), with the standard error of the sigma."""
+    variate: var = |s|^2 + var(D - L) + 2 cov(L, D - L), with the standard errors of both. The two
+    draws of an antithetic pair (X, -X) are not independent, so the errors of paired draws come from
+    the pair means."""
     delays, x, slopes = np.asarray(delays, dtype=float), np.asarray(x, dtype=float), np.asarray(slopes, dtype=float)
+    count = delays.size
+    if delays.shape != (count,) or x.shape != (count, len(PARAMETERS)) or slopes.shape != (len(PARAMETERS),):
+        raise VariationError(f"{delays.shape} delays, {x.shape} draws and {slopes.shape} slopes do not match "
+                             f"{len(PARAMETERS)} parameters")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(x)) and np.all(np.isfinite(slopes))
+            and np.isfinite(nominal)):
+        raise VariationError("a Monte Carlo delay, draw, slope or the nominal delay is not finite")
+    paired = count % 2 == 0 and np.array_equal(x[1::2], -x[0::2])
+    if (count // 2 if paired else count) < 2:
+        raise VariationError(f"{count} draws: the standard errors need at least two independent samples")
+
     linear = nominal + x @ slopes
     rest = delays - linear
-    count = delays.size
     centred_rest, centred_linear = rest - rest.mean(), linear - linear.mean()
     terms = centred_rest ** 2 + 2 * centred_linear * centred_rest
     variance = float(slopes @ slopes + terms.sum() / (count - 1))
     if variance <= 0:
         raise VariationError(f"Monte Carlo variance {variance:.3g} is not positive")
     sigma = np.sqrt(variance)
-    error = float(np.std(terms, ddof=1) / np.sqrt(count) / (2 * sigma))
-    return {"mean_shift": float(rest.mean()), "sigma": float(sigma), "sigma_error": error,
-            "mean_error": float(np.std(rest, ddof=1) / np.sqrt(count))}
+    mean_shift = float(rest.mean())
+
+    # Standard errors
+    if paired:
+        terms, rest = 0.5 * (terms[0::2] + terms[1::2]), 0.5 * (rest[0::2] + rest[1::2])
+    error = float(np.std(terms, ddof=1) / np.sqrt(terms.size) / (2 * sigma))
+    return {"mean_shift": mean_shift, "sigma": float(sigma), "sigma_error": error,
+            "mean_error": float(np.std(rest, ddof=1) / np.sqrt(rest.size))}
+
+
+def probe_figures(nominal, shifts, draws_x, draws_d):
+    """Figures (ps) of one probe edge from its nominal delay, its delays at unit_shifts() in that order
+    and its delays at the draws: the slopes and first-order sigma, the Monte Carlo with the first-order
+    delay as control variate, the quadratic terms of a fit and the draw furthest from first order."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.shape != (2 * len(PARAMETERS),):
+        raise VariationError(f"{shifts.size} shift delays, expected {2 * len(PARAMETERS)} in unit_shifts order")
+    draws_x, draws_d = np.asarray(draws_x, dtype=float), np.asarray(draws_d, dtype=float)
+    pairs = shifts.reshape(len(PARAMETERS), 2)
+    slopes = 0.5 * (pairs[:, 0] - pairs[:, 1])
+    monte_carlo = control_variate(draws_d, draws_x, nominal, slopes)
+    _, _, quadratic, _ = fit(draws_x, draws_d[:, None])
+    rest = draws_d - (nominal + draws_x @ slopes)
+    worst = int(np.argmax(np.abs(rest)))
+    return {"delay_ps": float(nominal), "slopes_ps": slopes.tolist(), "quadratic_ps": quadratic[:, 0].tolist(),
+            "worst_rest_ps": float(rest[worst]), "worst_rest_x": draws_x[worst].tolist(),
+            "first_order_sigma_ps": float(np.sqrt(slopes @ slopes)),
+            **{f"monte_carlo_{k}": v for k, v in monte_carlo.items()}}
 
 
 def do_probe(workers=None):
@@ -840,22 +982,15 @@ def do_probe(workers=None):
             measured = [edge_results(entry["folder"], part, corners[entry["corner"]])[0]["delay"] for entry in mine]
             roles_of = [entry["role"] for entry in mine]
             nominal = measured[roles_of.index("nominal")]
-            shifts = np.array([d for d, r in zip(measured, roles_of) if r == "shift"]).reshape(len(PARAMETERS), 2)
-            slopes = 0.5 * (shifts[:, 0] - shifts[:, 1])
+            shifts = [d for d, r in zip(measured, roles_of) if r == "shift"]
             draws_x = np.array([entry["x"] for entry in mine if entry["role"] == "draw"])
             draws_d = np.array([d for d, r in zip(measured, roles_of) if r == "draw"])
-            monte_carlo = control_variate(draws_d, draws_x, nominal, slopes)
-            _, _, quadratic, _ = fit(draws_x, draws_d[:, None])
-            rest = draws_d - (nominal + draws_x @ slopes)
-            worst = int(np.argmax(np.abs(rest)))
-            rows.append({"corner": job.corner["name"], "output": "rise" if part["output_rising"] else "fall",
-                         "delay_ps": nominal, "slopes_ps": slopes.tolist(), "quadratic_ps": quadratic[:, 0].tolist(),
-                         "worst_rest_ps": float(rest[worst]), "worst_rest_x": draws_x[worst].tolist(),
-                         "first_order_sigma_ps": float(np.sqrt(slopes @ slopes)), **{
-                             f"monte_carlo_{k}": v for k, v in monte_carlo.items()}})
-            print(f"probe {rows[-1]['corner']} output {rows[-1]['output']}: delay {nominal:.1f} ps, first-order "
-                  f"sigma {rows[-1]['first_order_sigma_ps']:.2f} ps, Monte Carlo {monte_carlo['sigma']:.2f} "
-                  f"+- {monte_carlo['sigma_error']:.2f} ps, mean shift {monte_carlo['mean_shift']:+.2f} ps")
+            row = {"corner": job.corner["name"], "output": "rise" if part["output_rising"] else "fall",
+                   **probe_figures(nominal, shifts, draws_x, draws_d)}
+            rows.append(row)
+            print(f"probe {row['corner']} output {row['output']}: delay {nominal:.1f} ps, first-order "
+                  f"sigma {row['first_order_sigma_ps']:.2f} ps, Monte Carlo {row['monte_carlo_sigma']:.2f} "
+                  f"+- {row['monte_carlo_sigma_error']:.2f} ps, mean shift {row['monte_carlo_mean_shift']:+.2f} ps")
     import datetime
     from .reports import commit
     result = {"date": datetime.date.today().isoformat(), "commit": commit(), "point": list(PROBE_POINT),
