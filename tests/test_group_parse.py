@@ -161,7 +161,8 @@ def test_groups_and_parts_are_recorded(group_run):
 @pytest.mark.parametrize("factor, passes", [(0.98, True), (1.02, False)])
 def test_self_test_bound(copied, which, factor, passes):
     folder, meta = copied
-    bound = csm.SELFTEST_CURRENT if which == "current" else csm.SELFTEST_CAPACITANCE
+    # Written out, not read from csm, so that a changed bound fails here
+    bound = 2e-6 if which == "current" else 0.025
     row = meta["self_dc"][1] if which == "current" else meta["self_ramps"][2]
     data = np.loadtxt(folder / row["file"])
 
