@@ -181,6 +181,7 @@ def test_main_reads_a_rendered_deck_and_its_nominal_runs(tmp_path, monkeypatch, 
 
 
 def test_main_fails_on_a_manifest_that_lists_no_deck(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(spread, "VARIATION", tmp_path)
     (tmp_path / "fit.json").write_text("[]\n")
     assert not spread.main()
