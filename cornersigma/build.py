@@ -483,4 +483,5 @@ def do_report_corners(out="reports/corners.md"):
     timing = json.loads(timing_path.read_text()) if timing_path.exists() else None
     probe_path = BUILD / "reports" / "corner_probe.json"
     probe = json.loads(probe_path.read_text()) if probe_path.exists() else None
-    return corners_report(data, timing, out, probe)
+    listed = pending.listed_variation(pending.read())
+    return corners_report(data, timing, out, probe, listed)

@@ -60,7 +60,42 @@ def probe_rows(probe):
     return rows
 
 
-def corners_report(data, timing, out, probe=None):
+def probe_findings(probe, listed=()):
+    """Sentences on where the probe's Monte Carlo sigma departs from the first-order sigma by more
+    than its standard error, and how the rising output compares with the planning probe."""
+    departing, words = [], []
+    for row in probe["rows"]:
+        difference = row["monte_carlo_sigma"] - row["first_order_sigma_ps"]
+        if abs(difference) > row["monte_carlo_sigma_error"]:
+            largest = max(range(len(PARAMETER_NAMES)), key=lambda j: abs(row["quadratic_ps"][j]))
+            departing.append(f"{row['corner']} {row['output']} ({difference:+.3f} ps, "
+                             f"{100 * difference / row['first_order_sigma_ps']:+.1f}% of the first-order sigma, "
+                             f"standard error {row['monte_carlo_sigma_error']:.3f} ps, largest quadratic term "
+                             f"{row['quadratic_ps'][largest]:+.2f} ps in {PARAMETER_NAMES[largest]})")
+    if departing:
+        words.append("The Monte Carlo sigma departs from the first-order sigma by more than its standard error at "
+                     + "; ".join(departing) + ", and lies within it at every other corner and edge.")
+    else:
+        words.append("At every corner and edge the two sigmas agree within the Monte Carlo's standard error.")
+
+    rising = {row["corner"]: row for row in probe["rows"] if row["output"] == "rise"}
+    planned = [(name, share) for name, share in (("ff_100C_1v20", 1.7), ("tt_025C_1v20", 3.0)) if name in rising]
+    if planned:
+        measured = []
+        for name, share in planned:
+            row = rising[name]
+            low = 100 * (row["monte_carlo_sigma"] - row["first_order_sigma_ps"]) / row["monte_carlo_sigma"]
+            measured.append(f"{abs(low):.1f}% {'low' if low >= 0 else 'high'} at {name} (planning probe {share:g}% low)")
+        words.append("On the rising output this probe puts the first-order sigma " + " and ".join(measured)
+                     + ", as a share of the Monte Carlo sigma.")
+    if listed:
+        words.append("The variation models that signoff/pending lists as missing their sensitivity check: "
+                     + ", ".join(f"{cell} {state} {edge} at {corner}" for cell, corner, state, edge in sorted(listed))
+                     + ".")
+    return " ".join(words)
+
+
+def corners_report(data, timing, out, probe=None, listed=()):
     spec = corners_module.load_spec()
     present = data["present"]
     lowest = data["choice"]["lowest_supply"]
@@ -125,13 +160,9 @@ def corners_report(data, timing, out, probe=None):
               probe_rows(probe)),
         "",
         "Where the Monte Carlo sigma departs from the first-order sigma by more than its standard error, the "
-        "first-order method is near its limit at this point. The plan chose ff_100C_1v20 over tt_025C_1v20 from "
-        "its planning probe, which put the first-order sigma 1.7% low at ff_100C_1v20 and 3% low at tt_025C_1v20 "
-        "on the rising output. This probe does not bear that out. At tt_025C_1v20 the two sigmas agree within "
-        "their standard error. At ff_100C_1v20 the rising output's delay is U-shaped in Lint (the quadratic "
-        "term and the largest D - L in the table), so the first-order sigma is low and the mean late by the "
-        "amounts in the table. The corners stay as the plan sets them, and inv_8's rising output at ff_100C_1v20 stands in "
-        "signoff/pending with these figures.",
+        "first-order method is near its limit at this point. The standard errors of antithetic draws come from "
+        "the means of their pairs. The plan chose ff_100C_1v20 over tt_025C_1v20 from its planning probe. "
+        + probe_findings(probe, listed),
         "",
         "## Index grids",
         "",
