@@ -21,7 +21,7 @@ VALUES = {
 
 def deck(x, lines=None):
     lines = variation.altermod_lines(INSTANCES, VALUES, x, SPREAD) if lines is None else lines
-    return "\n".join(["* cornersigma fit tt", "* " + variation.x_note(x), "* nominal listing a values b", ".control",
+    return "\n".join(["* cornersigma fit tt", "* " + variation.x_note(x), "* nominal listing listing values values", ".control",
                       *lines, ".endc"]) + "\n"
 
 
@@ -161,13 +161,7 @@ def test_main_reads_a_rendered_deck_and_its_nominal_runs(tmp_path, monkeypatch, 
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(spread, "VARIATION", tmp_path / "variation")
     (tmp_path / "variation").mkdir()
-    listing = "\n".join(f"{name}:\n    model              = {i['model']}\n          l  {i['l']:g}\n"
-                        f"          w  {i['w']:g}" for name, i in INSTANCES.items())
-    values = "\n".join(f"@{model}[{name}] = {value:.12e}" for model, params in VALUES.items()
-                       for name, value in params.items())
-    for run, text in (("a", listing), ("b", values)):
-        (tmp_path / run).mkdir()
-        (tmp_path / run / "ngspice.log").write_text(text + "\n")
+    nominal_runs(tmp_path)
     x = [0.4, -1.1, 0.2, 0.9]
     (tmp_path / "deck").mkdir()
     (tmp_path / "deck" / "deck.sp").write_text(deck(x))
@@ -175,7 +169,7 @@ def test_main_reads_a_rendered_deck_and_its_nominal_runs(tmp_path, monkeypatch, 
     assert spread.main()
     (tmp_path / "deck" / "deck.sp").write_text(edited(deck(x), "phighvt_model.40[toxe]", lambda v: v * 1.01))
     assert not spread.main()
-    (tmp_path / "b" / "ngspice.log").write_text("garbled\n")
+    (tmp_path / "values" / "ngspice.log").write_text("garbled\n")
     assert not spread.main()
     assert "toxe" in capsys.readouterr().out
 
