@@ -21,7 +21,8 @@ VALUES = {
 
 def deck(x, lines=None):
     lines = variation.altermod_lines(INSTANCES, VALUES, x, SPREAD) if lines is None else lines
-    return "\n".join(["* cornersigma fit tt", "* " + variation.x_note(x), "* nominal listing listing values values", ".control",
+    return "\n".join(["* cornersigma fit tt", "* " + variation.x_note(x), "* nominal listing listing values values",
+                      ".control",
                       *lines, ".endc"]) + "\n"
 
 
