@@ -62,19 +62,27 @@ def probe_rows(probe):
 
 def probe_findings(probe, listed=()):
     """Sentences on where the probe's Monte Carlo sigma departs from the first-order sigma by more
-    than its standard error, and how the rising output compares with the planning probe."""
-    departing, words = [], []
+    than its standard error (in detail where by more than 1% of the first-order sigma), and how the
+    rising output compares with the planning probe."""
+    departing, large, words = [], [], []
     for row in probe["rows"]:
         difference = row["monte_carlo_sigma"] - row["first_order_sigma_ps"]
-        if abs(difference) > row["monte_carlo_sigma_error"]:
+        if abs(difference) <= row["monte_carlo_sigma_error"]:
+            continue
+        departing.append(f"{row['corner']} {row['output']} ({difference:+.3f} ps, standard error "
+                         f"{row['monte_carlo_sigma_error']:.3f} ps)")
+        share = 100 * difference / row["first_order_sigma_ps"]
+        if abs(share) > 1:
             largest = max(range(len(PARAMETER_NAMES)), key=lambda j: abs(row["quadratic_ps"][j]))
-            departing.append(f"{row['corner']} {row['output']} ({difference:+.3f} ps, "
-                             f"{100 * difference / row['first_order_sigma_ps']:+.1f}% of the first-order sigma, "
-                             f"standard error {row['monte_carlo_sigma_error']:.3f} ps, largest quadratic term "
-                             f"{row['quadratic_ps'][largest]:+.2f} ps in {PARAMETER_NAMES[largest]})")
+            large.append(f"{row['corner']} {row['output']} ({share:+.1f}%, with a quadratic term of "
+                         f"{row['quadratic_ps'][largest]:+.2f} ps in {PARAMETER_NAMES[largest]})")
     if departing:
         words.append("The Monte Carlo sigma departs from the first-order sigma by more than its standard error at "
-                     + "; ".join(departing) + ", and lies within it at every other corner and edge.")
+                     + ", ".join(departing) + ", and lies within it at every other corner and edge.")
+        if large:
+            words.append("The departure is larger than 1% of the first-order sigma at " + " and ".join(large) + ".")
+        else:
+            words.append("No departure is larger than 1% of the first-order sigma.")
     else:
         words.append("At every corner and edge the two sigmas agree within the Monte Carlo's standard error.")
 

@@ -59,12 +59,14 @@ def test_probe_findings_name_each_edge_past_its_standard_error(order):
     rows = [probe_row("ff_100C_1v20", "rise", 2.53, 3.64, 0.49, [1.6, 0.2, -0.1, 0.0]),
             probe_row("tt_025C_1v20", "rise", 8.72, 8.76, 0.01, [0.05, -0.3, 0.1, 0.0]),
             probe_row("tt_025C_1v80", "fall", 2.23, 2.24, 0.02, [0.0, 0.0, 0.01, 0.0]),
-            probe_row("ss_125C_1v60", "rise", 2.54, 2.535, 0.004, [0.0, -0.02, 0.0, 0.0])][::order]
+            probe_row("ss_125C_1v60", "rise", 2.0, 1.97, 0.004, [0.0, -0.02, 0.0, 0.0])][::order]
     text = reports.probe_findings({"rows": rows})
-    assert "ff_100C_1v20 rise (+1.110 ps" in text and "largest quadratic term +1.60 ps in Lint" in text
-    assert "tt_025C_1v20 rise (+0.040 ps" in text and "-0.30 ps in Wint" in text
-    assert "ss_125C_1v60 rise (-0.005 ps" in text
+    assert "ff_100C_1v20 rise (+1.110 ps, standard error 0.490 ps)" in text
+    assert "tt_025C_1v20 rise (+0.040 ps" in text and "ss_125C_1v60 rise (-0.030 ps" in text
     assert "tt_025C_1v80 fall" not in text
+    assert "ff_100C_1v20 rise (+43.9%, with a quadratic term of +1.60 ps in Lint)" in text
+    assert "ss_125C_1v60 rise (-1.5%, with a quadratic term of -0.02 ps in Wint)" in text
+    assert "tt_025C_1v20 rise (+0.5%" not in text
     assert "30.5% low at ff_100C_1v20" in text and "0.5% low at tt_025C_1v20" in text
 
 
