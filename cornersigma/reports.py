@@ -167,9 +167,10 @@ def corners_report(data, timing, out, probe=None, listed=()):
                "Monte Carlo less first-order", "mean shift", "largest quadratic term", "largest D - L"],
               probe_rows(probe)),
         "",
-        "Where the Monte Carlo sigma departs from the first-order sigma by more than its standard error, the "
-        "first-order method is near its limit at this point. The standard errors of antithetic draws come from "
-        "the means of their pairs. The plan chose ff_100C_1v20 over tt_025C_1v20 from its planning probe. "
+        "A departure of the Monte Carlo sigma from the first-order sigma by more than its standard error is the "
+        "first-order method's own error at this point, not sampling error. The standard errors of antithetic "
+        "draws come from the means of their pairs. The plan chose ff_100C_1v20 over tt_025C_1v20 from its "
+        "planning probe. "
         + probe_findings(probe, listed),
         "",
         "## Index grids",
