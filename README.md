@@ -85,7 +85,7 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
     make variation STATS="inv_8 o21ai_2:A2_A10_B11@tt_025C_1v80" SAMPLES=50   # fit a statistics sample
     make spread sensitivity                                                   # its checks
 
-`STATS` takes cells, `CELL:STATE` for one arc-state, and `@CORNER` on either. CI fits inv_8 at tt_025C_1v80 with 50 samples, chosen by the measured deck times: on this machine the model parse alone takes about 9 s of a 12 s inv_8 sample deck. `make release` fits every cell with 200 samples. `python -m cornersigma variation accept`, `variation cost` and `variation probe` make the measurements in reports/variation.md and reports/corners.md, and `report-variation` and `report-corners` write those reports.
+`STATS` takes cells, `CELL:STATE` for one arc-state, and `@CORNER` on either. CI fits inv_8 at tt_025C_1v80 with 50 samples, chosen by the measured deck times: in the cost run of reports/variation.md the deck that only loads the models took 7.6 s of an 11.3 s inv_8 sample deck at tt_025C_1v80. `make release` fits every cell with 200 samples. `python -m cornersigma variation accept`, `variation cost` and `variation probe` make the measurements in reports/variation.md and reports/corners.md, and `report-variation` and `report-corners` write those reports.
 
 ## Checks
 
