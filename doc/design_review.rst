@@ -303,13 +303,13 @@ reading (Design review of the architecture, findings 21 to 25). The numbers belo
      - At the 0.2 ps sensitivity step the group-plane decks of o21ai_2 A1 and A2 take 60.2 s and 31.2 s, so one sample deck of both cells is about 100 s and 150 of them about four core-hours.
      - high
      - CI runs the fit and the Monte Carlo on a fixed statistics sample chosen from measured sample-deck times, smaller than the nominal sample.
-     - The sample-deck times in ``reports/variation.md`` and the stage times of ``.ci/run``. On this machine the model parse alone takes about 9 s of a 12 s inv_8 sample deck, and a sample deck of o21ai_2 A2 about 50 s, so CI fits inv_8 at tt_025C_1v80 only (``STATS`` in the Makefile) and ``make variation STATS=...`` fits the rest outside CI.
+     - The sample-deck times in ``reports/variation.md`` and the stage times of ``.ci/run``. In the cost run of ``reports/variation.md`` (commit 4edee6e, one model a core) the deck that only loads the models took 7.6 s of an 11.3 s inv_8 sample deck at tt_025C_1v80, and the sample deck of o21ai_2 A2 took 30.0 s, so CI fits inv_8 at tt_025C_1v80 only (``STATS`` in the Makefile) and ``make variation STATS=...`` fits the rest outside CI. The clean-clone CI of commit 8b7db51 on two cores took 53.3 minutes with that sample, 306 s of it in the variation stages.
    * - 22
      - The mapping check cannot map a CI library while buf_1 and nand2_1 are outside the CI cells.
      - CI builds inv_8 and o21ai_2 only, and ABC refuses even the six specified cells.
      - high
      - buf_1 and nand2_1 join the CI cells, and the check names a library without a buffer or a two-input gate before Yosys runs.
-     - The mapping check in CI (``make mapping`` maps add4 and cmp8 with the merged library of every corner on the build with buf_1 and nand2_1, and the six ``cornersigma-mapping`` rows are gone) and ``tests/test_mapping.py`` (a library without a buffer, one without a two-input gate, and one with both).
+     - The mapping check in CI (in the clean-clone CI of commit 8b7db51 ``make mapping`` mapped add4 and cmp8 with the merged library of every corner on the build with buf_1 and nand2_1, and the six ``cornersigma-mapping`` rows are gone) and ``tests/test_mapping.py`` (a library without a buffer, one without a two-input gate, and one with both).
    * - 23
      - Some groups span three swept terminals, which planes of two axes cannot represent.
      - nand3b_4 B with both stack nodes held: the nfets gated by B have drain and source on a_215_47# and a_633_47#, so they span (Vi, x1, x2).
@@ -327,4 +327,4 @@ reading (Design review of the architecture, findings 21 to 25). The numbers belo
      - The group sum on o21ai_2 missed whole-cell rows by 2e-10 A and 0.030 fF against bounds of 1e-9 A and 0.05 fF, and the Y node of nand3b_4 touches 16 devices against o21ai_2's 6.
      - medium
      - Bounds relative to each whole-cell row's peak current and largest capacitance, set from the scatter measured on o21ai_2 at three corners (``cornersigma/csm.py``).
-     - ``tests/test_group_parse.py`` (a row just inside and just past each bound, a sum that leaves out each part in turn, missing and truncated outputs), and the self-test figures of every node model in ``reports/cost.md``.
+     - ``tests/test_group_parse.py`` (a row just inside and just past each bound, a sum that leaves out each part in turn, missing and truncated outputs), the self-test figures of the two node models timed in ``reports/cost.md`` (o21ai_2 A2 and A1 at tt_025C_1v80), and the worst figures of the CI build of o21ai_2 at the three corners in ``doc/stack_nodes.rst`` (Group decks).
