@@ -1,6 +1,6 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
-# one library per corner; `make test` runs the tests and the holdout, playback and
-# mapping checks on that build, with o21ai_2's holdout on a fixed sample of points.
+# one library per corner; `make test` runs the tests and the holdout, playback,
+# mapping and paths checks on that build, with o21ai_2's holdout on a fixed sample of points.
 # `make release` runs the holdout at every point.
 
 PYTHON ?= .venv/bin/python
@@ -21,7 +21,7 @@ HOLDOUT_FLAGS ?= --sample o21ai_2 buf_1 nand2_1
 STATS ?= inv_8@tt_025C_1v80
 SAMPLES ?= 50
 
-.PHONY: all corners nodes render run tables lib merge holdout playback mapping refine-grid test release unit clean \
+.PHONY: all corners nodes render run tables lib merge holdout playback mapping paths refine-grid test release unit clean \
 	variation-render variation spread sensitivity
 
 all: merge
@@ -62,6 +62,9 @@ playback: $(PYTHON)
 mapping: $(PYTHON)
 	$(CLI) mapping
 
+paths: $(PYTHON)
+	$(CLI) paths -j $(JOBS)
+
 # The fit reads the nominal tables, so it follows `make`. Rendering the sample decks runs the
 # nominal listings that name every instance model.
 variation-render: $(PYTHON)
@@ -94,6 +97,7 @@ test: merge
 	$(MAKE) holdout
 	$(MAKE) playback
 	$(MAKE) mapping
+	$(MAKE) paths
 	$(MAKE) variation
 	$(MAKE) spread
 	$(MAKE) sensitivity
@@ -103,6 +107,7 @@ release:
 	$(MAKE) holdout HOLDOUT_FLAGS=
 	$(MAKE) playback
 	$(MAKE) mapping
+	$(MAKE) paths
 	$(MAKE) variation STATS="$(CELLS)" SAMPLES=200
 	$(MAKE) spread
 	$(MAKE) sensitivity

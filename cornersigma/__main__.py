@@ -45,6 +45,10 @@ def main(argv=None):
     report_playback = sub.add_parser("report-playback", help="write reports/playback.md from the last playback run")
     report_playback.add_argument("--out", default="reports/playback.md")
     sub.add_parser("mapping", help="map the designs of tests/cases/mapping with each written library")
+    paths = sub.add_parser("paths", help="time the chains of tests/cases/paths in OpenSTA against ngspice")
+    paths.add_argument("-j", "--jobs", type=int, default=None)
+    report_paths = sub.add_parser("report-paths", help="write reports/paths.md from the last paths run")
+    report_paths.add_argument("--out", default="reports/paths.md")
     cost = sub.add_parser("cost", help="time the model decks, the solve and a direct characterisation of three arc-states")
     cost.add_argument("--before", required=True, metavar="BUILD", help="a build folder whose decks came before")
     cost.add_argument("--before-commit", required=True, metavar="REV", help="the commit that rendered those decks")
@@ -113,6 +117,13 @@ def main(argv=None):
         from .checks import mapping as mapping_check
         if not mapping_check.main():
             return 1
+    elif args.command == "paths":
+        from .checks import paths as paths_check
+        if not paths_check.main(workers=args.jobs):
+            return 1
+    elif args.command == "report-paths":
+        from .checks import paths as paths_check
+        paths_check.report(args.out)
     elif args.command == "cost":
         from . import cost as cost_module
         cost_module.measure(args.before, args.before_commit, args.core)

@@ -17,7 +17,7 @@ tt_025C_1v80 is shipped by the kit and is written so that our tables can be comp
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
 
     make          # characterise the cells at the three corners: build/lib/cornersigma_CORNER.lib
-    make test     # the same build, then pytest, the holdout, playback and mapping checks and the variation fit with its checks
+    make test     # the same build, then pytest, the holdout, playback, mapping and paths checks and the variation fit with its checks
 
 `.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
 
@@ -41,6 +41,7 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | holdout | written Liberty, fresh ngspice transients | build/reports/holdout*.csv and *.png |
 | playback | CSM tables, fresh ngspice runs of the exported subcircuit and of the kit's netlist | build/reports/playback.csv and .json |
 | mapping | merged libraries, tests/cases/mapping/*.v | build/mapping/CORNER/DESIGN/, build/reports/mapping.json |
+| paths | merged libraries, tests/cases/paths/chains.toml | build/paths/CORNER/ (netlist, OpenSTA script and log), one ngspice run a corner, build/reports/paths.json |
 | variation-render | tables, arcs, cornersigma/spec.toml | nominal listing runs of each sample circuit, then one sample deck per (corner, sample) holding every arc-state of the statistics sample, and the direct decks at plus and minus one sigma; build/variation/fit.json and direct.json |
 | variation | sample decks | runs them and fits every table entry: build/variation/CORNER/CELL/STATE.npz, build/variation/fit_summary.json |
 
@@ -97,6 +98,7 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 | mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
 | spread | every altermod line of every rendered variation deck (fit, direct, probe): twice the lint, dlc, wint or dwc change with its sign against X spread / 3 of the drawn L or W, the vth0, toxe or toxp change against X spread / 3 of the nominal value; every instance model and parameter present once, one parameter a line, no model the nominal run did not list; the X of each deck's note against the X its manifest gives the fit and the direct sensitivities; a manifest without a deck fails | to rounding (1e-9 of the values) | `make spread`, CI |
 | sensitivity | the fitted model through the solver at X = +1 and -1 of each parameter against direct ngspice transients at the same shifts, at the table centre of every arc-state of the statistics sample | 5% or 0.2 ps, whichever is larger | `make sensitivity`, CI |
+| paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, side inputs tied to constants, a wire load on every net and a capacitor at the end) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
 The holdout and playback checks read the transistor bound from the same limits file as signoff. reports/holdout.md and reports/playback.md give the errors of the last committed runs.
@@ -108,9 +110,9 @@ ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or N
 ## Layout
 
     cornersigma/            package: kit, corners, arcs, csm, edges, kcl, grids, limits, liberty, build, variation
-    cornersigma/spec.toml   figures of the specification that the build reads (spread_3sigma)
+    cornersigma/spec.toml   figures of the specification that the build and the checks read (spread_3sigma, the paths bound)
     cornersigma/decks/      SPICE deck templates (jinja2)
-    cornersigma/checks/     holdout, playback, mapping, spread and sensitivity checks, on top of the flow: nothing in the flow imports them
+    cornersigma/checks/     holdout, playback, mapping, paths, spread and sensitivity checks, on top of the flow: nothing in the flow imports them
     templates/              Liberty templates (jinja2)
     sta/                    Tcl for OpenSTA
     signoff/                cornersigma.toml, cornersigma.limits.toml, pending
