@@ -11,7 +11,9 @@ from cornersigma.checks.paths import PathsError
 CASES = Path("tests/cases/paths")
 LIBRARY = CASES / "one_stage.lib"
 NETLIST = CASES / "one_and_two_stages.v"
-LOG = CASES / "one_and_two_stages.log"
+# OpenSTA's report of the two chains, as run_sta writes it; test_committed_report_is_what_sta_prints
+# makes it again
+LOG = CASES / "one_and_two_stages.sta.txt"
 POSITIVE, NEGATIVE = "positive_unate", "negative_unate"
 VDD = 1.8
 
@@ -253,6 +255,11 @@ def test_side_inputs_are_constants_and_every_chain_has_two_ports():
 
 
 # OpenSTA report
+
+def test_committed_report_is_what_sta_prints(tmp_path):
+    timed(tmp_path)
+    assert (tmp_path / "sta.log").read_text() == LOG.read_text()
+
 
 def test_committed_report_parses():
     found = paths.parse_report(LOG.read_text())
