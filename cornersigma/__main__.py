@@ -18,7 +18,8 @@ def main(argv=None):
     nodes = sub.add_parser("nodes", help="measure internal-node swings and choose the model's state nodes")
     nodes.add_argument("-j", "--jobs", type=int, default=None)
     nodes.add_argument("--max-nodes", type=int, default=None,
-                       help="most internal nodes kept as states (default 2; 0 builds single-node models)")
+                       help="cap every node set at this many nodes, the largest swings kept (default no cap; "
+                            "0 builds single-node models)")
     sub.add_parser("render", help="render every deck into its run folder")
     run = sub.add_parser("run", help="run every rendered deck not yet run")
     run.add_argument("-j", "--jobs", type=int, default=None)
@@ -50,9 +51,9 @@ def main(argv=None):
     report_paths = sub.add_parser("report-paths", help="write reports/paths.md from the last paths run")
     report_paths.add_argument("--out", default="reports/paths.md")
     cost = sub.add_parser("cost", help="time the model decks, the solve and a direct characterisation of three arc-states")
-    cost.add_argument("--before", required=True, metavar="BUILD", help="a build folder whose decks came before")
-    cost.add_argument("--before-commit", required=True, metavar="REV", help="the commit that rendered those decks")
     cost.add_argument("--core", default="0", help="the core every deck runs on, alone")
+    compare_solves = sub.add_parser("compare-solves", help="solve every node model on its parts and on its summed tables")
+    compare_solves.add_argument("-j", "--jobs", type=int, default=None)
     report_cost = sub.add_parser("report-cost", help="write reports/cost.md from the last cost run")
     report_cost.add_argument("--out", default="reports/cost.md")
     variation = sub.add_parser("variation", help="perturbed sample decks and the first-order fit")
@@ -79,9 +80,7 @@ def main(argv=None):
             pins[cell] = [name for name in names.split(",") if name]
         build.do_corners(args.cells, kit_grids_only=args.kit_grids, pins=pins)
     elif args.command == "nodes":
-        from . import nodes as nodes_module
-        most = nodes_module.MOST if args.max_nodes is None else args.max_nodes
-        build.do_nodes(workers=args.jobs, most=most)
+        build.do_nodes(workers=args.jobs, most=args.max_nodes)
     elif args.command == "render":
         build.do_render()
     elif args.command == "run":
@@ -126,7 +125,10 @@ def main(argv=None):
         paths_check.report(args.out)
     elif args.command == "cost":
         from . import cost as cost_module
-        cost_module.measure(args.before, args.before_commit, args.core)
+        cost_module.measure(args.core)
+    elif args.command == "compare-solves":
+        from . import cost as cost_module
+        cost_module.compare_paths(args.jobs)
     elif args.command == "report-cost":
         from . import cost as cost_module
         cost_module.report(args.out)

@@ -73,16 +73,18 @@ def do_corners(cells, kit_grids_only=False, pins=None):
 
 # nodes
 
-def do_nodes(workers=None, most=nodes.MOST):
-    """Measure the swing of every internal node per arc-state, output edge and corner, and write the
-    chosen states into arcs.json."""
+def do_nodes(workers=None, most=None):
+    """Measure the swing of every internal node per arc-state, output edge and corner, and write each
+    arc-state's node set into arcs.json. most caps a set, for comparison builds only."""
     data = corners_module.load(BUILD / "corners.json")
     entries = json.loads((BUILD / "arcs.json").read_text())
+    vdd = {corner["name"]: corner["vdd"] for corner in data["corners"]}
     jobs = []
     for entry in entries:
         cell_name = entry["cell"].split("__")[-1]
         for arc in entry["arcs"]:
             arc["nodes"] = [{} for _ in arc["side_states"]]
+            arc["node_sets"] = [{"states": [], "limit": nodes.LIMIT} for _ in arc["side_states"]]
             for index, side in enumerate(arc["side_states"]):
                 state = {"pin": arc["related_pin"], "side": side}
                 for corner in data["corners"]:
@@ -94,27 +96,51 @@ def do_nodes(workers=None, most=nodes.MOST):
                             jobs.append((arc, index, corner, output_edge, folder))
     spice.run_all([job[-1] for job in jobs], workers=workers)
     for arc, index, corner, output_edge, folder in jobs:
-        swings = nodes.parse(folder)
-        states, over = nodes.choose(swings, corner["vdd"], most=most)
-        arc["nodes"][index].setdefault(corner["name"], {})[output_edge] = {
-            "states": states, "over": over, "swings": swings, "run": str(folder)}
-        side = state_name(arc["related_pin"], arc["side_states"][index])
-        print(f"{corner['name']} {side} output {output_edge}: states {states or 'none'}"
-              + (f", also over the limit {over}" if over else "")
-              + " (" + ", ".join(f"{node} {swing / corner['vdd']:.2f} VDD" for node, swing in swings.items()) + ")")
+        arc["nodes"][index].setdefault(corner["name"], {})[output_edge] = {"swings": nodes.parse(folder),
+                                                                           "run": str(folder)}
+
+    # One set per arc-state, over both edges and every corner
+    for entry in entries:
+        netlist = nodes.internal_nodes(data["kit"], entry["cell"])
+        if not netlist:
+            continue
+        for arc in entry["arcs"]:
+            for index, measured in enumerate(arc["nodes"]):
+                swings = {name: {edge: run["swings"] for edge, run in by_edge.items()}
+                          for name, by_edge in measured.items()}
+                states, left_out = nodes.node_set(swings, vdd, netlist, arc["output_edges"].values(), most=most)
+                arc["node_sets"][index] = {"states": states, "limit": nodes.LIMIT}
+                if left_out:
+                    arc["node_sets"][index]["left_out"] = left_out
+                side = state_name(arc["related_pin"], arc["side_states"][index])
+                for name, by_edge in measured.items():
+                    for output_edge, run in by_edge.items():
+                        over = [node for node in nodes.over_limit(run["swings"], vdd[name]) if node not in states]
+                        by_edge[output_edge] = {"states": states, "over": over, **run}
+                        print(f"{name} {side} output {output_edge}: " + ", ".join(
+                            f"{node} {swing / vdd[name]:.2f} VDD" for node, swing in run["swings"].items()))
+                print(f"{entry['cell'].split('__')[-1]} {side}: states {states or 'none'}"
+                      + (f", left out by the cap {left_out}" if left_out else ""))
     (BUILD / "arcs.json").write_text(json.dumps(entries, indent=1) + "\n")
     return jobs
 
 
 def state_nodes(arc, index, corner_name, output_edge):
-    """The internal nodes chosen as states for one side state, corner and output edge."""
+    """The state nodes of one side state at a corner and output edge, in netlist order. A build with
+    node sets gives every corner and edge the arc-state's one set."""
     chosen = arc.get("nodes")
     if chosen is None:
         raise KeyError(f"arcs.json has no node choice for {arc['related_pin']}: run the nodes step")
     by_corner = chosen[index]
     if not by_corner:
         return []
-    # Netlist order, so that both edges of one node set share a model
+    if output_edge not in by_corner.get(corner_name, {}):
+        raise KeyError(f"arcs.json has no node swings for {arc['related_pin']} at {corner_name}, "
+                       f"output {output_edge}: run the nodes step")
+    if "node_sets" in arc:
+        return list(arc["node_sets"][index]["states"])
+
+    # Builds from before node sets chose per corner and edge, and their tables follow that choice
     choice = by_corner[corner_name][output_edge]
     return sorted(choice["states"], key=list(choice["swings"]).index)
 
@@ -168,11 +194,21 @@ def table_path(corner, cell, state, state_nodes=()):
     return BUILD / "tables" / corner / cell / f"{name}.npz"
 
 
-def load_model(corner_name, cell_name, state, state_nodes=()):
+def load_model(corner_name, cell_name, state, state_nodes=(), assembled=False):
+    """The solver's model of an arc-state. A node model sums its part tables (PartModel), or with
+    assembled reads the summed tables (StateModel), which only models of one or two nodes hold."""
     tables = dict(np.load(table_path(corner_name, cell_name, state, state_nodes)))
-    if state_nodes:
+    if not state_nodes:
+        return kcl.CsmModel.from_tables(tables)
+    if assembled:
+        if "currents" not in tables:
+            raise kcl.SolverError(f"{cell_name} {state} {corner_name}: the tables of {len(state_nodes)} nodes "
+                                  f"hold no summed tables")
         return kcl.StateModel.from_tables(tables)
-    return kcl.CsmModel.from_tables(tables)
+    if "parts" not in tables:
+        raise kcl.SolverError(f"{cell_name} {state} {corner_name}: the tables hold no part tables, so they "
+                              f"come from an older parse: run the tables step again")
+    return kcl.PartModel.from_tables(tables)
 
 
 def do_tables():
@@ -205,60 +241,81 @@ def grid_points(grid):
     return slews.ravel(), loads.ravel()
 
 
-def solve_points(model, corner, slews, loads, input_rising, output_rising, step=kcl.STEP, what="arc", peaks=None):
-    """Delay and transition (ns) of the model at (slew ns, load pF) points."""
+def solve_edges(model, corner, slews, loads, edges, step=kcl.STEP, what="arc", peaks=None):
+    """Delay and transition (ns) of the model at (slew ns, load pF) points for each (input rising,
+    output rising) edge. The points of every edge are solved together, because the solve's cost is
+    mostly per step and the step count is set by the slowest point."""
     fields = corner["header_fields"]
     vdd = corner["vdd"]
-    edges = [input_edge(fields["driver_waveform"], s, vdd, input_rising, EDGE_START) for s in slews]
-    ramp = kcl.Ramp(np.array([e[0] for e in edges]), np.array([e[1] for e in edges]))
-    start = np.where(output_rising, 0.0, vdd) * np.ones(len(slews))
-    if isinstance(model, kcl.StateModel):
+    slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+    count = slews.size
+    inputs = [input_edge(fields["driver_waveform"], s, vdd, input_rising, EDGE_START)
+              for input_rising, _ in edges for s in slews]
+    ramp = kcl.Ramp(np.array([e[0] for e in inputs]), np.array([e[1] for e in inputs]))
+    output_rising = np.repeat([rising for _, rising in edges], count)
+    all_loads = np.tile(loads, len(edges)) * 1e-12
+    start = np.where(output_rising, 0.0, vdd)
+    if isinstance(model, (kcl.StateModel, kcl.PartModel)):
         # Internal nodes start from the middle of the supply; Newton finds their DC values
-        guess = np.column_stack([start] + [np.full(len(slews), 0.5 * vdd)] * (model.states - 1))
-        time, vi, states = kcl.solve_states(model, ramp, np.asarray(loads) * 1e-12, vdd, output_rising, guess,
-                                            step=step, what=what)
+        guess = np.column_stack([start] + [np.full(start.size, 0.5 * vdd)] * (model.states - 1))
+        time, vi, states = kcl.solve_states(model, ramp, all_loads, vdd, output_rising, guess, step=step, what=what)
         vo = states[:, :, 0]
     else:
-        time, vi, vo = kcl.solve(model, ramp, np.asarray(loads) * 1e-12, vdd, output_rising, start, step=step,
-                                 what=what)
-    delay, transition = kcl.measure(time, vi, vo, vdd, fields["thresholds"], input_rising, output_rising,
-                                    fields["slew_derate"])
+        time, vi, vo = kcl.solve(model, ramp, all_loads, vdd, output_rising, start, step=step, what=what)
+    results = []
+    for k, (input_rising, rising) in enumerate(edges):
+        columns = slice(k * count, (k + 1) * count)
+        delay, transition = kcl.measure(time, vi[:, columns], vo[:, columns], vdd, fields["thresholds"],
+                                        input_rising, rising, fields["slew_derate"])
+        results.append((delay * 1e9, transition * 1e9))
     if peaks is not None:
         peaks["low"] = min(peaks.get("low", np.inf), float(vo.min()) / vdd)
         peaks["high"] = max(peaks.get("high", -np.inf), float(vo.max()) / vdd)
         axis = model.vo if isinstance(model, kcl.CsmModel) else model.axes[1]
         peaks["axis"] = [float(axis[0]) / vdd, float(axis[-1]) / vdd]
-    return delay * 1e9, transition * 1e9
+    return results
+
+
+def solve_points(model, corner, slews, loads, input_rising, output_rising, step=kcl.STEP, what="arc", peaks=None):
+    """Delay and transition (ns) of the model at (slew ns, load pF) points."""
+    return solve_edges(model, corner, slews, loads, [(input_rising, output_rising)], step, what, peaks)[0]
 
 
 def nldm_jobs(corner, cell_name, cell, cell_arcs):
-    """One solve job per arc-state and output edge of a cell at a corner."""
+    """One solve job per arc-state and node set of a cell at a corner, holding the output edges that
+    share that node set (both, once every edge has one node set)."""
     jobs = []
     for arc_index, arc in enumerate(cell_arcs["arcs"]):
         for index, side in enumerate(arc["side_states"]):
             state = state_name(arc["related_pin"], side)
+            by_nodes = {}
             for input_edge_name, output_edge in arc["output_edges"].items():
                 nodes = state_nodes(arc, index, corner["name"], output_edge)
+                by_nodes.setdefault(tuple(nodes), []).append((input_edge_name, output_edge))
+            for nodes, edges in by_nodes.items():
                 jobs.append({"corner": corner, "cell_name": cell_name, "grid": cell["grids"]["cell_rise"],
-                             "arc": arc_index, "side": index, "state": state, "nodes": nodes,
-                             "input_edge": input_edge_name, "output_edge": output_edge})
+                             "arc": arc_index, "side": index, "state": state, "nodes": list(nodes), "edges": edges})
     return jobs
 
 
 def solve_job(job):
-    """Delay and transition tables (ns) and the output's extremes of one nldm_jobs entry."""
+    """Delay and transition tables (ns) of each output edge of one nldm_jobs entry, and the output's
+    extremes over them."""
     corner, grid = job["corner"], job["grid"]
     slews, loads = grid_points(grid)
     shape = (len(grid["index_1"]), len(grid["index_2"]))
     start = time.process_time()
     model = load_model(corner["name"], job["cell_name"], job["state"], tuple(job["nodes"]))
     peaks = {}
-    delay, transition = solve_points(
-        model, corner, slews, loads, job["input_edge"] == "rise", job["output_edge"] == "rise",
-        what=f"{job['cell_name']} {job['state']} {corner['name']} input {job['input_edge']}", peaks=peaks)
-    print(f"solve: {corner['name']} {job['cell_name']} {job['state']} input {job['input_edge']}, "
+    edges = [(input_name == "rise", output_edge == "rise") for input_name, output_edge in job["edges"]]
+    inputs = " and ".join(input_name for input_name, _ in job["edges"])
+    solved = solve_edges(model, corner, slews, loads, edges,
+                         what=f"{job['cell_name']} {job['state']} {corner['name']} input {inputs}", peaks=peaks)
+    print(f"solve: {corner['name']} {job['cell_name']} {job['state']} input {inputs}, "
           f"{len(job['nodes'])} node(s), {slews.size} points: {time.process_time() - start:.1f} s CPU", flush=True)
-    return delay.reshape(shape).tolist(), transition.reshape(shape).tolist(), peaks
+    tables = {output_edge: (delay.reshape(shape).tolist(), transition.reshape(shape).tolist())
+              for (_, output_edge), (delay, transition) in zip(job["edges"], solved)}
+    return tables, peaks
 
 
 def cell_nldm(corner, cell_name, cell, cell_arcs, jobs, solved):
@@ -266,11 +323,12 @@ def cell_nldm(corner, cell_name, cell, cell_arcs, jobs, solved):
     grid = cell["grids"]["cell_rise"]
     results = [{"arc": arc, "by_state": {}} for arc in cell_arcs["arcs"]]
     peaks = {}
-    for job, (delay, transition, job_peaks) in zip(jobs, solved):
+    for job, (tables, job_peaks) in zip(jobs, solved):
         arc = cell_arcs["arcs"][job["arc"]]
         entry = results[job["arc"]]["by_state"].setdefault(arc["whens"][job["side"]], {})
-        entry[f"cell_{job['output_edge']}"] = delay
-        entry[f"{job['output_edge']}_transition"] = transition
+        for output_edge, (delay, transition) in tables.items():
+            entry[f"cell_{output_edge}"] = delay
+            entry[f"{output_edge}_transition"] = transition
         key = (job["arc"], job["side"])
         both = peaks.setdefault(key, {"low": np.inf, "high": -np.inf})
         both["low"], both["high"] = min(both["low"], job_peaks["low"]), max(both["high"], job_peaks["high"])
@@ -324,8 +382,8 @@ def do_lib(workers=None):
              for corner in data["corners"] for cell_name, cell in corner["cells"].items()]
     by_cell = [nldm_jobs(*entry) for entry in cells]
 
-    # One job per arc-state and edge, the models with most nodes and points first, so that the
-    # last jobs to start are short ones
+    # One job per arc-state, the models with most nodes and points first, so that the last jobs to
+    # start are short ones
     jobs = [job for cell_jobs in by_cell for job in cell_jobs]
     order = sorted(range(len(jobs)), key=lambda k: (-len(jobs[k]["nodes"]), -grid_points(jobs[k]["grid"])[0].size, k))
     solved = [None] * len(jobs)

@@ -1,11 +1,12 @@
 import datetime
 import json
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import build, corners as corners_module, csm, spice
+from . import build, corners as corners_module, csm, kcl, spice
 from .edges import edge_context
 from .reports import commit, table
 from .timing import time_deck
@@ -14,11 +15,15 @@ CORNER = "tt_025C_1v80"
 
 # One arc-state of each model kind: single-node, one state node, two state nodes
 CASES = [("inv_8", "A"), ("o21ai_2", "A2_A10_B11"), ("o21ai_2", "A1_A20_B11")]
-KINDS = {0: "single-node", 1: "one node", 2: "two nodes"}
 
 
 class CostError(RuntimeError):
     pass
+
+
+def kind(nodes):
+    count = len(nodes)
+    return "single-node" if count == 0 else "one node" if count == 1 else f"{count} nodes" if count > 2 else "two nodes"
 
 
 def manifest_entry(manifest, cell, state, corner=CORNER):
@@ -29,9 +34,8 @@ def manifest_entry(manifest, cell, state, corner=CORNER):
     return found[0]
 
 
-def deck_text(build_dir, entry):
-    path = Path(build_dir).parent / entry["folder"] if not Path(entry["folder"]).is_absolute() else Path(entry["folder"])
-    deck = path / "deck.sp"
+def deck_text(entry):
+    deck = Path(entry["folder"]) / "deck.sp"
     if not deck.is_file():
         raise CostError(f"{deck}: deck missing")
     return deck.read_text()
@@ -48,85 +52,143 @@ def direct_decks(corner, cell, kit_name, state, grid):
     return texts, len(points)
 
 
-def solve_time(corner, cell_name, state, nodes, grid):
-    model = build.load_model(corner["name"], cell_name, state, tuple(nodes))
-    slews, loads = build.grid_points(grid)
+def solve_both(corner, cell_name, state, nodes, grid, assembled=False):
+    """CPU seconds of the lib step's solve of every table point on both edges, and its tables."""
     started = time.process_time()
-    for input_rising in (True, False):
-        build.solve_points(model, corner, slews, loads, input_rising, not input_rising)
-    return time.process_time() - started
+    model = build.load_model(corner["name"], cell_name, state, tuple(nodes), assembled=assembled)
+    slews, loads = build.grid_points(grid)
+    solved = build.solve_edges(model, corner, slews, loads, [(True, False), (False, True)])
+    return time.process_time() - started, solved
 
 
-def measure(before_build, before_commit, cores="0"):
-    """Deck and solve times of each case, every deck run alone on the same core."""
+def largest_difference(one, other):
+    """Largest difference (ps) in delay and in transition between two solves of the same points."""
+    delay = max(float(np.max(np.abs(a[0] - b[0]))) for a, b in zip(one, other))
+    transition = max(float(np.max(np.abs(a[1] - b[1]))) for a, b in zip(one, other))
+    return delay * 1e3, transition * 1e3
+
+
+def measure(cores="0"):
+    """Deck, solve and direct times of each case, every deck run alone on the same core."""
     data = corners_module.load(build.BUILD / "corners.json")
     corner = next(c for c in data["corners"] if c["name"] == CORNER)
     arcs = build.load_arcs()
     manifest = json.loads((build.BUILD / "manifest.json").read_text())
-    before_manifest = json.loads((Path(before_build) / "manifest.json").read_text())
     results = []
     for cell_name, state_name in CASES:
         cell = corner["cells"][cell_name]
         state = build.arc_states(arcs[cell_name])[state_name]
         grid = cell["grids"]["cell_rise"]
-        after = manifest_entry(manifest, cell_name, state_name)
-        before = manifest_entry(before_manifest, cell_name, state_name)
-        if after["nodes"] != before["nodes"]:
-            raise CostError(f"{cell_name} {state_name}: state nodes {after['nodes']} now and {before['nodes']} before")
+        entry = manifest_entry(manifest, cell_name, state_name)
         load_text = spice.render("load.sp.j2", **csm.common_context(corner, cell, data["kit"], state["pin"], state["side"]))
         direct, points = direct_decks(corner, cell, data["kit"], state, grid)
-        tables = dict(np.load(build.table_path(CORNER, cell_name, state_name, tuple(after["nodes"]))))
-        row = {"cell": cell_name, "state": state_name, "nodes": after["nodes"], "kind": KINDS[len(after["nodes"])],
+        tables = dict(np.load(build.table_path(CORNER, cell_name, state_name, tuple(entry["nodes"]))))
+        solve_s, solved = solve_both(corner, cell_name, state_name, entry["nodes"], grid)
+        row = {"cell": cell_name, "state": state_name, "nodes": entry["nodes"], "kind": kind(entry["nodes"]),
                "points": points,
                "load_s": time_deck(load_text, cores)["wall_s"],
-               "before_s": time_deck(deck_text(before_build, before), cores)["wall_s"],
-               "after_s": time_deck(deck_text(build.BUILD, after), cores)["wall_s"],
+               "deck_s": time_deck(deck_text(entry), cores)["wall_s"],
                "direct_s": sum(time_deck(text, cores)["wall_s"] for text in direct),
-               "solve_s": round(solve_time(corner, cell_name, state_name, after["nodes"], grid), 1)}
-        if after["nodes"]:
+               "solve_s": round(solve_s, 1)}
+        if entry["nodes"]:
+            assembled_s, other = solve_both(corner, cell_name, state_name, entry["nodes"], grid, assembled=True)
+            row["solve_assembled_s"] = round(assembled_s, 1)
+            row["difference_ps"] = largest_difference(solved, other)
             row["selftest_current"] = float(tables["selftest_current"])
             row["selftest_capacitance"] = float(tables["selftest_capacitance"])
-        print(f"{cell_name} {state_name}: {row}")
+        print(f"{cell_name} {state_name}: {row}", flush=True)
         results.append(row)
     summary = {"corner": CORNER, "cores": cores, "commit": commit(), "date": datetime.date.today().isoformat(),
-               "before": str(before_build), "before_commit": before_commit, "cases": results}
+               "cases": results}
     (build.BUILD / "cost.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
 
 
-def report(out="reports/cost.md", source=None):
+def _both_paths(job):
+    corner, cell_name, state, nodes, grid = job
+    part_s, part = solve_both(corner, cell_name, state, nodes, grid)
+    assembled_s, assembled = solve_both(corner, cell_name, state, nodes, grid, assembled=True)
+    delay, transition = largest_difference(part, assembled)
+    return {"corner": corner["name"], "cell": cell_name, "state": state, "nodes": list(nodes), "kind": kind(nodes),
+            "points": int(part[0][0].size), "part_s": round(part_s, 1), "assembled_s": round(assembled_s, 1),
+            "delay_ps": delay, "transition_ps": transition}
+
+
+def compare_paths(workers=None):
+    """Every node model of the build solved on its parts and on its summed tables, both edges, one
+    process a model."""
+    data = corners_module.load(build.BUILD / "corners.json")
+    arcs = build.load_arcs()
+    jobs = []
+    for corner in data["corners"]:
+        for cell_name, cell in corner["cells"].items():
+            for job in build.nldm_jobs(corner, cell_name, cell, arcs[cell_name]):
+                if job["nodes"]:
+                    jobs.append((corner, cell_name, job["state"], tuple(job["nodes"]), cell["grids"]["cell_rise"]))
+    if not jobs:
+        raise CostError("the build holds no node model to compare")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(_both_paths, jobs))
+    for row in rows:
+        print(f"{row['corner']} {row['cell']} {row['state']}: parts {row['part_s']} s, assembled "
+              f"{row['assembled_s']} s, delay {row['delay_ps']:.2e} ps, transition {row['transition_ps']:.2e} ps")
+    summary = {"commit": commit(), "date": datetime.date.today().isoformat(), "rows": rows}
+    (build.BUILD / "solve_paths.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
+def report(out="reports/cost.md", source=None, paths_source=None):
     source = Path(source) if source else build.BUILD / "cost.json"
-    if not source.is_file():
-        raise CostError(f"{source}: cost summary missing, run python -m cornersigma cost")
+    paths_source = Path(paths_source) if paths_source else build.BUILD / "solve_paths.json"
+    for path, command in ((source, "cost"), (paths_source, "compare-solves")):
+        if not path.is_file():
+            raise CostError(f"{path}: summary missing, run python -m cornersigma {command}")
     data = json.loads(source.read_text())
+    paths = json.loads(paths_source.read_text())
     rows = []
     for case in data["cases"]:
-        csm_s = case["after_s"] + case["solve_s"]
+        csm_s = case["deck_s"] + case["solve_s"]
+        assembled = case.get("solve_assembled_s")
         rows.append((f"{case['cell']} {case['state']}", case["kind"], case["points"], f"{case['load_s']:.1f}",
-                     f"{case['before_s']:.1f}", f"{case['after_s']:.1f}", f"{case['solve_s']:.1f}",
-                     f"{case['direct_s']:.1f}", f"{csm_s / case['direct_s']:.2f}",
-                     f"{(case['before_s'] + case['solve_s']) / case['direct_s']:.2f}"))
+                     f"{case['deck_s']:.1f}", f"{case['solve_s']:.1f}",
+                     "" if assembled is None else f"{assembled:.1f}", f"{case['direct_s']:.1f}",
+                     f"{csm_s / case['direct_s']:.2f}",
+                     "" if assembled is None else f"{(case['deck_s'] + assembled) / case['direct_s']:.2f}"))
     selftests = [(f"{case['cell']} {case['state']}", f"{case['selftest_current']:.2e}",
                   f"{100 * case['selftest_capacitance']:.2f}%") for case in data["cases"] if "selftest_current" in case]
+    path_rows = [(row["corner"], f"{row['cell']} {row['state']}", row["kind"], row["points"], f"{row['part_s']:.1f}",
+                  f"{row['assembled_s']:.1f}", f"{row['assembled_s'] / row['part_s']:.2f}",
+                  f"{row['delay_ps']:.1e}", f"{row['transition_ps']:.1e}") for row in paths["rows"]]
+    worst = max(max(row["delay_ps"], row["transition_ps"]) for row in paths["rows"])
+    dirty = [name for name, commit_name in (("cost", data["commit"]), ("comparison", paths["commit"]))
+             if str(commit_name).endswith("-dirty")]
     text = [
         "# Cost of the current-source model",
         "",
         f"Generated by `python -m cornersigma report-cost` from the run of `python -m cornersigma cost` at commit "
-        f"{data['commit']} on {data['date']}, every deck run alone on core {data['cores']} (`taskset`). The decks "
-        f"before group planes and gear ramps are those that commit {data['before_commit']} rendered, taken from "
-        f"`{data['before']}`.",
+        f"{data['commit']} on {data['date']}, every deck run alone on core {data['cores']} (`taskset`), and from "
+        f"`python -m cornersigma compare-solves` at commit {paths['commit']} on {paths['date']}."
+        + (f" The {' and '.join(dirty)} run ends in -dirty because the tree held uncommitted changes when it "
+           "recorded its commit." if dirty else ""),
         "",
-        f"Each row is one arc-state at {data['corner']}: the deck that only loads the models, the model deck before and "
-        "after, the lib step's solve of every table point on both edges (CPU time of one process), and a direct "
-        "characterisation of the same points in ngspice (one transient per point and edge, one deck per input edge). "
-        "The ratio is the CSM cost (deck plus solve) over the direct one, and the last column puts the deck before "
-        "in place of the deck after, with the same solve. The solve runs in the cost process itself, which is not "
-        "pinned to the decks' core."
-        + (" The commit ends in -dirty because the tree held uncommitted changes when the run recorded it."
-           if str(data["commit"]).endswith("-dirty") else ""),
+        f"Each row is one arc-state at {data['corner']}: the deck that only loads the models, the model deck, "
+        "the lib step's solve of every table point on both edges at once (CPU time of one process), and a direct "
+        "characterisation of the same points in ngspice (one transient per point and edge, one deck per input "
+        "edge). A node model is solved on its part tables, each part's splines over its own axes and summed at "
+        "each step, and for comparison on the summed (assembled) tables over every axis. The ratio is the CSM "
+        "cost (deck plus solve) over the direct one. The solve runs in the cost process itself, which is not "
+        "pinned to the decks' core.",
         "",
-        table(["arc-state", "model", "points", "load only (s)", "deck before (s)", "deck after (s)", "solve (s)",
-               "direct (s)", "CSM / direct", "before / direct"], rows),
+        table(["arc-state", "model", "points", "load only (s)", "deck (s)", "solve on parts (s)",
+               "solve assembled (s)", "direct (s)", "CSM / direct", "assembled / direct"], rows),
+        "",
+        "Every node model of the build, solved on both paths on both edges, one process a model and several "
+        "models at a time, with the largest difference between the two paths over all of its table points:",
+        "",
+        table(["corner", "arc-state", "model", "points", "parts (s)", "assembled (s)", "assembled / parts",
+               "delay (ps)", "transition (ps)"], path_rows),
+        "",
+        f"The two paths agree within {worst:.1e} ps in delay and transition on every one.",
         "",
         "Largest miss of the summed group tables against the whole cell's rows in the same decks, relative to the "
         "row's peak current and to its largest capacitance:",

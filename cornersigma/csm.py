@@ -302,6 +302,8 @@ CAP_X = [-0.25, -0.03, 0.03, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0.97, 
 # Two nodes keep x at VDD/40 in the currents and the capacitances' Vo at tenths of VDD. With x at
 # VDD/20 and Vo at quarters, o21ai_2 A1 at tt_025C_1v80, 1.5 ns and 0.5 fF gave 45.16 ps against
 # 47.55 ps from ngspice.
+# Three or more nodes take the two-node grid on every node axis. Note that the summed current table
+# grows 61 times with each further node, to 8.5 GB of float64 for three nodes at 1.8 V.
 NODE_GRIDS = {
     1: {"dc_vi": None, "x_step": 1 / 20,
         "cap_vi": [-0.75, -0.375] + [k / 10 for k in range(11)] + [1.375, 1.75],
@@ -317,9 +319,9 @@ X_RANGE = (-0.25, 1.25)
 
 def node_axes(vdd, count):
     """Axes of a model with `count` state nodes: currents on (Vi, Vo, x...), capacitances on a coarser grid."""
-    if count not in NODE_GRIDS:
+    if count < 1:
         raise TableError(f"no grid for {count} state nodes")
-    grid = NODE_GRIDS[count]
+    grid = NODE_GRIDS[min(count, max(NODE_GRIDS))]
     vo = vo_axis(vdd)
     vi = vi_axis(vdd) if grid["dc_vi"] is None else np.asarray(grid["dc_vi"]) * vdd
     steps = int(round((X_RANGE[1] - X_RANGE[0]) / grid["x_step"]))
@@ -557,7 +559,18 @@ def _add(target, held, values, value_axes, total):
 
 
 def _held(row, axes):
-    return {int(a): int(np.argmin(np.abs(np.asarray(axes[int(a)]) - value))) for a, value in row["at"].items()}
+    held = {}
+    for a, value in row["at"].items():
+        points = np.asarray(axes[int(a)])
+        index = int(np.argmin(np.abs(points - value)))
+        if abs(points[index] - value) > 1e-9:
+            raise TableError(f"{row['file']}: held value {value:.6g} V is no table point of axis {a}")
+        held[int(a)] = index
+    return held
+
+
+# A full table over five axes is too big, so models with more nodes keep their part tables alone
+FULL_TABLES_MOST = 2
 
 
 def parse_csm_nodes(folder, meta=None):
@@ -566,36 +579,107 @@ def parse_csm_nodes(folder, meta=None):
     axes = [np.asarray(a) for a in meta["axes"]]
     cap_axes = [np.asarray(a) for a in meta["cap_axes"]]
     count = len(meta["nodes"])
-    states = count + 1
-    total = states + 1
+    if len(axes) != count + 2 or len(cap_axes) != count + 2:
+        raise TableError(f"{folder}: {len(axes)} axes and {len(cap_axes)} capacitance axes for {count} nodes")
     _check_dc_cover(meta, axes)
+    parts = part_tables(folder, meta, axes, cap_axes)
+    worst = selftest(folder, meta, axes, cap_axes, parts)
 
-    # Currents, part by part, each broadcast over the axes it does not touch
-    currents = np.zeros(tuple(a.size for a in axes) + (states,))
-    for row in meta["dc_rows"]:
-        part = meta["parts"][row["part"]]
-        grid = _dc_grid(folder, row, axes)
-        for n, axis in enumerate(a for a in part["axes"] if a != 0):
-            _add(currents[..., axis - 1], _held(row, axes), grid[..., n], row["swept"], total)
-
-    # Capacitances dq_n/dV_m, ramp by ramp; the input's own row is the last
-    capacitances = np.zeros(tuple(a.size for a in cap_axes) + (total, total))
-    for row in meta["ramp_rows"]:
-        part = meta["parts"][row["part"]]
-        order = [a for a in part["axes"] if a != 0] + ([0] if 0 in part["axes"] else [])
-        values = _ramp_capacitances(folder, row, cap_axes[row["ramped"]], len(order))
-        for n, axis in enumerate(order):
-            _add(capacitances[..., axis - 1 if axis else states, row["ramped"]], _held(row, cap_axes),
-                 values[:, n], [row["ramped"]], total)
-
-    worst = selftest(folder, meta, axes, cap_axes, currents, capacitances)
     tables = {f"axis_{k}": a for k, a in enumerate(axes)}
     tables.update({f"cap_axis_{k}": a for k, a in enumerate(cap_axes)})
-    tables.update(vdd=np.float64(meta["vdd"]), currents=currents, capacitances=capacitances[..., :states, :],
-                  input_capacitances=capacitances[..., states, :], nodes=np.asarray(meta["nodes"]),
+    tables.update(vdd=np.float64(meta["vdd"]), nodes=np.asarray(meta["nodes"]), parts=np.int64(len(parts)),
                   selftest_current=np.float64(worst["current"]),
                   selftest_capacitance=np.float64(worst["capacitance"]))
+    for index, part in enumerate(parts):
+        tables[f"part_{index}_axes"] = np.asarray(part["axes"], dtype=np.int64)
+        tables[f"part_{index}_currents"] = part["currents"]
+        tables[f"part_{index}_capacitances"] = part["capacitances"]
+    if count <= FULL_TABLES_MOST:
+        currents, capacitances = summed_tables(parts, axes, cap_axes)
+        tables.update(currents=currents, capacitances=capacitances[..., :count + 1, :],
+                      input_capacitances=capacitances[..., count + 1, :])
     return tables
+
+
+def part_terminals(axes_used):
+    """Terminals of a part in the order of its current traces: its state axes, then the input."""
+    return [a for a in axes_used if a != 0] + ([0] if 0 in axes_used else [])
+
+
+def part_tables(folder, meta, axes, cap_axes):
+    """Tables of each part over its own axes: DC currents into its state terminals on the table points,
+    and dq_n/dV_m on the capacitance points with n over its terminals (the input last) and m over its
+    axes. Every entry must come from exactly one row."""
+    total = len(axes)
+    parts = []
+    for part in meta["parts"]:
+        own = [int(a) for a in part["axes"]]
+        if own != sorted(set(own)) or any(not 0 <= a < total for a in own):
+            raise TableError(f"{folder}: part {part['name']} has axes {part['axes']}, not rising axes of the model")
+        terminals = part_terminals(own)
+        states = len(terminals) - (0 in own)
+        shape, cap_shape = tuple(axes[a].size for a in own), tuple(cap_axes[a].size for a in own)
+        parts.append({"name": part["name"], "axes": own, "terminals": terminals,
+                      "currents": np.zeros(shape + (states,)),
+                      "capacitances": np.zeros(cap_shape + (len(terminals), len(own))),
+                      "dc_count": np.zeros(shape), "ramp_count": np.zeros(cap_shape + (len(own),))})
+
+    for row in meta["dc_rows"]:
+        part, held, swept = _row_part(folder, row, parts, axes, row["swept"])
+        grid = _dc_grid(folder, row, axes)
+        for n in range(part["currents"].shape[-1]):
+            _add(part["currents"][..., n], held, grid[..., n], swept, len(part["axes"]))
+        _add(part["dc_count"], held, np.ones(grid.shape[:-1]), swept, len(part["axes"]))
+
+    for row in meta["ramp_rows"]:
+        part, held, swept = _row_part(folder, row, parts, cap_axes, [row["ramped"]])
+        values = _ramp_capacitances(folder, row, cap_axes[row["ramped"]], len(part["terminals"]))
+        for n in range(values.shape[1]):
+            _add(part["capacitances"][..., n, swept[0]], held, values[:, n], swept, len(part["axes"]))
+        _add(part["ramp_count"][..., swept[0]], held, np.ones(values.shape[0]), swept, len(part["axes"]))
+
+    for part in parts:
+        if part["currents"].shape[-1] and np.any(part["dc_count"] != 1):
+            raise TableError(f"{folder}: {int(np.sum(part['dc_count'] != 1))} current points of part {part['name']} "
+                             f"are measured by no DC row or by more than one")
+        if part["axes"] and np.any(part["ramp_count"] != 1):
+            raise TableError(f"{folder}: {int(np.sum(part['ramp_count'] != 1))} capacitance points of part "
+                             f"{part['name']} are measured by no ramp row or by more than one")
+    return [{key: part[key] for key in ("name", "axes", "terminals", "currents", "capacitances")} for part in parts]
+
+
+def _row_part(folder, row, parts, axes, swept):
+    """The part of a row, the row's held points and its swept axes as positions among the part's axes."""
+    if not 0 <= row["part"] < len(parts):
+        raise TableError(f"{folder}: {row['file']} names part {row['part']} of {len(parts)}")
+    part = parts[row["part"]]
+    own = part["axes"]
+    held = _held(row, axes)
+    if sorted(list(held) + list(swept)) != own:
+        raise TableError(f"{folder}: {row['file']} holds axes {sorted(held)} and sweeps {swept}, "
+                         f"but its part has axes {own}")
+    return part, {own.index(a): k for a, k in held.items()}, [own.index(a) for a in swept]
+
+
+def summed_tables(parts, axes, cap_axes):
+    """Full tables, each part broadcast over the axes it does not touch: currents (table points...,
+    states) and capacitances (capacitance points..., states and the input, input and states)."""
+    total = len(axes)
+    currents = np.zeros(tuple(a.size for a in axes) + (total - 1,))
+    capacitances = np.zeros(tuple(a.size for a in cap_axes) + (total, total))
+    for part in parts:
+        own = part["axes"]
+        if not own:
+            continue
+        rows = [a - 1 if a else total - 1 for a in part["terminals"]]
+        columns = part["currents"].shape[-1]
+        if columns:
+            spread = [axes[a].size if a in own else 1 for a in range(total)]
+            currents[..., rows[:columns]] += part["currents"].reshape(spread + [columns])
+        spread = [cap_axes[a].size if a in own else 1 for a in range(total)]
+        capacitances[..., np.array(rows)[:, None], np.array(own)[None, :]] += part["capacitances"].reshape(
+            spread + [len(rows), len(own)])
+    return currents, capacitances
 
 
 def _check_dc_cover(meta, axes):
@@ -611,14 +695,34 @@ def _check_dc_cover(meta, axes):
             raise TableError(f"part {part['name']} has {len(rows)} DC rows, expected {expected} over its looped axes")
 
 
-def selftest(folder, meta, axes, cap_axes, currents, capacitances):
-    """Largest miss of the summed tables against the whole cell's rows, relative to each row's peak
-    current or largest capacitance. A miss past its bound stops the parse."""
+def _on_row(own, table, held, free):
+    """A part table at a row's points: its held axes picked, its other axes laid along the row's free
+    axes and broadcast over the free axes it does not touch. Trailing dimensions are kept."""
+    loose = [a for a in own if a not in held]
+    if any(a not in free for a in loose):
+        raise TableError(f"a part over axes {own} has axes {loose} that the row neither holds nor sweeps")
+    values = table[tuple(held.get(a, slice(None)) for a in own)]
+    order = [a for a in free if a in loose]
+    values = np.transpose(values, [loose.index(a) for a in order] + list(range(len(loose), values.ndim)))
+    return values.reshape([values.shape[order.index(a)] if a in order else 1 for a in free]
+                          + list(values.shape[len(loose):]))
+
+
+def selftest(folder, meta, axes, cap_axes, parts):
+    """Largest miss of the summed part tables, each taken at the row's own points, against the whole
+    cell's rows, relative to each row's peak current or largest capacitance. A miss past its bound
+    stops the parse."""
     total = len(axes)
     worst = {"current": 0.0, "capacitance": 0.0}
     for row in meta["self_dc"]:
         whole = _dc_grid(folder, row, axes)
-        summed = currents[tuple(_held(row, axes).get(a, slice(None)) for a in range(total))]
+        held = _held(row, axes)
+        summed = np.zeros(whole.shape)
+        for part in parts:
+            columns = part["currents"].shape[-1]
+            if columns:
+                rows = [a - 1 for a in part["terminals"][:columns]]
+                summed[..., rows] += _on_row(part["axes"], part["currents"], held, row["swept"])
         miss = float(np.max(np.abs(summed - whole)) / np.max(np.abs(whole)))
         worst["current"] = max(worst["current"], miss)
         if miss > SELFTEST_CURRENT:
@@ -627,7 +731,12 @@ def selftest(folder, meta, axes, cap_axes, currents, capacitances):
     for row in meta["self_ramps"]:
         whole = _ramp_capacitances(folder, row, cap_axes[row["ramped"]], total)
         held = _held(row, cap_axes)
-        summed = capacitances[tuple(held.get(a, slice(None)) for a in range(total)) + (slice(None), row["ramped"])]
+        summed = np.zeros(whole.shape)
+        for part in parts:
+            if row["ramped"] in part["axes"]:
+                rows = [a - 1 if a else total - 1 for a in part["terminals"]]
+                table = part["capacitances"][..., part["axes"].index(row["ramped"])]
+                summed[:, rows] += _on_row(part["axes"], table, held, [row["ramped"]])
         miss = float(np.max(np.abs(summed - whole)) / np.max(np.abs(whole)))
         worst["capacitance"] = max(worst["capacitance"], miss)
         if miss > SELFTEST_CAPACITANCE:

@@ -1,3 +1,6 @@
+import itertools
+import math
+
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 
@@ -85,6 +88,13 @@ def _input_steps(ramp, step, max_steps, chunk=2000):
         yield t, upcoming[count % chunk]
 
 
+def _edge_targets(output_rising, points, vdd):
+    """Per point: whether the output rises, its final rail and the 80% (or 20%) level it must pass.
+    One edge for every point, or one per point, so that both edges of a table share the steps."""
+    rising = np.broadcast_to(np.asarray(output_rising, dtype=bool), (points,))
+    return rising, np.where(rising, vdd, 0.0), np.where(rising, 0.8 * vdd, 0.2 * vdd)
+
+
 def initial_output(model, vi0, vo_guess, iterations=20, tolerance=1e-6):
     """Static output at the first input value, by Newton on I(Vi, Vo) = 0 to tolerance volts."""
     vo = np.asarray(vo_guess, dtype=float).copy()
@@ -106,8 +116,7 @@ def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps
     Returns time (steps,) and Vi, Vo arrays (steps, points)."""
     loads = np.asarray(loads, dtype=float)
     points = loads.size
-    rail = vdd if output_rising else 0.0
-    final = 0.8 * vdd if output_rising else 0.2 * vdd
+    rising, rail, final = _edge_targets(output_rising, points, vdd)
 
     t = 0.0
     vi = ramp(t)
@@ -155,7 +164,7 @@ def solve(model, ramp, loads, vdd, output_rising, vo_start, step=STEP, max_steps
         inputs.append(vi)
         outputs.append(vo)
 
-        passed |= (vo >= final) if output_rising else (vo <= final)
+        passed |= np.where(rising, vo >= final, vo <= final)
         settled = passed & (np.abs(vo - rail) <= SETTLE * vdd) & (t >= ramp.end)
         if np.all(settled):
             return np.asarray(times), np.vstack(inputs), np.vstack(outputs)
@@ -300,6 +309,9 @@ class StateModel:
     def currents(self, voltages):
         return self._evaluate(0, voltages)
 
+    def currents_and_conductances(self, voltages):
+        return self.currents(voltages), self.conductances(voltages)
+
     def conductances(self, voltages):
         """dI_n/dS_m at each point, as (points, n, m)."""
         columns = []
@@ -311,6 +323,352 @@ class StateModel:
 
     def capacitances(self, voltages):
         return self._evaluate(1, voltages)
+
+
+def power_form(spline):
+    """A tensor-product spline as one polynomial in each cell between its knots, in powers of the
+    distance from the cell's lower edge: coefficients (cells of each axis..., powers of each axis...,
+    trailing) and the cell edges of every axis."""
+    from scipy.interpolate import BSpline
+    coefficients = np.asarray(spline.c, dtype=float)
+    count = len(spline.t)
+    edges = []
+    for axis, (knots, degree) in enumerate(zip(spline.t, spline.k)):
+        breaks = np.unique(knots)
+        edges.append(breaks)
+        curve = BSpline(knots, coefficients, degree, axis=2 * axis)
+        coefficients = np.stack([curve(breaks[:-1], nu=nu) / math.factorial(nu) for nu in range(degree + 1)],
+                                axis=2 * axis + 1)
+    order = list(range(0, 2 * count, 2)) + list(range(1, 2 * count, 2)) + list(range(2 * count, coefficients.ndim))
+    return np.transpose(coefficients, order), edges
+
+
+def slope_form(coefficients, count, position):
+    """The derivative of a power form with `count` axes along the axis at `position`."""
+    axis = count + position
+    powers = coefficients.shape[axis]
+    scale = np.arange(1, powers).reshape([-1 if k == axis else 1 for k in range(coefficients.ndim)])
+    shifted = np.take(coefficients, range(1, powers), axis=axis) * scale
+    padding = [(0, 1) if k == axis else (0, 0) for k in range(coefficients.ndim)]
+    return np.pad(shifted, padding)
+
+
+# Largest padding, in coefficients a point, that two groups of pieces may take on to merge. A merge
+# saves some five numpy calls a sum. On o21ai_2 A1 at tt_025C_1v80 the merge of its two slope groups,
+# which pads 128 coefficients a point, was faster at both 5 and 156 points.
+MERGE_PADDING = 256
+
+# Width (V) of the span in which each axis' cells are searched. Only points within 512 V of zero
+# are placed in their cells, which any voltage of a table is.
+AXIS_SPAN = 1024.0
+
+
+class PieceSum:
+    """A sum of piecewise polynomials, each over some of the voltages and added into its own output
+    columns. The pieces on one axis share its cell edges, so one search finds every point's cell on
+    every axis. Pieces of like size form groups whose cell blocks are gathered together, and one
+    product with a 0/1 matrix adds every piece's outputs into their columns."""
+
+    def __init__(self, edges, pieces, width):
+        for axes, coefficients, _ in pieces:
+            cells = coefficients.shape[:len(axes)]
+            if any(a >= len(edges) or edges[a] is None or edges[a].size - 1 != c for a, c in zip(axes, cells)):
+                raise SolverError(f"a piece over axes {axes} has {cells} cells against its axes' edges")
+            if any(np.max(np.abs(edges[a])) >= AXIS_SPAN / 4 for a in axes):
+                raise SolverError(f"an axis of a piece over axes {axes} reaches past {AXIS_SPAN / 4:g} V")
+        pieces = _folded(pieces)
+        self.edges, self.pieces, self.width = edges, pieces, width
+        self.axes = sorted({a for axes, _, _ in pieces for a in axes})
+        count = len(self.axes)
+        first, last = (self.axes[0], self.axes[-1] + 1) if self.axes else (0, 0)
+        self.columns = slice(first, last) if self.axes == list(range(first, last)) else self.axes
+
+        # Each axis' inner edges and a closing edge, shifted into a span of their own, so that a
+        # point's place in the whole list is its cell counted from the first cell of the first axis
+        cells = [edges[a].size - 1 for a in self.axes]
+        self.shift = AXIS_SPAN * np.arange(count)
+        self.search = np.concatenate([np.append(edges[a][1:-1], AXIS_SPAN / 2) + shift
+                                      for a, shift in zip(self.axes, self.shift)] + [np.zeros(0)])
+        self.lower = np.concatenate([edges[a][:-1] for a in self.axes] + [np.zeros(0)])
+        start = np.cumsum([0] + cells)[:-1]
+        powers = max([max(c.shape[len(a):2 * len(a)], default=1) for a, c, _ in pieces], default=1)
+        self.exponents = np.arange(float(powers))
+
+        # Per group: cell blocks (rows, outputs, terms), and per factor of a term the column of its
+        # axis' power among the point's powers. A missing factor reads the zeroth power of the first axis.
+        self.groups, scatter, strides, base = [], [], [], []
+        for group in _merged_groups(pieces):
+            terms = max(int(np.prod(c.shape[len(a):2 * len(a)])) for a, c, _ in group)
+            outputs = max(c.shape[-1] for _, c, _ in group)
+            slots = max(len(axes) for axes, _, _ in group)
+            tables, factors, row = [], np.zeros((slots, len(group), terms), dtype=np.intp), 0
+            for member, (axes, coefficients, columns) in enumerate(group):
+                dims = len(axes)
+                shape, own = coefficients.shape[:dims], coefficients.shape[dims:2 * dims]
+                block = np.zeros((int(np.prod(shape)), outputs, terms))
+                block[:, :coefficients.shape[-1], :int(np.prod(own))] = np.swapaxes(
+                    coefficients.reshape(block.shape[0], -1, coefficients.shape[-1]), 1, 2)
+                tables.append(block)
+                stride = np.zeros(count, dtype=np.intp)
+                for k, a in enumerate(axes):
+                    stride[self.axes.index(a)] = int(np.prod(shape[k + 1:]))
+                strides.append(stride)
+                base.append(row - int(start @ stride))
+                row += block.shape[0]
+                for term, exponents in enumerate(itertools.product(*[range(p) for p in own])):
+                    for slot, (a, power) in enumerate(zip(axes, exponents)):
+                        factors[slot, member, term] = self.axes.index(a) * self.exponents.size + power
+                place = np.zeros((outputs, width))
+                place[np.arange(len(columns)), columns] = 1.0
+                scatter.append(place)
+            first = len(strides) - len(group)
+            self.groups.append({"table": np.concatenate(tables), "members": slice(first, len(strides)),
+                                "factors": list(factors)})
+        self.strides = np.asarray(strides, dtype=np.intp).reshape(-1, count).T
+        self.base = np.asarray(base, dtype=np.intp)
+        self.scatter = np.concatenate(scatter) if scatter else np.zeros((0, width))
+
+    def __call__(self, voltages):
+        """Sums at the points (points, voltages), as (points, columns)."""
+        points = voltages.shape[0]
+        if not self.groups:
+            return np.zeros((points, self.width))
+        values = voltages[:, self.columns]
+        place = np.searchsorted(self.search, values + self.shift, side="right")
+        powers = np.power.outer(values - self.lower[place], self.exponents)
+        powers = powers.reshape(points, powers.shape[1] * powers.shape[2])
+        rows = place @ self.strides + self.base
+        outputs = []
+        for group in self.groups:
+            factors = group["factors"]
+            weights = powers[:, factors[0]]
+            for factor in factors[1:]:
+                weights *= powers[:, factor]
+            outputs.append(np.einsum("pmnt,pmt->pmn", group["table"][rows[:, group["members"]]], weights))
+        outputs = [output.reshape(points, output.shape[1] * output.shape[2]) for output in outputs]
+        return (outputs[0] if len(outputs) == 1 else np.concatenate(outputs, axis=1)) @ self.scatter
+
+    def fixed(self, axis, value):
+        """The same sum with one axis held at a value, as pieces over the other axes."""
+        if axis not in self.axes:
+            return self
+        edges = self.edges[axis]
+        cell = int(np.clip(np.searchsorted(edges[1:-1], value, side="right"), 0, edges.size - 2))
+        distance = value - edges[cell]
+        pieces = []
+        for axes, coefficients, columns in self.pieces:
+            if axis not in axes:
+                pieces.append((axes, coefficients, columns))
+                continue
+            count, position = len(axes), axes.index(axis)
+            taken = np.take(coefficients, cell, axis=position)
+            powers = distance ** np.arange(taken.shape[count - 1 + position])
+            pieces.append(([a for a in axes if a != axis],
+                           np.tensordot(taken, powers, axes=([count - 1 + position], [0])), columns))
+        return PieceSum(self.edges, pieces, self.width)
+
+
+def _folded(pieces):
+    """Pieces whose axes all lie in another piece's axes added into that piece, as terms constant
+    along its other axes, so that fewer pieces are gathered."""
+    kept = []
+    for axes, coefficients, columns in sorted(pieces, key=lambda piece: -len(piece[0])):
+        host = next((k for k, (other, _, _) in enumerate(kept) if set(axes) <= set(other)), None)
+        if host is None:
+            kept.append((list(axes), coefficients, list(columns)))
+            continue
+        other, target, known = kept[host]
+        count, inner = len(other), len(axes)
+        powers = [coefficients.shape[inner + axes.index(a)] if a in axes else 1 for a in other]
+        if any(p != target.shape[count + k] for k, (a, p) in enumerate(zip(other, powers)) if a in axes):
+            raise SolverError(f"a piece over axes {axes} has other powers than the piece over {other} it joins")
+        added = [c for c in columns if c not in known]
+        known = known + added
+        target = np.concatenate([target, np.zeros(target.shape[:-1] + (len(added),))], axis=-1)
+        spread = coefficients.reshape([coefficients.shape[axes.index(a)] if a in axes else 1 for a in other]
+                                      + powers + [coefficients.shape[-1]])
+        place = (slice(None),) * count + tuple(slice(None) if a in axes else slice(0, 1) for a in other)
+        target[place + ([known.index(c) for c in columns],)] += spread
+        kept[host] = (other, target, known)
+    return kept
+
+
+def _merged_groups(pieces):
+    """Pieces grouped by term and output count, then merged pairwise while the padding stays within
+    MERGE_PADDING coefficients a point."""
+    def size(piece):
+        axes, coefficients, _ = piece
+        return int(np.prod(coefficients.shape[len(axes):2 * len(axes)])), coefficients.shape[-1]
+
+    groups = {}
+    for piece in pieces:
+        groups.setdefault(size(piece), []).append(piece)
+    groups = list(groups.values())
+    while len(groups) > 1:
+        best = None
+        for one, other in itertools.combinations(range(len(groups)), 2):
+            members = groups[one] + groups[other]
+            terms = max(size(p)[0] for p in members)
+            outputs = max(size(p)[1] for p in members)
+            padding = sum(terms * outputs - np.prod(size(p)) for p in members)
+            if best is None or padding < best[0]:
+                best = (padding, one, other)
+        if best[0] > MERGE_PADDING:
+            break
+        _, one, other = best
+        groups[one] = groups[one] + groups.pop(other)
+    return groups
+
+
+class PartModel:
+    """The tables of a model with state nodes as the sum of its parts, each over its own axes.
+
+    Each part holds DC currents into its state terminals on the table points of its axes, and dq_n/dV_m
+    on the capacitance points of its axes, n over its state terminals and then the input and m over its
+    axes. The splines are StateModel's, taken part by part, so the sums agree with StateModel on the
+    summed tables to rounding without splines over every axis."""
+
+    def __init__(self, axes, cap_axes, parts, vdd):
+        self.axes = [np.asarray(a, dtype=float) for a in axes]
+        self.cap_axes = [np.asarray(a, dtype=float) for a in cap_axes]
+        total = len(self.axes)
+        self.states = states = total - 1
+        if len(self.cap_axes) != total or total < 2:
+            raise SolverError(f"{total} axes and {len(self.cap_axes)} capacitance axes do not make a model")
+        self.low = np.maximum([a[0] for a in self.axes], [a[0] for a in self.cap_axes])
+        self.high = np.minimum([a[-1] for a in self.axes], [a[-1] for a in self.cap_axes])
+
+        current_pieces, slope_pieces, cap_pieces = [], [], []
+        current_edges, cap_edges = [None] * total, [None] * total
+        touched = set()
+        for index, (own, currents, capacitances) in enumerate(parts):
+            own = [int(a) for a in np.asarray(own).ravel()]
+            currents, capacitances = np.asarray(currents, dtype=float), np.asarray(capacitances, dtype=float)
+            if own != sorted(set(own)) or any(not 0 <= a < total for a in own):
+                raise SolverError(f"part {index} has axes {own}, not rising axes of a model of {total}")
+            nodes = [a for a in own if a]
+            terminals = len(nodes) + (0 in own)
+            if currents.shape != tuple(self.axes[a].size for a in own) + (len(nodes),):
+                raise SolverError(f"part {index}: current table of shape {currents.shape} does not fit axes {own} "
+                                  f"of {[self.axes[a].size for a in own]} points")
+            if capacitances.shape != tuple(self.cap_axes[a].size for a in own) + (terminals, len(own)):
+                raise SolverError(f"part {index}: capacitance table of shape {capacitances.shape} does not fit "
+                                  f"axes {own} of {[self.cap_axes[a].size for a in own]} points")
+            touched.update(nodes)
+
+            # Currents, then their slopes along the part's own state axes
+            if nodes and np.any(currents):
+                form, edges = power_form(grid_spline([self.axes[a] for a in own], currents))
+                _share(current_edges, own, edges)
+                slopes = [slope_form(form, len(own), own.index(m)) for m in nodes]
+                current_pieces.append((own, form, [n - 1 for n in nodes]))
+                slope_pieces.append((own, np.concatenate([form] + slopes, axis=-1), [n - 1 for n in nodes] + [
+                    states + (n - 1) * states + m - 1 for m in nodes for n in nodes]))
+
+            # Capacitances of the state terminals, resampled along every axis but the input as StateModel does
+            values = capacitances[..., :len(nodes), :]
+            if nodes and np.any(values):
+                fine_axes = []
+                for position, a in enumerate(own):
+                    if a == 0:
+                        fine_axes.append(self.cap_axes[0])
+                    else:
+                        fine, values = split_resample(self.cap_axes[a], values, position, vdd)
+                        fine_axes.append(fine)
+                form, edges = power_form(grid_spline(fine_axes, values, [3 if a == 0 else 1 for a in own]))
+                _share(cap_edges, own, edges)
+                columns = [(n - 1) * (states + 1) + m for n in nodes for m in own]
+                cap_pieces.append((own, form.reshape(form.shape[:-2] + (-1,)), columns))
+        missing = [a for a in range(1, total) if a not in touched]
+        if missing:
+            raise SolverError(f"states {missing} are touched by no part")
+
+        self._sums = (PieceSum(current_edges, current_pieces, states),
+                      PieceSum(current_edges, slope_pieces, states + states * states),
+                      PieceSum(cap_edges, cap_pieces, states * (states + 1)))
+        self._held = {}
+
+    @classmethod
+    def from_tables(cls, tables):
+        """From arrays named as StateModel's axes and vdd, parts (their count) and part_{i}_axes,
+        part_{i}_currents and part_{i}_capacitances for each part."""
+        def table(name):
+            if name not in tables:
+                raise SolverError(f"the tables hold no {name}")
+            return np.asarray(tables[name])
+        count = int(table("parts"))
+        if f"part_{count}_axes" in tables:
+            raise SolverError(f"the tables hold more part tables than their count of {count}")
+        total = 0
+        while f"axis_{total}" in tables:
+            total += 1
+        parts = [(table(f"part_{i}_axes"), table(f"part_{i}_currents"), table(f"part_{i}_capacitances"))
+                 for i in range(count)]
+        return cls([table(f"axis_{k}") for k in range(total)], [table(f"cap_axis_{k}") for k in range(total)],
+                   parts, float(table("vdd")))
+
+    def inside(self, voltages):
+        return ((voltages >= self.low) & (voltages <= self.high)).all(axis=1)
+
+    def hold_input(self, values):
+        """Keep the sums at each of these input values, with the parts over the input reduced to
+        pieces over their other axes."""
+        for value in np.unique(np.asarray(values, dtype=float)):
+            if value in self._held or not self.low[0] <= value <= self.high[0]:
+                continue
+            self._held[float(value)] = tuple(total.fixed(0, value) for total in self._sums)
+
+    def _evaluate(self, which, voltages):
+        # A call whose points all stand at one held input takes that input's sums. Any other call
+        # takes the full sums in one pass, which costs less here than splitting the points.
+        if self._held and voltages.shape[0]:
+            vi = voltages[:, 0]
+            sums = self._held.get(float(vi[0]))
+            if sums is not None and (vi == vi[0]).all():
+                return sums[which](voltages)
+        return self._sums[which](voltages)
+
+    def currents(self, voltages):
+        return self._evaluate(0, voltages)
+
+    def currents_and_conductances(self, voltages):
+        both = self._evaluate(1, voltages)
+        return both[:, :self.states], both[:, self.states:].reshape(-1, self.states, self.states)
+
+    def conductances(self, voltages):
+        """dI_n/dS_m at each point, as (points, n, m)."""
+        return self.currents_and_conductances(voltages)[1]
+
+    def capacitances(self, voltages):
+        return self._evaluate(2, voltages).reshape(-1, self.states, self.states + 1)
+
+
+def _share(edges, axes, found):
+    """Record the cell edges of a part's axes, which every part on one axis must share."""
+    for a, breaks in zip(axes, found):
+        if edges[a] is None:
+            edges[a] = breaks
+        elif edges[a].shape != breaks.shape or np.any(edges[a] != breaks):
+            raise SolverError(f"parts on axis {a} have different cell edges")
+
+
+def _times(matrices, vectors):
+    """Matrix times vector at every point, for (points, n, n) and (points, n)."""
+    return np.matmul(matrices, vectors[..., None])[..., 0]
+
+
+def _small_solve(matrices, vectors):
+    """Solutions of the (points, n, n) systems, in closed form for one and two states. Cramer's rule
+    is exact here, and it skips the batched LAPACK call that costs more than the arithmetic."""
+    size = matrices.shape[-1]
+    if size == 1:
+        return vectors / matrices[:, :, 0]
+    if size == 2:
+        a, b, c, d = matrices[:, 0, 0], matrices[:, 0, 1], matrices[:, 1, 0], matrices[:, 1, 1]
+        determinant = a * d - b * c
+        return np.column_stack([d * vectors[:, 0] - b * vectors[:, 1],
+                                a * vectors[:, 1] - c * vectors[:, 0]]) / determinant[:, None]
+    return np.linalg.solve(matrices, vectors[..., None])[..., 0]
 
 
 def _check_states_inside(model, voltages, t, what, names, points=None):
@@ -331,8 +689,7 @@ def initial_states(model, vi0, guess, iterations=50, tolerance=1e-6):
     limit = 0.1 * (model.high[1] - model.low[1])
     for _ in range(iterations):
         voltages = np.column_stack([vi0, states])
-        residual = model.currents(voltages)
-        jacobian = model.conductances(voltages)
+        residual, jacobian = model.currents_and_conductances(voltages)
         change = np.clip(np.linalg.solve(jacobian, -residual[..., None])[..., 0], -limit, limit)
         states = np.clip(states + change, model.low[1:], model.high[1:])
         if np.max(np.abs(change)) <= tolerance:
@@ -349,8 +706,7 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
     loads = np.asarray(loads, dtype=float)
     states = model.states
     names = names or ["Vi", "Vo"] + [f"x{k}" for k in range(1, states)]
-    rail = vdd if output_rising else 0.0
-    final = 0.8 * vdd if output_rising else 0.2 * vdd
+    rising, rail, final = _edge_targets(output_rising, loads.size, vdd)
     load_matrix = np.zeros((loads.size, states, states))
     load_matrix[:, 0, 0] = loads
 
@@ -381,11 +737,10 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
         for _ in range(MAX_NEWTON):
             voltages = np.column_stack([vi_next, following])
             _check_states_inside(model, voltages, t_next, what, names, active)
-            current_next = model.currents(voltages)
-            residual = (np.einsum("pij,pj->pi", mass, following - now_active) + coupling * (vi_next - vi_now)[:, None]
+            current_next, conductance = model.currents_and_conductances(voltages)
+            residual = (_times(mass, following - now_active) + coupling * (vi_next - vi_now)[:, None]
                         + 0.5 * step * (current[active] + current_next))
-            jacobian = mass + 0.5 * step * model.conductances(voltages)
-            change = np.clip(np.linalg.solve(jacobian, -residual[..., None])[..., 0],
+            change = np.clip(_small_solve(mass + 0.5 * step * conductance, -residual),
                              -NEWTON_LIMIT * vdd, NEWTON_LIMIT * vdd)
             following = following + change
             if np.max(np.abs(change)) <= NEWTON_TOLERANCE * vdd:
@@ -395,15 +750,16 @@ def solve_states(model, ramp, loads, vdd, output_rising, start, step=STEP, max_s
         voltages = np.column_stack([vi_next, following])
         _check_states_inside(model, voltages, t_next, what, names, active)
 
+        # The current at the new states from the last Newton linearisation, as in solve
         previous, now, vi, t = now, now.copy(), vi_step, t_next
         now[active] = following
-        current[active] = model.currents(voltages)
+        current[active] = current_next + _times(conductance, change)
         times.append(t)
         inputs.append(vi)
         outputs.append(now)
 
         output = now[:, 0]
-        passed |= (output >= final) if output_rising else (output <= final)
+        passed |= np.where(rising, output >= final, output <= final)
         settled = passed & (np.abs(output - rail) <= SETTLE * vdd) & (t >= ramp.end)
         if np.all(settled):
             return np.asarray(times), np.vstack(inputs), np.stack(outputs)

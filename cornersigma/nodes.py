@@ -8,7 +8,6 @@ from .edges import edge_context
 from .waveform import crossings
 
 LIMIT = 0.2
-MOST = 2
 TIE = 0.01
 
 
@@ -22,20 +21,59 @@ def choice_slews(grid):
     return sorted({slews[0], slews[len(slews) // 2], slews[-1]})
 
 
-def choose(swings, vdd, limit=LIMIT, most=MOST, tie=TIE):
-    """States from measured swings (V) in netlist order: every node above limit x VDD, largest first,
-    at most `most`. Returns the states and the nodes above the limit that did not fit.
+def over_limit(swings, vdd, limit=LIMIT):
+    """Nodes of one run that swing by more than limit x VDD, in the order of swings."""
+    return [node for node, swing in swings.items() if swing > limit * vdd]
 
-    Swings within tie x VDD of the largest of their group count as equal and keep netlist order,
-    because two nodes of one stack can swing alike to the simulator's tolerance."""
-    order = list(swings)
-    over = sorted((node for node in order if swings[node] > limit * vdd), key=lambda node: -swings[node])
+
+def rank(peaks, netlist, tie=TIE):
+    """Nodes largest peak (fraction of VDD) first.
+
+    Peaks within tie of the largest of their group count as equal and keep netlist order, because
+    two nodes of one stack can swing alike to the simulator's tolerance."""
+    left = sorted(peaks, key=lambda node: (-peaks[node], netlist.index(node)))
     ranked = []
-    while over:
-        group = [node for node in over if swings[over[0]] - swings[node] < tie * vdd]
-        ranked += sorted(group, key=order.index)
-        over = [node for node in over if node not in group]
-    return ranked[:most], ranked[most:]
+    while left:
+        group = [node for node in left if peaks[left[0]] - peaks[node] < tie]
+        ranked += sorted(group, key=netlist.index)
+        left = [node for node in left if node not in group]
+    return ranked
+
+
+def node_set(swings, vdd, netlist, edges, limit=LIMIT, most=None):
+    """The state nodes of one arc-state, from swings[corner][output edge] = {node: swing in V}.
+
+    A node is a state when it swings by more than limit x VDD (that corner's VDD) at any corner of
+    vdd on either edge. Every corner and edge must be measured on exactly the nodes of netlist.
+    most caps the set for comparison builds, keeping the largest peaks. Returns the states in
+    netlist order and the nodes over the limit that the cap left out, largest first."""
+    if most is not None and most < 0:
+        raise NodeError(f"a node set cannot be capped at {most} nodes")
+    edges = list(edges)
+    unknown = sorted(set(swings) - set(vdd))
+    if unknown:
+        raise NodeError(f"swings at {', '.join(unknown)}, which the build does not hold")
+    peaks = {}
+    for corner, corner_vdd in vdd.items():
+        if corner not in swings:
+            raise NodeError(f"no node swings at {corner}")
+        for edge in edges:
+            if edge not in swings[corner]:
+                raise NodeError(f"no node swings at {corner} on the {edge} output edge")
+            measured = swings[corner][edge]
+            if sorted(measured) != sorted(netlist):
+                raise NodeError(f"{corner} output {edge}: swings of {sorted(measured)}, "
+                                f"expected the internal nodes {sorted(netlist)}")
+            for node in netlist:
+                swing = measured[node]
+                if not isinstance(swing, (int, float)) or not np.isfinite(swing) or swing < 0:
+                    raise NodeError(f"{corner} output {edge}: swing of {node} is {swing!r}")
+                if swing > limit * corner_vdd:
+                    peaks[node] = max(peaks.get(node, 0.0), swing / corner_vdd)
+
+    ranked = rank(peaks, netlist)
+    kept = ranked if most is None else ranked[:most]
+    return [node for node in netlist if node in kept], [node for node in ranked if node not in kept]
 
 
 def render(corner, cell, kit_name, state, input_rising, output_rising, slews, load, nodes):
@@ -75,8 +113,12 @@ def parse(folder):
     return swings
 
 
+def internal_nodes(kit_name, cell_name):
+    return kit.internal_nodes(kit_name, cell_name)
+
+
 def stage(corner, cell, kit_name, state, input_rising, output_rising, runs):
-    nodes = kit.internal_nodes(kit_name, cell["name"])
+    nodes = internal_nodes(kit_name, cell["name"])
     if not nodes:
         return None
     grid = cell["grids"]["cell_rise"]

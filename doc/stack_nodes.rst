@@ -18,13 +18,17 @@ subcircuit that is not a port) is recorded. The swing of a node is its largest m
 voltage from the start of the run to the output's 80% point (0.8 VDD rising, 0.2 VDD falling),
 and we keep the largest swing over the three slews.
 
-A node whose swing is more than 0.2 VDD is a state. States are ordered by swing, largest first,
-and at most two are kept. Swings within 0.01 VDD of the largest of their group count as equal and
-keep netlist order, because two nodes of one stack can swing alike to within the simulator's
-tolerance (a22oi_1 had two nodes 36 uV apart). If a third node also swings by more than 0.2 VDD, the arc-state and
-edge are modelled with the first two and stand in ``signoff/pending`` with their measured holdout
-error. The choice is written into ``build/arcs.json`` under the side state, per corner and output
-edge, with every node's measured swing.
+A node whose swing is more than 0.2 VDD (of that corner's supply) at one corner and output edge is
+a state of the arc-state at every corner and on both edges, so the node set of an arc-state is the
+union over its edges and corners, in netlist order. An arc-state then has one model per corner,
+each with the same states, and a node near the threshold cannot drop out of one corner's model
+while the others keep it. There is no limit on the number of states. The set is written into
+``build/arcs.json`` under ``node_sets`` for each side state, and every node's measured swing stays
+under each corner and output edge. On the four CI cells the union changes no set: each arc-state
+already had the same nodes at every corner and edge, and the nodes nearest the threshold stay out
+(o21ai_2 A2's a_112_297# at 0.179 VDD, nand2_1 A's a_113_47# at 0.175 VDD and o21ai_2 B1 (A1 A2 =
+01)'s a_29_47# at 0.172 VDD, their largest swings over the corners and edges of the release build
+at commit 6964fde). ``--max-nodes N`` keeps the N largest swings, for comparison runs only.
 
 The two output edges of an arc-state may choose different nodes. An arc-state gets one model per
 distinct node set, so when both edges choose the same set they share a model and its tables.
@@ -227,8 +231,10 @@ over its axes only: nested DC sweeps of its last two axes other than the input, 
 lattice that every table axis lies on, with the input and any further axis held at each of its
 table points in turn, and one ramp row for every capacitance point of its other axes. A part with
 three axes (nand3b_4 B with both stack nodes held has four such nfets) is measured the same way
-as a volume. The parser adds each part into the full tables, broadcast over the axes it does not
-touch, so the solver and its tables are unchanged.
+as a volume. The parser keeps each part's tables over its own axes, and the solver sums the parts
+at every step (Solving on parts, below). For one or two nodes it also adds each part into full
+tables over every axis, broadcast over the axes the part does not touch, because the variation fit
+works on those entries. For three or more nodes it builds no full tables.
 
 .. list-table::
    :header-rows: 1
@@ -526,3 +532,20 @@ the holdout of o21ai_2, buf_1 and nand2_1 on a fixed sample of points (`HOLDOUT_
 o21ai_2 buf_1 nand2_1"`, the grid entries
 at the first, third, two-thirds and last index of each axis and the middles of the first and last
 intervals). ``make release`` judges every point.
+
+Solving on parts
+----------------
+
+A node model is solved on its parts. Each part's currents are one cubic tensor-product spline over
+the part's own axes, and its capacitances are cubic along Vi and read linearly along the output and
+the nodes after the piecewise resampling of the full-table model. The splines are turned into one
+polynomial per grid cell, and at each step the solver finds every point's cell once, evaluates each
+part's polynomials (currents with their slopes in one pass) and adds them into the currents, the
+conductance matrix and the capacitance matrix of the states. A part that does not touch an axis
+adds nothing to that axis' column. The interpolating spline and the resampling are linear in the
+table values, and a part is constant along the axes it does not touch, so the sum of the part
+splines is the spline of the summed table, and the two solutions agree to rounding
+(``python -m cornersigma compare-solves``, reports/cost.md). No spline has more axes than its
+part, which is what lets a model carry three or more states. Both output edges of an arc-state
+are solved in one run of the solver, because the solve's cost is mostly per step and the step count
+is set by the slowest point of the table.

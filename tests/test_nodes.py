@@ -12,49 +12,59 @@ VDD = 1.8
 CASES = Path(__file__).parent / "cases"
 
 
-def test_nodes_above_the_limit_largest_first_in_either_order():
-    for swings in ({"a": 0.9, "b": 0.5}, {"b": 0.5, "a": 0.9}):
-        assert nodes.choose(swings, VDD) == (["a", "b"], [])
-    assert nodes.choose({"a": 0.5, "b": 0.9}, VDD) == (["b", "a"], [])
+A22OI = ["a_109_47#", "a_109_297#", "a_381_47#"]
 
 
-def test_swings_within_the_tie_keep_netlist_order():
-    # 36 uV apart, as two stack nodes of a22oi_1 were at tt_025C_1v80
-    close = {"a_381_47#": 0.59972 * VDD, "a_109_47#": 0.59970 * VDD, "a_109_297#": 0.45 * VDD}
-    assert nodes.choose(close, VDD) == (["a_381_47#", "a_109_47#"], ["a_109_297#"])
-    flipped = {"a_109_47#": 0.59972 * VDD, "a_381_47#": 0.59970 * VDD, "a_109_297#": 0.45 * VDD}
-    assert nodes.choose(flipped, VDD)[0] == ["a_109_47#", "a_381_47#"]
-    apart = {"a": 0.60 * VDD, "b": 0.62 * VDD}
-    assert nodes.choose(apart, VDD)[0] == ["b", "a"]
+def one_corner(swings, vdd=VDD, **options):
+    return nodes.node_set({"tt": {"rise": swings, "fall": dict.fromkeys(swings, 0.0)}}, {"tt": vdd}, list(swings),
+                          ["rise", "fall"], **options)
+
+
+def test_cap_keeps_the_largest_peaks_in_either_order():
+    for peaks in ({"a": 0.5, "b": 0.3}, {"b": 0.3, "a": 0.5}):
+        assert nodes.rank(peaks, ["a", "b"]) == ["a", "b"]
+        assert nodes.rank(peaks, ["b", "a"]) == ["a", "b"]
+    assert nodes.rank({"a": 0.3, "b": 0.5}, ["a", "b"]) == ["b", "a"]
+
+
+def test_peaks_within_the_tie_keep_netlist_order():
+    # 20 ppm of VDD apart, as two stack nodes of a22oi_1 were at tt_025C_1v80
+    close = {"a_381_47#": 0.59972, "a_109_47#": 0.59970, "a_109_297#": 0.45}
+    assert nodes.rank(close, A22OI) == ["a_109_47#", "a_381_47#", "a_109_297#"]
+    flipped = {"a_109_47#": 0.59972, "a_381_47#": 0.59970, "a_109_297#": 0.45}
+    assert nodes.rank(flipped, A22OI) == ["a_109_47#", "a_381_47#", "a_109_297#"]
+    assert nodes.rank({"a": 0.60, "b": 0.62}, ["a", "b"]) == ["b", "a"]
 
 
 @pytest.mark.parametrize("gap, tied", [(0.0099, True), (0.0101, False)])
-def test_swings_0_0099_vdd_apart_tie_and_0_0101_do_not(gap, tied):
-    for vdd in (VDD, 1.2):
-        low, high = 0.5 * vdd, (0.5 + gap) * vdd
-        assert nodes.choose({"a": low, "b": high}, vdd)[0] == (["a", "b"] if tied else ["b", "a"])
-        assert nodes.choose({"b": low, "a": high}, vdd)[0] == (["b", "a"] if tied else ["a", "b"])
-        assert nodes.choose({"a": high, "b": low}, vdd)[0] == ["a", "b"]
-        assert nodes.choose({"b": high, "a": low}, vdd)[0] == ["b", "a"]
+def test_peaks_0_0099_vdd_apart_tie_and_0_0101_do_not(gap, tied):
+    low, high = 0.5, 0.5 + gap
+    assert nodes.rank({"a": low, "b": high}, ["a", "b"]) == (["a", "b"] if tied else ["b", "a"])
+    assert nodes.rank({"b": low, "a": high}, ["b", "a"]) == (["b", "a"] if tied else ["a", "b"])
+    assert nodes.rank({"a": high, "b": low}, ["a", "b"]) == ["a", "b"]
+    assert nodes.rank({"b": high, "a": low}, ["b", "a"]) == ["b", "a"]
 
 
 def test_tie_is_measured_from_the_largest_of_the_group():
     # c ties with b and b with a, but a is 0.012 VDD under c and starts a group of its own
-    swings = {"a": 0.500 * VDD, "b": 0.506 * VDD, "c": 0.512 * VDD}
-    assert nodes.choose(swings, VDD) == (["b", "c"], ["a"])
+    assert nodes.rank({"a": 0.500, "b": 0.506, "c": 0.512}, ["a", "b", "c"]) == ["b", "c", "a"]
 
 
 def test_node_just_under_and_just_over_the_limit():
-    assert nodes.choose({"a": 0.2 * VDD - 1e-6}, VDD) == ([], [])
-    assert nodes.choose({"a": 0.2 * VDD + 1e-6}, VDD) == (["a"], [])
-    assert nodes.choose({"a": 0.2 * VDD}, VDD) == ([], [])
-    assert nodes.choose({"a": 0.2 * 1.2 - 1e-6, "b": 0.2 * 1.2 + 1e-6}, 1.2) == (["b"], [])
+    assert one_corner({"a": 0.2 * VDD - 1e-6}) == ([], [])
+    assert one_corner({"a": 0.2 * VDD + 1e-6}) == (["a"], [])
+    assert one_corner({"a": 0.2 * VDD}) == ([], [])
+    assert one_corner({"a": 0.2 * 1.2 - 1e-6, "b": 0.2 * 1.2 + 1e-6}, 1.2) == (["b"], [])
+    assert nodes.over_limit({"a": 0.2 * VDD - 1e-6, "b": 0.2 * VDD + 1e-6}, VDD) == ["b"]
 
 
-def test_a_third_node_is_reported_not_kept():
-    states, over = nodes.choose({"a": 0.5, "b": 0.7, "c": 0.6, "d": 0.1}, VDD)
-    assert states == ["b", "c"] and over == ["a"]
-    assert nodes.choose({"a": 0.5, "b": 0.7}, VDD, most=0) == ([], ["b", "a"])
+def test_the_cap_is_off_unless_asked_for():
+    swings = {"a": 0.5, "b": 0.7, "c": 0.6, "d": 0.1}
+    assert one_corner(swings) == (["a", "b", "c"], [])
+    assert one_corner(swings, most=2) == (["b", "c"], ["a"])
+    assert one_corner(swings, most=0) == ([], ["b", "c", "a"])
+    with pytest.raises(nodes.NodeError, match="-1"):
+        one_corner(swings, most=-1)
 
 
 def step_at(index, size):
@@ -247,6 +257,6 @@ def test_buffer_stage_node_is_a_state_on_both_edges(tmp_path, rising):
 
     # At 0.122 ns and 0.5 fF, a_27_47# swung 1.000 VDD on the rising output and 0.805 VDD on the
     # falling one by both routes, so half the swing fails the 0.6 VDD floor and twice it the agreement.
-    assert nodes.choose(swings, vdd) == (["a_27_47#"], [])
+    assert nodes.over_limit(swings, vdd) == ["a_27_47#"]
     assert swings["a_27_47#"] == pytest.approx(reference["a_27_47#"], abs=nodes.TIE * vdd)
     assert reference["a_27_47#"] > 0.6 * vdd

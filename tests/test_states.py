@@ -233,8 +233,8 @@ def test_node_grids_as_documented(count, dc_vi, x_points, cap_points):
 
 def test_a_node_count_without_a_grid_fails():
     from cornersigma import csm
-    with pytest.raises(csm.TableError, match="no grid for 3"):
-        csm.node_axes(1.8, 3)
+    with pytest.raises(csm.TableError, match="no grid for 0"):
+        csm.node_axes(1.8, 0)
 
 
 # Linear networks under a ramp
