@@ -281,7 +281,7 @@ ngspice runs at all three corners. The notes were changed as listed.
      - ``cornersigma/csm.py`` (``input_capacitances`` in the tables) and signoff's arcs check of pin capacitance.
 
 Fourth round of the plan's review: group tables, gear ramps and the mapping cells
--------------------------------------------------------------------------------
+---------------------------------------------------------------------------------
 
 After the o21ai_2 landing the plan changed in four places (node-model tables built from device
 groups, gear ramp rows, arc-states with three or more moving nodes solved on group tables, and
@@ -321,10 +321,60 @@ reading (Design review of the architecture, findings 21 to 25). The numbers belo
      - nand3b_4's inverter output moves 0.20 VDD to 0.30 VDD on B edges, and o21ai_2 B1's a_112_297# 0.21 VDD.
      - medium
      - Once models are solved on group tables, the node set of an arc-state is the union over its edges and the three corners.
-     - Not built yet: group solving and the union's unit test. Until then the node choice stays per corner and edge, and the holdout at every corner fails a model that lost a node it needed.
+     - ``tests/test_node_sets.py`` (a node over the threshold at one corner and one edge only is a state everywhere, a node just under 0.2 VDD everywhere is not, swings in both orders, a missing corner or edge fails) and the node sets of ``build/arcs.json``, which the lib step solves on part tables (``node_sets``). On the four CI cells the union changes no set.
    * - 25
      - Absolute self-test bounds stop a correct deck on a cell with many devices on one node.
      - The group sum on o21ai_2 missed whole-cell rows by 2e-10 A and 0.030 fF against bounds of 1e-9 A and 0.05 fF, and the Y node of nand3b_4 touches 16 devices against o21ai_2's 6.
      - medium
      - Bounds relative to each whole-cell row's peak current and largest capacitance, set from the scatter measured on o21ai_2 at three corners (``cornersigma/csm.py``).
      - ``tests/test_group_parse.py`` (a row just inside and just past each bound, a sum that leaves out each part in turn, missing and truncated outputs), the self-test figures of the two node models timed in ``reports/cost.md`` (o21ai_2 A2 and A1 at tt_025C_1v80), and the worst figures of the CI build of o21ai_2 at the three corners in ``doc/stack_nodes.rst`` (Group decks).
+
+Fifth round of the plan's review: the group-table solver, timed paths and the CI budget
+---------------------------------------------------------------------------------------
+
+After the variation, group-deck and mapping-cell landings (commit 6964fde) the plan changed in four
+places (node models solved on their group tables with any number of states and one node set per
+arc-state, a timed-paths check, the CI budget, and a note on where the first-order model stops at
+ff_100C_1v20), and one reviewer worked cases through the change by reading (Design review of the
+architecture, findings 30 to 34). The numbers below are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - There is no room in CI for the statistics.
+     - The clean-clone CI of 6964fde took 56.7 minutes on two cores with the fit of inv_8 at tt_025C_1v80 alone, and 50 Monte Carlo draws at one corner cost about 4 minutes even at one model load a deck.
+     - high
+     - The lib step's solve is halved by solving on parts, the Monte Carlo runs each corner's draws in one ngspice run, the paths check puts every chain of a corner in one deck, and no cell joins CI before a two-core timing with it.
+     - The lib step's time in the stage times that ``.ci/run`` prints (node models solved on parts, both edges of a table in one solve, ``reports/cost.md``), and the paths check's one deck a corner (``make paths``). The Monte Carlo in one run a corner is not built yet (row ``brief:check:sigma``).
+   * - 31
+     - A chain timed stage by stage has no receiver Miller load.
+     - An inv_8 receiver's CM current needs its own output slope, which a stage-by-stage pass has not solved yet, and an o21ai_2 A1 receiver's input couples to a_29_47#, not to Y.
+     - medium
+     - A chain is solved as one node model, every stage's output and state nodes as states and every stage's parts summed into the nodes they touch, checked first on a two-stage chain against the coupled transistor run.
+     - Not built yet: the model-waveform column of the paths check (row ``brief:check:paths_model_waveforms``). The part solver that it needs takes any number of states (``tests/test_parts.py``).
+   * - 32
+     - Parts over three swept terminals are untested.
+     - The only three-axis parts are volumes (nand3b_4 B and C with both stack nodes, xnor2_1's positive-unate arcs), and no test had one.
+     - medium
+     - A nonlinear three-terminal part in the solver's tests, its Jacobian against finite differences, and a cell kept out of CI for time leaves its arc-state with the most nodes in CI.
+     - ``tests/test_parts.py`` (a volume part over Vi, x1 and x2, currents and conductances against central differences of its own spline, and a synthetic three-node parse whose self-test fails with any one of its parts left out). The CI-sample rule applies when nand3b_4 is built (row ``brief:cell:nand3b_4``).
+   * - 33
+     - The sigma check cannot decide a curved point with a first-order control variate.
+     - At inv_8's rising output at ff_100C_1v20 the residual of a first-order control variate is the 1.6 ps X squared term, so the standard error of sigma is about 0.50 ps at 50 draws and the point is undecided against the 0.3 ps rule.
+     - high
+     - The control variate is the model's own quadratic form in X, with a variance known in closed form.
+     - Not built yet: the LVF issue's estimator tests (rows ``brief:check:sigma`` and ``brief:liberty:ocv_sigma``).
+   * - 34
+     - The first-order note put figures of two points in one sentence.
+     - The plan quoted a first-order sigma of 2.53 ps beside Lint slopes of -2.74, -3.01 and -5.06 ps, figures from the corner probe and from the sensitivity table.
+     - low
+     - The plan names the two points, and before any second-order step the model's slopes at the ff point are compared with central differences at plus and minus 0.1 sigma.
+     - The two points are named apart: the sensitivity table at 0.202 ns and 89.2 fF in ``reports/variation.md``, the corner probe at 0.122 ns and 23 fF in ``reports/corners.md``, and both in the pending row of inv_8's rising output at ff_100C_1v20. The comparison at plus and minus 0.1 sigma is not built yet (the second-order step has no issue yet).

@@ -384,6 +384,7 @@ tables parsed by the code just before it, then `python -m cornersigma holdout`),
 quarters of VDD along the nodes and the single-node models (built the same way with
 `NODES_FLAGS="--max-nodes 0"`) compared as follows at the grid entries, 588 values per corner and
 output edge:
+
 .. list-table::
    :header-rows: 1
 

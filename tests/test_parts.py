@@ -9,14 +9,10 @@ from scipy.linalg import expm
 
 from cornersigma import build, csm, kcl
 
+from test_states import CORNER
+
 CASES = Path(__file__).parent / "cases" / "parts"
 VDD = 1.8
-DRIVER = {"slews": [0.01, 1.5], "voltages": [0.0, 0.5, 1.0],
-          "times": [[0.0, 0.0083333333, 0.016666667], [0.0, 1.25, 2.5]]}
-THRESHOLDS = {f"{kind}_pct_{edge}": value for edge in ("rise", "fall")
-              for kind, value in (("input_threshold", 50.0), ("output_threshold", 50.0),
-                                  ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))}
-CORNER = {"vdd": VDD, "header_fields": {"driver_waveform": DRIVER, "thresholds": THRESHOLDS, "slew_derate": 1.0}}
 
 
 def as_parts(entries):

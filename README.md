@@ -101,7 +101,9 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 | paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, side inputs tied to constants, a wire load on every net and a capacitor at the end) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
-The holdout and playback checks read the transistor bound from the same limits file as signoff. reports/holdout.md and reports/playback.md give the errors of the last committed runs.
+The holdout and playback checks read the transistor bound from the same limits file as signoff. The paths bound is not one of signoff's limits (signoff refuses a key it does not know in that file), so it stands in cornersigma/spec.toml. reports/holdout.md, reports/playback.md and reports/paths.md give the errors of the last committed runs.
+
+In the paths run of reports/paths.md (commit c082430) every path edge is within 10%, the worst at +6.07% (ss_125C_1v60), +6.02% (tt_025C_1v80) and +4.48% (ff_100C_1v20), all on chain c02 with a rising input, and the median errors are +0.57%, -0.54% and +0.17%. The stage split of that chain shows where the error comes from. The stages that drive an inv_8 input are +5.5% to +14.8% slow in the table against ngspice's own stage delay, because the receiver's Miller charge mostly flows after the driver's 50% point, while the other stages are 0.1% to 5.2% fast, because a real gate's output has a slower tail than the library's straight ramp of the same 20-80% time. The written libraries keep the kit's ramp driver waveform, so these two terms stay in every OpenSTA path.
 
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
