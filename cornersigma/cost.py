@@ -52,13 +52,23 @@ def direct_decks(corner, cell, kit_name, state, grid):
     return texts, len(points)
 
 
-def solve_both(corner, cell_name, state, nodes, grid, assembled=False):
-    """CPU seconds of the lib step's solve of every table point on both edges, and its tables."""
+def solve_both(corner, cell_name, state, nodes, grid, edges, assembled=False):
+    """CPU seconds of the lib step's solve of every table point on the given (input, output) edge
+    names, and its tables."""
     started = time.process_time()
     model = build.load_model(corner["name"], cell_name, state, tuple(nodes), assembled=assembled)
     slews, loads = build.grid_points(grid)
-    solved = build.solve_edges(model, corner, slews, loads, [(True, False), (False, True)])
+    solved = build.solve_edges(model, corner, slews, loads,
+                               [(input_edge == "rise", output_edge == "rise") for input_edge, output_edge in edges])
     return time.process_time() - started, solved
+
+
+def state_job(corner, cell_name, cell, cell_arcs, state):
+    """The lib step's solve job of one arc-state, with both of its edges."""
+    found = [job for job in build.nldm_jobs(corner, cell_name, cell, cell_arcs) if job["state"] == state]
+    if len(found) != 1 or len(found[0]["edges"]) != 2:
+        raise CostError(f"{cell_name} {state}: {len(found)} solve jobs, expected one with both edges")
+    return found[0]
 
 
 def largest_difference(one, other):
@@ -83,7 +93,8 @@ def measure(cores="0"):
         load_text = spice.render("load.sp.j2", **csm.common_context(corner, cell, data["kit"], state["pin"], state["side"]))
         direct, points = direct_decks(corner, cell, data["kit"], state, grid)
         tables = dict(np.load(build.table_path(CORNER, cell_name, state_name, tuple(entry["nodes"]))))
-        solve_s, solved = solve_both(corner, cell_name, state_name, entry["nodes"], grid)
+        edges = state_job(corner, cell_name, cell, arcs[cell_name], state_name)["edges"]
+        solve_s, solved = solve_both(corner, cell_name, state_name, entry["nodes"], grid, edges)
         row = {"cell": cell_name, "state": state_name, "nodes": entry["nodes"], "kind": kind(entry["nodes"]),
                "points": points,
                "load_s": time_deck(load_text, cores)["wall_s"],
@@ -91,7 +102,8 @@ def measure(cores="0"):
                "direct_s": sum(time_deck(text, cores)["wall_s"] for text in direct),
                "solve_s": round(solve_s, 1)}
         if entry["nodes"]:
-            assembled_s, other = solve_both(corner, cell_name, state_name, entry["nodes"], grid, assembled=True)
+            assembled_s, other = solve_both(corner, cell_name, state_name, entry["nodes"], grid, edges,
+                                            assembled=True)
             row["solve_assembled_s"] = round(assembled_s, 1)
             row["difference_ps"] = largest_difference(solved, other)
             row["selftest_current"] = float(tables["selftest_current"])
@@ -105,9 +117,9 @@ def measure(cores="0"):
 
 
 def _both_paths(job):
-    corner, cell_name, state, nodes, grid = job
-    part_s, part = solve_both(corner, cell_name, state, nodes, grid)
-    assembled_s, assembled = solve_both(corner, cell_name, state, nodes, grid, assembled=True)
+    corner, cell_name, state, nodes, grid, edges = job
+    part_s, part = solve_both(corner, cell_name, state, nodes, grid, edges)
+    assembled_s, assembled = solve_both(corner, cell_name, state, nodes, grid, edges, assembled=True)
     delay, transition = largest_difference(part, assembled)
     return {"corner": corner["name"], "cell": cell_name, "state": state, "nodes": list(nodes), "kind": kind(nodes),
             "points": int(part[0][0].size), "part_s": round(part_s, 1), "assembled_s": round(assembled_s, 1),
@@ -124,7 +136,8 @@ def compare_paths(workers=None):
         for cell_name, cell in corner["cells"].items():
             for job in build.nldm_jobs(corner, cell_name, cell, arcs[cell_name]):
                 if job["nodes"]:
-                    jobs.append((corner, cell_name, job["state"], tuple(job["nodes"]), cell["grids"]["cell_rise"]))
+                    jobs.append((corner, cell_name, job["state"], tuple(job["nodes"]), cell["grids"]["cell_rise"],
+                                 job["edges"]))
     if not jobs:
         raise CostError("the build holds no node model to compare")
     with ProcessPoolExecutor(max_workers=workers) as pool:

@@ -64,7 +64,7 @@ The ramps run at reltol 1e-6, abstol 1e-12, chgtol 1e-16 with gear integration a
 
 The kit's index grids are too coarse for bilinear lookup to stay within the arc bound between points (the holdout check on the kit's grids, run by `make merge CORNERS_FLAGS=--kit-grids` and `make holdout` at commit 949215b, missed every arc class between grid points and none at grid entries, by up to 5.3 times the bound at ss_125C_1v60 cell_fall at 3.39 ns and 5.1 fF; reports/holdout_kit_grids.md and Design review findings, finding 19). `make refine-grid` adds interval midpoints, judged on our model at the third points of each interval and inside each grid cell, until bilinear lookup there is within half the bound. The added points are committed in cornersigma/grids.toml and listed in the corner report (reports/corners.md). The corners step stops with an error naming that file and the corner when the file, a corner or a cell is missing from it, so a new cell never falls back to the kit's grids without a word. `make refine-grid CELLS=...` characterises from the kit's grids (`corners --kit-grids`) and merges its points into the file.
 
-Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load, at any corner and on either output edge, is a state of that arc-state at every corner and on both edges, with no limit on their number. Their tables hold the DC currents over the input, the output and the node voltages and the capacitance matrix between them, and the solver carries one KCL equation per node. With the input, the output and the state nodes held by sources, the devices fall into groups that touch only some of those voltages, so the deck measures each group over its own axes only (a plane for two, a volume for three), and the solver sums the groups' splines at every step, none with more axes than its group. The same deck runs the whole cell at a fixed list of rows, and the parse stops when the summed tables miss one of them by more than 2e-6 of the row's peak current or 2.5% of its largest capacitance. doc/stack_nodes.rst describes the model, its grids, the group decks and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner. In the cost run of reports/cost.md, every deck alone on one core at tt_025C_1v80, its group deck took 43 s against 4,633 s for the deck that swept every row of the full tables, and deck plus solve came to 2.2 times a direct ngspice characterisation of the same table points (1.2 times for the one-node A2 and 0.45 times for inv_8).
+Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states of the model. Every internal node that swings by more than 0.2 VDD before the output's 80% point at the smallest load, at any corner and on either output edge, is a state of that arc-state at every corner and on both edges, with no limit on their number. Their tables hold the DC currents over the input, the output and the node voltages and the capacitance matrix between them, and the solver carries one KCL equation per node. With the input, the output and the state nodes held by sources, the devices fall into groups that touch only some of those voltages, so the deck measures each group over its own axes only (a plane for two, a volume for three), and the solver sums the groups' splines at every step, none with more axes than its group. The same deck runs the whole cell at a fixed list of rows, and the parse stops when the summed tables miss one of them by more than 2e-6 of the row's peak current or 2.5% of its largest capacitance. doc/stack_nodes.rst describes the model, its grids, the group decks and measured costs, and `make merge NODES_FLAGS="--max-nodes 0"` builds the single-node models for comparison. o21ai_2's A1 arc-state keeps both of its nodes at every corner. In the cost run of reports/cost.md (commit c082430, every deck alone on one core at tt_025C_1v80), its group deck took 40.2 s and its solve on parts 24.3 s against 82.1 s on the summed tables, so deck plus solve came to 0.92 times a direct ngspice characterisation of the same table points (0.82 times for the one-node A2 and 0.35 times for inv_8). Every node model is solved on its parts. The summed tables over every axis are still written for models of one or two nodes, because the variation fit works on their entries, and `python -m cornersigma compare-solves` solves every node model both ways.
 
 The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judges the holdout of every cell but inv_8 on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2 buf_1 nand2_1"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `--cells CELL ...` judges only some cells of the build, as the fault run of signoff/cornersigma.toml does on the clean build. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
 
