@@ -69,3 +69,17 @@ def test_missing_or_garbled_summary_fails(tmp_path):
 
 def test_kind_names_every_node_count():
     assert [cost.kind(["x"] * n) for n in range(4)] == ["single-node", "one node", "two nodes", "3 nodes"]
+
+
+def test_state_job_takes_the_arc_states_own_edges(monkeypatch):
+    buffer = {"state": "A", "edges": [("rise", "rise"), ("fall", "fall")]}
+    monkeypatch.setattr(cost.build, "nldm_jobs", lambda *args: [buffer, {"state": "B", "edges": []}])
+    assert cost.state_job(None, "buf_1", None, None, "A")["edges"] == [("rise", "rise"), ("fall", "fall")]
+
+
+@pytest.mark.parametrize("jobs", [[], [{"state": "A", "edges": [("rise", "fall")]}],
+                                  [{"state": "A", "edges": [("rise", "fall"), ("fall", "rise")]}] * 2])
+def test_state_job_without_one_job_of_both_edges_fails(monkeypatch, jobs):
+    monkeypatch.setattr(cost.build, "nldm_jobs", lambda *args: jobs)
+    with pytest.raises(cost.CostError):
+        cost.state_job(None, "o21ai_2", None, None, "A")
