@@ -113,17 +113,21 @@ def load_chains(path=CHAINS):
     return chains
 
 
-def written_states(arcs_data):
-    """Arc-states of every written cell: {(cell, pin, side items): timing sense}."""
-    states = {}
+def arc_state_entries(arcs_data):
+    """(cell, pin, side items), side state, timing sense and `when` of every written arc-state."""
     for cell in arcs_data:
         short = cell["cell"].removeprefix(KIT_PREFIX)
         for arc in cell["arcs"]:
-            for side in arc["side_states"]:
-                key = (short, arc["related_pin"], tuple(sorted(side.items())))
-                if states.setdefault(key, arc["timing_sense"]) != arc["timing_sense"]:
-                    raise PathsError(f"{describe({'cell': short, 'pin': key[1], 'side': side})} is written "
-                                     f"with two senses")
+            for side, when in zip(arc["side_states"], arc["whens"]):
+                yield (short, arc["related_pin"], tuple(sorted(side.items()))), side, arc["timing_sense"], when
+
+
+def written_states(arcs_data):
+    """Arc-states of every written cell: {(cell, pin, side items): timing sense}."""
+    states = {}
+    for key, side, sense, _ in arc_state_entries(arcs_data):
+        if states.setdefault(key, sense) != sense:
+            raise PathsError(f"{describe({'cell': key[0], 'pin': key[1], 'side': side})} is written with two senses")
     return states
 
 
@@ -562,13 +566,7 @@ def stage_split(chain, timing, measured, cells, whens, library, senses_of):
 
 
 def whens_of(arcs_data):
-    result = {}
-    for cell in arcs_data:
-        short = cell["cell"].removeprefix(KIT_PREFIX)
-        for arc in cell["arcs"]:
-            for side, when in zip(arc["side_states"], arc["whens"]):
-                result[(short, arc["related_pin"], tuple(sorted(side.items())))] = when
-    return result
+    return {key: when for key, _, _, when in arc_state_entries(arcs_data)}
 
 
 # Check
