@@ -6,7 +6,7 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import corners as corners_module
-from . import csm, grids, kcl, liberty, nodes, pending, spice
+from . import csm, grids, kcl, liberty, nodes, pending, pincap, spice
 from .waveform import input_edge
 
 BUILD = Path("build")
@@ -148,7 +148,8 @@ def state_nodes(arc, index, corner_name, output_edge):
 # render
 
 def do_render():
-    """One deck per (corner, cell, arc-state, node set) and one pin-capacitance deck per input."""
+    """One deck per (corner, cell, arc-state, node set), one input-charge deck per input and one deck a
+    cell that matches its input pins to capacitors by a driver's delay (cornersigma/pincap.py)."""
     data = corners_module.load(BUILD / "corners.json")
     all_arcs = load_arcs()
     manifest = []
@@ -170,14 +171,19 @@ def do_render():
                 folder = csm.stage(text, meta, RUNS)
                 manifest.append({"corner": corner["name"], "cell": cell_name, "state": state, "nodes": list(chosen),
                                  "purpose": "csm_nodes" if chosen else "csm", "folder": str(folder)})
+            sides = {}
             for pin in [p["name"] for p in cell["pins"] if p["direction"] == "input"]:
-                side = pincap_side(cell, pin)
+                side = sides[pin] = pincap_side(cell, pin)
                 slew = csm.pincap_slew(cell["grids"])
                 text, meta = csm.render_pincap(corner, cell, data["kit"], pin, side,
                                                corner["header_fields"]["driver_waveform"], slew)
                 folder = csm.stage(text, meta, RUNS)
                 manifest.append({"corner": corner["name"], "cell": cell_name, "state": pin,
                                  "purpose": "pincap", "folder": str(folder)})
+            text, meta = pincap.render(corner, cell, data["kit"], sides)
+            folder = csm.stage(text, meta, RUNS)
+            manifest.append({"corner": corner["name"], "cell": cell_name, "state": "inputs",
+                             "purpose": "pincap_delay", "folder": str(folder)})
     (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     return manifest
 
@@ -225,6 +231,11 @@ def do_tables():
             path = table_path(entry["corner"], entry["cell"], entry["state"], entry.get("nodes", ()))
             path.parent.mkdir(parents=True, exist_ok=True)
             np.savez(path, **tables)
+        elif entry["purpose"] == "pincap_delay":
+            result = pincap.parse(entry["folder"])
+            path = pincap_path(entry["corner"], entry["cell"])
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result) + "\n")
         else:
             result = csm.parse_pincap(entry["folder"])
             path = BUILD / "tables" / entry["corner"] / entry["cell"] / f"pincap_{entry['state']}.json"
@@ -341,14 +352,21 @@ def cell_nldm(corner, cell_name, cell, cell_arcs, jobs, solved):
     return grid, results
 
 
+def pincap_path(corner_name, cell_name):
+    return BUILD / "tables" / corner_name / cell_name / "pincap_delay.json"
+
+
 def input_pins(corner_name, cell_name, cell):
+    """Input pins with rise_capacitance and fall_capacitance (pF) that give a driver its real delay
+    (cornersigma/pincap.py), and capacitance as their mean."""
+    measured = json.loads(pincap_path(corner_name, cell_name).read_text())
     pins = []
     for pin in cell["pins"]:
         if pin["direction"] != "input":
             continue
-        path = BUILD / "tables" / corner_name / cell_name / f"pincap_{pin['name']}.json"
-        measured = json.loads(path.read_text())
-        rise, fall = measured["rise_capacitance"] * 1e12, measured["fall_capacitance"] * 1e12
+        if pin["name"] not in measured:
+            raise KeyError(f"{corner_name} {cell_name}: no delay-matched capacitance of pin {pin['name']}")
+        rise, fall = (measured[pin["name"]][edge]["capacitance"] * 1e12 for edge in ("rise", "fall"))
         pins.append({**pin, "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": 0.5 * (rise + fall)})
     return pins
 

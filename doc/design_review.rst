@@ -277,7 +277,7 @@ ngspice runs at all three corners. The notes were changed as listed.
      - With nodes held, the input's capacitance is not the single-node Ci.
      - o21ai_2 A1 at tt with both nodes held: the input's coupling to the output is 0.000 fF, to a_29_47# -0.33 fF to -0.98 fF and to a_112_297# -0.15 fF to -1.10 fF, with C_ii 3.10 fF to 3.82 fF.
      - low
-     - The node models keep the input's whole row of the matrix. The Liberty pin capacitances come from the transistor-level charge over swing, as before.
+     - The node models keep the input's whole row of the matrix. The Liberty pin capacitances come from separate transistor-level runs that match a driver's delay (finding 35).
      - ``cornersigma/csm.py`` (``input_capacitances`` in the tables) and signoff's arcs check of pin capacitance.
 
 Fourth round of the plan's review: group tables, gear ramps and the mapping cells
@@ -336,7 +336,7 @@ After the variation, group-deck and mapping-cell landings (commit 6964fde) the p
 places (node models solved on their group tables with any number of states and one node set per
 arc-state, a timed-paths check, the CI budget, and a note on where the first-order model stops at
 ff_100C_1v20), and one reviewer worked cases through the change by reading (Design review of the
-architecture, findings 30 to 34). The numbers below are that review's.
+architecture, findings 30 to 34). The numbers below are that review's; row 35 came later, from a timed path.
 
 .. list-table::
    :header-rows: 1
@@ -378,3 +378,9 @@ architecture, findings 30 to 34). The numbers below are that review's.
      - low
      - The plan names the two points, and before any second-order step the model's slopes at the ff point are compared with central differences at plus and minus 0.1 sigma.
      - The two points are named apart: the sensitivity table at 0.202 ns and 89.2 fF in ``reports/variation.md``, the corner probe at 0.122 ns and 23 fF in ``reports/corners.md``, and both in the pending row of inv_8's rising output at ff_100C_1v20. The comparison at plus and minus 0.1 sigma is not built yet (the second-order step has no issue yet).
+   * - 35
+     - Charge over swing is not a driver's load.
+     - buf_1 into four inv_8 inputs, tt_025C_1v80: OpenSTA 17.6% slow.
+     - high
+     - Capacitance matching buf_1's delay per edge, mean of receiver fan-out 0 and 2.
+     - Paths chains f01 to f06, ``tests/test_pincap.py``.

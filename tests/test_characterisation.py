@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import RectBivariateSpline
 
-from cornersigma import build, corners, csm, kit, spice
+from cornersigma import build, corners, csm, kit, pincap, spice
 from cornersigma.waveform import input_edge, pwl_text
 
 CASES = Path(__file__).parent / "cases"
@@ -166,19 +166,65 @@ def test_solver_stable_at_ten_times_the_explicit_step():
     assert abs(vo[-1, 0]) <= kcl.SETTLE * vdd
 
 
-@pytest.mark.parametrize("entry", entries("pincap"), ids=lambda e: f"{e['corner']}-{e['cell']}-{e['state']}")
-def test_written_pin_capacitance_is_the_measured_charge_over_swing(entry):
+@pytest.mark.parametrize("entry", entries("pincap_delay"), ids=lambda e: f"{e['corner']}-{e['cell']}")
+def test_written_pin_capacitance_is_the_delay_matched_mean(entry):
     from liberty.parser import parse_liberty
-    measured = csm.parse_pincap(entry["folder"])
-    vdd = json.loads((Path(entry["folder"]) / "meta.json").read_text())["vdd"]
+    measured = pincap.parse(entry["folder"])
     library = parse_liberty((build.BUILD / "lib" / entry["corner"] / f"{entry['cell']}.lib").read_text())
-    [pin] = [p for p in library.get_groups("cell")[0].get_groups("pin") if str(p.args[0]).strip('"') == entry["state"]]
-    rise = abs(measured["rise_charge"]) / vdd * 1e12
-    fall = abs(measured["fall_charge"]) / vdd * 1e12
-    assert rise != pytest.approx(fall, rel=1e-9)
-    assert float(pin["rise_capacitance"]) == pytest.approx(rise, rel=1e-5)
-    assert float(pin["fall_capacitance"]) == pytest.approx(fall, rel=1e-5)
-    assert float(pin["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-5)
+    pins = {str(p.args[0]).strip('"'): p for p in library.get_groups("cell")[0].get_groups("pin")}
+    for name, edges in measured.items():
+        rise, fall = (edges[edge]["capacitance"] * 1e12 for edge in ("rise", "fall"))
+        assert rise != pytest.approx(fall, rel=1e-3)
+        assert float(pins[name]["rise_capacitance"]) == pytest.approx(rise, rel=1e-5)
+        assert float(pins[name]["fall_capacitance"]) == pytest.approx(fall, rel=1e-5)
+        assert float(pins[name]["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-5)
+
+
+@pytest.mark.parametrize("corner_index", [0, 1, 2])
+def test_written_capacitance_gives_the_driver_its_delay(tmp_path, corner_index):
+    """A second simulation of inv_8 A's written capacitances: a deck written apart from the product's
+    template, measured by ngspice's own .meas. buf_1 into four pins, as capacitors of the written rise
+    and fall values, must take the mean of its delays into four real pins with open outputs and into four
+    that each drive two inv_8, within 1%. A swapped edge or a factor of 2 moves it by more than 10%."""
+    from liberty.parser import parse_liberty
+    data = corners.load(build.BUILD / "corners.json")
+    corner = data["corners"][corner_index]
+    cell, vdd = corner["cells"]["inv_8"], corner["vdd"]
+    library = parse_liberty((build.BUILD / "lib" / corner["name"] / "inv_8.lib").read_text())
+    [pin] = [p for p in library.get_groups("cell")[0].get_groups("pin") if str(p.args[0]).strip('"') == "A"]
+    written = {edge: float(pin[f"{edge}_capacitance"]) * 1e-12 for edge in ("rise", "fall")}
+    half = pincap.half_period(vdd)
+    driver = corner["header_fields"]["driver_waveform"]
+    rise_t, rise_v = input_edge(driver, 0.1, vdd, True, csm.EDGE_START)
+    fall_t, fall_v = input_edge(driver, 0.1, vdd, False, csm.EDGE_START + half)
+    buf_ports, inv_ports = kit.subckt_ports(data["kit"], pincap.DRIVER), kit.subckt_ports(data["kit"], cell["name"])
+
+    def wire(ports, nets):
+        return " ".join(nets.get(p, "vpwr" if p in ("VPWR", "VPB") else "vgnd") for p in ports)
+
+    lines = [f"xd_{net} {wire(buf_ports, {'A': 'src', 'X': net})} {pincap.DRIVER}"
+             for net in ("open", "two", "crise", "cfall")]
+    for k in range(4):
+        lines.append(f"xo{k} {wire(inv_ports, {'A': 'open', 'Y': f'open_y{k}'})} {cell['name']}")
+        lines.append(f"xt{k} {wire(inv_ports, {'A': 'two', 'Y': f'two_y{k}'})} {cell['name']}")
+        for j in range(2):
+            lines.append(f"xt{k}_{j} {wire(inv_ports, {'A': f'two_y{k}', 'Y': f'two_y{k}_{j}'})} {cell['name']}")
+    deck = (CASES / "pincap_delay_check.sp").read_text().format(
+        models=kit.model_library(), process=corner["process"], netlist=kit.spice_netlist(data["kit"]),
+        temp=corner["temp"], vdd=vdd, half=vdd / 2, instances="\n".join(lines),
+        pwl=pwl_text(np.concatenate([rise_t, fall_t[1:]]), np.concatenate([rise_v, fall_v[1:]])),
+        rise_load=f"{4 * written['rise']:.6g}", fall_load=f"{4 * written['fall']:.6g}", step="1p",
+        stop=f"{csm.EDGE_START + 2 * half:.6g}")
+    folder = spice.stage(deck, tmp_path)
+    spice.run(folder)
+    log = (folder / "ngspice.log").read_text()
+    found = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.M).group(1))
+             for name in ("open_rise", "two_rise", "cap_rise", "open_fall", "two_fall", "cap_fall")}
+    for edge in ("rise", "fall"):
+        mean = 0.5 * (found[f"open_{edge}"] + found[f"two_{edge}"])
+        assert found[f"cap_{edge}"] == pytest.approx(mean, rel=0.01)
+    assert found["open_rise"] > found["two_rise"]
+    assert written["rise"] > 1.1 * written["fall"]
 
 
 def test_listed_rows_are_on_the_pending_list():

@@ -159,19 +159,29 @@ def chains_file(tmp_path, *entries):
 
 def test_committed_chains_load():
     chains = paths.load_chains()
-    assert len(chains) >= 8
-    assert all(4 <= len(c["stages"]) <= 8 for c in chains)
+    assert sum(1 for c in chains if 4 <= len(c["stages"]) <= 8 and not c["fanout"]) >= 8
     assert chains[0]["stages"][1] == {"cell": "o21ai_2", "pin": "A1", "side": {"A2": 0, "B1": 1}}
 
 
-@pytest.mark.parametrize("count", [4, 8])
-def test_four_and_eight_stages_load(tmp_path, count):
+def test_committed_chains_end_on_gate_pins_at_both_edges():
+    """The fan-out cases: nets whose load is mostly gate pins, at the end of a chain."""
+    chains = {c["name"]: c for c in paths.load_chains()}
+    f01 = chains["f01"]
+    assert f01["end_ff"] == 0 and f01["wire_ff"] == 0
+    assert f01["fanout"] == [{"net": 1, "gate": {"cell": "inv_8", "pin": "A", "side": {}}, "count": 4,
+                              "load_ff": 20.0}]
+    assert chains["f02"]["fanout"][0]["load_ff"] == 0
+    assert {item["gate"]["cell"] for item in chains["f03"]["fanout"]} == {"nand2_1", "o21ai_2"}
+
+
+@pytest.mark.parametrize("count", [1, 8])
+def test_one_and_eight_stages_load(tmp_path, count):
     [loaded] = paths.load_chains(chains_file(tmp_path, ("c01", ["inv_8 A"] * count)))
     assert len(loaded["stages"]) == count
 
 
-@pytest.mark.parametrize("count", [3, 9])
-def test_three_or_nine_stages_fail(tmp_path, count):
+@pytest.mark.parametrize("count", [0, 9])
+def test_zero_or_nine_stages_fail(tmp_path, count):
     with pytest.raises(PathsError, match=f"has {count} stages"):
         paths.load_chains(chains_file(tmp_path, ("c01", ["inv_8 A"] * count)))
 
@@ -193,6 +203,75 @@ def test_missing_or_unparsable_chain_list_fails(tmp_path):
     garbled.write_text('[[chain]]\nname = "c01\nstages = [\n')
     with pytest.raises(PathsError, match="garbled.toml"):
         paths.load_chains(garbled)
+
+
+def fanout_file(tmp_path, fanout, end_ff=0, stages=("buf_1 A", "inv_8 A")):
+    path = tmp_path / "fanout.toml"
+    path.write_text(f'[[chain]]\nname = "f01"\nslew_ns = 0.1\nwire_ff = 0\nend_ff = {end_ff}\n'
+                    f"stages = {json.dumps(list(stages))}\nfanout = [{fanout}]\n")
+    return path
+
+
+def test_fanout_on_the_last_net_stands_for_an_end_load(tmp_path):
+    [loaded] = paths.load_chains(fanout_file(tmp_path, '{ net = 2, gate = "nand2_1 A B=1", count = 3, load_ff = 5 }'))
+    assert loaded["fanout"] == [{"net": 2, "gate": {"cell": "nand2_1", "pin": "A", "side": {"B": 1}}, "count": 3,
+                                 "load_ff": 5.0}]
+    gates = paths.fanout_gates(loaded)
+    assert [g["instance"] for g in gates] == ["f01_x1", "f01_x2", "f01_x3"]
+    assert {g["net"] for g in gates} == {"f01_out"} and gates[2]["output"] == "f01_x3_y"
+
+
+def test_last_net_with_neither_load_nor_pins_fails(tmp_path):
+    with pytest.raises(PathsError, match="neither an end load nor gate pins"):
+        paths.load_chains(fanout_file(tmp_path, '{ net = 1, gate = "inv_8 A", count = 1, load_ff = 5 }'))
+    [loaded] = paths.load_chains(fanout_file(tmp_path, '{ net = 1, gate = "inv_8 A", count = 1, load_ff = 5 }',
+                                             end_ff=0.5))
+    assert loaded["end_ff"] == 0.5
+
+
+@pytest.mark.parametrize("fanout, message", [
+    ('{ net = 0, gate = "inv_8 A", count = 1, load_ff = 5 }', "net 0 is not the output"),
+    ('{ net = 3, gate = "inv_8 A", count = 1, load_ff = 5 }', "net 3 is not the output"),
+    ('{ net = 2, gate = "inv_8 A", count = 0, load_ff = 5 }', "count 0 is not positive"),
+    ('{ net = 2, gate = "inv_8 A", count = true, load_ff = 5 }', "count = True is not a whole number"),
+    ('{ net = 2.0, gate = "inv_8 A", count = 1, load_ff = 5 }', "net = 2.0 is not a whole number"),
+    ('{ net = 2, gate = "inv_8 A", count = 1, load_ff = -0.1 }', "load_ff -0.1 is negative"),
+    ('{ net = 2, gate = "inv_8 A", count = 1, load_ff = "5" }', "is not a finite number"),
+    ('{ net = 2, gate = "inv_8", count = 1, load_ff = 5 }', "needs a cell and a pin"),
+    ('{ net = 2, gate = "inv_8 A", count = 1 }', "has no load_ff"),
+    ('{ net = 2, gate = "inv_8 A", count = 1, load_ff = 5, wire = 1 }', "unknown key wire"),
+    ('"inv_8 A"', "is not a table"),
+], ids=["net_zero", "net_past_the_end", "count_zero", "count_boolean", "net_not_whole", "negative_load",
+        "load_text", "gate_without_pin", "no_load", "unknown_key", "not_a_table"])
+def test_garbled_fanout_fails(tmp_path, fanout, message):
+    with pytest.raises(PathsError, match=message):
+        paths.load_chains(fanout_file(tmp_path, fanout))
+
+
+FANOUT = {**chain("f01", ["buf_1 A", "inv_8 A"], wire_ff=5.0, end_ff=0.0),
+          "fanout": [{"net": 1, "gate": paths.parse_stage("nand2_1 B A=1"), "count": 2, "load_ff": 4.0},
+                     {"net": 2, "gate": paths.parse_stage("inv_8 A"), "count": 1, "load_ff": 0.0}]}
+
+
+def test_fanout_gates_in_the_netlist_and_their_loads():
+    text = paths.verilog([FANOUT], CELLS)
+    assert "wire f01_n1, f01_x1_y, f01_x2_y, f01_x3_y;" in text
+    assert "sky130_fd_sc_hd__nand2_1 f01_x1 (.A(1'b1), .B(f01_n1), .Y(f01_x1_y));" in text
+    assert "sky130_fd_sc_hd__nand2_1 f01_x2 (.A(1'b1), .B(f01_n1), .Y(f01_x2_y));" in text
+    assert "sky130_fd_sc_hd__inv_8 f01_x3 (.A(f01_out), .Y(f01_x3_y));" in text
+    wire, end = paths.loads([FANOUT])
+    assert wire == {"f01_n1": pytest.approx(0.005), "f01_x1_y": pytest.approx(0.004),
+                    "f01_x2_y": pytest.approx(0.004)}
+    assert end == {"f01_out": 0.0}
+    assert paths.traced_nets([FANOUT]) == ["f01_in", "f01_n1", "f01_out", "f01_x1_y", "f01_x2_y", "f01_x3_y"]
+
+
+def test_fanout_gate_that_is_not_written_fails():
+    spoiled = {**FANOUT, "fanout": [{"net": 1, "gate": paths.parse_stage("nand2_1 B A=0"), "count": 1,
+                                     "load_ff": 1.0}]}
+    with pytest.raises(PathsError, match="fan-out gate nand2_1 B \\(A=0\\) is not a written arc-state"):
+        paths.fanout_senses([spoiled], ARCS)
+    assert paths.fanout_senses([FANOUT], ARCS) == {"f01_x1": NEGATIVE, "f01_x2": NEGATIVE, "f01_x3": NEGATIVE}
 
 
 def test_chain_with_an_unknown_key_fails(tmp_path):
@@ -415,6 +494,30 @@ def test_net_crossing_twice_in_one_window_fails():
         paths.measure(time, traces, CORNER, WAVE_CHAINS, WAVE_SENSES, HALF)
 
 
+def with_fanout_output(settle_at):
+    """Chain a with one inv_8 hung on a_n1, whose output rises 20 ps after a_n1 falls and falls again at
+    settle_at after the falling input, and its column in the deck's order (after chain a's nets)."""
+    time, traces, crossings = waveforms()
+    hung = [{**WAVE_CHAINS[0], "fanout": [{"net": 1, "gate": paths.parse_stage("inv_8 A"), "count": 1,
+                                           "load_ff": 1.0}]}, WAVE_CHAINS[1]]
+    rise, _ = crossings["a_1"]
+    column = VDD * (sigmoid(time, rise + 20e-12, True) + sigmoid(time, FALLING_AT + settle_at, False) - 1)
+    return time, np.insert(traces, 4, column, axis=1), hung
+
+
+def test_fanout_output_is_traced_and_must_settle():
+    time, traces, hung = with_fanout_output(80e-12)
+    found = paths.measure(time, traces, CORNER, hung, WAVE_SENSES, HALF, {"a_x1": NEGATIVE})
+    assert found[("b", "rise")]["arrival_ns"] == pytest.approx(sum(DELAYS[("b", "rise")]) * 1e-3, abs=1e-5)
+    with pytest.raises(PathsError, match="no timing sense for fan-out gate a_x1"):
+        paths.measure(time, traces, CORNER, hung, WAVE_SENSES, HALF)
+    with pytest.raises(PathsError, match="a rise: a_x1_y sits at 1.8 V .* not settled at 0 V"):
+        paths.measure(time, traces, CORNER, hung, WAVE_SENSES, HALF, {"a_x1": POSITIVE})
+    time, traces, hung = with_fanout_output(-HALF + 60e-12)
+    with pytest.raises(PathsError, match="a rise: a_x1_y sits at .* not settled"):
+        paths.measure(time, traces, CORNER, hung, WAVE_SENSES, HALF, {"a_x1": NEGATIVE})
+
+
 # Table range and stage split
 
 GRID = {"index_1": [0.01, 0.05, 0.2], "index_2": [0.001, 0.004, 0.016]}
@@ -443,8 +546,10 @@ def test_stage_error_with_a_negative_stage_delay_is_not_a_number():
 
 
 def test_split_findings_sort_stages_by_their_receiver():
-    split = {"stages": [{"arc": "nand2_1 B (A=1)", "error_pct": 14.0}, {"arc": "inv_8 A", "error_pct": -1.0},
-                        {"arc": "buf_1 A", "error_pct": 8.0}, {"arc": "inv_8 A", "error_pct": None}]}
+    split = {"stages": [{"arc": "nand2_1 B (A=1)", "receivers": ["inv_8 A"], "error_pct": 14.0},
+                        {"arc": "inv_8 A", "receivers": ["buf_1 A"], "error_pct": -1.0},
+                        {"arc": "buf_1 A", "receivers": ["nand2_1 A (B=1)", "inv_8 A"], "error_pct": 8.0},
+                        {"arc": "inv_8 A", "receivers": [], "error_pct": None}]}
     text = paths.split_findings([split])
     assert "+8.00% to +14.00%" in text and "(2 stages)" in text
     assert "-1.00% to -1.00% (1 stage)" in text

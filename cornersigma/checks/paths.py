@@ -18,7 +18,7 @@ CHAINS = Path("tests/cases/paths/chains.toml")
 STA_SCRIPT = Path("sta/paths.tcl")
 SPEC = Path("cornersigma/spec.toml")
 KIT_PREFIX = "sky130_fd_sc_hd__"
-MIN_STAGES, MAX_STAGES = 4, 8
+MIN_STAGES, MAX_STAGES = 1, 8
 EDGE_START = 20e-12
 
 # ngspice's largest step. At ff_100C_1v20 the arrivals at 4 ps were within 0.21 ps (0.02%) of a
@@ -85,7 +85,7 @@ def load_chains(path=CHAINS):
     except tomllib.TOMLDecodeError as exc:
         raise PathsError(f"{path}: {exc}") from None
     chains, names = [], set()
-    keys = {"name", "slew_ns", "wire_ff", "end_ff", "stages"}
+    keys = {"name", "slew_ns", "wire_ff", "end_ff", "stages", "fanout"}
     for index, entry in enumerate(data.get("chain", []), 1):
         where = f"{path}: chain {index}"
         unknown = sorted(set(entry) - keys)
@@ -96,6 +96,8 @@ def load_chains(path=CHAINS):
             chain = {"name": name, **{key: number(entry[key], f"{where} {key}")
                                       for key in ("slew_ns", "wire_ff", "end_ff")},
                      "stages": [parse_stage(s) for s in entry["stages"]]}
+            chain["fanout"] = [parse_fanout(item, len(chain["stages"]), f"{where} fanout {k}")
+                               for k, item in enumerate(entry.get("fanout", []), 1)]
         except KeyError as exc:
             raise PathsError(f"{where} has no {exc.args[0]}") from None
         except TypeError as exc:
@@ -104,13 +106,57 @@ def load_chains(path=CHAINS):
             raise PathsError(f"{where}: name '{name}' is not a new lower-case identifier")
         if not MIN_STAGES <= len(chain["stages"]) <= MAX_STAGES:
             raise PathsError(f"{where} has {len(chain['stages'])} stages, not {MIN_STAGES} to {MAX_STAGES}")
-        if not chain["slew_ns"] > 0 or chain["wire_ff"] < 0 or not chain["end_ff"] > 0:
-            raise PathsError(f"{where}: slew and end load must be positive and the wire load not negative")
+        ends_on_pins = any(item["net"] == len(chain["stages"]) for item in chain["fanout"])
+        if not chain["slew_ns"] > 0 or chain["wire_ff"] < 0 or chain["end_ff"] < 0:
+            raise PathsError(f"{where}: the slew must be positive and the loads not negative")
+        if not chain["end_ff"] > 0 and not ends_on_pins:
+            raise PathsError(f"{where}: the last net carries neither an end load nor gate pins")
         names.add(name)
         chains.append(chain)
     if not chains:
         raise PathsError(f"{path}: no chain")
     return chains
+
+
+def parse_fanout(entry, count, where):
+    """Gate pins hung on the output net of stage `net` (1 to the chain's stage count) beside the
+    chain's own next stage: `count` gates, each a stage string, with load_ff behind each output."""
+    if not isinstance(entry, dict):
+        raise PathsError(f"{where} is not a table")
+    unknown = sorted(set(entry) - {"net", "gate", "count", "load_ff"})
+    if unknown:
+        raise PathsError(f"{where}: unknown key {', '.join(unknown)}")
+    net, number_of = entry["net"], entry["count"]
+    for key, value in (("net", net), ("count", number_of)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise PathsError(f"{where}: {key} = {value!r} is not a whole number")
+    if not 1 <= net <= count:
+        raise PathsError(f"{where}: net {net} is not the output of one of the {count} stages")
+    if number_of < 1:
+        raise PathsError(f"{where}: count {number_of} is not positive")
+    load = number(entry["load_ff"], f"{where} load_ff")
+    if load < 0:
+        raise PathsError(f"{where}: load_ff {load:g} is negative")
+    return {"net": net, "gate": parse_stage(entry["gate"]), "count": number_of, "load_ff": load}
+
+
+def fanout_gates(chain):
+    """Each fan-out gate of a chain: instance, gate, input net and output net."""
+    chain_nets, found = nets(chain), []
+    for item in chain.get("fanout", []):
+        for _ in range(item["count"]):
+            name = f"{chain['name']}_x{len(found) + 1}"
+            found.append({"instance": name, "gate": item["gate"], "net": chain_nets[item["net"]],
+                          "output": f"{name}_y", "load_ff": item["load_ff"], "stage": item["net"]})
+    return found
+
+
+def describe_fanout(chain):
+    words = []
+    for item in chain.get("fanout", []):
+        where = "the end" if item["net"] == len(chain["stages"]) else f"stage {item['net']}'s output"
+        words.append(f"{item['count']} x {describe(item['gate'])} on {where}, {item['load_ff']:g} fF behind each")
+    return "; ".join(words) if words else "none"
 
 
 def arc_state_entries(arcs_data):
@@ -129,6 +175,19 @@ def written_states(arcs_data):
         if states.setdefault(key, sense) != sense:
             raise PathsError(f"{describe({'cell': key[0], 'pin': key[1], 'side': side})} is written with two senses")
     return states
+
+
+def fanout_senses(chains, arcs_data):
+    """Timing sense of every fan-out gate, by instance; fails on a gate that is not a written arc-state."""
+    states, result = written_states(arcs_data), {}
+    for chain in chains:
+        for gate in fanout_gates(chain):
+            sense = states.get(stage_key(gate["gate"]))
+            if sense not in ("positive_unate", "negative_unate"):
+                raise PathsError(f"chain {chain['name']}: fan-out gate {describe(gate['gate'])} is "
+                                 + ("not a written arc-state" if sense is None else sense))
+            result[gate["instance"]] = sense
+    return result
 
 
 def stage_key(stage):
@@ -202,32 +261,40 @@ def verilog(chains, cells, top="paths", source=CHAINS):
         chain_nets = nets(chain)
         lines.append(f"  input {chain_nets[0]};")
         lines.append(f"  output {chain_nets[-1]};")
-        if len(chain_nets) > 2:
-            lines.append(f"  wire {', '.join(chain_nets[1:-1])};")
+        wires = chain_nets[1:-1] + [gate["output"] for gate in fanout_gates(chain)]
+        if wires:
+            lines.append(f"  wire {', '.join(wires)};")
     for chain in chains:
         chain_nets = nets(chain)
-        for k, stage in enumerate(chain["stages"]):
+        gates = [(instance(chain, k), stage, chain_nets[k], chain_nets[k + 1])
+                 for k, stage in enumerate(chain["stages"])]
+        gates += [(gate["instance"], gate["gate"], gate["net"], gate["output"]) for gate in fanout_gates(chain)]
+        for name, stage, net_in, net_out in gates:
             connections = []
             for pin in input_pins(cells, stage):
                 if pin == stage["pin"]:
-                    connections.append(f".{pin}({chain_nets[k]})")
+                    connections.append(f".{pin}({net_in})")
                 elif pin in stage["side"]:
                     connections.append(f".{pin}(1'b{stage['side'][pin]})")
                 else:
                     raise PathsError(f"chain {chain['name']}: {describe(stage)} leaves input {pin} open")
-            connections.append(f".{output_pin(cells, stage)}({chain_nets[k + 1]})")
-            lines.append(f"  {cells[stage['cell']]['name']} {instance(chain, k)} ({', '.join(connections)});")
+            connections.append(f".{output_pin(cells, stage)}({net_out})")
+            lines.append(f"  {cells[stage['cell']]['name']} {name} ({', '.join(connections)});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
 def loads(chains):
-    """Wire loads (pF) on the internal nets and the end loads on the output ports."""
+    """Wire loads (pF) on the internal nets and behind the fan-out gates, and the end loads on the
+    output ports."""
     wire, end = {}, {}
     for chain in chains:
         chain_nets = nets(chain)
         for net in chain_nets[1:-1]:
             wire[net] = chain["wire_ff"] * 1e-3
+        for gate in fanout_gates(chain):
+            if gate["load_ff"] > 0:
+                wire[gate["output"]] = gate["load_ff"] * 1e-3
         end[chain_nets[-1]] = chain["end_ff"] * 1e-3
     return wire, end
 
@@ -394,10 +461,12 @@ def run_sta(library, netlist, chains, folder, sta="sta", script=STA_SCRIPT):
 
 def half_period(corner, chains):
     """Time (s) from the rising input to the falling one: generous, fixed by the corner and the chains
-    alone, so that the deck does not depend on the library under test. The run is checked to settle."""
-    stages = max(len(chain["stages"]) for chain in chains)
+    alone, so that the deck does not depend on the library under test. The run is checked to settle.
+    At 150 ps a stage, chain f01's end (buf_1 into four inv_8 inputs) had reached only 97.3% of VDD at
+    ss_125C_1v60 when the falling input began."""
+    stages = max(len(chain["stages"]) + bool(chain.get("fanout")) for chain in chains)
     slew = max(chain["slew_ns"] for chain in chains) * 1e-9 / 0.6
-    return 2 * slew + stages * 150e-12 * (1.8 / corner["vdd"]) ** 2
+    return 2 * slew + stages * 200e-12 * (1.8 / corner["vdd"]) ** 2
 
 
 def stimulus(corner, chain, half):
@@ -415,9 +484,12 @@ def deck_context(corner, chains, cells, kit_name):
         chain_nets = nets(chain)
         times, values = stimulus(corner, chain, half)
         stages = []
-        for k, stage in enumerate(chain["stages"]):
+        gates = [(instance(chain, k), stage, chain_nets[k], chain_nets[k + 1])
+                 for k, stage in enumerate(chain["stages"])]
+        gates += [(gate["instance"], gate["gate"], gate["net"], gate["output"]) for gate in fanout_gates(chain)]
+        for name, stage, net_in, net_out in gates:
             cell = cells[stage["cell"]]
-            connection = {stage["pin"]: chain_nets[k], output_pin(cells, stage): chain_nets[k + 1]}
+            connection = {stage["pin"]: net_in, output_pin(cells, stage): net_out}
             connection.update({pin: "vpwr" if value else "vgnd" for pin, value in stage["side"].items()})
             ports = []
             for port in kit.subckt_ports(kit_name, cell["name"]):
@@ -429,15 +501,21 @@ def deck_context(corner, chains, cells, kit_name):
                     ports.append("vgnd")
                 else:
                     raise PathsError(f"{cell['name']}: port {port} has no net")
-            stages.append({"instance": instance(chain, k), "ports": ports, "subckt": cell["name"]})
+            stages.append({"instance": name, "ports": ports, "subckt": cell["name"]})
         caps = [(net, chain["wire_ff"]) for net in chain_nets[1:-1]] + [(chain_nets[-1], chain["end_ff"])]
+        caps += [(gate["output"], gate["load_ff"]) for gate in fanout_gates(chain)]
         blocks.append({"name": chain["name"], "title": ", ".join(describe(s) for s in chain["stages"]),
                        "source": chain_nets[0], "pwl": pwl_text(times, values), "stages": stages,
                        "caps": [(net, f"{ff:.6g}f") for net, ff in caps if ff > 0]})
     return {"corner": corner["name"], "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
             "models": str(kit.model_library()), "netlist": str(kit.spice_netlist(kit_name)), "chains": blocks,
             "step": MAX_STEP, "stop": EDGE_START + 2 * half, "half": half, "file": "paths.txt",
-            "nets": [net for chain in chains for net in nets(chain)]}
+            "nets": traced_nets(chains)}
+
+
+def traced_nets(chains):
+    """Nets the deck writes, in order: every chain's nets, then the outputs of its fan-out gates."""
+    return [net for chain in chains for net in nets(chain) + [gate["output"] for gate in fanout_gates(chain)]]
 
 
 def edge_times(time, trace, level, start, stop, rising, what):
@@ -453,17 +531,16 @@ def edge_times(time, trace, level, start, stop, rising, what):
     return found[0]
 
 
-def measure(time, traces, corner, chains, chain_senses, half):
+def measure(time, traces, corner, chains, chain_senses, half, gate_senses=None):
     """Per chain and input edge: the arrival at the end and, on every net, the threshold crossing and
-    the 20-80% transition (s), by the library's thresholds and slew derate."""
+    the 20-80% transition (s), by the library's thresholds and slew derate. Every net, the outputs of
+    fan-out gates (senses by instance in gate_senses) too, must settle before the next edge."""
     vdd = corner["vdd"]
     fields = corner["header_fields"]
     thresholds = fields["thresholds"]
     derate = fields["slew_derate"]
-    column = {}
-    for chain in chains:
-        for net in nets(chain):
-            column[net] = len(column)
+    gate_senses = gate_senses or {}
+    column = {net: index for index, net in enumerate(traced_nets(chains))}
     if traces.shape[1] != len(column):
         raise PathsError(f"ngspice wrote {traces.shape[1]} traces for {len(column)} nets")
     falling_start = EDGE_START + half
@@ -472,10 +549,16 @@ def measure(time, traces, corner, chains, chain_senses, half):
         chain_nets = nets(chain)
         for input_rising, (start, stop) in ((True, (0.0, falling_start)), (False, (falling_start, time[-1] + 1))):
             want = edges(chain_senses[chain["name"]], input_rising)
+            settling = list(zip(chain_nets, want))
+            for gate in fanout_gates(chain):
+                if gate["instance"] not in gate_senses:
+                    raise PathsError(f"{chain['name']}: no timing sense for fan-out gate {gate['instance']}")
+                positive = gate_senses[gate["instance"]] == "positive_unate"
+                settling.append((gate["output"], want[gate["stage"]] == positive))
 
             # every net must have settled before the other edge starts
             end_index = np.searchsorted(time, stop) - 1
-            for net, rising in zip(chain_nets, want):
+            for net, rising in settling:
                 final = traces[end_index, column[net]]
                 target = vdd if rising else 0.0
                 if abs(final - target) > SETTLED * vdd:
@@ -505,9 +588,9 @@ def stage_deck(corner, chains, cells, kit_name, runs_root):
     return spice.stage(spice.render("paths.sp.j2", **context), runs_root), context
 
 
-def read_deck(folder, context, corner, chains, chain_senses):
+def read_deck(folder, context, corner, chains, chain_senses, gate_senses):
     time, traces = spice.read_wrdata(Path(folder) / context["file"], len(context["nets"]))
-    return measure(time, traces, corner, chains, chain_senses, context["half"])
+    return measure(time, traces, corner, chains, chain_senses, context["half"], gate_senses)
 
 
 # Judging
@@ -558,7 +641,10 @@ def stage_split(chain, timing, measured, cells, whens, library, senses_of):
         table = table_delay(groups, stage, whens[stage_key(stage)], sta_stage["output_rising"],
                             sta_stage["slew_ns"], sta_stage["load_pf"])
         spice_delay = measured["crossings_ns"][k + 1] - measured["crossings_ns"][k]
-        rows.append({"stage": k + 1, "arc": describe(stage), "edge": "rise" if sta_stage["output_rising"] else "fall",
+        receivers = [describe(chain["stages"][k + 1])] if k + 1 < len(chain["stages"]) else []
+        receivers += [describe(gate["gate"]) for gate in fanout_gates(chain) if gate["stage"] == k + 1]
+        rows.append({"stage": k + 1, "arc": describe(stage), "receivers": receivers,
+                     "edge": "rise" if sta_stage["output_rising"] else "fall",
                      "sta_slew_ns": sta_stage["slew_ns"], "spice_slew_ns": measured["transitions_ns"][k],
                      "load_pf": sta_stage["load_pf"], "table_ns": table, "sta_ns": sta_stage["delay_ns"],
                      "spice_ns": spice_delay, "error_pct": stage_error_pct(table, spice_delay)})
@@ -582,6 +668,7 @@ def main(build_folder=build.BUILD, chains_path=CHAINS, sta="sta", ngspice="ngspi
     arcs_data = json.loads((build_folder / "arcs.json").read_text())
     chains = load_chains(chains_path)
     chain_senses = senses(chains, arcs_data)
+    gate_senses = fanout_senses(chains, arcs_data)
     whens = whens_of(arcs_data)
     rows, splits, runs, ok = [], [], {}, True
 
@@ -589,7 +676,9 @@ def main(build_folder=build.BUILD, chains_path=CHAINS, sta="sta", ngspice="ngspi
     timed, decks = {}, {}
     for corner in data["corners"]:
         cells = corner["cells"]
-        unknown = sorted({s["cell"] for c in chains for s in c["stages"]} - set(cells))
+        used = {s["cell"] for c in chains for s in c["stages"]} | {g["gate"]["cell"] for c in chains
+                                                                      for g in fanout_gates(c)}
+        unknown = sorted(used - set(cells))
         if unknown:
             raise PathsError(f"{corner['name']}: the build holds no {', '.join(unknown)}")
         for chain in chains:
@@ -610,7 +699,7 @@ def main(build_folder=build.BUILD, chains_path=CHAINS, sta="sta", ngspice="ngspi
         cells = corner["cells"]
         library, sta_paths = timed[corner["name"]]
         run, context = decks[corner["name"]]
-        measured = read_deck(run, context, corner, chains, chain_senses)
+        measured = read_deck(run, context, corner, chains, chain_senses, gate_senses)
         runs[corner["name"]] = str(run)
         corner_rows = []
         for chain in chains:
@@ -660,12 +749,11 @@ def split_findings(splits):
     """One paragraph on the stage splits: stages loaded mostly by an inv_8 input against the others."""
     heavy, other = [], []
     for split in splits:
-        arcs_in_order = [row["arc"] for row in split["stages"]]
-        for k, row in enumerate(split["stages"]):
+        for row in split["stages"]:
             if row["error_pct"] is None:
                 continue
-            receiver = arcs_in_order[k + 1] if k + 1 < len(arcs_in_order) else None
-            (heavy if receiver is not None and receiver.startswith("inv_8 ") else other).append(row["error_pct"])
+            inv_8 = any(receiver.startswith("inv_8 ") for receiver in row["receivers"])
+            (heavy if inv_8 else other).append(row["error_pct"])
     words = []
     if heavy:
         words.append(f"In these splits the stages that drive an inv_8 input, the largest pin capacitance of the "
@@ -685,7 +773,8 @@ def report(out="reports/paths.md", build_folder=build.BUILD):
         raise PathsError(f"{path}: no paths run to report")
     data = json.loads(path.read_text())
     chain_rows = [(chain["name"], len(chain["stages"]), ", ".join(describe(s) for s in chain["stages"]),
-                   f"{chain['slew_ns']:g} ns", f"{chain['wire_ff']:g} fF", f"{chain['end_ff']:g} fF")
+                   f"{chain['slew_ns']:g} ns", f"{chain['wire_ff']:g} fF", f"{chain['end_ff']:g} fF",
+                   describe_fanout(chain))
                   for chain in data["chains"]]
     corners = list(dict.fromkeys(row["corner"] for row in data["rows"]))
     by_key = {(row["corner"], row["chain"], row["edge"]): row for row in data["rows"]}
@@ -716,13 +805,17 @@ def report(out="reports/paths.md", build_folder=build.BUILD):
         "Each chain below is a string of written cells, with the side inputs of every stage tied to constants "
         "(1'b0, 1'b1) in the Verilog netlist and to the rails in the SPICE deck. Every internal net carries the "
         "chain's wire load and the last net its end load, the same capacitors in OpenSTA (set_load) and ngspice. "
+        "The fan-out column names further gates whose input pins hang on a net beside the chain's own next "
+        "stage, each with its own capacitor behind its output; OpenSTA sees their written pin capacitance and "
+        "ngspice the gates themselves. "
         "OpenSTA times each chain from the merged library of the corner (sta/paths.tcl) for a rising and a falling "
         "input at the chain's input transition. ngspice runs every chain of a corner in one deck on the kit's "
         "netlists, driven by the library's driver waveform at the same transition, and the arrival is measured "
         "at the library's delay thresholds. An error is OpenSTA's arrival less ngspice's, over ngspice's, so a "
         f"negative error means that OpenSTA is fast. A path edge passes within {data['bound_pct']:g}% of ngspice.",
         "",
-        table(["chain", "stages", "arcs in order", "input transition", "wire load", "end load"], chain_rows),
+        table(["chain", "stages", "arcs in order", "input transition", "wire load", "end load", "fan-out"],
+              chain_rows),
         "",
         table(["corner", "path edges", "worst error", "median error", "OpenSTA faster", "verdict"], summary_rows),
         "",

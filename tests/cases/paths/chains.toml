@@ -59,3 +59,67 @@ slew_ns = 0.05
 wire_ff = 1
 end_ff = 8
 stages = ["buf_1 A", "inv_8 A", "o21ai_2 A1 A2=0 B1=1", "nand2_1 B A=1", "o21ai_2 B1 A1=1 A2=1", "buf_1 A"]
+
+# Nets loaded by gate pins. A fan-out entry hangs `count` gates (a stage string each) on the output
+# net of stage `net`, beside the chain's own next stage, with load_ff behind each gate's output. The
+# gates' input pins are the net's load in OpenSTA (their written pin capacitance) and in ngspice.
+
+# buf_1 driving four inv_8 inputs, each inv_8 into 20 fF, and nothing else on the net
+[[chain]]
+name = "f01"
+slew_ns = 0.1
+wire_ff = 0
+end_ff = 0
+stages = ["buf_1 A"]
+fanout = [{ net = 1, gate = "inv_8 A", count = 4, load_ff = 20 }]
+
+# The same net with the four inv_8 unloaded
+[[chain]]
+name = "f02"
+slew_ns = 0.1
+wire_ff = 0
+end_ff = 0
+stages = ["buf_1 A"]
+fanout = [{ net = 1, gate = "inv_8 A", count = 4, load_ff = 0 }]
+
+# Four nand2_1 A (B = 1) and four o21ai_2 B1 (A1 = 1, A2 = 0), 5 fF behind each
+[[chain]]
+name = "f03"
+slew_ns = 0.1
+wire_ff = 0
+end_ff = 0
+stages = ["buf_1 A"]
+fanout = [{ net = 1, gate = "nand2_1 A B=1", count = 4, load_ff = 5 },
+          { net = 1, gate = "o21ai_2 B1 A1=1 A2=0", count = 4, load_ff = 5 }]
+
+# f01 with 5 fF on the port
+[[chain]]
+name = "f04"
+slew_ns = 0.1
+wire_ff = 0
+end_ff = 5
+stages = ["buf_1 A"]
+fanout = [{ net = 1, gate = "inv_8 A", count = 4, load_ff = 20 }]
+
+# f04 with one further inv_8 stage on the path, into 20 fF: 5 fF and three inv_8 inputs on the
+# internal net, one of them on the path (with four, buf_1's output transition at ff_100C_1v20 lies past
+# the inv_8 table's 1.5 ns)
+[[chain]]
+name = "f05"
+slew_ns = 0.1
+wire_ff = 5
+end_ff = 20
+stages = ["buf_1 A", "inv_8 A"]
+fanout = [{ net = 1, gate = "inv_8 A", count = 2, load_ff = 20 }]
+
+# Fan-out in the middle of a chain and at its end, on every kind of input pin
+[[chain]]
+name = "f06"
+slew_ns = 0.2
+wire_ff = 2
+end_ff = 0
+stages = ["nand2_1 A B=1", "inv_8 A", "o21ai_2 B1 A1=1 A2=0", "buf_1 A"]
+fanout = [{ net = 1, gate = "o21ai_2 A1 A2=0 B1=1", count = 2, load_ff = 3 },
+          { net = 3, gate = "inv_8 A", count = 2, load_ff = 10 },
+          { net = 4, gate = "nand2_1 B A=1", count = 3, load_ff = 2 },
+          { net = 4, gate = "o21ai_2 A2 A1=0 B1=1", count = 1, load_ff = 2 }]

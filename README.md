@@ -35,7 +35,7 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | nodes | arcs, fresh transients of the kit's netlist at the smallest load | the internal nodes each arc-state keeps as states, with their swings, in build/arcs.json |
 | render | corners, arcs | one deck per (corner, purpose, arc-state) in build/runs/HASH/ |
 | run | rendered decks | ngspice output in each run folder, one process per core, one thread each |
-| tables | run folders | I(Vi, Vo), Co + CM, CM, Ci(Vi) and pin capacitance in build/tables/ |
+| tables | run folders | I(Vi, Vo), Co + CM, CM, Ci(Vi), each input's charge over an edge and its delay-matched capacitance in build/tables/ |
 | lib | tables, signoff/pending | build/lib/CORNER/CELL.lib, one whole library per cell |
 | merge | per-cell libraries | build/lib/cornersigma_CORNER.lib |
 | holdout | written Liberty, fresh ngspice transients | build/reports/holdout*.csv and *.png |
@@ -68,6 +68,12 @@ Cells with stacks (o21ai_2 and later cells) get internal nodes as extra states o
 
 The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judges the holdout of every cell but inv_8 on a fixed sample of points (`HOLDOUT_FLAGS="--sample o21ai_2 buf_1 nand2_1"`: the grid entries at indices 0, last // 3, 2 last // 3 and last of each axis, which is 0, 2, 4 and 6 on a seven-point axis, and the middles of the first and last intervals). holdout.json and reports/holdout.md say which cells were judged on the sample and which indices it held. `make release` runs the holdout at every point. `--cells CELL ...` judges only some cells of the build, as the fault run of signoff/cornersigma.toml does on the clean build. `PINS=CELL:PIN,PIN` still restricts a build to some related pins.
 
+### Input pin capacitance
+
+Each input pin's rise_capacitance and fall_capacitance is the capacitor that gives a driver the delay it has into the real pin, for that edge of the pin (cornersigma/pincap.py). A driver's delay to its 50% point depends on the charge that its load draws before that point, and a gate input draws its Miller charge when its own output moves. One deck a cell and corner has the kit's buf_1, its input at 0.1 ns by the driver waveform, drive four copies of the cell at the pin, with the other inputs at the first side state that lets the pin switch the output. Beside it, further buf_1 drive a ladder of 16 capacitors from 2 fF to 120 fF. The capacitor at which buf_1's output crosses its threshold at the same time, by monotone cubic interpolation over the ladder, divided by four, is the pin's capacitance for that edge. It is found twice, with the copies' outputs open and with each copy driving two copies of the cell, and the written value is the mean of the two. `capacitance` is the mean of the rise and fall values.
+
+Only the rising input of inv_8 depends much on the receiver's load. In the build of this landing, inv_8 A at tt_025C_1v80 gave 19.91 fF with open outputs and 17.07 fF with two inv_8 on each output, so 18.49 fF is written, and its falling input 13.21 fF and 13.18 fF. The paths check holds both loads (chains f01 and f02 below). The charge that a pin draws over a whole edge is still measured, for the self-test of Ci and the Miller charge, but it is not written. On a falling inv_8 input most of that charge flows after the driver's 50% point, and with it as the capacitance OpenSTA made buf_1 into four inv_8 inputs 17.6% slow at tt_025C_1v80. signoff compares pin capacitance with its own charge over swing within a factor of 1.35.
+
 ## Variation model
 
 Every element of the model (I, Co + CM, CM, Ci, and the currents and capacitance matrix of node models) is fitted as a nominal value plus sensitivities to four unit Gaussians X for Lint, Wint, VTH0 and Tox, positive when the cell gets slower. A sample deck holds every arc-state of the statistics sample at one corner and applies its X to every transistor instance's own model copy with `altermod`, one parameter a line, after the circuit is loaded:
@@ -93,12 +99,12 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 | check | compares | bound | where |
 | --- | --- | --- | --- |
 | holdout | every NLDM entry of every timing group and the middle of every grid interval against a direct ngspice transient of the kit's netlist, each conditional group with the side inputs at its `when` state and the default group against the slowest state at each point | 5% or 2 ps, whichever is larger, per arc class | `make holdout`, CI |
-| characterisation self-tests | Co + CM at two ramp rates; charge of Ci plus the Miller charge against the pin's charge over swing; pin capacitance against ngspice's own integral | 1%, 5%, 1% | tests/test_characterisation.py |
+| characterisation self-tests | Co + CM at two ramp rates; charge of Ci plus the Miller charge against the pin's charge over swing; that charge against ngspice's own integral; buf_1 into inv_8 A's written rise and fall capacitances against the mean of its delays into the real pins with open outputs and with two inv_8 on each, in a separate deck measured by ngspice's .meas, at the three corners | 1%, 5%, 1%, 1% | tests/test_characterisation.py |
 | playback | the model exported as an ngspice subcircuit, at the four table corners and the centre entry of every arc-state and input edge whose model has no state node (the others are named in playback.json and the report, with the pending row that covers them), against a transient of the kit's netlist and against the Python solver | 5% or 2 ps against the transistors, 1% or 0.2 ps between the two solutions of the model | `make playback`, CI |
 | mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
 | spread | every altermod line of every rendered variation deck (fit, direct, probe): twice the lint, dlc, wint or dwc change with its sign against X spread / 3 of the drawn L or W, the vth0, toxe or toxp change against X spread / 3 of the nominal value; every instance model and parameter present once, one parameter a line, no model the nominal run did not list; the X of each deck's note against the X its manifest gives the fit and the direct sensitivities; a manifest without a deck fails | to rounding (1e-9 of the values) | `make spread`, CI |
 | sensitivity | the fitted model through the solver at X = +1 and -1 of each parameter against direct ngspice transients at the same shifts, at the table centre of every arc-state of the statistics sample | 5% or 0.2 ps, whichever is larger | `make sensitivity`, CI |
-| paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, side inputs tied to constants, a wire load on every net and a capacitor at the end) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
+| paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, with a wire load on every net and a capacitor at the end, and 6 chains of 1 to 4 stages whose nets also carry the input pins of further gates, 4 of them ending on a net whose load is gate pins alone; side inputs tied to constants) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
 The holdout and playback checks read the transistor bound from the same limits file as signoff. The paths bound is not one of signoff's limits (signoff refuses a key it does not know in that file), so it stands in cornersigma/spec.toml. reports/holdout.md, reports/playback.md and reports/paths.md give the errors of the last committed runs.
@@ -107,7 +113,7 @@ In the paths run of reports/paths.md (commit c082430) every path edge is within 
 
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
-ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` on the build of this landing): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.35 ns and 1.13 ns at tt_025C_1v80, 2.66 ns and 2.20 ns at ff_100C_1v20, and 1.99 ns and 1.76 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
+ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` on the build of this landing): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.34 ns and 1.08 ns at tt_025C_1v80, 2.45 ns and 2.08 ns at ff_100C_1v20, and 1.91 ns and 1.59 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
 
 ## Layout
 
