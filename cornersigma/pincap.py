@@ -1,16 +1,4 @@
-"""Input pin capacitance that gives a driver its real delay.
-
-A driver's delay to its 50% point depends on the charge that its load draws before that point. A gate
-input draws its Miller charge when its own output moves, so its charge before the driver's 50% point
-depends on the edge and on how fast its output moves, that is on its own load. Each input pin's
-rise_capacitance and fall_capacitance is therefore the capacitance that gives a reference driver (the
-kit's buf_1, its input at 0.1 ns by the driver waveform) the same delay to its output threshold as
-four copies of the pin do, per edge of the pin. It is found for the copies with their outputs open
-(fan-out 0) and driving two copies of the cell each, at the same pin and side state (fan-out 2), and
-the written value is the mean of the two, which splits the error between a receiver with no load and
-one with two gates of its own kind on its output. A ladder of capacitors behind further copies of the
-driver in the same deck gives the driver's delay as a function of load.
-"""
+"""Input pin capacitance matched to a driver's delay"""
 import json
 from pathlib import Path
 
@@ -25,6 +13,9 @@ from .waveform import crossings, input_edge, pwl_text
 DRIVER = "sky130_fd_sc_hd__buf_1"
 DRIVER_SLEW = 0.1
 COPIES = 4
+
+# Each copy drives this many copies of the cell. A rising inv_8 input draws more charge before the
+# driver's 50% point the lighter its own load, so we write the mean over open outputs and two gates.
 FANOUTS = (0, 2)
 
 # Capacitors behind the ladder drivers (F), for the four copies together: 0.5 fF to 30 fF a pin

@@ -384,3 +384,46 @@ architecture, findings 30 to 34). The numbers below are that review's; row 35 ca
      - high
      - Capacitance matching buf_1's delay per edge, mean of receiver fan-out 0 and 2.
      - Paths chains f01 to f06, ``tests/test_pincap.py``.
+
+Review of the delay-matched pin capacitance
+-------------------------------------------
+
+One reviewer worked cases through the change of commit 21f0986 (finding 35) with ngspice decks of
+their own, comparing a driver's delay into real pins with its delay into capacitors of the written
+value. The figures below are that review's and are not from project runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 27 7 24 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - One value per edge holds only for receiver loads near those of the deck.
+     - buf_1 into four inv_8, each into 100 fF: 13.5% slow at tt_025C_1v80 and 10.5% at ss_125C_1v60 (16.11 fF needed at tt, 18.49 fF written); at 300 fF 15.9% and 12.1%.
+     - high
+     - None within one capacitance per edge: the chain with open receivers (f02) needs at least 17.8 fF at tt. The limit is stated in the README.
+     - Not covered by a check. Named in the README (Input pin capacitance); the model-waveform column of the paths check (row ``brief:check:paths_model_waveforms``) is the planned remedy.
+   * - 37
+     - The value depends on the driver's strength.
+     - inv_8 as the driver into four inv_8, each into 20 fF: 15.27 fF needed against 18.49 fF written, 10.6% slow at tt_025C_1v80. nand2_1 (0.5 ns input) into four inv_8 at 100 fF: 10.2% slow.
+     - high
+     - As finding 36.
+     - As finding 36.
+   * - 38
+     - A non-unate pin gets the value of its first side state only.
+     - xnor2_1 B at tt_025C_1v80: 3.75 fF rising with A = 0 (the state measured) and 3.05 fF with A = 1, so buf_1 into four xnor2_1 used as buffers is 15.3% slow.
+     - medium
+     - Measure every sensitizing side state and write their mean, when the first non-unate cell is built.
+     - Rows ``brief:cell:xnor2_1`` and ``brief:cell:mux2i_1`` carry it.
+   * - 39
+     - The README and reports/paths.md still gave the paths figures of c082430.
+     - The worst edges named were c02 rising at +6.07%, where this change gives f05, c05 and f01.
+     - low
+     - The report and the README were written again from the clean-clone CI of the change.
+     - ``reports/paths.md``.
+

@@ -113,6 +113,17 @@ def test_net_that_has_not_settled_fails(tmp_path):
         pincap.parse(fake_run(tmp_path, spoil=late))
 
 
+@pytest.mark.parametrize("short, settled", [(0.019, True), (0.021, False)])
+def test_settling_limit_of_two_percent(tmp_path, short, settled):
+    def low(time, traces):
+        traces[:, 1] *= 1 - short
+    if settled:
+        pincap.parse(fake_run(tmp_path, spoil=low))
+    else:
+        with pytest.raises(TableError, match="a_f2 sits at 1.762 V .* not settled after the rise edge"):
+            pincap.parse(fake_run(tmp_path, spoil=low))
+
+
 def test_net_crossing_twice_fails(tmp_path):
     def glitch(time, traces):
         traces[:, 2] -= 0.9 * VDD * np.exp(-(((time - RISE_AT - 900e-12) / 30e-12) ** 2))

@@ -72,7 +72,7 @@ The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judge
 
 Each input pin's rise_capacitance and fall_capacitance is the capacitor that gives a driver the delay it has into the real pin, for that edge of the pin (cornersigma/pincap.py). A driver's delay to its 50% point depends on the charge that its load draws before that point, and a gate input draws its Miller charge when its own output moves. One deck a cell and corner has the kit's buf_1, its input at 0.1 ns by the driver waveform, drive four copies of the cell at the pin, with the other inputs at the first side state that lets the pin switch the output. Beside it, further buf_1 drive a ladder of 16 capacitors from 2 fF to 120 fF. The capacitor at which buf_1's output crosses its threshold at the same time, by monotone cubic interpolation over the ladder, divided by four, is the pin's capacitance for that edge. It is found twice, with the copies' outputs open and with each copy driving two copies of the cell, and the written value is the mean of the two. `capacitance` is the mean of the rise and fall values.
 
-Only the rising input of inv_8 depends much on the receiver's load. In the build of this landing, inv_8 A at tt_025C_1v80 gave 19.91 fF with open outputs and 17.07 fF with two inv_8 on each output, so 18.49 fF is written, and its falling input 13.21 fF and 13.18 fF. The paths check holds both loads (chains f01 and f02 below). The charge that a pin draws over a whole edge is still measured, for the self-test of Ci and the Miller charge, but it is not written. On a falling inv_8 input most of that charge flows after the driver's 50% point, and with it as the capacitance OpenSTA made buf_1 into four inv_8 inputs 17.6% slow at tt_025C_1v80. signoff compares pin capacitance with its own charge over swing within a factor of 1.35.
+Only the rising input of inv_8 depends much on the receiver's load. In the build of commit 21f0986, inv_8 A at tt_025C_1v80 gave 19.91 fF with open outputs and 17.07 fF with two inv_8 on each output, so 18.49 fF is written, and its falling input 13.21 fF and 13.18 fF. The paths check holds both loads (chains f01 and f02 below). One value per edge cannot follow the receiver's own load or the driver's strength, and a net whose load is mostly gate pins shows it. A review of this change with its own decks found buf_1 into four inv_8 that each drive 100 fF 13.5% slow at tt_025C_1v80 and 10.5% at ss_125C_1v60 (16.11 fF needed at tt), and inv_8 as the driver of four inv_8 at 20 fF 10.6% slow (15.27 fF needed), where the chain with open receivers needs at least 17.8 fF to stay within 10% (Design review findings, findings 36 and 37). These cases are not in the paths check. The charge that a pin draws over a whole edge is still measured, for the self-test of Ci and the Miller charge, but it is not written. On a falling inv_8 input most of that charge flows after the driver's 50% point, and with it as the capacitance (the libraries of commit 0f0e38d) the paths check of commit 21f0986 found buf_1 into four inv_8 inputs 17.6% slow at tt_025C_1v80. signoff compares pin capacitance with its own charge over swing within a factor of 1.35.
 
 ## Variation model
 
@@ -109,11 +109,11 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 
 The holdout and playback checks read the transistor bound from the same limits file as signoff. The paths bound is not one of signoff's limits (signoff refuses a key it does not know in that file), so it stands in cornersigma/spec.toml. reports/holdout.md, reports/playback.md and reports/paths.md give the errors of the last committed runs.
 
-In the paths run of reports/paths.md (commit c082430) every path edge is within 10%, the worst at +6.07% (ss_125C_1v60), +6.02% (tt_025C_1v80) and +4.48% (ff_100C_1v20), all on chain c02 with a rising input, and the median errors are +0.57%, -0.54% and +0.17%. The stage split of that chain shows where the error comes from. The stages that drive an inv_8 input are +5.5% to +14.8% slow in the table against ngspice's own stage delay, because the receiver's Miller charge mostly flows after the driver's 50% point, while the other stages are 0.1% to 5.2% fast, because a real gate's output has a slower tail than the library's straight ramp of the same 20-80% time. The written libraries keep the kit's ramp driver waveform, so these two terms stay in every OpenSTA path.
+In the paths run of reports/paths.md (commit 21f0986) every path edge is within 10%. The worst are +6.89% at tt_025C_1v80 (f05, rising input), -6.12% at ff_100C_1v20 (c05, rising) and +6.68% at ss_125C_1v60 (f01, rising), with medians of -0.37%, -3.90% and -1.81%, and OpenSTA is faster than ngspice on 18, 24 and 20 of the 28 path edges. The stage split of c05 at ff_100C_1v20 shows the main term that is left. The stages driven by a gate are 0.85% to 10.77% fast against ngspice's own stage delay, because a real gate's output has a slower tail than the library's straight ramp of the same 20-80% time. The written libraries keep the kit's ramp driver waveform, so this term stays in every OpenSTA path. The chains that end on inv_8 inputs are slow on a rising input (f01 +5.65%, +1.63% and +6.68% at tt, ff and ss), where one capacitance per edge serves both open and loaded receivers (Input pin capacitance, above).
 
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
-ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` on the build of this landing): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.34 ns and 1.08 ns at tt_025C_1v80, 2.45 ns and 2.08 ns at ff_100C_1v20, and 1.91 ns and 1.59 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
+ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` in the clean-clone CI of commit 21f0986): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.34 ns and 1.08 ns at tt_025C_1v80, 2.45 ns and 2.08 ns at ff_100C_1v20, and 1.91 ns and 1.59 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
 
 ## Layout
 
