@@ -107,6 +107,10 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 | paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, with a wire load on every net and a capacitor at the end, and 6 chains of 1 to 4 stages whose nets also carry the input pins of further gates, 4 of them ending on a net whose load is gate pins alone; side inputs tied to constants) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
+Every ngspice run, characterisation and checks alike, uses ngspice's default mode. The .spiceinit of each run folder sets only num_threads, and the `ngbehavior=hsa` mode that the PDK's spinit for the combined models sets is not used. The tables hold for the default mode. Against runs in the hsa mode, inv_8's cell_rise at ff_100C_1v20 misses the 5% or 2 ps bound at slow input transitions and small loads.
+
+Every edge of the characterisation and of the holdout starts from the DC state of its input's first level, so the tables hold for an input that has been still for long. Shortly after an opposite edge (about 0.3 ns to 20 ns), o21ai_2's stack nodes a_29_47# and a_112_297# still hold charge, and at small loads o21ai_2 A2's cell_fall and fall_transition (A1 = 0, B1 = 1) and B1's rise_transition in the group `when` A1&!A2 miss the bound, at every corner.
+
 The holdout and playback checks read the transistor bound from the same limits file as signoff. The paths bound is not one of signoff's limits (signoff refuses a key it does not know in that file), so it stands in cornersigma/spec.toml. reports/holdout.md, reports/playback.md and reports/paths.md give the errors of the last committed runs.
 
 In the paths run of reports/paths.md (commit 21f0986) every path edge is within 10%. The worst are +6.89% at tt_025C_1v80 (f05, rising input), -6.12% at ff_100C_1v20 (c05, rising) and +6.68% at ss_125C_1v60 (f01, rising), with medians of -0.37%, -3.90% and -1.81%, and OpenSTA is faster than ngspice on 18, 24 and 20 of the 28 path edges. The stage split of c05 at ff_100C_1v20 shows the main term that is left. The stages driven by a gate are 0.85% to 10.77% fast against ngspice's own stage delay, because a real gate's output has a slower tail than the library's straight ramp of the same 20-80% time. The written libraries keep the kit's ramp driver waveform, so this term stays in every OpenSTA path. The chains that end on inv_8 inputs are slow on a rising input (f01 +5.65%, +1.63% and +6.68% at tt, ff and ss), where one capacitance per edge serves both open and loaded receivers (Input pin capacitance, above).
