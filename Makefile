@@ -22,7 +22,7 @@ STATS ?= inv_8@tt_025C_1v80
 SAMPLES ?= 50
 
 .PHONY: all corners nodes render run tables lib merge holdout playback mapping paths refine-grid test release unit clean \
-	variation-render variation spread sensitivity
+	variation-render variation spread sensitivity statistics first-order
 
 all: merge
 
@@ -82,6 +82,13 @@ spread: $(PYTHON)
 sensitivity: $(PYTHON)
 	$(CLI) sensitivity
 
+# Hitting-time statistics on the fitted models, and their check against draws of the same process
+statistics: $(PYTHON)
+	$(CLI) statistics
+
+first-order: $(PYTHON)
+	$(CLI) first-order
+
 # The refinement starts from the kit's grids, so it runs before grids.toml holds the cells,
 # and it judges every arc, as the release build holds them all
 refine-grid: $(PYTHON)
@@ -101,6 +108,8 @@ test: merge
 	$(MAKE) variation
 	$(MAKE) spread
 	$(MAKE) sensitivity
+	$(MAKE) statistics
+	$(MAKE) first-order
 
 release:
 	$(MAKE) merge
@@ -111,6 +120,8 @@ release:
 	$(MAKE) variation STATS="$(CELLS)" SAMPLES=200
 	$(MAKE) spread
 	$(MAKE) sensitivity
+	$(MAKE) statistics
+	$(MAKE) first-order
 
 clean:
 	rm -rf build

@@ -68,6 +68,10 @@ def main(argv=None):
     variation.add_argument("--cores", nargs="+", default=["0"], help="cores the cost run times its decks on, one a model")
     sub.add_parser("spread", help="read back every altermod line of the rendered variation decks")
     sub.add_parser("sensitivity", help="sensitivities of the fitted models against direct transients")
+    sub.add_parser("statistics", help="hitting-time statistics of delay and slew on the fitted models")
+    sub.add_parser("first-order", help="hitting-time mean and sigma against draws of the same first-order process")
+    report_statistics = sub.add_parser("report-statistics", help="write reports/statistics.md from the last runs")
+    report_statistics.add_argument("--out", default="reports/statistics.md")
     report_variation = sub.add_parser("report-variation", help="write reports/variation.md from the last runs")
     report_variation.add_argument("--out", default="reports/variation.md")
     args = parser.parse_args(argv)
@@ -139,6 +143,17 @@ def main(argv=None):
     elif args.command == "report-variation":
         from . import variation_report
         variation_report.report(args.out)
+    elif args.command == "statistics":
+        from . import statistics as statistics_module
+        if not statistics_module.main():
+            return 1
+    elif args.command == "first-order":
+        from .checks import first_order
+        if not first_order.main():
+            return 1
+    elif args.command == "report-statistics":
+        from . import statistics_report
+        statistics_report.report(args.out)
     elif args.command == "sensitivity":
         from .checks import sensitivity as sensitivity_check
         if not sensitivity_check.main():

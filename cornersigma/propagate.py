@@ -1,0 +1,142 @@
+"""First-order forms of a single-node model's output along its nominal solve"""
+import numpy as np
+from scipy.interpolate import RectBivariateSpline
+
+from . import kcl
+from .build import EDGE_START
+from .waveform import input_edge
+
+# A window keeps the steps whose nominal output lies within this many sigma of the level
+BAND = 8.0
+
+# Steps whose splines are evaluated together
+CHUNK = 512
+
+
+class PropagationError(RuntimeError):
+    pass
+
+
+class FirstOrderCsm:
+    """Nominal bicubic tables of a fitted single-node model and bicubic tables of its first-order terms."""
+
+    def __init__(self, fitted):
+        missing = [name for name in ("vi", "vo", "current", "cocm", "cm", "current_first", "cocm_first", "cm_first")
+                   if name not in fitted]
+        if missing:
+            raise PropagationError(f"fitted model lacks {', '.join(missing)}")
+        self.nominal = kcl.CsmModel.from_tables(fitted)
+        vi, vo = np.asarray(fitted["vi"]), np.asarray(fitted["vo"])
+        terms = {name: np.asarray(fitted[f"{name}_first"], dtype=float) for name in ("current", "cocm", "cm")}
+        counts = {terms[name].shape[0] for name in terms}
+        if len(counts) != 1 or any(terms[name].shape[1:] != (vi.size, vo.size) for name in terms):
+            raise PropagationError("first-order terms do not share the nominal grid and one parameter count")
+        self.parameters = counts.pop()
+        self.terms = {name: [RectBivariateSpline(vi, vo, term, kx=3, ky=3, s=0) for term in terms[name]]
+                      for name in terms}
+
+    def sensitivities(self, name, vi, vo):
+        """Terms of one table at every (vi, vo), parameters last."""
+        return np.stack([spline.ev(vi, vo) for spline in self.terms[name]], axis=-1)
+
+
+def solve_nominal(model, corner, slews, loads, input_rising, output_rising, step=kcl.STEP, what="arc"):
+    """The nominal solve of build.solve_edges for one edge, with its waveforms kept: time (steps,), Vi and
+    Vo (steps, points)."""
+    fields, vdd = corner["header_fields"], corner["vdd"]
+    inputs = [input_edge(fields["driver_waveform"], s, vdd, input_rising, EDGE_START) for s in np.atleast_1d(slews)]
+    ramp = kcl.Ramp(np.array([e[0] for e in inputs]), np.array([e[1] for e in inputs]))
+    loads = np.asarray(loads, dtype=float) * 1e-12
+    start = np.full(loads.size, 0.0 if output_rising else vdd)
+    return kcl.solve(model.nominal, ramp, loads, vdd, output_rising, start, step=step, what=what)
+
+
+def _frozen_from(vo):
+    """First step of each point after which its output no longer changes: the solver holds a point that
+    has settled, so its forms are held too."""
+    changed = np.diff(vo, axis=0) != 0
+    last = vo.shape[0] - 1 - np.argmax(changed[::-1], axis=0)
+    return np.where(changed.any(axis=0), last, 0)
+
+
+def tangent(model, time, vi, vo, loads):
+    """The solver's trapezoidal step differentiated by each parameter: yields (n, forms) for every step,
+    forms (points, parameters) of dVo(t_n)/dX."""
+    steps, points = vo.shape
+    if time.shape != (steps,) or vi.shape != vo.shape or np.shape(loads) != (points,):
+        raise PropagationError("waveforms, times and loads do not fit together")
+    nominal, count = model.nominal, model.parameters
+    loads = np.asarray(loads, dtype=float)
+    frozen = _frozen_from(vo)
+    lo, hi = nominal.vo[0], nominal.vo[-1]
+
+    # Start from the static output, I(Vi, Vo) + dI/dX = 0
+    forms = -model.sensitivities("current", vi[0], vo[0]) / nominal.current.ev(vi[0], vo[0], dy=1)[:, None]
+    earlier = forms.copy()
+    yield 0, forms
+    for first in range(0, steps - 1, CHUNK):
+        last = min(first + CHUNK, steps - 1)
+        block = slice(first, last)
+        vi_now, vi_next = vi[block], vi[first + 1:last + 1]
+        vo_now, vo_next = vo[block], vo[first + 1:last + 1]
+        vo_before = vo[max(first - 1, 0):last - 1] if first > 0 else np.vstack([vo[:1], vo[:last - 1]])
+        vi_mid = 0.5 * (vi_now + vi_next)
+        vo_mid = np.clip(vo_now + 0.5 * (vo_now - vo_before), lo, hi)
+        inside = (vo_mid > lo) & (vo_mid < hi)
+
+        # Nominal values and slopes, then the first-order terms, for the whole block
+        total = loads + nominal.cocm.ev(vi_mid, vo_mid)
+        total_slope = np.where(inside, nominal.cocm.ev(vi_mid, vo_mid, dy=1), 0.0)
+        miller_slope = np.where(inside, nominal.cm.ev(vi_mid, vo_mid, dy=1), 0.0)
+        conductance_now = nominal.current.ev(vi_now, vo_now, dy=1)
+        conductance_next = nominal.current.ev(vi_next, vo_next, dy=1)
+        total_terms = model.sensitivities("cocm", vi_mid, vo_mid)
+        miller_terms = model.sensitivities("cm", vi_mid, vo_mid)
+        current_now = model.sensitivities("current", vi_now, vo_now)
+        current_next = model.sensitivities("current", vi_next, vo_next)
+
+        for k in range(last - first):
+            n = first + k
+            step = time[n + 1] - time[n]
+            rise_out = (vo_next[k] - vo_now[k])[:, None]
+            rise_in = (vi_next[k] - vi_now[k])[:, None]
+            mid = 1.5 * forms - 0.5 * earlier if n > 0 else forms
+            total_form = total_terms[k] + total_slope[k][:, None] * mid
+            miller_form = miller_terms[k] + miller_slope[k][:, None] * mid
+            current_form = current_now[k] + conductance_now[k][:, None] * forms
+            updated = ((total[k][:, None] * forms - total_form * rise_out + miller_form * rise_in
+                        - 0.5 * step * (current_form + current_next[k]))
+                       / (total[k] + 0.5 * step * conductance_next[k])[:, None])
+            held = n + 1 > frozen
+            updated[held] = forms[held]
+            earlier, forms = forms, updated
+            yield n + 1, forms
+
+
+def windows(model, time, vi, vo, loads, levels, rising):
+    """For each level (V) and point, the stretch of steps whose nominal output lies within BAND sigma of
+    the level, with the nominal output and its forms there: {level index: [(time, vo, forms)] per point}.
+    Two passes over the tangent, the first to find each window, so that only the windows are kept."""
+    steps, points = vo.shape
+    levels = np.asarray(levels, dtype=float)
+    first_step = np.full((levels.size, points), steps, dtype=int)
+    last_step = np.full((levels.size, points), -1, dtype=int)
+    for n, forms in tangent(model, time, vi, vo, loads):
+        sigma = np.sqrt(np.sum(forms ** 2, axis=1))
+        near = np.abs(vo[n][None, :] - levels[:, None]) <= BAND * sigma[None, :] + 1e-12
+        first_step = np.where(near & (first_step == steps), n, first_step)
+        last_step = np.where(near, n, last_step)
+    if np.any(last_step < 0):
+        level, point = np.argwhere(last_step < 0)[0]
+        raise PropagationError(f"point {point}: the output never comes near {levels[level]:.4g} V")
+
+    # One step beyond each side, so that the window brackets the whole distribution
+    first_step = np.maximum(first_step - 1, 0)
+    last_step = np.minimum(last_step + 1, steps - 1)
+    kept = {(i, p): np.empty((last_step[i, p] - first_step[i, p] + 1, model.parameters))
+            for i in range(levels.size) for p in range(points)}
+    for n, forms in tangent(model, time, vi, vo, loads):
+        for i, p in zip(*np.nonzero((first_step <= n) & (n <= last_step))):
+            kept[(i, p)][n - first_step[i, p]] = forms[p]
+    return {i: [(time[first_step[i, p]:last_step[i, p] + 1], vo[first_step[i, p]:last_step[i, p] + 1, p], kept[(i, p)])
+                for p in range(points)] for i in range(levels.size)}

@@ -1,6 +1,6 @@
 # CornerSigmaKit
 
-CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). The first-order variation model of the paper (Section 3, Equation 5) is fitted to perturbed ngspice runs for a statistics sample of arc-states. LVF sigma tables from the paper's hitting-time statistics are planned and are listed as not built in `signoff/pending`.
+CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). The first-order variation model of the paper (Section 3, Equation 5) is fitted to perturbed ngspice runs for a statistics sample of arc-states. The paper's hitting-time statistics of delay and slew (Section 3.1) are computed on the fitted models, and LVF sigma tables from them are planned and are listed as not built in `signoff/pending`.
 
 This landing characterises inv_8, o21ai_2, buf_1 and nand2_1 at three corners. o21ai_2 is the first stacked cell: its internal stack nodes are states of the model (see below). buf_1 and nand2_1 are not among the brief's six cells. They are there because ABC cannot map with a library that lacks a buffer and a two-input gate (see the mapping check), and buf_1 is also the first two-stage cell, whose stage node is a state of its model.
 
@@ -44,6 +44,7 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | paths | merged libraries, tests/cases/paths/chains.toml | build/paths/CORNER/ (netlist, OpenSTA script and log), one ngspice run a corner, build/reports/paths.json |
 | variation-render | tables, arcs, cornersigma/spec.toml | nominal listing runs of each sample circuit, then one sample deck per (corner, sample) holding every arc-state of the statistics sample, and the direct decks at plus and minus one sigma; build/variation/fit.json and direct.json |
 | variation | sample decks | runs them and fits every table entry: build/variation/CORNER/CELL/STATE.npz, build/variation/fit_summary.json |
+| statistics | fitted models | build/statistics/CORNER/CELL/STATE.json: for each output edge and table point, the nominal delay, the hitting-time mean shift and sigma of delay, the transition and its sigma |
 
 A run folder is named by a hash of the deck text and of the parser version, so a changed corner, grid or template runs again and everything else is reused. A failed run (non-zero exit, an error line in the log, a missing output) stops the job with an error naming the deck. It never turns into a default value.
 
@@ -94,6 +95,16 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 
 `STATS` takes cells, `CELL:STATE` for one arc-state, and `@CORNER` on either. CI fits inv_8 at tt_025C_1v80 with 50 samples, chosen by the measured deck times: in the cost run of reports/variation.md the deck that only loads the models took 7.6 s of an 11.3 s inv_8 sample deck at tt_025C_1v80. `make release` fits every cell with 200 samples. `python -m cornersigma variation accept`, `variation cost` and `variation probe` make the measurements in reports/variation.md and reports/corners.md, and `report-variation` and `report-corners` write those reports.
 
+### Delay statistics
+
+The solver runs once more on each fitted model and carries the output at every step as a first-order form in the four parameters (cornersigma/propagate.py). The form is the derivative of the solver's own trapezoidal step along the nominal waveform. The first-order terms of I, Co + CM and CM enter at the same points as in the step, and the step's products and its quotient are linearised about the nominal values (Section 3, Equation 6). On a made-up inverter the forms give the solver's own central differences at X = +-1e-3 within 0.1% (tests/test_propagate.py), and on the fitted inv_8 at tt_025C_1v80 they agreed to four decimals of a ps a sigma. Only the steps whose nominal output lies within 8 sigma of a threshold are kept, so the memory follows the crossings and not the table.
+
+The crossing of the delay threshold follows Theorem 1 of Section 3.1 (cornersigma/hitting.py). P(T <= t_n) is 1 less P(V(t_0) < a) times the conditional probabilities of adjacent steps, each from their bivariate normal with the covariance of Lemma 2, evaluated with Owen's T and its limit forms at a correlation near one. Between solver steps the forms are interpolated linearly onto a sub-grid whose step is below sigma / 50 near the crossing. The mean and sigma of the crossing come from that distribution, and the delay is the crossing less the input's deterministic crossing. The slew sigma comes from the linearised crossings of the two slew thresholds, T_a = t_a - g(t_a) . X / g0'(t_a), as the norm of their difference over the slew derate. A waveform that crosses a threshold more than once gets every crossing in turn, each as the first hitting of the event opposite to the one before, and the delay of a noisy input is taken at the last.
+
+    make statistics first-order   # statistics of every fitted model, and their check against draws of the same process
+
+Models with state nodes are not propagated yet (row brief:statistics:node_forms), so the statistics sample must hold single-node arc-states until they are.
+
 ## Checks
 
 | check | compares | bound | where |
@@ -104,6 +115,7 @@ Samples are antithetic pairs (X, -X) from numpy's PCG64 with a fixed seed per pu
 | mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
 | spread | every altermod line of every rendered variation deck (fit, direct, probe): twice the lint, dlc, wint or dwc change with its sign against X spread / 3 of the drawn L or W, the vth0, toxe or toxp change against X spread / 3 of the nominal value; every instance model and parameter present once, one parameter a line, no model the nominal run did not list; the X of each deck's note against the X its manifest gives the fit and the direct sensitivities; a manifest without a deck fails | to rounding (1e-9 of the values) | `make spread`, CI |
 | sensitivity | the fitted model through the solver at X = +1 and -1 of each parameter against direct ngspice transients at the same shifts, at the table centre of every arc-state of the statistics sample | 5% or 0.2 ps, whichever is larger | `make sensitivity`, CI |
+| first-order sample | at the table centre and at the smallest load of the centre slew, for every fitted arc-state and output edge, the hitting-time mean and sigma of the delay crossing against 100,000 draws (seed 6151) of the same first-order process, whose first crossing is found step by step | 1% of sigma, mean and sigma | `make first-order`, CI |
 | paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, with a wire load on every net and a capacitor at the end, and 6 chains of 1 to 4 stages whose nets also carry the input pins of further gates, 4 of them ending on a net whose load is gate pins alone; side inputs tied to constants) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
@@ -121,10 +133,10 @@ ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or N
 
 ## Layout
 
-    cornersigma/            package: kit, corners, arcs, csm, edges, kcl, grids, limits, liberty, build, variation
+    cornersigma/            package: kit, corners, arcs, csm, pincap, edges, kcl, grids, limits, liberty, build, variation, propagate, hitting, statistics
     cornersigma/spec.toml   figures of the specification that the build and the checks read (spread_3sigma, the paths bound)
     cornersigma/decks/      SPICE deck templates (jinja2)
-    cornersigma/checks/     holdout, playback, mapping, paths, spread and sensitivity checks, on top of the flow: nothing in the flow imports them
+    cornersigma/checks/     holdout, playback, mapping, paths, spread, sensitivity and first-order sample checks, on top of the flow: nothing in the flow imports them
     templates/              Liberty templates (jinja2)
     sta/                    Tcl for OpenSTA
     signoff/                cornersigma.toml, cornersigma.limits.toml, pending
