@@ -73,7 +73,7 @@ def point_statistics(window, corner, output_rising, input_time):
 def solve_windows(fitted, corner, slews, loads, input_rising, output_rising):
     """The nominal solve of some points and their windows at the lower, delay and upper levels, with the
     input's deterministic crossing of its threshold at each point."""
-    model = propagate.FirstOrderCsm(fitted)
+    model = propagate.first_order_model(fitted)
     time, vi, vo = propagate.solve_nominal(model, corner, slews, loads, input_rising, output_rising)
     windows = propagate.windows(model, time, vi, vo, np.asarray(loads) * 1e-12, levels(corner, output_rising),
                                 output_rising)
@@ -102,9 +102,6 @@ def table_statistics(fitted, corner, grid, input_rising, output_rising):
 
 
 def fitted_model(corner_name, cell_name, state, nodes):
-    if nodes:
-        raise StatisticsError("first-order forms of internal-node states are not built "
-                              "(signoff/pending brief:statistics:node_forms)")
     path = variation.fitted_path(corner_name, cell_name, state, nodes)
     if not path.is_file():
         raise StatisticsError(f"{path} missing: fit the statistics sample first")

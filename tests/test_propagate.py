@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from cornersigma import kcl, propagate, variation
+from cornersigma import propagate, variation
 from cornersigma.waveform import crossings
 
 VDD = 1.8
@@ -45,9 +45,10 @@ LOADS = np.array([0.002, 0.02])
 
 
 def crossing(model_tables, slew, load, input_rising, level=0.5 * VDD):
-    model = propagate.FirstOrderCsm(model_tables) if "current_first" in model_tables else None
-    holder = model or type("Holder", (), {"nominal": kcl.CsmModel.from_tables(model_tables)})()
-    time, _, vo = propagate.solve_nominal(holder, CORNER, [slew], [load], input_rising, not input_rising)
+    """The nominal solve's crossing of the level, on tables moved by some X."""
+    terms = {f"{name}_first": fitted_inverter()[f"{name}_first"] for name in ("current", "cocm", "cm")}
+    model = propagate.FirstOrderCsm({**model_tables, **terms})
+    time, _, vo = propagate.solve_nominal(model, CORNER, [slew], [load], input_rising, not input_rising)
     return crossings(time, vo[:, 0], level)[0]
 
 
@@ -146,3 +147,69 @@ def test_waveforms_that_do_not_fit_together_fail():
     time, vi, vo = propagate.solve_nominal(model, CORNER, SLEWS, LOADS, True, False)
     with pytest.raises(propagate.PropagationError, match="do not fit"):
         next(propagate.tangent(model, time[:-1], vi, vo, LOADS * 1e-12))
+
+
+# A model with an internal node
+
+def fitted_stack():
+    """Two states, the output and a stack node x: the pull-down runs from the output through x and an
+    always-on device to ground, the pull-up from VDD to the output. Capacitances move with the
+    voltages, and the four parameters' terms differ in shape."""
+    vi = np.linspace(-0.75 * VDD, 1.75 * VDD, 21)
+    vo = np.linspace(-0.3 * VDD, 1.3 * VDD, 17)
+    nx = np.linspace(-0.3 * VDD, 1.3 * VDD, 15)
+    a, b, c = np.meshgrid(vi, vo, nx, indexing="ij")
+    down, up, ground = 2e-4 * sigmoid((a - 0.85) / 0.2), 1.5e-4 * sigmoid((0.95 - a) / 0.2), 4e-4
+    through = down * (b - c)
+    currents = np.stack([through - up * (VDD - b), -through + ground * c], axis=-1)
+    currents_first = np.array([np.stack([0.05 * through, -0.05 * through], axis=-1),
+                               np.stack([0.04 * up * (VDD - b), np.zeros_like(a)], axis=-1),
+                               np.stack([np.zeros_like(a), 0.03 * ground * c], axis=-1),
+                               np.zeros(a.shape + (2,))])
+    cap_vi, cap_vo, cap_x = np.linspace(-0.75 * VDD, 1.75 * VDD, 9), np.linspace(-0.3 * VDD, 1.3 * VDD, 9), \
+        np.linspace(-0.3 * VDD, 1.3 * VDD, 9)
+    p, q, r = np.meshgrid(cap_vi, cap_vo, cap_x, indexing="ij")
+    output = 2e-15 + 0.5e-15 * sigmoid((q - 0.9) / 0.3)
+    node = 1.5e-15 + 0.3e-15 * sigmoid((r - 0.5) / 0.3)
+    coupling = -0.3e-15 * np.ones_like(p)
+    capacitances = np.empty(p.shape + (2, 3))
+    capacitances[..., 0, :] = np.stack([-0.5e-15 * np.ones_like(p), output, coupling], axis=-1)
+    capacitances[..., 1, :] = np.stack([-0.2e-15 * np.ones_like(p), coupling, node], axis=-1)
+    scale = np.array([0.03, 0.0, 0.02, 0.05])
+    capacitances_first = np.array([s * capacitances for s in scale])
+    capacitances_first[1, ..., 1, 2] = 0.01 * node
+    fitted = {"axis_0": vi, "axis_1": vo, "axis_2": nx, "cap_axis_0": cap_vi, "cap_axis_1": cap_vo,
+              "cap_axis_2": cap_x, "currents": currents, "capacitances": capacitances,
+              "currents_first": currents_first, "capacitances_first": capacitances_first, "vdd": VDD}
+    return fitted
+
+
+@pytest.mark.parametrize("input_rising", [True, False])
+def test_state_forms_are_the_derivative_of_the_solver(input_rising):
+    fitted = fitted_stack()
+    model = propagate.first_order_model(fitted)
+    assert isinstance(model, propagate.FirstOrderStates)
+    time, vi, states = propagate.solve_nominal(model, CORNER, SLEWS, LOADS, input_rising, not input_rising)
+    forms = np.array([f for _, f in propagate.tangent(model, time, vi, states, LOADS * 1e-12)])
+    full = np.array([f for _, f in propagate.tangent_states(model, time, vi, states, LOADS * 1e-12)])
+    assert np.all(forms == full[:, :, 0, :])
+    for point, (slew, load) in enumerate(zip(SLEWS, LOADS)):
+        at = crossings(time, states[:, point, 0], 0.5 * VDD)[0]
+        k = np.searchsorted(time, at) - 1
+        fraction = (at - time[k]) / (time[k + 1] - time[k])
+        form = forms[k, point] + fraction * (forms[k + 1, point] - forms[k, point])
+        slope = (states[k + 1, point, 0] - states[k, point, 0]) / (time[k + 1] - time[k])
+        differences = []
+        for j in range(4):
+            shifted = []
+            for h in (1e-3, -1e-3):
+                x = np.zeros(4)
+                x[j] = h
+                tables = {name: value for name, value in variation.perturbed_tables(fitted, x).items()}
+                nominal = propagate.FirstOrderStates({**tables, "currents_first": fitted["currents_first"],
+                                                      "capacitances_first": fitted["capacitances_first"]})
+                t, _, s = propagate.solve_nominal(nominal, CORNER, [slew], [load], input_rising, not input_rising)
+                shifted.append(crossings(t, s[:, 0, 0], 0.5 * VDD)[0])
+            differences.append((shifted[0] - shifted[1]) / 2e-3)
+        assert np.max(np.abs(differences)) > 1e-13
+        assert -form / slope == pytest.approx(differences, rel=2e-3, abs=1e-16)

@@ -75,8 +75,9 @@ def test_missing_or_garbled_fit_summary_fails(tmp_path, text, message):
         statistics.fitted_models(path)
 
 
-def test_node_model_is_not_built():
-    with pytest.raises(StatisticsError, match="brief:statistics:node_forms"):
+def test_missing_fitted_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(statistics.variation, "VARIATION", tmp_path)
+    with pytest.raises(StatisticsError, match="missing: fit the statistics sample first"):
         statistics.fitted_model("tt", "o21ai_2", "A1_A20_B11", ("a_29_47#",))
 
 

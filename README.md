@@ -103,7 +103,7 @@ The crossing of the delay threshold follows Theorem 1 of Section 3.1 (cornersigm
 
     make statistics first-order   # statistics of every fitted model, and their check against draws of the same process
 
-Models with state nodes are not propagated yet (row brief:statistics:node_forms), so the statistics sample must hold single-node arc-states until they are.
+A model with internal nodes carries a form for every state, on the summed tables that its fit holds, and the forms of the output feed the crossings. On a made-up two-state stack they give the solver's own central differences within 0.2%.
 
 ## Checks
 
