@@ -34,15 +34,7 @@ def fitted_models(summary_path=None):
 
 def state_edges(cell_arcs, state):
     """(input rising, output rising) of every edge that an arc-state switches."""
-    found = []
-    for arc in cell_arcs["arcs"]:
-        for side in arc["side_states"]:
-            if build.state_name(arc["related_pin"], side) != state:
-                continue
-            for input_edge, output_edge in arc["output_edges"].items():
-                pair = (input_edge == "rise", output_edge == "rise")
-                if pair not in found:
-                    found.append(pair)
+    found = variation.edges_of(cell_arcs, state)
     if not found:
         raise StatisticsError(f"{cell_arcs['cell']} has no arc-state {state}")
     return found

@@ -5,6 +5,8 @@ import pytest
 from cornersigma import montecarlo
 from cornersigma.montecarlo import MonteCarloError
 
+from test_variation_figures import antithetic, independent
+
 SEEDS = range(400)
 DRAWS = 50
 S_TRUE = np.array([1.0, 0.5, -0.3, 0.2])
@@ -12,15 +14,6 @@ ZERO = np.zeros(4)
 PS = 1e-12
 
 
-def antithetic(count, seed):
-    half = np.random.Generator(np.random.PCG64(seed)).standard_normal((count // 2, 4))
-    x = np.empty((count, 4))
-    x[0::2], x[1::2] = half, -half
-    return x
-
-
-def independent(count, seed):
-    return np.random.Generator(np.random.PCG64(seed)).standard_normal((count, 4))
 
 
 def exact_terms(delay):

@@ -52,6 +52,30 @@ def crossing(model_tables, slew, load, input_rising, level=0.5 * VDD):
     return crossings(time, vo[:, 0], level)[0]
 
 
+def form_at_crossing(time, output, forms, point, level=0.5 * VDD):
+    """Sensitivity of the crossing time from the forms: -g(t_a) / Vo'(t_a), inside the crossing's step."""
+    at = crossings(time, output[:, point], level)[0]
+    k = np.searchsorted(time, at) - 1
+    fraction = (at - time[k]) / (time[k + 1] - time[k])
+    form = forms[k, point] + fraction * (forms[k + 1, point] - forms[k, point])
+    slope = (output[k + 1, point] - output[k, point]) / (time[k + 1] - time[k])
+    return -form / slope
+
+
+def central_differences(fitted, crossing_of, step=1e-3):
+    """The crossing's central differences at X = +-step of each parameter, crossing_of(tables) giving
+    the crossing time of the nominal solve on moved tables."""
+    differences = []
+    for j in range(4):
+        shifted = []
+        for h in (step, -step):
+            x = np.zeros(4)
+            x[j] = h
+            shifted.append(crossing_of(variation.perturbed_tables(fitted, x)))
+        differences.append((shifted[0] - shifted[1]) / (2 * step))
+    return np.array(differences)
+
+
 @pytest.mark.parametrize("input_rising", [True, False])
 def test_forms_are_the_derivative_of_the_solver(input_rising):
     """The delay sensitivity from the forms at the 50% crossing against central differences of the
@@ -63,22 +87,9 @@ def test_forms_are_the_derivative_of_the_solver(input_rising):
     assert [n for n, _ in steps] == list(range(time.size))
     forms = np.array([f for _, f in steps])
     for point, (slew, load) in enumerate(zip(SLEWS, LOADS)):
-        at = crossings(time, vo[:, point], 0.5 * VDD)[0]
-        k = np.searchsorted(time, at) - 1
-        fraction = (at - time[k]) / (time[k + 1] - time[k])
-        form = forms[k, point] + fraction * (forms[k + 1, point] - forms[k, point])
-        slope = (vo[k + 1, point] - vo[k, point]) / (time[k + 1] - time[k])
-        from_forms = -form / slope
-        differences = []
-        for j in range(4):
-            shifted = []
-            for h in (1e-3, -1e-3):
-                x = np.zeros(4)
-                x[j] = h
-                tables = variation.perturbed_tables(fitted, x)
-                shifted.append(crossing({k_: v for k_, v in tables.items() if not k_.endswith("_first")}, slew, load,
-                                        input_rising))
-            differences.append((shifted[0] - shifted[1]) / 2e-3)
+        from_forms = form_at_crossing(time, vo, forms, point)
+        differences = central_differences(fitted, lambda tables: crossing(
+            {name: value for name, value in tables.items() if not name.endswith("_first")}, slew, load, input_rising))
         assert np.max(np.abs(from_forms)) > 1e-13
         assert from_forms == pytest.approx(differences, rel=1e-3, abs=1e-16)
 
@@ -194,22 +205,12 @@ def test_state_forms_are_the_derivative_of_the_solver(input_rising):
     full = np.array([f for _, f in propagate.tangent_states(model, time, vi, states, LOADS * 1e-12)])
     assert np.all(forms == full[:, :, 0, :])
     for point, (slew, load) in enumerate(zip(SLEWS, LOADS)):
-        at = crossings(time, states[:, point, 0], 0.5 * VDD)[0]
-        k = np.searchsorted(time, at) - 1
-        fraction = (at - time[k]) / (time[k + 1] - time[k])
-        form = forms[k, point] + fraction * (forms[k + 1, point] - forms[k, point])
-        slope = (states[k + 1, point, 0] - states[k, point, 0]) / (time[k + 1] - time[k])
-        differences = []
-        for j in range(4):
-            shifted = []
-            for h in (1e-3, -1e-3):
-                x = np.zeros(4)
-                x[j] = h
-                tables = {name: value for name, value in variation.perturbed_tables(fitted, x).items()}
-                nominal = propagate.FirstOrderStates({**tables, "currents_first": fitted["currents_first"],
-                                                      "capacitances_first": fitted["capacitances_first"]})
-                t, _, s = propagate.solve_nominal(nominal, CORNER, [slew], [load], input_rising, not input_rising)
-                shifted.append(crossings(t, s[:, 0, 0], 0.5 * VDD)[0])
-            differences.append((shifted[0] - shifted[1]) / 2e-3)
+        def crossing_of(tables):
+            moved = propagate.FirstOrderStates({**tables, "currents_first": fitted["currents_first"],
+                                                "capacitances_first": fitted["capacitances_first"]})
+            t, _, s = propagate.solve_nominal(moved, CORNER, [slew], [load], input_rising, not input_rising)
+            return crossings(t, s[:, 0, 0], 0.5 * VDD)[0]
+        differences = central_differences(fitted, crossing_of)
         assert np.max(np.abs(differences)) > 1e-13
-        assert -form / slope == pytest.approx(differences, rel=2e-3, abs=1e-16)
+        from_forms = form_at_crossing(time, states[:, :, 0], forms, point)
+        assert from_forms == pytest.approx(differences, rel=2e-3, abs=1e-16)
