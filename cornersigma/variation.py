@@ -239,12 +239,13 @@ def edge_part(corner, cell, kit_name, model, block, input_rising, output_rising,
     return context, meta
 
 
-def render_deck(corner, kit_name, parts, mode, purpose, method="gear", notes=(), altermod=(), models_listed=()):
+def render_deck(corner, kit_name, parts, mode, purpose, method="gear", notes=(), altermod=(), models_listed=(),
+                draws=()):
     context = {key: parts[0][key] for key in ("models", "netlist", "process", "temp")}
     context.update(csm.TOLERANCES)
     context.update(corner=corner["name"], vdd=corner["vdd"], parts=parts, mode=mode, purpose=purpose,
                    method=method, notes=list(notes), altermod=list(altermod), models_listed=list(models_listed),
-                   parameters=CHANGED)
+                   parameters=CHANGED, draws=list(draws))
     return spice.render("variation.sp.j2", **context)
 
 
@@ -299,6 +300,82 @@ def direct_jobs(data, all_arcs, items, purpose="direct"):
                 metas.append(meta)
         jobs.append(Job(purpose, corner, data["kit"], parts, metas, "gear"))
     return jobs
+
+
+def monte_carlo_jobs(data, all_arcs, items, purpose="monte_carlo"):
+    """Transistor-level edges at the four table corners and the centre, both input edges, of every
+    arc-state that the statistics sample selects, all in one job a corner."""
+    jobs = []
+    for corner_name, models in selected_models(data, all_arcs, items).items():
+        corner = next(c for c in data["corners"] if c["name"] == corner_name)
+        parts, metas, seen = [], [], set()
+        for model in models:
+            if (model["cell"], model["state"]) in seen:
+                continue
+            seen.add((model["cell"], model["state"]))
+            cell = corner["cells"][model["cell"]]
+            points = [(*point, "point") for point in corner_points(cell["grids"]["cell_rise"])]
+            for input_rising, output_rising in edges_of(all_arcs[model["cell"]], model["state"]):
+                context, meta = edge_part(corner, cell, data["kit"], model, f"b{len(parts)}_", input_rising,
+                                          output_rising, points)
+                parts.append(context)
+                metas.append(meta)
+        jobs.append(Job(purpose, corner, data["kit"], parts, metas, "gear"))
+    return jobs
+
+
+def draw_parts(parts, metas, index):
+    """Copies of a job's edge parts whose output files carry the draw's index."""
+    prefix = f"d{index:03d}_"
+    renamed, renamed_metas = [], []
+    for part, meta in zip(parts, metas):
+        edges = [{**edge, "file": prefix + edge["file"]} for edge in part["edges"]]
+        renamed.append({**part, "edges": edges})
+        renamed_metas.append({**meta, "edges": edges})
+    return renamed, renamed_metas
+
+
+def render_draws(jobs, listings, samples, spread_3sigma):
+    """One deck a job that loads the circuit once and runs every draw in turn; returns the manifest
+    entries, one a job, with the draws' X."""
+    manifest = []
+    for job, listing in zip(jobs, listings):
+        draws_of, metas_of = [], []
+        for index, x in enumerate(samples):
+            parts, metas = draw_parts(job.parts, job.metas, index)
+            draws_of.append({"note": x_note(x), "parts": parts,
+                             "altermod": altermod_lines(listing["instances"], listing["model_values"], x,
+                                                        spread_3sigma)})
+            metas_of.append(metas)
+        notes = [f"{len(samples)} draws", f"nominal listing {listing['listing']} values {listing['values']}"]
+        folder = spice.stage(job.text("draws", notes=notes, draws=draws_of), build.RUNS)
+        (folder / "meta.json").write_text(json.dumps({"draws": metas_of}) + "\n")
+        manifest.append({"purpose": job.purpose, "corner": job.corner["name"], "draws": len(samples),
+                         "x": [[float(v) for v in x] for x in samples], "folder": str(folder)})
+    return manifest
+
+
+def draw_results(folder, corner):
+    """Delay and transition (ps) of every draw, part and point of a Monte Carlo run: a list over the
+    parts of {"cell", "state", "input_rising", "output_rising", "points", "delay", "transition"}, the
+    tables (draws, points)."""
+    meta = json.loads((Path(folder) / "meta.json").read_text())
+    if not meta.get("draws"):
+        raise VariationError(f"{folder}: the run lists no draw")
+    results = []
+    for index, parts in enumerate(meta["draws"]):
+        if len(parts) != len(meta["draws"][0]):
+            raise VariationError(f"{folder}: draw {index} holds {len(parts)} parts against {len(meta['draws'][0])}")
+        for k, part in enumerate(parts):
+            found = edge_results(folder, part, corner)
+            if index == 0:
+                results.append({key: part[key] for key in ("cell", "state", "input_rising", "output_rising",
+                                                              "points")} | {"delay": [], "transition": []})
+            results[k]["delay"].append([row["delay"] for row in found])
+            results[k]["transition"].append([row["transition"] for row in found])
+    for result in results:
+        result["delay"], result["transition"] = np.array(result["delay"]), np.array(result["transition"])
+    return results
 
 
 # Listing, render, run
@@ -367,6 +444,17 @@ def do_render(purpose, items, count, setting_name="sample", workers=None):
     if purpose == "direct":
         jobs = direct_jobs(data, all_arcs, items)
         samples = unit_shifts()
+    elif purpose == "monte_carlo":
+        jobs = monte_carlo_jobs(data, all_arcs, items)
+        samples = draws(count, purpose)
+        if not jobs:
+            raise VariationError(f"the statistics sample {' '.join(items)} selects no arc-state of this build")
+        entries = render_draws(jobs, list_jobs(jobs, workers), samples, spread())
+        write_manifest(purpose, entries)
+        for job in jobs:
+            labels = ", ".join(f"{part['cell']} {part['label']}" for part in job.parts)
+            print(f"{purpose} {job.corner['name']}: one run of {len(samples)} draws of {labels}")
+        return entries
     else:
         jobs = fit_jobs(data, all_arcs, items, setting_name, purpose)
         samples = unit_shifts() if count == 0 else draws(count, purpose)

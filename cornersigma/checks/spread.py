@@ -111,19 +111,70 @@ def same_x(manifest_x, deck_x):
         raise SpreadError(f"the manifest gives X = {manifest_x}, the deck's note X = {deck_x}")
 
 
+_DRAW = re.compile(r"^\*\s*draw\s+(\d+)\s*$")
+
+
+def draw_blocks(text):
+    """(title, [text of each draw]) of a Monte Carlo run that runs its draws one after another; no
+    draws for any other deck. An altermod line outside the draws fails."""
+    title, blocks, current, ended = [], [], None, False
+    for line in text.splitlines():
+        stripped = line.strip()
+        found = _DRAW.match(stripped)
+        if found:
+            if int(found.group(1)) != len(blocks) or ended:
+                raise SpreadError(f"draw {found.group(1)} comes out of order")
+            current = []
+            blocks.append(current)
+        elif stripped == "* end of draws":
+            current, ended = None, True
+        elif current is not None:
+            current.append(line)
+        else:
+            if blocks and stripped.lower().startswith("altermod"):
+                raise SpreadError(f"'{stripped}' stands outside every draw")
+            title.append(line)
+    if blocks and not ended:
+        raise SpreadError("the draws have no end line, so the deck was cut short")
+    return "\n".join(title), ["\n".join(block) for block in blocks]
+
+
 def check_folder(folder, spread_3sigma, manifest_x, root="."):
     """One rendered deck against its nominal runs and against the X its manifest entry gives, which
-    is the X that the fit and the direct sensitivities read."""
+    is the X that the fit and the direct sensitivities read. A Monte Carlo run is checked draw by
+    draw, against the list of X its entry gives."""
     text = (Path(folder) / "deck.sp").read_text()
-    x, (listing, value_run) = deck_notes(text)
-    same_x(manifest_x, x)
+    title, blocks = draw_blocks(text)
+    listing = value_run = None
+    for line in title.splitlines():
+        found = _LISTING.match(line.strip())
+        if found:
+            listing, value_run = found.group(1), found.group(2)
+    if listing is None:
+        raise SpreadError("deck names no nominal listing")
     logs = [Path(root) / run / "ngspice.log" for run in (listing, value_run)]
     for log in logs:
         if not log.is_file():
             raise SpreadError(f"nominal run output {log} missing")
     instances = parse_listing(logs[0].read_text(errors="replace"))
     values = parse_values(logs[1].read_text(errors="replace"), [i["model"] for i in instances.values()])
-    return check_deck(text, instances, values, spread_3sigma, x)
+    if not blocks:
+        x, _ = deck_notes(text)
+        same_x(manifest_x, x)
+        return check_deck(text, instances, values, spread_3sigma, x)
+    if not isinstance(manifest_x, list) or len(manifest_x) != len(blocks):
+        raise SpreadError(f"the manifest gives {len(manifest_x) if isinstance(manifest_x, list) else 'no'} X "
+                          f"for {len(blocks)} draws")
+    count, worst = 0, 0.0
+    for index, (block, expected) in enumerate(zip(blocks, manifest_x)):
+        x, _ = deck_notes(block + f"\n* nominal listing {listing} values {value_run}")
+        try:
+            same_x(expected, x)
+            found, ratio = check_deck(block, instances, values, spread_3sigma, x)
+        except SpreadError as exc:
+            raise SpreadError(f"draw {index}: {exc}") from None
+        count, worst = count + found, max(worst, ratio)
+    return count, worst
 
 
 def main():

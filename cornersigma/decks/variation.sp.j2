@@ -36,6 +36,19 @@ set numdgt=12
 print {% for parameter in parameters %}@{{ model }}[{{ parameter }}] {% endfor %}
 
 {% endfor %}
+{% elif mode == "draws" %}
+* one draw after another on the loaded circuit; each draw sets every value, so none carries over
+{% for draw in draws %}
+* draw {{ loop.index0 }}
+* {{ draw.note }}
+{% for line in draw.altermod %}
+{{ line }}
+{% endfor %}
+{% for b in draw.parts %}
+{{ blocks.edge_control(b) }}
+{% endfor %}
+{% endfor %}
+* end of draws
 {% else %}
 * one parameter a line: altermod drops further name=value pairs without a word
 {% for line in altermod %}

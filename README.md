@@ -103,6 +103,8 @@ The crossing of the delay threshold follows Theorem 1 of Section 3.1 (cornersigm
 
     make statistics first-order   # statistics of every fitted model, and their check against draws of the same process
 
+The Monte Carlo that the sigma check will read runs every draw of a corner in one ngspice run (`python -m cornersigma variation render --purpose monte_carlo --stats ... --samples N`, then `variation run --purpose monte_carlo`). The circuit and its models are loaded once, and each draw sets every instance model's values with its own altermod lines before the transients at the four table corners and the centre of each arc-state's edges, so no value carries over from one draw to the next. The spread check reads the run draw by draw. cornersigma/montecarlo.py holds the estimator with the model's quadratic control variate. Neither is wired into a check yet (signoff/pending, brief:check:sigma).
+
 In the run of reports/statistics.md (commit cc3e5f6, inv_8 fitted at the three corners and o21ai_2 A2 with A1 = 0, B1 = 1 at tt_025C_1v80, 50 samples each) the first-order sample check passed at all 16 points, with misses of at most 0.22% of sigma. At the table centre inv_8's delay sigma was 4.90 ps falling and 4.40 ps rising at tt_025C_1v80, 5.94 ps and 8.62 ps at ff_100C_1v20, and 15.68 ps and 13.73 ps at ss_125C_1v60. The largest slew sigma over slew was 0.065, for inv_8's rising output at ff_100C_1v20, whose fitted sensitivities are a listed miss of the sensitivity check (signoff/pending). A table took 10 s to 71 s of CPU for inv_8 and 28 s and 58 s for the one-node o21ai_2 model.
 
 A model with internal nodes carries a form for every state, on the summed tables that its fit holds, and the forms of the output feed the crossings. On a made-up two-state stack they give the solver's own central differences within 0.2%.
