@@ -67,21 +67,48 @@ def slowest(tables_by_state):
     return result
 
 
-def timing_groups(arc, tables_by_state, grid):
+SIGMA_TABLES = [f"ocv_sigma_{name}" for name in TABLES]
+
+
+def slowest_sigma(tables_by_state, sigma_by_state):
+    """Per point, the sigma tables of the side state whose delay is the slowest there, so that the
+    default group's sigma belongs to the same state as its delay."""
+    whens = list(tables_by_state)
+    if set(sigma_by_state) != set(whens):
+        raise ValueError(f"sigma tables for {sorted(sigma_by_state)} against side states {sorted(whens)}")
+    result = {}
+    for name in TABLES:
+        delay_name = name if name.startswith("cell_") else "cell_" + name.split("_")[0]
+        stack = np.stack([np.asarray(sigma_by_state[w][name], dtype=float) for w in whens])
+        delay = np.stack([np.asarray(tables_by_state[w][delay_name], dtype=float) for w in whens])
+        pick = np.argmax(delay, axis=0)
+        result[name] = np.take_along_axis(stack, pick[None], axis=0)[0]
+    return result
+
+
+def timing_groups(arc, tables_by_state, grid, sigma_by_state=None):
     """Timing groups of one (related_pin, timing_sense): a default group holding the slowest
     side state at every point, and one conditional group per side state where there are several.
 
-    tables_by_state maps a `when` string to {"cell_rise": 2-D ns, ...}."""
+    tables_by_state maps a `when` string to {"cell_rise": 2-D ns, ...}. sigma_by_state, where given,
+    maps every `when` to the sigma (ns) of the same four tables, written as LVF ocv_sigma tables."""
 
-    def group(when, tables):
+    def table(name, values):
+        return {"name": name, "template": grid["template"], "index_1": grid["index_1"], "index_2": grid["index_2"],
+                "values": np.asarray(values).tolist(), "sigma": name.startswith("ocv_sigma_")}
+
+    def group(when, tables, sigma):
+        written = [table(name, tables[name]) for name in TABLES]
+        if sigma is not None:
+            written += [table(f"ocv_sigma_{name}", sigma[name]) for name in TABLES]
         return {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"], "when": when,
-                "tables": [{"name": name, "template": grid["template"], "index_1": grid["index_1"],
-                            "index_2": grid["index_2"], "values": np.asarray(tables[name]).tolist()}
-                           for name in TABLES]}
+                "tables": written}
 
-    groups = [group("", slowest(tables_by_state))]
+    default_sigma = slowest_sigma(tables_by_state, sigma_by_state) if sigma_by_state is not None else None
+    groups = [group("", slowest(tables_by_state), default_sigma)]
     if len(tables_by_state) > 1:
-        groups += [group(w, tables) for w, tables in tables_by_state.items()]
+        groups += [group(w, tables, None if sigma_by_state is None else sigma_by_state[w])
+                   for w, tables in tables_by_state.items()]
     return groups
 
 

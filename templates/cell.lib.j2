@@ -39,6 +39,9 @@
 {% endif %}
 {% for table in group.tables %}
                 {{ table.name }} ("{{ table.template }}") {
+{% if table.sigma %}
+                    sigma_type : "early_and_late";
+{% endif %}
                     index_1 ("{{ table.index_1 | numlist }}");
                     index_2 ("{{ table.index_2 | numlist }}");
                     values ({% for row in table["values"] %}"{{ row | numlist }}"{{ ", \\\n                        " if not loop.last }}{% endfor %});

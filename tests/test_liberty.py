@@ -30,6 +30,31 @@ def test_default_group_holds_the_slowest_state_in_either_order(order):
     assert [g["when"] for g in groups[1:]] == list(order)
 
 
+@pytest.mark.parametrize("order", [("A1", "A2"), ("A2", "A1")])
+def test_default_sigma_is_that_of_the_slowest_state_in_either_order(order):
+    states = {"A1": SLOW_LEFT, "A2": SLOW_RIGHT}
+    sigma = {"A1": {name: np.full((2, 3), 0.1) for name in liberty.TABLES},
+             "A2": {name: np.full((2, 3), 0.2) for name in liberty.TABLES}}
+    groups = liberty.timing_groups(ARC, {w: states[w] for w in order}, GRID, {w: sigma[w] for w in order})
+    default = {t["name"]: np.array(t["values"]) for t in groups[0]["tables"]}
+    assert default["ocv_sigma_cell_rise"].tolist() == [[0.1, 0.2, 0.2], [0.2, 0.2, 0.2]]
+    assert [t["sigma"] for t in groups[0]["tables"]] == [False] * 4 + [True] * 4
+    conditional = {g["when"]: {t["name"]: np.array(t["values"]) for t in g["tables"]} for g in groups[1:]}
+    assert np.all(conditional["A1"]["ocv_sigma_fall_transition"] == 0.1)
+    assert np.all(conditional["A2"]["ocv_sigma_fall_transition"] == 0.2)
+
+
+def test_sigma_for_other_states_than_the_tables_fails():
+    with pytest.raises(ValueError, match="sigma tables for"):
+        liberty.timing_groups(ARC, {"A1": SLOW_LEFT, "A2": SLOW_RIGHT}, GRID,
+                              {"A1": {name: np.zeros((2, 3)) for name in liberty.TABLES}})
+
+
+def test_no_sigma_writes_no_sigma_table():
+    groups = liberty.timing_groups(ARC, {"": SLOW_LEFT}, GRID)
+    assert [t["name"] for t in groups[0]["tables"]] == liberty.TABLES
+
+
 def test_single_state_has_only_the_default_group():
     groups = liberty.timing_groups(ARC, {"": SLOW_LEFT}, GRID)
     assert len(groups) == 1 and groups[0]["when"] == ""
