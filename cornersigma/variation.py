@@ -233,7 +233,8 @@ def edge_part(corner, cell, kit_name, model, block, input_rising, output_rising,
     for edge in context["edges"]:
         edge["step"] = DIRECT_STEP
     context.update(p=block, ports=csm.prefixed(context["ports"], block), kind="edge", cell=model["cell"],
-                   label=f"{model['state']} input {'rise' if input_rising else 'fall'}")
+                   label=f"{model['state']} input {'rise' if input_rising else 'fall'}",
+                   done=context["done"].replace("v(in)", f"v({block}in)").replace("v(out)", f"v({block}out)"))
     meta = {"kind": "edge", "cell": model["cell"], "state": model["state"], "input_rising": input_rising,
             "output_rising": output_rising, "points": [list(p) for p in points], "edges": context["edges"]}
     return context, meta
@@ -318,6 +319,10 @@ def monte_carlo_jobs(data, all_arcs, items, purpose="monte_carlo"):
             for input_rising, output_rising in edges_of(all_arcs[model["cell"]], model["state"]):
                 context, meta = edge_part(corner, cell, data["kit"], model, f"b{len(parts)}_", input_rising,
                                           output_rising, points)
+
+                # Each transient stops once its output is 90% of the way, as in the holdout: the
+                # generous stop times of the largest loads would otherwise take most of a draw
+                context["stop_when"] = True
                 parts.append(context)
                 metas.append(meta)
         jobs.append(Job(purpose, corner, data["kit"], parts, metas, "gear"))

@@ -24,7 +24,8 @@ def edge_part():
              for k in range(2)]
     context = {"kind": "edge", "cell": "inv_8", "label": "A input rise", "p": "b0_", "side": {}, "vdd": VDD,
                "ports": ["b0_in", "vgnd", "vgnd", "vpwr", "vpwr", "b0_out"], "subckt": "sky130_fd_sc_hd__inv_8",
-               "edges": edges, "models": "models.lib", "netlist": "cells.spice", "process": "tt", "temp": 25}
+               "edges": edges, "models": "models.lib", "netlist": "cells.spice", "process": "tt", "temp": 25,
+               "done": "u(v(b0_in) - 1.782) * u(0.18 - v(b0_out))", "stop_when": True}
     meta = {"kind": "edge", "cell": "inv_8", "state": "A", "input_rising": True, "output_rising": False,
             "points": [[0.01, 0.0005, "point"], [1.5, 0.37, "point"]], "edges": edges}
     return context, meta
@@ -56,6 +57,8 @@ def test_one_deck_holds_every_draw_in_order(tmp_path, monkeypatch):
         assert variation.x_note(SAMPLES[index]) in block
         assert f"wrdata d{index:03d}_b0_edge_001.txt" in block
         assert block.count("altermod") == 14
+    assert "bb0_done b0_done 0 v = u(v(b0_in) - 1.782) * u(0.18 - v(b0_out))" in text
+    assert text.count("stop when v(b0_done) > 0.5") == 8 and text.count("delete all") == 8
     meta = json.loads((tmp_path / entry["folder"] / "meta.json").read_text())
     assert [draw[0]["edges"][1]["file"] for draw in meta["draws"]] == [f"d{k:03d}_b0_edge_001.txt" for k in range(4)]
 
@@ -109,3 +112,13 @@ def test_results_per_draw_and_point(tmp_path, monkeypatch):
     (folder / "d001_b0_edge_001.txt").unlink()
     with pytest.raises(Exception, match="output missing"):
         variation.draw_results(folder, CORNER)
+
+
+def test_direct_decks_run_to_their_stop_time(tmp_path, monkeypatch):
+    """Only the Monte Carlo parts stop at the settled output; a direct deck keeps its full transients."""
+    monkeypatch.setattr(build, "RUNS", tmp_path / "runs")
+    context, meta = edge_part()
+    direct = {**context, "stop_when": False}
+    job = variation.Job("direct", {"name": CORNER["name"], "vdd": VDD}, "sky130hd", [direct], [meta], "gear")
+    text = job.text("sample", notes=[variation.x_note(SAMPLES[0])], altermod=[])
+    assert "stop when" not in text and "b0_done" not in text

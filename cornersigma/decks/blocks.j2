@@ -116,14 +116,24 @@ c{{ b.p }}load {{ b.p }}out 0 1f
 v{{ b.p }}side_{{ name }} {{ b.p }}side_{{ name }} 0 {{ value * b.vdd }}
 {% endfor %}
 x{{ b.p }}1 {{ b.ports | join(' ') }} {{ b.subckt }}
+{% if b.get("stop_when") %}
+* 1 V once the input has finished its edge and the output is 90% of the way
+b{{ b.p }}done {{ b.p }}done 0 v = {{ b.done }}
+{% endif %}
 {% endmacro %}
 
 {% macro edge_control(b) %}
 {% for edge in b.edges %}
 alter @v{{ b.p }}in[pwl] = [ {{ edge.pwl }} ]
 alter c{{ b.p }}load = {{ '%.6g' % edge.load }}
+{% if b.get("stop_when") %}
+stop when v({{ b.p }}done) > 0.5
+{% endif %}
 tran {{ '%.6g' % edge.step }} {{ '%.6g' % edge.stop }} 0 {{ '%.6g' % edge.step }}
 wrdata {{ edge.file }} v({{ b.p }}in) v({{ b.p }}out) i(v{{ b.p }}mi)
+{% if b.get("stop_when") %}
+delete all
+{% endif %}
 destroy all
 {% endfor %}
 {% endmacro %}
