@@ -20,9 +20,10 @@ HOLDOUT_FLAGS ?= --sample o21ai_2 buf_1 nand2_1
 # first-order fit
 STATS ?= inv_8@tt_025C_1v80
 SAMPLES ?= 50
+DRAWS ?= 50
 
 .PHONY: all corners nodes render run tables lib merge holdout playback mapping paths refine-grid test release unit clean \
-	variation-render variation spread sensitivity statistics first-order
+	variation-render variation spread sensitivity statistics first-order monte-carlo lvf sigma
 
 all: merge
 
@@ -89,6 +90,17 @@ statistics: $(PYTHON)
 first-order: $(PYTHON)
 	$(CLI) first-order
 
+# Every Monte Carlo draw of a corner in one ngspice run; the libraries again with LVF tables; their check
+monte-carlo: $(PYTHON)
+	$(CLI) variation render --purpose monte_carlo --stats $(STATS) --samples $(DRAWS) -j $(JOBS)
+	$(CLI) variation run --purpose monte_carlo -j $(JOBS)
+
+lvf: $(PYTHON)
+	$(CLI) lvf
+
+sigma: $(PYTHON)
+	$(CLI) sigma
+
 # The refinement starts from the kit's grids, so it runs before grids.toml holds the cells,
 # and it judges every arc, as the release build holds them all
 refine-grid: $(PYTHON)
@@ -106,10 +118,13 @@ test: merge
 	$(MAKE) mapping
 	$(MAKE) paths
 	$(MAKE) variation
+	$(MAKE) monte-carlo
 	$(MAKE) spread
 	$(MAKE) sensitivity
 	$(MAKE) statistics
 	$(MAKE) first-order
+	$(MAKE) lvf
+	$(MAKE) sigma
 
 release:
 	$(MAKE) merge
@@ -118,10 +133,13 @@ release:
 	$(MAKE) mapping
 	$(MAKE) paths
 	$(MAKE) variation STATS="$(CELLS)" SAMPLES=200
+	$(MAKE) monte-carlo STATS="$(CELLS)" DRAWS=200
 	$(MAKE) spread
 	$(MAKE) sensitivity
 	$(MAKE) statistics
 	$(MAKE) first-order
+	$(MAKE) lvf
+	$(MAKE) sigma
 
 clean:
 	rm -rf build

@@ -69,6 +69,10 @@ def main(argv=None):
     sub.add_parser("spread", help="read back every altermod line of the rendered variation decks")
     sub.add_parser("sensitivity", help="sensitivities of the fitted models against direct transients")
     sub.add_parser("statistics", help="hitting-time statistics of delay and slew on the fitted models")
+    sub.add_parser("lvf", help="write the libraries again with the LVF sigma tables of the statistics, and merge")
+    sub.add_parser("sigma", help="the written sigma and the statistics' mean against the Monte Carlo")
+    report_sigma = sub.add_parser("report-sigma", help="write reports/sigma.md from the last sigma run")
+    report_sigma.add_argument("--out", default="reports/sigma.md")
     sub.add_parser("first-order", help="hitting-time mean and sigma against draws of the same first-order process")
     report_statistics = sub.add_parser("report-statistics", help="write reports/statistics.md from the last runs")
     report_statistics.add_argument("--out", default="reports/statistics.md")
@@ -147,6 +151,15 @@ def main(argv=None):
         from . import statistics as statistics_module
         if not statistics_module.main():
             return 1
+    elif args.command == "lvf":
+        print(f"lvf: {build.do_lvf()} arcs with LVF tables")
+    elif args.command == "sigma":
+        from .checks import sigma as sigma_check
+        if not sigma_check.main():
+            return 1
+    elif args.command == "report-sigma":
+        from .checks import sigma as sigma_check
+        sigma_check.report(args.out)
     elif args.command == "first-order":
         from .checks import first_order
         if not first_order.main():

@@ -371,20 +371,21 @@ def input_pins(corner_name, cell_name, cell):
     return pins
 
 
-def output_pins(cell, cell_name, corner_name, results, grid, skipped_arcs):
+def output_pins(cell, cell_name, corner_name, results, grid, skipped_arcs, sigma=None):
     """Output pins with their timing groups, leaving out the arcs of every related pin that
-    signoff/pending lists for this cell and corner."""
+    signoff/pending lists for this cell and corner; sigma maps an arc's index to its sigma tables."""
+    sigma = sigma or {}
     outputs = []
     for pin in [p for p in cell["pins"] if p["direction"] == "output"]:
         groups = []
-        for result in results:
+        for index, result in enumerate(results):
             if result["arc"]["output"] != pin["name"]:
                 continue
             if (cell_name, corner_name, result["arc"]["related_pin"]) in skipped_arcs:
                 print(f"{corner_name} {cell_name}: arcs of {result['arc']['related_pin']} left out, "
                       f"as signoff/pending lists them")
                 continue
-            groups += liberty.timing_groups(result["arc"], result["by_state"], grid)
+            groups += liberty.timing_groups(result["arc"], result["by_state"], grid, sigma.get(index))
         outputs.append({**pin, "timing": groups})
     return outputs
 
@@ -420,15 +421,69 @@ def do_lib(workers=None):
         (BUILD / "nldm" / corner["name"] / f"{cell_name}.json").write_text(
             json.dumps({"grid": grid, "arcs": results}) + "\n")
 
-        # A listed cell is still solved, so the checks can print its error, but not written
-        if (cell["name"], corner["name"]) in skipped or (cell_name, corner["name"]) in skipped:
-            target.unlink(missing_ok=True)
-            print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
-            continue
-        outputs = output_pins(cell, cell_name, corner["name"], results, grid, skipped_arcs)
-        text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
-        target.write_text(text)
-        written.append(target)
+        if write_cell(corner, cell_name, cell, grid, results, skipped, skipped_arcs):
+            written.append(target)
+    return written
+
+
+def write_cell(corner, cell_name, cell, grid, results, skipped, skipped_arcs, sigma=None):
+    """The per-cell library of one corner from its solved tables; sigma maps an arc's index in results
+    to its sigma tables by side state. A listed cell is still solved, so the checks can print its
+    error, but not written."""
+    target = BUILD / "lib" / corner["name"] / f"{cell_name}.lib"
+    if (cell["name"], corner["name"]) in skipped or (cell_name, corner["name"]) in skipped:
+        target.unlink(missing_ok=True)
+        print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
+        return False
+    outputs = output_pins(cell, cell_name, corner["name"], results, grid, skipped_arcs, sigma or {})
+    text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
+    target.write_text(text)
+    return True
+
+
+STATISTICS = BUILD / "statistics"
+
+
+def arc_sigma(arc, corner_name, cell_name, listed):
+    """Sigma tables (ns) of every side state of an arc, {when: {"cell_rise": ..., "rise_transition": ...}},
+    from the statistics of its arc-states; None where a state has no statistics or the list names it."""
+    found = {}
+    for side, when in zip(arc["side_states"], arc["whens"]):
+        state = state_name(arc["related_pin"], side)
+        path = STATISTICS / corner_name / cell_name / f"{state}.json"
+        if (cell_name, corner_name, state) in listed or not path.is_file():
+            return None
+        edges = {edge["output"]: edge["tables"] for edge in json.loads(path.read_text())["edges"]}
+        if set(edges) != set(arc["output_edges"].values()):
+            raise KeyError(f"{path}: statistics of output edges {sorted(edges)}, the arc switches "
+                           f"{sorted(arc['output_edges'].values())}")
+        tables = {}
+        for output, figures in edges.items():
+            tables[f"cell_{output}"] = np.asarray(figures["sigma"]) * 1e9
+            tables[f"{output}_transition"] = np.asarray(figures["slew_sigma"]) * 1e9
+        found[when] = tables
+    return found
+
+
+def do_lvf():
+    """The per-cell libraries again from their solved tables (build/nldm), each arc with the LVF
+    sigma tables of its statistics, then merged. Arcs without statistics are written as before."""
+    data = corners_module.load(BUILD / "corners.json")
+    rows = pending.read()
+    skipped, skipped_arcs, listed = pending.left_out(rows), pending.left_out_arcs(rows), pending.listed_lvf(rows)
+    written = 0
+    for corner in data["corners"]:
+        for cell_name, cell in corner["cells"].items():
+            solved = json.loads((BUILD / "nldm" / corner["name"] / f"{cell_name}.json").read_text())
+            sigma = {}
+            for index, result in enumerate(solved["arcs"]):
+                found = arc_sigma(result["arc"], corner["name"], cell_name, listed)
+                if found is not None:
+                    sigma[index] = found
+                    written += 1
+                    print(f"{corner['name']} {cell_name} {result['arc']['related_pin']}: LVF tables written")
+            write_cell(corner, cell_name, cell, solved["grid"], solved["arcs"], skipped, skipped_arcs, sigma)
+    do_merge()
     return written
 
 

@@ -37,6 +37,7 @@ def left_out(rows, name="cornersigma"):
 
 _ARC = re.compile(r"^arc:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
 _VARIATION = re.compile(r"^cornersigma-variation:([^/\s]+)/([^/\s]+)/([^/\s]+)/(rise|fall)$")
+_LVF = re.compile(r"^cornersigma-lvf:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
 
 
 def _keyed(rows, prefix, pattern, form):
@@ -60,3 +61,9 @@ def listed_variation(rows):
     """(cell, corner, arc-state, output edge) of the variation models that the list names as missing
     their sensitivity check, from rows keyed cornersigma-variation:CELL/CORNER/STATE/EDGE."""
     return _keyed(rows, "cornersigma-variation:", _VARIATION, "cornersigma-variation:CELL/CORNER/STATE/EDGE")
+
+
+def listed_lvf(rows):
+    """(cell, corner, arc-state) whose sigma misses the Monte Carlo, from rows keyed
+    cornersigma-lvf:CELL/CORNER/STATE: the arc through that state is written without LVF tables."""
+    return _keyed(rows, "cornersigma-lvf:", _LVF, "cornersigma-lvf:CELL/CORNER/STATE")

@@ -8,7 +8,7 @@ import numpy as np
 from . import build, corners as corners_module, hitting, propagate, reports, variation
 from .waveform import crossings
 
-STATISTICS = build.BUILD / "statistics"
+STATISTICS = build.STATISTICS
 
 
 class StatisticsError(RuntimeError):

@@ -232,3 +232,31 @@ def test_listed_rows_are_on_the_pending_list():
     keys = {row["key"] for row in pending.read()}
     used = {"brief:selftest:ramp_rates_at_the_rails"} | {charge_row(e) for e in entries("pincap")} - {None}
     assert used <= keys
+
+
+def test_one_monte_carlo_draw_against_its_own_deck():
+    """The second simulation of the altermod loop: the second of two draws of inv_8 at tt_025C_1v80, at the
+    table centre, from one run of both draws against the same draw in a deck of its own, within 0.01 ps."""
+    from cornersigma import variation
+    data = corners.load(build.BUILD / "corners.json")
+    corner = next(c for c in data["corners"] if c["name"] == "tt_025C_1v80")
+    [job] = variation.monte_carlo_jobs(data, build.load_arcs(), ["inv_8@tt_025C_1v80"])
+    for part, meta in zip(job.parts, job.metas):
+        part["edges"], meta["edges"], meta["points"] = part["edges"][-1:], meta["edges"][-1:], meta["points"][-1:]
+    [listing] = variation.list_jobs([job], 1)
+    samples = variation.draws(2, "monte_carlo")
+    [entry] = variation.render_draws([job], [listing], samples, variation.spread())
+    spice.run_all([entry["folder"]], workers=1, progress=False)
+    run = variation.draw_results(entry["folder"], corner)
+
+    lines = variation.altermod_lines(listing["instances"], listing["model_values"], samples[1], variation.spread())
+    notes = ["the second draw on its own", variation.x_note(samples[1]),
+             f"nominal listing {listing['listing']} values {listing['values']}"]
+    own = spice.stage(job.text("sample", notes=notes, altermod=lines), build.RUNS)
+    (own / "meta.json").write_text(json.dumps({"parts": job.metas}) + "\n")
+    spice.run_all([own], workers=1, progress=False)
+    for part, result in zip(job.metas, run):
+        alone = variation.edge_results(own, part, corner)[0]
+        assert result["delay"][1, 0] == pytest.approx(alone["delay"], abs=0.01)
+        assert result["transition"][1, 0] == pytest.approx(alone["transition"], abs=0.01)
+        assert abs(result["delay"][1, 0] - result["delay"][0, 0]) > 0.1

@@ -1,6 +1,6 @@
 # CornerSigmaKit
 
-CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). The first-order variation model of the paper (Section 3, Equation 5) is fitted to perturbed ngspice runs for a statistics sample of arc-states. The paper's hitting-time statistics of delay and slew (Section 3.1) are computed on the fitted models, and LVF sigma tables from them are planned and are listed as not built in `signoff/pending`.
+CornerSigmaKit re-characterises sky130_fd_sc_hd cells at corners that the kit's Liberty set does not ship. For each cell and corner it builds a current-source model of every timing arc from ngspice runs on the kit's own transistor netlist, solves the model for every table point, and writes Liberty with NLDM delay and slew tables. The method is the current-source model of "Statistical Logic Cell Delay Analysis Using a Current-based Model" (Section 2.1). The first-order variation model of the paper (Section 3, Equation 5) is fitted to perturbed ngspice runs for a statistics sample of arc-states. The paper's hitting-time statistics of delay and slew (Section 3.1) are computed on the fitted models and written as LVF sigma tables, which an ngspice Monte Carlo of the same cell checks.
 
 This landing characterises inv_8, o21ai_2, buf_1 and nand2_1 at three corners. o21ai_2 is the first stacked cell: its internal stack nodes are states of the model (see below). buf_1 and nand2_1 are not among the brief's six cells. They are there because ABC cannot map with a library that lacks a buffer and a two-input gate (see the mapping check), and buf_1 is also the first two-stage cell, whose stage node is a state of its model.
 
@@ -45,6 +45,8 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | variation-render | tables, arcs, cornersigma/spec.toml | nominal listing runs of each sample circuit, then one sample deck per (corner, sample) holding every arc-state of the statistics sample, and the direct decks at plus and minus one sigma; build/variation/fit.json and direct.json |
 | variation | sample decks | runs them and fits every table entry: build/variation/CORNER/CELL/STATE.npz, build/variation/fit_summary.json |
 | statistics | fitted models | build/statistics/CORNER/CELL/STATE.json: for each output edge and table point, the nominal delay, the hitting-time mean shift and sigma of delay, the transition and its sigma |
+| monte-carlo | tables, arcs | one ngspice run a corner of every draw of the statistics sample at the four table corners and the centre of each arc-state and edge, build/variation/monte_carlo.json |
+| lvf | build/nldm, statistics, signoff/pending | the per-cell libraries again, each arc whose arc-states all have statistics with ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition (sigma_type "early_and_late"), merged again |
 
 A run folder is named by a hash of the deck text and of the parser version, so a changed corner, grid or template runs again and everything else is reused. A failed run (non-zero exit, an error line in the log, a missing output) stops the job with an error naming the deck. It never turns into a default value.
 
@@ -103,7 +105,11 @@ The crossing of the delay threshold follows Theorem 1 of Section 3.1 (cornersigm
 
     make statistics first-order   # statistics of every fitted model, and their check against draws of the same process
 
-The Monte Carlo that the sigma check will read runs every draw of a corner in one ngspice run (`python -m cornersigma variation render --purpose monte_carlo --stats ... --samples N`, then `variation run --purpose monte_carlo`). The circuit and its models are loaded once, and each draw sets every instance model's values with its own altermod lines before the transients at the four table corners and the centre of each arc-state's edges, so no value carries over from one draw to the next. The spread check reads the run draw by draw. cornersigma/montecarlo.py holds the estimator with the model's quadratic control variate. Neither is wired into a check yet (signoff/pending, brief:check:sigma).
+### LVF tables and the Monte Carlo
+
+`make lvf` writes the statistics into the libraries: the delay sigma of the crossing as ocv_sigma_cell_rise and ocv_sigma_cell_fall and the slew sigma as the two ocv_sigma transition tables, on each group's own index, the default group taking at each point the sigma of the state whose delay it holds. OpenSTA uses them as written: with `sta::set_pocv_mode normal` and a quantile of 3, a one-cell path grows by three times the table entry at a grid point (sta/pocv.tcl, tests/test_pocv.py). OpenSTA 3.1 takes the mode only before its first timing update, so the script runs once each way.
+
+`make monte-carlo` runs every draw of a corner in one ngspice run (DRAWS, 50 in CI, from the monte_carlo seed). The circuit and its models are loaded once, and each draw sets every instance model's values with its own altermod lines before the transients at the four table corners and the centre of each arc-state's edges, each stopped once its output is 90% of the way. No value carries over from one draw to the next, and the spread check reads the run draw by draw. A draw from the run agrees with the same draw in a deck of its own within 0.01 ps (tests/test_characterisation.py). `make sigma` estimates each point's mean, delay sigma and slew sigma with the fitted model's own quadratic control variate, L = d0 + s . X + sum q (X^2 - 1), whose s and q come from the model's solves at plus and minus one sigma of each parameter (cornersigma/montecarlo.py). An arc-state whose sigma misses is listed as `cornersigma-lvf:CELL/CORNER/STATE` in signoff/pending, and its arc is then written without LVF tables. The check also fails on an arc written with LVF tables that no Monte Carlo run judged. reports/sigma.md gives every point.
 
 In the run of reports/statistics.md (commit cc3e5f6, inv_8 fitted at the three corners and o21ai_2 A2 with A1 = 0, B1 = 1 at tt_025C_1v80, 50 samples each) the first-order sample check passed at all 16 points, with misses of at most 0.22% of sigma. At the table centre inv_8's delay sigma was 4.90 ps falling and 4.40 ps rising at tt_025C_1v80, 5.94 ps and 8.62 ps at ff_100C_1v20, and 15.68 ps and 13.73 ps at ss_125C_1v60. The largest slew sigma over slew was 0.065, for inv_8's rising output at ff_100C_1v20, whose fitted sensitivities are a listed miss of the sensitivity check (signoff/pending). A table took 10 s to 71 s of CPU for inv_8 and 28 s and 58 s for the one-node o21ai_2 model.
 
@@ -119,6 +125,7 @@ A model with internal nodes carries a form for every state, on the summed tables
 | mapping | Yosys maps each design of tests/cases/mapping (an 8-bit comparator and a 4-bit adder) with each merged library (`abc -liberty`, `stat -liberty`), and OpenSTA reads the mapped netlist and reports its paths | no error or warning from either tool, no cell left unmapped | `make mapping`, CI |
 | spread | every altermod line of every rendered variation deck (fit, direct, probe): twice the lint, dlc, wint or dwc change with its sign against X spread / 3 of the drawn L or W, the vth0, toxe or toxp change against X spread / 3 of the nominal value; every instance model and parameter present once, one parameter a line, no model the nominal run did not list; the X of each deck's note against the X its manifest gives the fit and the direct sensitivities; a manifest without a deck fails | to rounding (1e-9 of the values) | `make spread`, CI |
 | sensitivity | the fitted model through the solver at X = +1 and -1 of each parameter against direct ngspice transients at the same shifts, at the table centre of every arc-state of the statistics sample | 5% or 0.2 ps, whichever is larger | `make sensitivity`, CI |
+| sigma | the delay and slew sigma of the written library (both edges) and the statistics' mean delay against the Monte Carlo estimate with the model's quadratic control variate, at the four table corners and the centre of every arc-state and edge of the statistics sample | sigma within 1 ps with a standard error below 0.3 ps (else undecided, which fails), mean within 5% or 2 ps | `make sigma`, CI |
 | first-order sample | at the table centre and at the smallest load of the centre slew, for every fitted arc-state and output edge, the hitting-time mean and sigma of the delay crossing against 100,000 draws (seed 6151) of the same first-order process, whose first crossing is found step by step | 1% of sigma, mean and sigma | `make first-order`, CI |
 | paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, with a wire load on every net and a capacitor at the end, and 6 chains of 1 to 4 stages whose nets also carry the input pins of further gates, 4 of them ending on a net whose load is gate pins alone; side inputs tied to constants) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
