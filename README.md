@@ -111,6 +111,8 @@ The crossing of the delay threshold follows Theorem 1 of Section 3.1 (cornersigm
 
 `make monte-carlo` runs every draw of a corner in one ngspice run (DRAWS, 50 in CI, from the monte_carlo seed). The circuit and its models are loaded once, and each draw sets every instance model's values with its own altermod lines before the transients at the four table corners and the centre of each arc-state's edges, each stopped once its output is 90% of the way. No value carries over from one draw to the next, and the spread check reads the run draw by draw. A draw from the run agrees with the same draw in a deck of its own within 0.01 ps (tests/test_characterisation.py). `make sigma` estimates each point's mean, delay sigma and slew sigma with the fitted model's own quadratic control variate, L = d0 + s . X + sum q (X^2 - 1), whose s and q come from the model's solves at plus and minus one sigma of each parameter (cornersigma/montecarlo.py). An arc-state whose sigma misses is listed as `cornersigma-lvf:CELL/CORNER/STATE` in signoff/pending, and its arc is then written without LVF tables. The check also fails on an arc written with LVF tables that no Monte Carlo run judged. reports/sigma.md gives every point.
 
+In the run of reports/sigma.md (commit 65e11f1, inv_8 at tt_025C_1v80, the CI sample, 50 draws in 168.8 s of one core) every point passed. The worst delay sigma errors were -0.237 ps (rising output) and +0.096 ps (falling), the slew sigma errors -0.282 ps and -0.089 ps, and the mean errors -1.61 ps and +1.78 ps, with standard errors up to 0.13 ps. The same fits and runs at the other two corners, outside CI, passed at ss_125C_1v60. At ff_100C_1v20 they missed on the rising output, where the Monte Carlo sigma is up to 20 ps above the first-order one at the largest load, as the sensitivity check's listed miss of that fit already shows. One falling point there (1.5 ns, 0.5 fF) was undecided at a standard error of 0.46 ps. That corner's LVF tables would have to be listed as `cornersigma-lvf:inv_8/ff_100C_1v20/A` before it joins the statistics sample.
+
 In the run of reports/statistics.md (commit cc3e5f6, inv_8 fitted at the three corners and o21ai_2 A2 with A1 = 0, B1 = 1 at tt_025C_1v80, 50 samples each) the first-order sample check passed at all 16 points, with misses of at most 0.22% of sigma. At the table centre inv_8's delay sigma was 4.90 ps falling and 4.40 ps rising at tt_025C_1v80, 5.94 ps and 8.62 ps at ff_100C_1v20, and 15.68 ps and 13.73 ps at ss_125C_1v60. The largest slew sigma over slew was 0.065, for inv_8's rising output at ff_100C_1v20, whose fitted sensitivities are a listed miss of the sensitivity check (signoff/pending). A table took 10 s to 71 s of CPU for inv_8 and 28 s and 58 s for the one-node o21ai_2 model.
 
 A model with internal nodes carries a form for every state, on the summed tables that its fit holds, and the forms of the output feed the crossings. On a made-up two-state stack they give the solver's own central differences within 0.2%.
