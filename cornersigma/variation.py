@@ -281,9 +281,10 @@ def centre_point(grid):
     return float(slews[len(slews) // 2]), float(loads[len(loads) // 2])
 
 
-def direct_jobs(data, all_arcs, items, purpose="direct"):
-    """Transistor-level edges at the table centre, both input edges, of every arc-state that the
-    statistics sample selects, one deck per corner and shift."""
+def edge_jobs(data, all_arcs, items, purpose, points_of, stop_when=False):
+    """Transistor-level edges at points_of(grid), both input edges, of every arc-state that the
+    statistics sample selects, one job a corner. With stop_when each transient stops once its output
+    is 90% of the way, as in the holdout."""
     jobs = []
     for corner_name, models in selected_models(data, all_arcs, items).items():
         corner = next(c for c in data["corners"] if c["name"] == corner_name)
@@ -293,40 +294,28 @@ def direct_jobs(data, all_arcs, items, purpose="direct"):
                 continue
             seen.add((model["cell"], model["state"]))
             cell = corner["cells"][model["cell"]]
-            points = [(*centre_point(cell["grids"]["cell_rise"]), "centre")]
+            points = points_of(cell["grids"]["cell_rise"])
             for input_rising, output_rising in edges_of(all_arcs[model["cell"]], model["state"]):
                 context, meta = edge_part(corner, cell, data["kit"], model, f"b{len(parts)}_", input_rising,
                                           output_rising, points)
+                if stop_when:
+                    context["stop_when"] = True
                 parts.append(context)
                 metas.append(meta)
         jobs.append(Job(purpose, corner, data["kit"], parts, metas, "gear"))
     return jobs
+
+
+def direct_jobs(data, all_arcs, items, purpose="direct"):
+    """The edges at the table centre, one deck per corner and shift."""
+    return edge_jobs(data, all_arcs, items, purpose, lambda grid: [(*centre_point(grid), "centre")])
 
 
 def monte_carlo_jobs(data, all_arcs, items, purpose="monte_carlo"):
-    """Transistor-level edges at the four table corners and the centre, both input edges, of every
-    arc-state that the statistics sample selects, all in one job a corner."""
-    jobs = []
-    for corner_name, models in selected_models(data, all_arcs, items).items():
-        corner = next(c for c in data["corners"] if c["name"] == corner_name)
-        parts, metas, seen = [], [], set()
-        for model in models:
-            if (model["cell"], model["state"]) in seen:
-                continue
-            seen.add((model["cell"], model["state"]))
-            cell = corner["cells"][model["cell"]]
-            points = [(*point, "point") for point in corner_points(cell["grids"]["cell_rise"])]
-            for input_rising, output_rising in edges_of(all_arcs[model["cell"]], model["state"]):
-                context, meta = edge_part(corner, cell, data["kit"], model, f"b{len(parts)}_", input_rising,
-                                          output_rising, points)
-
-                # Each transient stops once its output is 90% of the way, as in the holdout: the
-                # generous stop times of the largest loads would otherwise take most of a draw
-                context["stop_when"] = True
-                parts.append(context)
-                metas.append(meta)
-        jobs.append(Job(purpose, corner, data["kit"], parts, metas, "gear"))
-    return jobs
+    """The edges at the four table corners and the centre, all draws of a corner in one run. The
+    generous stop times of the largest loads would otherwise take most of a draw."""
+    return edge_jobs(data, all_arcs, items, purpose, lambda grid: [(*point, "point") for point in corner_points(grid)],
+                     stop_when=True)
 
 
 def draw_parts(parts, metas, index):

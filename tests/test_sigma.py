@@ -107,3 +107,22 @@ def test_reader_fails_on_a_library_without_sigma_groups(written, tmp_path):  # n
         sigma.sigma_groups(plain, "sky130_fd_sc_hd__inv_8", "A", "negative_unate")
     with pytest.raises(SigmaError, match="not found once"):
         sigma.sigma_groups(path, "sky130_fd_sc_hd__inv_4", "A", "negative_unate")
+
+
+def test_an_arc_written_with_lvf_but_not_judged_is_named(tmp_path, monkeypatch):
+    """The arcs that make lvf writes with sigma tables: each of their states must have been judged."""
+    import json
+    monkeypatch.chdir(tmp_path)
+    arc = {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{}], "whens": [""],
+           "output_edges": {"rise": "fall", "fall": "rise"}}
+    (tmp_path / "build" / "nldm" / "tt").mkdir(parents=True)
+    (tmp_path / "build" / "nldm" / "tt" / "inv_8.json").write_text(json.dumps({"grid": GRID, "arcs": [{"arc": arc}]}))
+    data = {"corners": [{"name": "tt", "cells": {"inv_8": {}}}]}
+    assert sigma.written_without_check(data, set(), set()) == []
+    (tmp_path / "build" / "statistics" / "tt" / "inv_8").mkdir(parents=True)
+    figures = {"sigma": [[1e-12]], "slew_sigma": [[1e-12]]}
+    (tmp_path / "build" / "statistics" / "tt" / "inv_8" / "A.json").write_text(json.dumps(
+        {"edges": [{"output": "rise", "tables": figures}, {"output": "fall", "tables": figures}]}))
+    assert sigma.written_without_check(data, set(), set()) == [("tt", "inv_8", "A")]
+    assert sigma.written_without_check(data, set(), {("tt", "inv_8", "A")}) == []
+    assert sigma.written_without_check(data, {("inv_8", "tt", "A")}, set()) == []

@@ -85,28 +85,31 @@ def parse(folder, corner, output_rising):
 
 # Written tables
 
-def _tables_of(group, where):
+def tables_of(group, where, names=None, error=None):
+    """The named tables (index_1, index_2, values) of a parsed timing group, each there exactly once."""
     tables = {}
-    for name in liberty.TABLES:
+    for name in names or liberty.TABLES:
         found = group.get_groups(name)
         if len(found) != 1:
-            raise HoldoutError(f"{where} has {len(found)} {name} tables")
+            raise (error or HoldoutError)(f"{where} has {len(found)} {name} tables")
         tables[name] = {"index_1": found[0].get_array("index_1").ravel(),
                         "index_2": found[0].get_array("index_2").ravel(),
                         "values": found[0].get_array("values")}
     return tables
 
 
-def liberty_groups(path, cell_name, related_pin, sense):
-    """Every timing group of (related_pin, sense) in a written Liberty file, by `when` ("" for the default)."""
+def timing_groups_in(path, cell_name, related_pin, sense, error=None):
+    """The parsed timing groups of (related_pin, sense) of a cell in a Liberty file, by `when` ("" for
+    the default); error is the exception class to raise."""
+    error = error or HoldoutError
     text = Path(path).read_text()
     try:
         library = parse_liberty(text)
     except Exception as exc:
-        raise HoldoutError(f"{path}: unreadable Liberty: {exc}") from exc
+        raise error(f"{path}: unreadable Liberty: {exc}") from exc
     cell = [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell_name]
     if len(cell) != 1:
-        raise HoldoutError(f"{path}: cell {cell_name} not found once")
+        raise error(f"{path}: cell {cell_name} not found once")
     groups = {}
     for pin in cell[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -115,11 +118,17 @@ def liberty_groups(path, cell_name, related_pin, sense):
                 continue
             when = "" if timing.get("when") is None else str(timing.get("when")).strip('"')
             if when in groups:
-                raise HoldoutError(f"{path}: two timing groups for {related_pin} {sense} when '{when}'")
+                raise error(f"{path}: two timing groups for {related_pin} {sense} when '{when}'")
             groups[when] = timing
+    return groups
+
+
+def liberty_groups(path, cell_name, related_pin, sense):
+    """Every timing group of (related_pin, sense) in a written Liberty file, by `when` ("" for the default)."""
+    groups = timing_groups_in(path, cell_name, related_pin, sense)
     if "" not in groups:
         raise HoldoutError(f"{path}: no default timing group for {related_pin} {sense}")
-    return {when: _tables_of(timing, f"{path}: {related_pin} {sense} when '{when}'") for when, timing in groups.items()}
+    return {when: tables_of(timing, f"{path}: {related_pin} {sense} when '{when}'") for when, timing in groups.items()}
 
 
 def json_groups(path, related_pin, sense, grid):

@@ -3,10 +3,10 @@ import json
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from .. import build, corners as corners_module, liberty, montecarlo, pending, reports, statistics, variation
 from ..montecarlo import MonteCarloError
+from .holdout import tables_of, timing_groups_in
 
 REPORTS = build.BUILD / "reports"
 
@@ -18,29 +18,10 @@ class SigmaError(RuntimeError):
 def sigma_groups(path, cell_name, related_pin, sense):
     """The ocv_sigma tables (ns) of every timing group of (related_pin, sense) in a written library, by
     `when`; a group without the four sigma tables fails."""
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except Exception as exc:
-        raise SigmaError(f"{path}: unreadable Liberty: {exc}") from exc
-    cells = [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell_name]
-    if len(cells) != 1:
-        raise SigmaError(f"{path}: cell {cell_name} not found once")
     found = {}
-    for pin in cells[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            if (str(timing.get("related_pin")).strip('"') != related_pin
-                    or str(timing.get("timing_sense")).strip('"') != sense):
-                continue
-            when = "" if timing.get("when") is None else str(timing.get("when")).strip('"')
-            tables = {}
-            for name in liberty.SIGMA_TABLES:
-                groups = timing.get_groups(name)
-                if len(groups) != 1:
-                    raise SigmaError(f"{path}: {related_pin} {sense} when '{when}' has {len(groups)} {name} tables")
-                tables[name] = {"index_1": groups[0].get_array("index_1").ravel(),
-                                "index_2": groups[0].get_array("index_2").ravel(),
-                                "values": groups[0].get_array("values")}
-            found[when] = tables
+    for when, timing in timing_groups_in(path, cell_name, related_pin, sense, SigmaError).items():
+        found[when] = tables_of(timing, f"{path}: {related_pin} {sense} when '{when}'", liberty.SIGMA_TABLES,
+                                SigmaError)
     if not found:
         raise SigmaError(f"{path}: no timing group of {related_pin} {sense}")
     return found
