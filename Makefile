@@ -1,6 +1,7 @@
 # CornerSigmaKit build. `make` characterises CELLS at the three corners and merges
 # one library per corner; `make test` runs the tests and the holdout, playback,
-# mapping and paths checks on that build, with o21ai_2's holdout on a fixed sample of points.
+# mapping and paths checks on that build, with o21ai_2's holdout on a fixed sample of points, then the
+# variation fit, the statistics, the Monte Carlo and the LVF tables of the statistics sample with their checks.
 # `make release` runs the holdout at every point.
 
 PYTHON ?= .venv/bin/python

@@ -17,7 +17,7 @@ tt_025C_1v80 is shipped by the kit and is written so that our tables can be comp
 The machine needs ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A PDK in `$PDK_ROOT` (default /opt/pdk). Two commands then do everything, each creating the virtual environment in .venv on first use:
 
     make          # characterise the cells at the three corners: build/lib/cornersigma_CORNER.lib
-    make test     # the same build, then pytest, the holdout, playback, mapping and paths checks and the variation fit with its checks
+    make test     # the same build, then pytest, the holdout, playback, mapping and paths checks, and the variation fit, statistics, Monte Carlo and LVF tables with their checks
 
 `.ci/run` does the same from a clean clone and then runs sign-off. Every Python package the project imports is served by PyPI and is pinned in pyproject.toml (numpy, scipy, liberty-parser, jinja2, tqdm, matplotlib, and pytest for the tests), so no package was replaced by a near one.
 
