@@ -356,19 +356,52 @@ def pincap_path(corner_name, cell_name):
     return BUILD / "tables" / corner_name / cell_name / "pincap_delay.json"
 
 
-def input_pins(corner_name, cell_name, cell):
-    """Input pins with rise_capacitance and fall_capacitance (pF) that give a driver its real delay
-    (cornersigma/pincap.py), and capacitance as their mean."""
+def receiver_tables(cell, pin, results):
+    """The delay tables of the pin's arc at the side state of its capacitance deck, or None where the
+    build leaves the pin's arcs out."""
+    side = pincap_side(cell, pin)
+    for result in results:
+        arc = result["arc"]
+        if arc["related_pin"] == pin and side in arc["side_states"]:
+            return result["by_state"][arc["whens"][arc["side_states"].index(side)]]
+    return None
+
+
+def input_pins(corner_name, cell_name, cell, results, grid):
+    """Input pins with rise_capacitance and fall_capacitance (pF) balanced between a driver's delay into
+    the pins and the delay through them (cornersigma/pincap.py), and capacitance as their mean."""
     measured = json.loads(pincap_path(corner_name, cell_name).read_text())
-    pins = []
+    pins, chosen = [], {}
     for pin in cell["pins"]:
         if pin["direction"] != "input":
             continue
-        if pin["name"] not in measured:
-            raise KeyError(f"{corner_name} {cell_name}: no delay-matched capacitance of pin {pin['name']}")
-        rise, fall = (measured[pin["name"]][edge]["capacitance"] * 1e12 for edge in ("rise", "fall"))
+        if pin["name"] not in measured["pins"]:
+            raise KeyError(f"{corner_name} {cell_name}: no capacitance deck of pin {pin['name']}")
+        tables = receiver_tables(cell, pin["name"], results)
+        if tables is None:
+            print(f"{corner_name} {cell_name} {pin['name']}: the build leaves its arcs out, so its capacitance "
+                  f"balances the driver's crossings only")
+        values = {}
+        for edge in ("rise", "fall"):
+            conditions = measured["pins"][pin["name"]][edge]
+            ladder = measured["ladder"][edge]
+            try:
+                found = pincap.choose(conditions, measured["ladder"]["caps"], ladder["times"],
+                                      ladder["transitions"], measured["input"][edge],
+                                      None if tables is None else pincap.table_delay(grid, tables, conditions),
+                                      grid["index_1"])
+            except csm.TableError as exc:
+                raise csm.TableError(f"{corner_name} {cell_name} {pin['name']} {edge}: {exc}") from None
+            values[edge] = found["capacitance"] * 1e12
+            chosen.setdefault(pin["name"], {})[edge] = found
+        rise, fall = values["rise"], values["fall"]
         pins.append({**pin, "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": 0.5 * (rise + fall)})
+    choice_path(corner_name, cell_name).write_text(json.dumps(chosen, indent=1) + "\n")
     return pins
+
+
+def choice_path(corner_name, cell_name):
+    return BUILD / "nldm" / corner_name / f"{cell_name}_pins.json"
 
 
 def output_pins(cell, cell_name, corner_name, results, grid, skipped_arcs, sigma=None):
@@ -436,7 +469,8 @@ def write_cell(corner, cell_name, cell, grid, results, skipped, skipped_arcs, si
         print(f"{corner['name']} {cell_name}: left out, as signoff/pending lists it")
         return False
     outputs = output_pins(cell, cell_name, corner["name"], results, grid, skipped_arcs, sigma or {})
-    text = liberty.header(corner) + liberty.cell(cell, input_pins(corner["name"], cell_name, cell), outputs) + "}\n"
+    pins = input_pins(corner["name"], cell_name, cell, results, grid)
+    text = liberty.header(corner) + liberty.cell(cell, pins, outputs) + "}\n"
     target.write_text(text)
     return True
 

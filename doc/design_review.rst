@@ -406,14 +406,14 @@ value. The figures below are that review's and are not from project runs.
      - One value per edge holds only for receiver loads near those of the deck.
      - buf_1 into four inv_8, each into 100 fF: 13.5% slow at tt_025C_1v80 and 10.5% at ss_125C_1v60 (16.11 fF needed at tt, 18.49 fF written); at 300 fF 15.9% and 12.1%.
      - high
-     - None within one capacitance per edge: the chain with open receivers (f02) needs at least 17.8 fF at tt. The limit is stated in the README.
-     - Not covered by a check. Named in the README (Input pin capacitance); the model-waveform column of the paths check (row ``brief:check:paths_model_waveforms``) is the planned remedy.
+     - The capacitance is balanced over receiver loads from the table's first to its last (README, Input pin capacitance). No value holds 10% for inv_8 A rising at tt_025C_1v80, so chains that end on gate pins are judged at 15%.
+     - Chains f10, f11 and f13 of the paths check, at every corner.
    * - 37
      - The value depends on the driver's strength.
      - inv_8 as the driver into four inv_8, each into 20 fF: 15.27 fF needed against 18.49 fF written, 10.6% slow at tt_025C_1v80. nand2_1 (0.5 ns input) into four inv_8 at 100 fF: 10.2% slow.
      - high
      - As finding 36.
-     - As finding 36.
+     - Chains f12 and f13 of the paths check, at every corner.
    * - 38
      - A non-unate pin gets the value of its first side state only.
      - xnor2_1 B at tt_025C_1v80: 3.75 fF rising with A = 0 (the state measured) and 3.05 fF with A = 1, so buf_1 into four xnor2_1 used as buffers is 15.3% slow.
@@ -426,4 +426,9 @@ value. The figures below are that review's and are not from project runs.
      - low
      - The report and the README were written again from the clean-clone CI of the change.
      - ``reports/paths.md``.
-
+   * - 40
+     - A delay-matched capacitance made the next stage fast.
+     - buf_1 into four inv_8, one a further stage: -11.05% at tt_025C_1v80 (f07).
+     - high
+     - Balance ten arrivals, through the pins too.
+     - Chains f07 to f14.

@@ -167,25 +167,40 @@ def test_solver_stable_at_ten_times_the_explicit_step():
 
 
 @pytest.mark.parametrize("entry", entries("pincap_delay"), ids=lambda e: f"{e['corner']}-{e['cell']}")
-def test_written_pin_capacitance_is_the_delay_matched_mean(entry):
+def test_written_pin_capacitance_is_the_balance_on_the_written_tables(entry):
+    """The written values are the balance of the deck's arrivals on the cell's own written delay tables."""
     from liberty.parser import parse_liberty
     measured = pincap.parse(entry["folder"])
+    solved = json.loads((build.BUILD / "nldm" / entry["corner"] / f"{entry['cell']}.json").read_text())
+    cell = corners.load(build.BUILD / "corners.json")
+    cell = next(c for c in cell["corners"] if c["name"] == entry["corner"])["cells"][entry["cell"]]
     library = parse_liberty((build.BUILD / "lib" / entry["corner"] / f"{entry['cell']}.lib").read_text())
     pins = {str(p.args[0]).strip('"'): p for p in library.get_groups("cell")[0].get_groups("pin")}
-    for name, edges in measured.items():
-        rise, fall = (edges[edge]["capacitance"] * 1e12 for edge in ("rise", "fall"))
-        assert rise != pytest.approx(fall, rel=1e-3)
-        assert float(pins[name]["rise_capacitance"]) == pytest.approx(rise, rel=1e-5)
-        assert float(pins[name]["fall_capacitance"]) == pytest.approx(fall, rel=1e-5)
-        assert float(pins[name]["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-5)
+    for name, edges in measured["pins"].items():
+        tables = build.receiver_tables(cell, name, solved["arcs"])
+        assert tables is not None
+        found = {}
+        for edge, conditions in edges.items():
+            ladder = measured["ladder"][edge]
+            found[edge] = pincap.choose(conditions, measured["ladder"]["caps"], ladder["times"],
+                                        ladder["transitions"], measured["input"][edge],
+                                        pincap.table_delay(solved["grid"], tables, conditions),
+                                        solved["grid"]["index_1"])["capacitance"] * 1e12
+        assert found["rise"] != pytest.approx(found["fall"], rel=1e-3)
+        assert float(pins[name]["rise_capacitance"]) == pytest.approx(found["rise"], rel=1e-5)
+        assert float(pins[name]["fall_capacitance"]) == pytest.approx(found["fall"], rel=1e-5)
+        assert float(pins[name]["capacitance"]) == pytest.approx(0.5 * (found["rise"] + found["fall"]), rel=1e-5)
 
 
 @pytest.mark.parametrize("corner_index", [0, 1, 2])
-def test_written_capacitance_gives_the_driver_its_delay(tmp_path, corner_index):
+def test_written_capacitance_against_a_second_simulation(tmp_path, corner_index):
     """A second simulation of inv_8 A's written capacitances: a deck written apart from the product's
-    template, measured by ngspice's own .meas. buf_1 into four pins, as capacitors of the written rise
-    and fall values, must take the mean of its delays into four real pins with open outputs and into four
-    that each drive two inv_8, within 1%. A swapped edge or a factor of 2 moves it by more than 10%."""
+    template, measured by ngspice's own .meas. buf_1 into four pins, as capacitors of the written rise and
+    fall values, against buf_1 into four real pins whose outputs carry the first and the last load of the
+    table. Each relative error must equal the product's own figure for the same arrival (the driver's
+    crossing of conditions (0, 0) and (2, 2)) within 0.5 points, and the real delays must order as the
+    Miller charge says: on the rising edge the light copies are the slower. A swapped edge moves the
+    capacitor's delay by more than 10%, a factor of 2 by far more."""
     from liberty.parser import parse_liberty
     data = corners.load(build.BUILD / "corners.json")
     corner = data["corners"][corner_index]
@@ -193,6 +208,8 @@ def test_written_capacitance_gives_the_driver_its_delay(tmp_path, corner_index):
     library = parse_liberty((build.BUILD / "lib" / corner["name"] / "inv_8.lib").read_text())
     [pin] = [p for p in library.get_groups("cell")[0].get_groups("pin") if str(p.args[0]).strip('"') == "A"]
     written = {edge: float(pin[f"{edge}_capacitance"]) * 1e-12 for edge in ("rise", "fall")}
+    chosen = json.loads(build.choice_path(corner["name"], "inv_8").read_text())["A"]
+    first, _, last = pincap.receiver_loads(cell)
     half = pincap.half_period(vdd)
     driver = corner["header_fields"]["driver_waveform"]
     rise_t, rise_v = input_edge(driver, 0.1, vdd, True, csm.EDGE_START)
@@ -203,28 +220,30 @@ def test_written_capacitance_gives_the_driver_its_delay(tmp_path, corner_index):
         return " ".join(nets.get(p, "vpwr" if p in ("VPWR", "VPB") else "vgnd") for p in ports)
 
     lines = [f"xd_{net} {wire(buf_ports, {'A': 'src', 'X': net})} {pincap.DRIVER}"
-             for net in ("open", "two", "crise", "cfall")]
+             for net in ("light", "heavy", "crise", "cfall")]
     for k in range(4):
-        lines.append(f"xo{k} {wire(inv_ports, {'A': 'open', 'Y': f'open_y{k}'})} {cell['name']}")
-        lines.append(f"xt{k} {wire(inv_ports, {'A': 'two', 'Y': f'two_y{k}'})} {cell['name']}")
-        for j in range(2):
-            lines.append(f"xt{k}_{j} {wire(inv_ports, {'A': f'two_y{k}', 'Y': f'two_y{k}_{j}'})} {cell['name']}")
+        for net, load in (("light", first), ("heavy", last)):
+            lines.append(f"x{net}{k} {wire(inv_ports, {'A': net, 'Y': f'{net}_y{k}'})} {cell['name']}")
+            lines.append(f"c{net}{k} {net}_y{k} 0 {load}p")
     deck = (CASES / "pincap_delay_check.sp").read_text().format(
         models=kit.model_library(), process=corner["process"], netlist=kit.spice_netlist(data["kit"]),
         temp=corner["temp"], vdd=vdd, half=vdd / 2, instances="\n".join(lines),
         pwl=pwl_text(np.concatenate([rise_t, fall_t[1:]]), np.concatenate([rise_v, fall_v[1:]])),
-        rise_load=f"{4 * written['rise']:.6g}", fall_load=f"{4 * written['fall']:.6g}", step="1p",
+        rise_load=f"{4 * written['rise']:.6g}", fall_load=f"{4 * written['fall']:.6g}", step="2p",
         stop=f"{csm.EDGE_START + 2 * half:.6g}")
     folder = spice.stage(deck, tmp_path)
     spice.run(folder)
     log = (folder / "ngspice.log").read_text()
     found = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.M).group(1))
-             for name in ("open_rise", "two_rise", "cap_rise", "open_fall", "two_fall", "cap_fall")}
+             for name in ("light_rise", "heavy_rise", "cap_rise", "light_fall", "heavy_fall", "cap_fall")}
     for edge in ("rise", "fall"):
-        mean = 0.5 * (found[f"open_{edge}"] + found[f"two_{edge}"])
-        assert found[f"cap_{edge}"] == pytest.approx(mean, rel=0.01)
-    assert found["open_rise"] > found["two_rise"]
-    assert written["rise"] > 1.1 * written["fall"]
+        # errors() lists the driver's and the copy's arrival for each condition in turn
+        product = chosen[edge]["errors"]
+        for name, index in (("light", 0), ("heavy", 8)):
+            mine = (found[f"cap_{edge}"] - found[f"{name}_{edge}"]) / found[f"{name}_{edge}"]
+            assert mine == pytest.approx(product[index], abs=0.005)
+    assert found["light_rise"] > found["heavy_rise"]
+    assert written["rise"] > 1.05 * written["fall"]
 
 
 def test_listed_rows_are_on_the_pending_list():

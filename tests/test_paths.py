@@ -94,6 +94,16 @@ def test_just_past_the_bound_fails():
     assert paths.judge([{"error_pct": 9.99}, {"error_pct": -9.99}], 10.0)[0]
 
 
+
+def test_each_row_within_its_own_bound():
+    rows = [{"error_pct": e, "bound_pct": b} for e, b in ((14.99, 15.0), (-14.99, 15.0), (15.01, 15.0),
+                                                          (-10.01, 10.0), (9.99, 10.0))]
+    ok, _ = paths.judge(rows)
+    assert [row["pass"] for row in rows] == [True, True, False, False, True]
+    assert not ok
+    with pytest.raises(PathsError, match="no bound for chain c01 rise"):
+        paths.judge([{"chain": "c01", "edge": "rise", "error_pct": 1.0}])
+
 @pytest.mark.parametrize("small, large", [(3.0, -7.0), (-3.0, 7.0), (-6.5, 6.6), (6.6, -6.7)])
 def test_worst_is_the_largest_error_in_either_order(small, large):
     for errors in ([small, large], [large, small]):
@@ -134,6 +144,36 @@ def test_garbled_bound_fails(tmp_path, text, message):
     with pytest.raises(PathsError, match=message):
         paths.bound(spec)
 
+
+
+def test_wider_bound_of_paths_that_end_on_gate_pins():
+    assert paths.bounds() == {"path": 10.0, "end_on_pins": 15.0}
+    chains = {c["name"]: c for c in paths.load_chains()}
+    assert [name for name, chain in chains.items() if paths.ends_on_pins(chain)] == [
+        "f01", "f02", "f03", "f04", "f06", "f09", "f10", "f11", "f12", "f13"]
+    limits = paths.bounds()
+    assert paths.row_bound(chains["f02"], limits) == 15.0
+    assert paths.row_bound(chains["f07"], limits) == paths.row_bound(chains["c01"], limits) == 10.0
+
+
+@pytest.mark.parametrize("wider, ok", [(10.0, True), (20.0, True), (9.99, False), (20.01, False)])
+def test_wider_bound_lies_between_the_bound_and_twice_it(tmp_path, wider, ok):
+    spec = tmp_path / "spec.toml"
+    spec.write_text(f"[paths]\nerror_pct = 10\nend_on_pins_error_pct = {wider}\n")
+    if ok:
+        assert paths.bounds(spec)["end_on_pins"] == wider
+    else:
+        with pytest.raises(PathsError, match="lies outside 10 to 20"):
+            paths.bounds(spec)
+
+
+@pytest.mark.parametrize("text", ["[paths]\nerror_pct = 10\n", '[paths]\nerror_pct = 10\nend_on_pins_error_pct = "15"\n'],
+                         ids=["missing", "text"])
+def test_missing_or_garbled_wider_bound_fails(tmp_path, text):
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    with pytest.raises(PathsError, match="end_on_pins_error_pct"):
+        paths.bounds(spec)
 
 def test_missing_specification_fails(tmp_path):
     with pytest.raises(PathsError, match="missing"):
@@ -204,6 +244,35 @@ def test_missing_or_unparsable_chain_list_fails(tmp_path):
     with pytest.raises(PathsError, match="garbled.toml"):
         paths.load_chains(garbled)
 
+
+def wires_file(tmp_path, wire_ff, stages=("buf_1 A", "inv_8 A", "nand2_1 A B=1")):
+    path = tmp_path / "wires.toml"
+    path.write_text(f'[[chain]]\nname = "c01"\nslew_ns = 0.1\nwire_ff = {wire_ff}\nend_ff = 5\n'
+                    f"stages = {json.dumps(list(stages))}\n")
+    return path
+
+
+def test_wire_load_per_internal_net(tmp_path):
+    """A list gives each internal net its own wire load, in order, in OpenSTA and in ngspice alike."""
+    [listed] = paths.load_chains(wires_file(tmp_path, "[0, 10]"))
+    assert paths.wires_ff(listed) == [0.0, 10.0]
+    wire, end = paths.loads([listed])
+    assert wire == {"c01_n1": 0.0, "c01_n2": 0.01} and end == {"c01_out": 0.005}
+    assert paths.show_wires(listed) == "0 / 10 fF"
+    [single] = paths.load_chains(wires_file(tmp_path, "3"))
+    assert paths.wires_ff(single) == [3.0, 3.0] and paths.show_wires(single) == "3 fF"
+
+
+@pytest.mark.parametrize("wire_ff, message", [
+    ("[10]", "lists 1 loads for 2 internal nets"),
+    ("[0, 10, 2]", "lists 3 loads for 2 internal nets"),
+    ('[0, "10"]', "wire_ff 2 = '10' is not a finite number"),
+    ("[0, -0.5]", "the loads not negative"),
+    ("-0.5", "the loads not negative"),
+], ids=["one_short", "one_over", "text", "negative_entry", "negative"])
+def test_garbled_wire_list_fails(tmp_path, wire_ff, message):
+    with pytest.raises(PathsError, match=message):
+        paths.load_chains(wires_file(tmp_path, wire_ff))
 
 def fanout_file(tmp_path, fanout, end_ff=0, stages=("buf_1 A", "inv_8 A")):
     path = tmp_path / "fanout.toml"

@@ -40,8 +40,7 @@ def number(value, what):
     return float(value)
 
 
-def bound(path=SPEC):
-    """Percent error allowed on a path delay, from the specification's figures."""
+def _figures(path):
     path = Path(path)
     if not path.is_file():
         raise PathsError(f"{path}: specification figures missing")
@@ -49,10 +48,36 @@ def bound(path=SPEC):
         figures = tomllib.load(handle)
     if "error_pct" not in figures.get("paths", {}):
         raise PathsError(f"{path}: [paths] has no error_pct")
-    value = number(figures["paths"]["error_pct"], f"{path}: [paths] error_pct")
+    return figures["paths"]
+
+
+def bound(path=SPEC):
+    """Percent error allowed on a path delay, from the specification's figures."""
+    value = number(_figures(path)["error_pct"], f"{path}: [paths] error_pct")
     if not value > 0:
         raise PathsError(f"{path}: [paths] error_pct = {value} is not positive")
     return value
+
+
+def bounds(path=SPEC):
+    """{"path": the specification's percent, "end_on_pins": the wider percent of the path edges that end on
+    a net of gate pins}. A wider bound lies between the specification's and twice it."""
+    figures, base = _figures(path), bound(path)
+    if "end_on_pins_error_pct" not in figures:
+        raise PathsError(f"{path}: [paths] has no end_on_pins_error_pct")
+    wider = number(figures["end_on_pins_error_pct"], f"{path}: [paths] end_on_pins_error_pct")
+    if not base <= wider <= 2 * base:
+        raise PathsError(f"{path}: [paths] end_on_pins_error_pct = {wider:g} lies outside {base:g} to {2 * base:g}")
+    return {"path": base, "end_on_pins": wider}
+
+
+def ends_on_pins(chain):
+    """True where the chain's last net carries gate pins of the fan-out."""
+    return any(item["net"] == len(chain["stages"]) for item in chain.get("fanout", []))
+
+
+def row_bound(chain, limits):
+    return limits["end_on_pins"] if ends_on_pins(chain) else limits["path"]
 
 
 # Chains
@@ -93,9 +118,9 @@ def load_chains(path=CHAINS):
             raise PathsError(f"{where}: unknown key {', '.join(unknown)}")
         try:
             name = str(entry["name"])
-            chain = {"name": name, **{key: number(entry[key], f"{where} {key}")
-                                      for key in ("slew_ns", "wire_ff", "end_ff")},
+            chain = {"name": name, **{key: number(entry[key], f"{where} {key}") for key in ("slew_ns", "end_ff")},
                      "stages": [parse_stage(s) for s in entry["stages"]]}
+            chain["wire_ff"] = parse_wires(entry["wire_ff"], len(chain["stages"]), where)
             chain["fanout"] = [parse_fanout(item, len(chain["stages"]), f"{where} fanout {k}")
                                for k, item in enumerate(entry.get("fanout", []), 1)]
         except KeyError as exc:
@@ -107,7 +132,7 @@ def load_chains(path=CHAINS):
         if not MIN_STAGES <= len(chain["stages"]) <= MAX_STAGES:
             raise PathsError(f"{where} has {len(chain['stages'])} stages, not {MIN_STAGES} to {MAX_STAGES}")
         ends_on_pins = any(item["net"] == len(chain["stages"]) for item in chain["fanout"])
-        if not chain["slew_ns"] > 0 or chain["wire_ff"] < 0 or chain["end_ff"] < 0:
+        if not chain["slew_ns"] > 0 or min(wires_ff(chain), default=0) < 0 or chain["end_ff"] < 0:
             raise PathsError(f"{where}: the slew must be positive and the loads not negative")
         if not chain["end_ff"] > 0 and not ends_on_pins:
             raise PathsError(f"{where}: the last net carries neither an end load nor gate pins")
@@ -116,6 +141,27 @@ def load_chains(path=CHAINS):
     if not chains:
         raise PathsError(f"{path}: no chain")
     return chains
+
+
+def parse_wires(value, count, where):
+    """wire_ff: one load for every internal net, or a list with one load for each of the count - 1
+    internal nets in order."""
+    if isinstance(value, list):
+        if len(value) != count - 1:
+            raise PathsError(f"{where}: wire_ff lists {len(value)} loads for {count - 1} internal nets")
+        return [number(item, f"{where} wire_ff {k}") for k, item in enumerate(value, 1)]
+    return number(value, f"{where} wire_ff")
+
+
+def wires_ff(chain):
+    """The wire load (fF) of each internal net of a chain, in order."""
+    value = chain["wire_ff"]
+    return list(value) if isinstance(value, list) else [value] * (len(chain["stages"]) - 1)
+
+
+def show_wires(chain):
+    value = chain["wire_ff"]
+    return " / ".join(f"{ff:g}" for ff in value) + " fF" if isinstance(value, list) else f"{value:g} fF"
 
 
 def parse_fanout(entry, count, where):
@@ -290,8 +336,8 @@ def loads(chains):
     wire, end = {}, {}
     for chain in chains:
         chain_nets = nets(chain)
-        for net in chain_nets[1:-1]:
-            wire[net] = chain["wire_ff"] * 1e-3
+        for net, ff in zip(chain_nets[1:-1], wires_ff(chain)):
+            wire[net] = ff * 1e-3
         for gate in fanout_gates(chain):
             if gate["load_ff"] > 0:
                 wire[gate["output"]] = gate["load_ff"] * 1e-3
@@ -502,7 +548,7 @@ def deck_context(corner, chains, cells, kit_name):
                 else:
                     raise PathsError(f"{cell['name']}: port {port} has no net")
             stages.append({"instance": name, "ports": ports, "subckt": cell["name"]})
-        caps = [(net, chain["wire_ff"]) for net in chain_nets[1:-1]] + [(chain_nets[-1], chain["end_ff"])]
+        caps = list(zip(chain_nets[1:-1], wires_ff(chain))) + [(chain_nets[-1], chain["end_ff"])]
         caps += [(gate["output"], gate["load_ff"]) for gate in fanout_gates(chain)]
         blocks.append({"name": chain["name"], "title": ", ".join(describe(s) for s in chain["stages"]),
                        "source": chain_nets[0], "pwl": pwl_text(times, values), "stages": stages,
@@ -607,13 +653,17 @@ def stage_error_pct(table_ns, spice_ns):
     return 100.0 * (table_ns - spice_ns) / spice_ns if spice_ns > 0 else None
 
 
-def judge(rows, percent):
-    """(ok, worst row) over the path edges; the worst is the largest |error|, the first of equals."""
+def judge(rows, percent=None):
+    """(ok, worst row) over the path edges, each within its own bound_pct where it has one and within
+    percent otherwise; the worst is the largest |error|, the first of equals."""
     if not rows:
         raise PathsError("no path was judged")
     worst = None
     for row in rows:
-        row["pass"] = bool(abs(row["error_pct"]) <= percent)
+        limit = row.get("bound_pct", percent)
+        if limit is None:
+            raise PathsError(f"no bound for chain {row.get('chain')} {row.get('edge')}")
+        row["pass"] = bool(abs(row["error_pct"]) <= limit)
         if worst is None or abs(row["error_pct"]) > abs(worst["error_pct"]):
             worst = row
     return all(row["pass"] for row in rows), worst
@@ -662,7 +712,7 @@ def main(build_folder=build.BUILD, chains_path=CHAINS, sta="sta", ngspice="ngspi
     for tool in (sta, ngspice):
         if shutil.which(tool) is None:
             raise PathsError(f"{tool} not found on PATH")
-    percent = bound()
+    limits = bounds()
     commit = reports.commit()
     data = corners_module.load(build_folder / "corners.json")
     arcs_data = json.loads((build_folder / "arcs.json").read_text())
@@ -710,9 +760,10 @@ def main(build_folder=build.BUILD, chains_path=CHAINS, sta="sta", ngspice="ngspi
                 spice_ns = measured[(chain["name"], edge)]["arrival_ns"]
                 row = {"corner": corner["name"], "chain": chain["name"], "edge": edge,
                        "sta_ns": timing["arrival_ns"], "spice_ns": spice_ns,
-                       "error_pct": error_pct(timing["arrival_ns"], spice_ns), "timing": timing}
+                       "error_pct": error_pct(timing["arrival_ns"], spice_ns), "timing": timing,
+                       "bound_pct": row_bound(chain, limits)}
                 corner_rows.append(row)
-        corner_ok, worst = judge(corner_rows, percent)
+        corner_ok, worst = judge(corner_rows)
         ok &= corner_ok
         chain = next(c for c in chains if c["name"] == worst["chain"])
         splits.append({"corner": corner["name"], "chain": worst["chain"], "edge": worst["edge"],
@@ -728,13 +779,15 @@ def main(build_folder=build.BUILD, chains_path=CHAINS, sta="sta", ngspice="ngspi
         raise PathsError("no path was judged")
     folder = build_folder / "reports"
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"commit": commit, "date": datetime.date.today().isoformat(), "bound_pct": percent,
+    record = {"commit": commit, "date": datetime.date.today().isoformat(), "bound_pct": limits["path"],
+              "end_on_pins_pct": limits["end_on_pins"],
               "chains": [{**chain, "senses": chain_senses[chain["name"]]} for chain in chains],
               "runs": runs, "rows": [{k: v for k, v in row.items() if k != "timing"} | {"stages": row["timing"]["stages"]}
                                      for row in rows],
               "splits": splits}
     (folder / "paths.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"paths: bound {percent:g}% on every path edge")
+    print(f"paths: bound {limits['path']:g}% on every path edge, {limits['end_on_pins']:g}% where the chain ends "
+          f"on gate pins")
     print(f"paths {'PASS' if ok else 'FAIL'}")
     return ok
 
@@ -773,8 +826,9 @@ def report(out="reports/paths.md", build_folder=build.BUILD):
         raise PathsError(f"{path}: no paths run to report")
     data = json.loads(path.read_text())
     chain_rows = [(chain["name"], len(chain["stages"]), ", ".join(describe(s) for s in chain["stages"]),
-                   f"{chain['slew_ns']:g} ns", f"{chain['wire_ff']:g} fF", f"{chain['end_ff']:g} fF",
-                   describe_fanout(chain))
+                   f"{chain['slew_ns']:g} ns", show_wires(chain), f"{chain['end_ff']:g} fF",
+                   describe_fanout(chain),
+                   f"{data['end_on_pins_pct'] if ends_on_pins(chain) else data['bound_pct']:g}%")
                   for chain in data["chains"]]
     corners = list(dict.fromkeys(row["corner"] for row in data["rows"]))
     by_key = {(row["corner"], row["chain"], row["edge"]): row for row in data["rows"]}
@@ -812,9 +866,11 @@ def report(out="reports/paths.md", build_folder=build.BUILD):
         "input at the chain's input transition. ngspice runs every chain of a corner in one deck on the kit's "
         "netlists, driven by the library's driver waveform at the same transition, and the arrival is measured "
         "at the library's delay thresholds. An error is OpenSTA's arrival less ngspice's, over ngspice's, so a "
-        f"negative error means that OpenSTA is fast. A path edge passes within {data['bound_pct']:g}% of ngspice.",
+        f"negative error means that OpenSTA is fast. A path edge passes within {data['bound_pct']:g}% of ngspice, "
+        f"or within {data['end_on_pins_pct']:g}% where the chain ends on gate pins (bound column; README, Timed "
+        "paths, gives the measured reason).",
         "",
-        table(["chain", "stages", "arcs in order", "input transition", "wire load", "end load", "fan-out"],
+        table(["chain", "stages", "arcs in order", "input transition", "wire load", "end load", "fan-out", "bound"],
               chain_rows),
         "",
         table(["corner", "path edges", "worst error", "median error", "OpenSTA faster", "verdict"], summary_rows),

@@ -1,5 +1,5 @@
 * cornersigma pincap_delay {{ cell }} {{ corner }}: {{ driver }} drives {{ copies }} copies of each input, each copy
-* driving {{ fanouts | join(' or ') }} copies of the cell, and a ladder of capacitors; rising input, then falling
+* loaded by {{ loads | join(", ") }} in {{ conditions }} mixes, and a ladder of capacitors; rising input, then falling
 .lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
 .temp {{ temp }}

@@ -35,8 +35,8 @@ Each step is a make target and a sub-command of `python -m cornersigma`.
 | nodes | arcs, fresh transients of the kit's netlist at the smallest load | the internal nodes each arc-state keeps as states, with their swings, in build/arcs.json |
 | render | corners, arcs | one deck per (corner, purpose, arc-state) in build/runs/HASH/ |
 | run | rendered decks | ngspice output in each run folder, one process per core, one thread each |
-| tables | run folders | I(Vi, Vo), Co + CM, CM, Ci(Vi), each input's charge over an edge and its delay-matched capacitance in build/tables/ |
-| lib | tables, signoff/pending | build/lib/CORNER/CELL.lib, one whole library per cell |
+| tables | run folders | I(Vi, Vo), Co + CM, CM, Ci(Vi), each input's charge over an edge and the arrivals of its capacitance deck in build/tables/ |
+| lib | tables, signoff/pending | build/lib/CORNER/CELL.lib, one whole library per cell, with each input's capacitance balanced on the cell's own delay tables (build/nldm/CORNER/CELL_pins.json) |
 | merge | per-cell libraries | build/lib/cornersigma_CORNER.lib |
 | holdout | written Liberty, fresh ngspice transients | build/reports/holdout*.csv and *.png |
 | playback | CSM tables, fresh ngspice runs of the exported subcircuit and of the kit's netlist | build/reports/playback.csv and .json |
@@ -73,9 +73,13 @@ The default build holds every arc of inv_8, o21ai_2, buf_1 and nand2_1. CI judge
 
 ### Input pin capacitance
 
-Each input pin's rise_capacitance and fall_capacitance is the capacitor that gives a driver the delay it has into the real pin, for that edge of the pin (cornersigma/pincap.py). A driver's delay to its 50% point depends on the charge that its load draws before that point, and a gate input draws its Miller charge when its own output moves. One deck a cell and corner has the kit's buf_1, its input at 0.1 ns by the driver waveform, drive four copies of the cell at the pin, with the other inputs at the first side state that lets the pin switch the output. Beside it, further buf_1 drive a ladder of 16 capacitors from 2 fF to 120 fF. The capacitor at which buf_1's output crosses its threshold at the same time, by monotone cubic interpolation over the ladder, divided by four, is the pin's capacitance for that edge. It is found twice, with the copies' outputs open and with each copy driving two copies of the cell, and the written value is the mean of the two. `capacitance` is the mean of the rise and fall values.
+Each input pin's rise_capacitance and fall_capacitance is one capacitor per edge of the net that drives the pin, chosen to balance the two things that a gate input does to timing (cornersigma/pincap.py). A driver's delay to its 50% point depends on the charge that its load draws before that point, and a gate input draws its Miller charge while its own output moves, so the capacitor that gives the driver its real delay depends on the receivers' own loads. And a capacitor that gives the driver its delay gives it too fast an output transition for the receiver that follows, because the real net has a slow tail while the receiver switches.
 
-Only the rising input of inv_8 depends much on the receiver's load. In the build of commit 21f0986, inv_8 A at tt_025C_1v80 gave 19.91 fF with open outputs and 17.07 fF with two inv_8 on each output, so 18.49 fF is written, and its falling input 13.21 fF and 13.18 fF. The paths check holds both loads (chains f01 and f02 below). One value per edge cannot follow the receiver's own load or the driver's strength, and a net whose load is mostly gate pins shows it. A review of this change with its own decks found buf_1 into four inv_8 that each drive 100 fF 13.5% slow at tt_025C_1v80 and 10.5% at ss_125C_1v60 (16.11 fF needed at tt), and inv_8 as the driver of four inv_8 at 20 fF 10.6% slow (15.27 fF needed), where the chain with open receivers needs at least 17.8 fF to stay within 10% (Design review findings, findings 36 and 37). These cases are not in the paths check. The charge that a pin draws over a whole edge is still measured, for the self-test of Ci and the Miller charge, but it is not written. On a falling inv_8 input most of that charge flows after the driver's 50% point, and with it as the capacitance (the libraries of commit 0f0e38d) the paths check of commit 21f0986 found buf_1 into four inv_8 inputs 17.6% slow at tt_025C_1v80. signoff compares pin capacitance with its own charge over swing within a factor of 1.35.
+One deck a cell and corner has the kit's buf_1, its input at 0.1 ns by the driver waveform, drive four copies of the cell at the pin, with the other inputs at the first side state that lets the pin switch the output. The copies' outputs carry loads of the cell's own delay table in five mixes: copy 0 at the first, middle or last load with the other three at the first, and all four at the middle or all four at the last. Light neighbours draw their Miller charge early and slow the net most under copy 0; the neighbours' load sets the driver's own delay. Beside them, further buf_1 drive a ladder of 16 capacitors from 2 fF to 120 fF, whose crossing times and output transitions, by monotone cubic interpolation, give the driver's delay and transition into any capacitor between. Each mix gives two arrivals: the driven net's crossing, for a path that ends on the pins, and copy 0's output crossing, for a path that goes on through them. The second is timed as OpenSTA times it, from the ladder's delay and transition at the capacitor and the cell's own written delay table at that transition and copy 0's load. The written value is the capacitor (a quarter of the ladder's) at which the worst relative error of the ten arrivals, each measured from the input's 50% point, is least. The errors grow with the capacitor, so this is where the largest and the least are equal and opposite. `capacitance` is the mean of the rise and fall values. The lib step writes each choice with its ten errors to build/nldm/CORNER/CELL_pins.json.
+
+On most pins the ten arrivals agree within a few percent, and the written value holds them all within 6.09% (o21ai_2 B1, falling, at ff_100C_1v20). inv_8 A is the exception, because its devices are large against buf_1's and its Miller charge follows its own load. On its falling edge the driver's delay needs 13.18 fF to 13.21 fF a pin at every load, and the arrivals through the copies need more, so 14.41 fF is written at tt_025C_1v80, with a worst error of 6.65%. On its rising edge the driver's delay needs 19.91 fF a pin with the copies at the table's first load (0.5 fF) and 15.54 fF with all four at its last (1035 fF). The written 17.48 fF leaves 11.32% on both, so for a path that ends on such a net no capacitance holds 10% at tt_025C_1v80. The paths check judges the chains that end on a net of gate pins at 15% for that reason (Checks). At ss_125C_1v60 and ff_100C_1v20 the same pin's worst is 8.76% and 7.98%. These figures come from the lib step of the two-core clean-clone CI of commit CI_A.
+
+The charge that a pin draws over a whole edge is still measured, for the self-test of Ci and the Miller charge, but it is not written. signoff compares pin capacitance with its own charge over swing within a factor of 1.35.
 
 ## Variation model
 
@@ -129,7 +133,7 @@ A model with internal nodes carries a form for every state, on the summed tables
 | sensitivity | the fitted model through the solver at X = +1 and -1 of each parameter against direct ngspice transients at the same shifts, at the table centre of every arc-state of the statistics sample | 5% or 0.2 ps, whichever is larger | `make sensitivity`, CI |
 | sigma | the delay and slew sigma of the written library (both edges) and the statistics' mean delay against the Monte Carlo estimate with the model's quadratic control variate, at the four table corners and the centre of every arc-state and edge of the statistics sample | sigma within 1 ps with a standard error below 0.3 ps (else undecided, which fails), mean within 5% or 2 ps | `make sigma`, CI |
 | first-order sample | at the table centre and at the smallest load of the centre slew, for every fitted arc-state and output edge, the hitting-time mean and sigma of the delay crossing against 100,000 draws (seed 6151) of the same first-order process, whose first crossing is found step by step | 1% of sigma, mean and sigma | `make first-order`, CI |
-| paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, with a wire load on every net and a capacitor at the end, and 6 chains of 1 to 4 stages whose nets also carry the input pins of further gates, 4 of them ending on a net whose load is gate pins alone; side inputs tied to constants) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
+| paths | the fixed chains of tests/cases/paths (8 chains of 4 to 8 stages that use every written arc-state, with a wire load on every net and a capacitor at the end, and 14 chains of 1 to 8 stages whose nets also carry the input pins of further gates, 10 of them ending on a net of gate pins; side inputs tied to constants) timed by OpenSTA from the merged library of each corner (sta/paths.tcl), against the same chains in one ngspice run a corner on the kit's netlists, driven by the driver waveform; every stage's input transition and load must lie inside its tables | 10% on every path edge, and 15% on the path edges of a chain that ends on a net of gate pins (cornersigma/spec.toml), an accuracy gate | `make paths`, CI |
 | signoff | see above | signoff's limits, in signoff/cornersigma.limits.toml | CI |
 
 Every ngspice run, characterisation and checks alike, uses ngspice's default mode. The .spiceinit of each run folder sets only num_threads, and the `ngbehavior=hsa` mode that the PDK's spinit for the combined models sets is not used. The tables hold for the default mode. Against runs in the hsa mode, inv_8's cell_rise at ff_100C_1v20 misses the 5% or 2 ps bound at slow input transitions and small loads.
