@@ -277,7 +277,7 @@ ngspice runs at all three corners. The notes were changed as listed.
      - With nodes held, the input's capacitance is not the single-node Ci.
      - o21ai_2 A1 at tt with both nodes held: the input's coupling to the output is 0.000 fF, to a_29_47# -0.33 fF to -0.98 fF and to a_112_297# -0.15 fF to -1.10 fF, with C_ii 3.10 fF to 3.82 fF.
      - low
-     - The node models keep the input's whole row of the matrix. The Liberty pin capacitances come from separate transistor-level runs that match a driver's delay (finding 35).
+     - The node models keep the input's whole row of the matrix. The Liberty pin capacitances come from separate transistor-level runs of a driver into the pins (findings 35 and 40).
      - ``cornersigma/csm.py`` (``input_capacitances`` in the tables) and signoff's arcs check of pin capacitance.
 
 Fourth round of the plan's review: group tables, gear ramps and the mapping cells

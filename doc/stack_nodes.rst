@@ -187,8 +187,8 @@ below), so the pairs stay at 0.03 VDD.
 
 The input's row of the matrix is kept with the model. With internal nodes held the input couples
 to them as well as to the output, so its capacitance is C_ii less all its couplings. The Liberty
-pin capacitances come from separate transistor-level runs that match a driver's delay (README, Input
-pin capacitance).
+pin capacitances come from separate transistor-level runs that balance a driver's delay into the pins
+against the delay through them (README, Input pin capacitance).
 
 To hold an internal node by a source, the deck uses a copy of the kit's subcircuit with the state
 nodes added to its ports. Its device lines and node names are the kit's, unchanged.

@@ -77,7 +77,7 @@ Each input pin's rise_capacitance and fall_capacitance is one capacitor per edge
 
 One deck a cell and corner has the kit's buf_1, its input at 0.1 ns by the driver waveform, drive four copies of the cell at the pin, with the other inputs at the first side state that lets the pin switch the output. The copies' outputs carry loads of the cell's own delay table in five mixes: copy 0 at the first, middle or last load with the other three at the first, and all four at the middle or all four at the last. Light neighbours draw their Miller charge early and slow the net most under copy 0; the neighbours' load sets the driver's own delay. Beside them, further buf_1 drive a ladder of 16 capacitors from 2 fF to 120 fF, whose crossing times and output transitions, by monotone cubic interpolation, give the driver's delay and transition into any capacitor between. Each mix gives two arrivals: the driven net's crossing, for a path that ends on the pins, and copy 0's output crossing, for a path that goes on through them. The second is timed as OpenSTA times it, from the ladder's delay and transition at the capacitor and the cell's own written delay table at that transition and copy 0's load. The written value is the capacitor (a quarter of the ladder's) at which the worst relative error of the ten arrivals, each measured from the input's 50% point, is least. The errors grow with the capacitor, so this is where the largest and the least are equal and opposite. `capacitance` is the mean of the rise and fall values. The lib step writes each choice with its ten errors to build/nldm/CORNER/CELL_pins.json.
 
-On most pins the ten arrivals agree within a few percent, and the written value holds them all within 6.09% (o21ai_2 B1, falling, at ff_100C_1v20). inv_8 A is the exception, because its devices are large against buf_1's and its Miller charge follows its own load. On its falling edge the driver's delay needs 13.18 fF to 13.21 fF a pin at every load, and the arrivals through the copies need more, so 14.41 fF is written at tt_025C_1v80, with a worst error of 6.65%. On its rising edge the driver's delay needs 19.91 fF a pin with the copies at the table's first load (0.5 fF) and 15.54 fF with all four at its last (1035 fF). The written 17.48 fF leaves 11.32% on both, so for a path that ends on such a net no capacitance holds 10% at tt_025C_1v80. The paths check judges the chains that end on a net of gate pins at 15% for that reason (Checks). At ss_125C_1v60 and ff_100C_1v20 the same pin's worst is 8.76% and 7.98%. These figures come from the lib step of the two-core clean-clone CI of commit CI_A.
+On most pins the ten arrivals agree within a few percent, and the written value holds them all within 6.09% (o21ai_2 B1, falling, at ff_100C_1v20). inv_8 A is the exception, because its devices are large against buf_1's and its Miller charge follows its own load. On its falling edge the driver's delay needs 13.18 fF to 13.21 fF a pin at every load, and the arrivals through the copies need more, so 14.41 fF is written at tt_025C_1v80, with a worst error of 6.65%. On its rising edge the driver's delay needs 19.91 fF a pin with the copies at the table's first load (0.5 fF) and 15.54 fF with all four at its last (1035 fF). The written 17.48 fF leaves 11.32% on both, so for a path that ends on such a net no capacitance holds 10% at tt_025C_1v80. The paths check judges the chains that end on a net of gate pins at 15% for that reason (Checks, Timed paths). At ss_125C_1v60 and ff_100C_1v20 the same pin's worst is 8.76% and 7.98%. These figures come from the lib step of the two-core clean-clone CI of commit 11c60c7.
 
 The charge that a pin draws over a whole edge is still measured, for the self-test of Ci and the Miller charge, but it is not written. signoff compares pin capacitance with its own charge over swing within a factor of 1.35.
 
@@ -142,11 +142,15 @@ Every edge of the characterisation and of the holdout starts from the DC state o
 
 The holdout and playback checks read the transistor bound from the same limits file as signoff. The paths bound is not one of signoff's limits (signoff refuses a key it does not know in that file), so it stands in cornersigma/spec.toml. reports/holdout.md, reports/playback.md and reports/paths.md give the errors of the last committed runs.
 
-In the paths run of reports/paths.md (commit 21f0986) every path edge is within 10%. The worst are +6.89% at tt_025C_1v80 (f05, rising input), -6.12% at ff_100C_1v20 (c05, rising) and +6.68% at ss_125C_1v60 (f01, rising), with medians of -0.37%, -3.90% and -1.81%, and OpenSTA is faster than ngspice on 18, 24 and 20 of the 28 path edges. The stage split of c05 at ff_100C_1v20 shows the main term that is left. The stages driven by a gate are 0.85% to 10.77% fast against ngspice's own stage delay, because a real gate's output has a slower tail than the library's straight ramp of the same 20-80% time. The written libraries keep the kit's ramp driver waveform, so this term stays in every OpenSTA path. The chains that end on inv_8 inputs are slow on a rising input (f01 +5.65%, +1.63% and +6.68% at tt, ff and ss), where one capacitance per edge serves both open and loaded receivers (Input pin capacitance, above).
-
 The playback subcircuit uses XSPICE table2d sources for the output current and for Co, CM and Ci, and B sources that drive C dV/dt, with dV/dt taken as the current of a 1 pF capacitor on a copy of the voltage (`ddt()` in a B source gave no delay at all in a plain RC test). table2d interpolates bilinearly, so the export samples the solver's bicubic spline four times finer in each axis. On the table grid itself, bilinear playback missed the solver by up to 2.32 ps (1.41%) at ss_125C_1v60 with a 5 ns input and 0.5 fF, and three of the six inv_8 arc classes failed the 1% bound (`python -m cornersigma playback --refine 1` at commit a1ee2d1). The tables are written beside the subcircuit in its run folder, and the deck carries the subcircuit's sha256, which carries each table's, so a changed table runs again. A missing or changed table file stops the check, and so does any table2d message in the log (a file it cannot open, a value outside a table).
 
-ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` in the clean-clone CI of commit 21f0986): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.34 ns and 1.08 ns at tt_025C_1v80, 2.45 ns and 2.08 ns at ff_100C_1v20, and 1.91 ns and 1.59 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
+ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or NOR in the library. A probe on reduced copies of the kit's tt_025C_1v80 library found that the brief's six cells fail (ABC stops with "Library with only N cell classes cannot be used"), that the six with buf_1 fail on an assertion in Nf_ManCutMatch, and that the six with buf_1 and nand2_1 map both designs. The check therefore looks for the three kinds of cell by their truth tables and fails before Yosys runs, naming what is missing. With buf_1 and nand2_1 in every CI library both designs map at every corner (`make mapping` on a clean clone of commit 11c60c7): add4 uses 20 inv_8, 27 nand2_1 and 1 o21ai_2, and cmp8 27 inv_8, 20 nand2_1 and 11 o21ai_2, with worst arrivals of 1.35 ns and 1.07 ns at tt_025C_1v80, 2.60 ns and 2.18 ns at ff_100C_1v20, and 1.94 ns and 1.65 ns at ss_125C_1v60. ABC leaves buf_1 out of both netlists, but it must be in the library. A design that cannot be mapped can still be listed in signoff/pending as `cornersigma-mapping:DESIGN/CORNER`. Such a row covers only the ABC message that its reason quotes in double quotes, matched as a whole line of the Yosys log after a non-zero exit, so a missing library, a missing tool or script, a crash, a failed precheck or any other message fails the check, and a listed design that maps fails until its row is removed. No design is listed today. build/reports/mapping.json records the commit, the path and sha256 of each library, the cells used and the arrival. The mapping tests use made-up libraries in tests/cases/liberty (inverter, buffer and NAND2, and two that each lack one kind).
+
+### Timed paths
+
+In the paths run of reports/paths.md (commit 11c60c7) every path edge is within its bound at the three corners. The worst are -11.45% at tt_025C_1v80 (f02, rising input, bound 15%), +7.95% at ff_100C_1v20 (f11, falling, bound 15%) and -9.75% at ss_125C_1v60 (f02, rising, bound 15%), with medians of +0.26%, -0.04% and -0.02%, and OpenSTA is faster than ngspice on 17, 22 and 22 of the 44 path edges. Of the 24 path edges judged at 10% at each corner, the worst are +5.96% at tt_025C_1v80 (f14, rising), -5.65% at ff_100C_1v20 (f07, rising) and -6.06% at ss_125C_1v60 (f07, rising).
+
+The 15% bound is one figure for the class of path edges whose chain ends on a net of gate pins (10 of the 22 chains, cornersigma/spec.toml). Its measured reason is inv_8 A's rising capacitance at tt_025C_1v80 (Input pin capacitance, above): the driver's delay into four such pins needs 19.91 fF a pin when they are open and 15.54 fF when they carry the table's last load, and the written 17.48 fF leaves 11.32% on both. The same run shows it: OpenSTA gives buf_1 into four inv_8 A the same 704.9 ps whatever the inv_8 outputs carry, which is -11.45% against ngspice with open outputs (f02) and +9.87% with 300 fF on each (f11).
 
 ## Layout
 
