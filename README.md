@@ -150,7 +150,7 @@ ABC in Yosys 0.69 needs an inverter, a buffer and a two-input AND, NAND, OR or N
 
 In the paths run of reports/paths.md (commit 11c60c7) every path edge is within its bound at the three corners. The worst are -11.45% at tt_025C_1v80 (f02, rising input, bound 15%), +7.95% at ff_100C_1v20 (f11, falling, bound 15%) and -9.75% at ss_125C_1v60 (f02, rising, bound 15%), with medians of +0.26%, -0.04% and -0.02%, and OpenSTA is faster than ngspice on 17, 22 and 22 of the 44 path edges. Of the 24 path edges judged at 10% at each corner, the worst are +5.96% at tt_025C_1v80 (f14, rising), -5.65% at ff_100C_1v20 (f07, rising) and -6.06% at ss_125C_1v60 (f07, rising).
 
-The 15% bound is one figure for the class of path edges whose chain ends on a net of gate pins (10 of the 22 chains, cornersigma/spec.toml). Its measured reason is inv_8 A's rising capacitance at tt_025C_1v80 (Input pin capacitance, above): the driver's delay into four such pins needs 19.91 fF a pin when they are open and 15.54 fF when they carry the table's last load, and the written 17.48 fF leaves 11.32% on both. The same run shows it: OpenSTA gives buf_1 into four inv_8 A the same 704.9 ps whatever the inv_8 outputs carry, which is -11.45% against ngspice with open outputs (f02) and +9.87% with 300 fF on each (f11).
+The 15% bound is one figure for the class of path edges whose chain ends on a net of gate pins (10 of the 22 chains, cornersigma/spec.toml). Its measured reason is inv_8 A's rising capacitance at tt_025C_1v80, for which no one value holds a driver's delay within 10% over the receivers' own loads (Input pin capacitance, above). The paths run shows the same: OpenSTA gives buf_1 into four inv_8 A the same 704.9 ps whatever the inv_8 outputs carry, which is -11.45% against ngspice with open outputs (f02) and +9.87% with 300 fF on each (f11).
 
 ## Layout
 
